@@ -1,0 +1,44 @@
+# ------------------------------------------------------------------------------
+#  Makefile    iffy-bounds build, tests and sign-off
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= /usr/bin/python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+CORNERS := tt
+
+.PHONY: venv lib check test signoff pending clean
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+#  Library
+# ------------------------------------------------------------------------------
+
+lib: venv
+	for corner in $(CORNERS); do $(PY) -m iffy lib --corner $$corner || exit 1; done
+
+# ------------------------------------------------------------------------------
+#  Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: venv
+	$(PY) -m pytest -q
+
+pending: venv
+	$(PY) -m iffy pending
+
+signoff: lib
+	signoff run signoff/lpflow.toml
+
+check: lib
+	$(PY) -m pytest -q
+	signoff run signoff/lpflow.toml
+
+clean:
+	rm -rf build

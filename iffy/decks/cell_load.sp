@@ -1,0 +1,32 @@
+* cell_load {cell} {related} to {output} at {corner}
+* ------------------------------------------------------------------------------
+*  cell_load.sp    one arc into a lumped load, many points
+* ------------------------------------------------------------------------------
+
+.lib "{models}" {process}
+.include "{netlist}"
+.temp {temp}
+
+.param vdd={vdd} t0={t0} ramp={ramp} width={width} load={load}
+.options method={method} reltol={reltol} {options}
+
+* supplies
+{supplies}
+
+* side pins
+{side}
+
+* full pulse, rise then fall
+vin in 0 pwl(0 0 't0' 0 't0+ramp' 'vdd' 't0+ramp+width' 'vdd' 't0+2*ramp+width' 0)
+
+xdut {ports} {cell}
+cload out 0 'load'
+
+.save v(in) v(out) i(vin) {saves}
+
+.control
+set filetype=binary
+{points}
+quit
+.endc
+.end

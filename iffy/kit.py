@@ -1,0 +1,252 @@
+# ------------------------------------------------------------------------------
+#  kit.py    process kit paths, corner table, Liberty header
+# ------------------------------------------------------------------------------
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+
+class KitError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+#  Kits and corners
+# ------------------------------------------------------------------------------
+
+KITS = {"sky130A": "sky130_fd_sc_hd"}
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:      str
+    process:   str
+    vdd:       float
+    temp:      float
+    reference: str
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.80,  25, "tt_025C_1v80"),
+    "ss": Corner("ss", "ss", 1.60, 100, "ss_100C_1v60"),
+    "ff": Corner("ff", "ff", 1.95, -40, "ff_n40C_1v95"),
+}
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise KitError(f"unknown corner {name!r}; the corner table holds {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def kit_dir(kit="sky130A"):
+    if kit not in KITS:
+        raise KitError(f"unknown kit {kit!r}; this bench serves {', '.join(KITS)}")
+    path = pdk_root() / kit
+    if not path.is_dir():
+        raise KitError(f"kit {kit} not found at {path}")
+    return path
+
+
+def model_library(kit="sky130A"):
+    return _existing(kit_dir(kit) / "libs.tech" / "combined" / "sky130.lib.spice")
+
+
+def model_init(kit="sky130A"):
+    return _existing(kit_dir(kit) / "libs.tech" / "combined" / "spinit")
+
+
+def cell_spice(kit="sky130A"):
+    library = KITS[kit]
+    return _existing(kit_dir(kit) / "libs.ref" / library / "spice" / f"{library}.spice")
+
+
+def shipped_liberty(corner_name, kit="sky130A"):
+    library = KITS[kit]
+    reference = corner(corner_name).reference
+    return _existing(kit_dir(kit) / "libs.ref" / library / "lib" / f"{library}__{reference}.lib")
+
+
+def _existing(path):
+    if not path.is_file():
+        raise KitError(f"kit file missing: {path}")
+    return path
+
+
+# ------------------------------------------------------------------------------
+#  Liberty header
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Thresholds:
+    input_rise:  float
+    input_fall:  float
+    output_rise: float
+    output_fall: float
+    slew_low_rise:  float
+    slew_high_rise: float
+    slew_low_fall:  float
+    slew_high_fall: float
+    slew_derate: float
+
+    def full_ramp(self, slew):
+        """Rail-to-rail duration of a straight ramp whose table slew is slew."""
+        return slew * self.slew_derate / (self.slew_high_rise - self.slew_low_rise)
+
+    def table_slew(self, low_to_high):
+        """Table slew of an edge whose threshold-to-threshold time is given."""
+        return low_to_high / self.slew_derate
+
+
+HEADER_KEYS = {
+    "input_rise":     "input_threshold_pct_rise",
+    "input_fall":     "input_threshold_pct_fall",
+    "output_rise":    "output_threshold_pct_rise",
+    "output_fall":    "output_threshold_pct_fall",
+    "slew_low_rise":  "slew_lower_threshold_pct_rise",
+    "slew_high_rise": "slew_upper_threshold_pct_rise",
+    "slew_low_fall":  "slew_lower_threshold_pct_fall",
+    "slew_high_fall": "slew_upper_threshold_pct_fall",
+    "slew_derate":    "slew_derate_from_library",
+}
+
+
+def read_header(path):
+    """Library-level attributes of a Liberty file, cells left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"Liberty file missing: {path}")
+    text = path.read_text()
+
+    # The shipped files run to 13 MB, so only the text ahead of the first
+    # cell group goes through the parser.
+    start = text.find("\n    cell (")
+    if start < 0:
+        start = text.find("cell (")
+    if start < 0:
+        raise KitError(f"{path}: no cell group, so the header has no end")
+    try:
+        return parse_liberty(text[:start] + "\n}\n")
+    except Exception as error:
+        raise KitError(f"{path}: header does not parse: {error}") from error
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def units(path):
+    """Time and capacitance units of a Liberty header, in s and F."""
+    time_text = _attribute_text(path, "time_unit").strip(' :"').lower()
+    match = re.fullmatch(r"(1|10|100)([fpnum]?)s", time_text)
+    if not match:
+        raise KitError(f"{path}: time_unit {time_text!r} not understood")
+    time_unit = float(match[1]) * SCALE[match[2]]
+
+    load_text = _attribute_text(path, "capacitive_load_unit")
+    match = re.fullmatch(r'\(\s*([0-9.eE+-]+)\s*,\s*"?([fpnum]?)f"?\s*\)', load_text.strip().lower())
+    if not match:
+        raise KitError(f"{path}: capacitive_load_unit {load_text!r} not understood")
+    return time_unit, float(match[1]) * SCALE[match[2]]
+
+
+def _attribute_text(path, name):
+    for line in Path(path).open():
+        words = line.strip()
+        if words.startswith(name):
+            return words[len(name):].rstrip(" ;")
+        if words.startswith("cell ("):
+            break
+    raise KitError(f"{path}: header has no {name}")
+
+
+def thresholds(path):
+    header = read_header(path)
+    values = {}
+    for field, key in HEADER_KEYS.items():
+        value = header[key]
+        if value is None:
+            raise KitError(f"{path}: header has no {key}")
+        try:
+            values[field] = float(value)
+        except (TypeError, ValueError):
+            raise KitError(f"{path}: {key} is {value!r}, not a number") from None
+    for field, value in values.items():
+        if field != "slew_derate" and not 0.0 < value < 100.0:
+            raise KitError(f"{path}: {HEADER_KEYS[field]} = {value} lies outside 0 to 100 %")
+    if values["slew_high_rise"] - values["slew_low_rise"] != values["slew_high_fall"] - values["slew_low_fall"]:
+        raise KitError(f"{path}: rise and fall slew spans differ")
+    if values["slew_derate"] <= 0.0:
+        raise KitError(f"{path}: slew_derate_from_library must be positive")
+    return Thresholds(**{field: value / 100.0 if field != "slew_derate" else value
+                         for field, value in values.items()})
+
+
+# ------------------------------------------------------------------------------
+#  Cell views
+# ------------------------------------------------------------------------------
+
+def cell_area(cell, kit_name="sky130A"):
+    """Cell area in um2 from the SIZE line of the kit's LEF."""
+    library = KITS[kit_name]
+    lef = _existing(kit_dir(kit_name) / "libs.ref" / library / "lef" / f"{library}.lef")
+    inside = False
+    for line in lef.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["MACRO", cell]:
+            inside = True
+        elif inside and words[:1] == ["SIZE"]:
+            if len(words) < 4 or words[2] != "BY":
+                raise KitError(f"{lef}: unparsed SIZE line of {cell}: {line.strip()!r}")
+            return float(words[1]) * float(words[3])
+        elif inside and words[:1] == ["END"] and words[1:2] == [cell]:
+            break
+    raise KitError(f"{lef}: no SIZE for {cell}")
+
+
+def cell_group(corner_name, cell, kit_name="sky130A"):
+    """The parsed cell group of the shipped Liberty, for its index ranges."""
+    path = shipped_liberty(corner_name, kit_name)
+    text = path.read_text()
+    start = text.find(f'cell ("{cell}")')
+    if start < 0:
+        raise KitError(f"{path}: no cell {cell}")
+    depth = 0
+    for index in range(text.index("{", start), len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                break
+    else:
+        raise KitError(f"{path}: cell {cell} has no closing brace")
+    try:
+        return parse_liberty("library (kit) {\n" + text[start:index + 1] + "\n}\n").get_groups("cell")[0]
+    except Exception as error:
+        raise KitError(f"{path}: cell {cell} does not parse: {error}") from error
+
+
+def index_range(corner_name, cell, pin, related_pin, kit_name="sky130A"):
+    """Least and greatest slew and load indices of one kit timing arc, in s and F."""
+    group = cell_group(corner_name, cell, kit_name)
+    for pin_group in group.get_groups("pin"):
+        if pin_group.args[0] != pin:
+            continue
+        for timing in pin_group.get_groups("timing"):
+            if timing["related_pin"] != related_pin:
+                continue
+            table = timing.get_groups("cell_rise")[0]
+            slews = [float(value) for value in table.get_array("index_1").flatten()]
+            loads = [float(value) for value in table.get_array("index_2").flatten()]
+            time_unit, capacitance_unit = units(shipped_liberty(corner_name, kit_name))
+            return ((min(slews) * time_unit, max(slews) * time_unit),
+                    (min(loads) * capacitance_unit, max(loads) * capacitance_unit))
+    raise KitError(f"{cell}: no kit arc {related_pin} to {pin} at {corner_name}")

@@ -1,0 +1,105 @@
+# ------------------------------------------------------------------------------
+#  measure.py    threshold crossings, delays, slews and charge
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+SETTLE_SHARE     = 0.01
+CONVERGENCE_PCT  = 0.25
+CONVERGENCE_PS   = 0.25
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+#  Crossings
+# ------------------------------------------------------------------------------
+
+def crossings(time, signal, level, start, stop):
+    """Every crossing of level in [start, stop] as (time, rising) pairs."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("time and signal differ in length or hold under two samples")
+    if not np.all(np.isfinite(signal)):
+        raise MeasureError("signal holds a value that is not finite")
+
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    last = min(int(np.searchsorted(time, stop, side="left")), time.size - 1)
+    above = signal[first:last + 1] >= level
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]) + first:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = signal[index], signal[index + 1]
+        when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if start <= when <= stop:
+            found.append((when, bool(v1 > v0)))
+    return found
+
+
+def crossing(time, signal, level, rising, start, stop):
+    """The one crossing of level in [start, stop], which must go the given way."""
+    found = crossings(time, signal, level, start, stop)
+    way = "rising" if rising else "falling"
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} crossings of {level:.4g} V in {start:.4g} to {stop:.4g} s, "
+                           f"where exactly one {way} crossing belongs")
+    when, direction = found[0]
+    if direction != rising:
+        raise MeasureError(f"crossing of {level:.4g} V at {when:.4g} s is not {way}")
+    return when
+
+
+# ------------------------------------------------------------------------------
+#  Edges
+# ------------------------------------------------------------------------------
+
+def edge(time, signal, rising, vdd, thresholds, start, stop, delay_level=None):
+    """Delay-threshold crossing and table slew of one output edge."""
+    if rising:
+        middle = thresholds.output_rise if delay_level is None else delay_level
+        low, high = thresholds.slew_low_rise, thresholds.slew_high_rise
+    else:
+        middle = thresholds.output_fall if delay_level is None else delay_level
+        low, high = thresholds.slew_low_fall, thresholds.slew_high_fall
+
+    t_middle = crossing(time, signal, middle * vdd, rising, start, stop)
+    t_low = crossing(time, signal, low * vdd, rising, start, stop)
+    t_high = crossing(time, signal, high * vdd, rising, start, stop)
+    span = t_high - t_low if rising else t_low - t_high
+    if span <= 0.0:
+        raise MeasureError(f"slew thresholds crossed out of order at {t_low:.4g} and {t_high:.4g} s")
+    return t_middle, thresholds.table_slew(span)
+
+
+def settled(time, signal, rail, vdd, at):
+    """Whether the signal lies within 1 % of VDD of its rail at the given time."""
+    value = float(np.interp(at, time, signal))
+    return abs(value - rail) <= SETTLE_SHARE * vdd, value
+
+
+def charge(time, current, start, stop):
+    """Integral of a current over [start, stop], interpolated at both ends."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"charge window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    return float(np.trapezoid(i, t))
+
+
+# ------------------------------------------------------------------------------
+#  Time-step convergence
+# ------------------------------------------------------------------------------
+
+def convergence_limit(value):
+    return max(CONVERGENCE_PCT / 100.0 * abs(value), CONVERGENCE_PS * 1e-12)
+
+
+def converged(coarse, fine):
+    """Whether a time measured at tmax agrees with the one at tmax / 4."""
+    return abs(coarse - fine) <= convergence_limit(fine)

@@ -1,0 +1,104 @@
+# ------------------------------------------------------------------------------
+#  ngspice.py    batch ngspice runs and the worker pool
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from iffy import kit, raw
+
+FAILURE_LINES = re.compile(r"timestep too small|aborted|^\s*error\b|\berror:", re.IGNORECASE | re.MULTILINE)
+
+
+SHOWN = ("slew", "load", "state", "tree")
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass
+class Point:
+    name:   str
+    stop:   float | None
+    params: dict = field(default_factory=dict)
+
+
+def workers():
+    return int(os.environ.get("IFFY_WORKERS", len(os.sched_getaffinity(0))))
+
+
+def spiceinit():
+    # One thread a run, so a pool of runs shares the cores evenly.
+    return kit.model_init().read_text() + "set num_threads=1\n"
+
+
+def run(deck_text, run_dir, raws):
+    """Run one deck in batch mode; raws pairs each raw file name with its stop time."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice not found on PATH")
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    deck = run_dir / "deck.sp"
+    deck.write_text(deck_text)
+    (run_dir / ".spiceinit").write_text(spiceinit())
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(run_dir / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+    text = (run_dir / "ngspice.log").read_text(errors="replace")
+
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {result.returncode}")
+    failure = FAILURE_LINES.search(text)
+    if failure:
+        line = text[text.rfind("\n", 0, failure.start()) + 1:text.find("\n", failure.end())]
+        raise SimulationError(f"{deck}: ngspice log says {line.strip()!r}")
+
+    # An operating point has no time axis and comes with stop None.
+    paths = []
+    for name, stop in raws:
+        path = run_dir / name
+        try:
+            traces = raw.read(path, [] if stop is None else ["time"])
+        except raw.RawError as error:
+            raise SimulationError(f"{deck}: {error}") from error
+        if stop is not None and traces["time"][-1] < stop * (1.0 - 1e-6):
+            raise SimulationError(f"{deck}: {name} ends at {traces['time'][-1]:.4g} s, "
+                                  f"before its stop time {stop:.4g} s")
+        paths.append(path)
+    return paths
+
+
+def run_points(deck_text, run_dir, points, reduce, keep=False):
+    """Run a many-point deck and reduce each raw file to a row, deleting it."""
+    paths = run(deck_text, run_dir, [(point.name + ".raw", point.stop) for point in points])
+    rows = []
+    for point, path in zip(points, paths):
+        try:
+            rows.append(reduce(point, raw.read(path)))
+        except Exception as error:
+            where = {key: value for key, value in point.params.items() if key in SHOWN}
+            raise SimulationError(f"{Path(run_dir) / 'deck.sp'}: point {point.name} {where}: {error}") from error
+        if not keep:
+            path.unlink()
+    return rows
+
+
+def pool_map(function, jobs, count=None):
+    """Apply function to each job's arguments, one run folder a worker."""
+    jobs = list(jobs)
+    count = min(count or workers(), len(jobs)) or 1
+    if count == 1:
+        return [function(*job) for job in jobs]
+    with ProcessPoolExecutor(max_workers=count) as executor:
+        futures = [executor.submit(function, *job) for job in jobs]
+        return [future.result() for future in futures]

@@ -1,0 +1,29 @@
+# ------------------------------------------------------------------------------
+#  table.py    NLDM table lookup
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+
+class TableError(Exception):
+    pass
+
+
+def bilinear(index_1, index_2, values, x, y):
+    """Bilinear lookup as OpenSTA does it, extrapolating past the last interval."""
+    index_1 = np.asarray(index_1, dtype=float)
+    index_2 = np.asarray(index_2, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.shape != (index_1.size, index_2.size):
+        raise TableError(f"table is {values.shape}, indices are {index_1.size} by {index_2.size}")
+    if index_1.size < 2 or index_2.size < 2:
+        raise TableError("each index needs two points")
+    if np.any(np.diff(index_1) <= 0) or np.any(np.diff(index_2) <= 0):
+        raise TableError("indices must be strictly increasing")
+
+    i = int(np.clip(np.searchsorted(index_1, x, side="right") - 1, 0, index_1.size - 2))
+    j = int(np.clip(np.searchsorted(index_2, y, side="right") - 1, 0, index_2.size - 2))
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    w = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return float((1 - u) * (1 - w) * values[i, j] + u * (1 - w) * values[i + 1, j]
+                 + (1 - u) * w * values[i, j + 1] + u * w * values[i + 1, j + 1])
