@@ -37,6 +37,7 @@ signoff: lib
 	signoff run signoff/lpflow.toml
 
 check: lib
+	$(PY) -m iffy pending
 	$(PY) -m pytest -q
 	signoff run signoff/lpflow.toml
 

@@ -15,8 +15,9 @@ GRID_POINTS     = 8
 REFINE_PCT      = 2.5
 REFINE_PS       = 1.0
 REFINE_ROUNDS   = 3
+ARC_LIMIT_RATIO = 2.0
 MAX_AXIS_POINTS = 16
-STEPS_PER_EDGE  = 40
+STEPS_PER_EDGE  = 30
 SETTLE_WIDTHS   = 8
 START_TIME      = 20e-12
 CALIBRATE_WIDTH = 2e-9
@@ -152,9 +153,11 @@ def reduce_point(point, traces):
         if not ok:
             raise measure.MeasureError(f"output at {value:.4g} V at {stop:.4g} s, not within 1 % of {rail} V")
 
-        supply = sum(-measure.charge(time, traces[f"i(v{port.lower()})"], start, stop)
-                     for port in p["supplies"] if cells.RAILS[port] == "vdd")
-        energy = supply * vdd - (p["load"] * vdd ** 2 if output_rising else 0.0)
+        # Leakage is taken as the settled supply current at the end of the half.
+        powered = [traces[f"i(v{port.lower()})"] for port in p["supplies"] if cells.RAILS[port] == "vdd"]
+        supply = sum(-measure.charge(time, current, start, stop) for current in powered)
+        static = sum(-float(np.interp(stop, time, current)) for current in powered)
+        energy = (supply - static * (stop - start)) * vdd - (p["load"] * vdd ** 2 if output_rising else 0.0)
         input_charge = -measure.charge(time, traces["i(vin)"], start, stop)
 
         edge = "rise" if output_rising else "fall"
@@ -316,12 +319,15 @@ def leakage(cell_spec, corner, netlist_cell, path, run_root):
         lines += ["reset", "op", f"write {name}.raw", "destroy all"]
         points.append(ngspice.Point(name, None, {"state": state}))
 
+    # gmin sits across every junction, and at its default of 1e-12 S it carries
+    # more current than the off devices do, so leakage is taken at 1e-15 S.
+    simulator = dict(SIMULATOR, options="gmin=1e-15")
     text = deck.render(
         "cell_leakage.sp", cell=netlist_cell.name, corner=corner.name, models=kit.model_library(),
         process=corner.process, netlist=path.resolve(), temp=spice_number(corner.temp),
         vdd=spice_number(corner.vdd), state_params=params, supplies=supply_lines(netlist_cell),
         inputs=inputs, ports=" ".join(nodes), saves=supply_saves(netlist_cell) + " v(out)",
-        points="\n".join(lines), **SIMULATOR)
+        points="\n".join(lines), **simulator)
 
     def reduce(point, traces):
         current = sum(-float(traces[f"i(v{port.lower()})"][0])

@@ -47,9 +47,14 @@ def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-def kit_dir(kit="sky130A"):
+def library_name(kit="sky130A"):
     if kit not in KITS:
         raise KitError(f"unknown kit {kit!r}; this bench serves {', '.join(KITS)}")
+    return KITS[kit]
+
+
+def kit_dir(kit="sky130A"):
+    library_name(kit)
     path = pdk_root() / kit
     if not path.is_dir():
         raise KitError(f"kit {kit} not found at {path}")
@@ -65,12 +70,12 @@ def model_init(kit="sky130A"):
 
 
 def cell_spice(kit="sky130A"):
-    library = KITS[kit]
+    library = library_name(kit)
     return _existing(kit_dir(kit) / "libs.ref" / library / "spice" / f"{library}.spice")
 
 
 def shipped_liberty(corner_name, kit="sky130A"):
-    library = KITS[kit]
+    library = library_name(kit)
     reference = corner(corner_name).reference
     return _existing(kit_dir(kit) / "libs.ref" / library / "lib" / f"{library}__{reference}.lib")
 
@@ -195,7 +200,7 @@ def thresholds(path):
 
 def cell_area(cell, kit_name="sky130A"):
     """Cell area in um2 from the SIZE line of the kit's LEF."""
-    library = KITS[kit_name]
+    library = library_name(kit_name)
     lef = _existing(kit_dir(kit_name) / "libs.ref" / library / "lef" / f"{library}.lef")
     inside = False
     for line in lef.read_text().splitlines():

@@ -55,9 +55,9 @@ def extract(cell, source=None):
 
     body = []
     for number, line in enumerate(lines[start + 1:], start + 2):
-        if line.strip() == ".ends":
+        if line.split()[:1] == [".ends"]:
             break
-        if not line.strip() or line.startswith("*"):
+        if not line.strip() or line.lstrip().startswith("*"):
             continue
         if not DEVICE_LINE.match(line):
             raise NetlistError(f"{source}:{number}: unparsed line in {name}: {line.strip()!r}")

@@ -12,7 +12,11 @@ from pathlib import Path
 
 from iffy import kit, raw
 
-FAILURE_LINES = re.compile(r"timestep too small|aborted|^\s*error\b|\berror:", re.IGNORECASE | re.MULTILINE)
+# ngspice exits 0 after most of these, and goes on with the wrong circuit or
+# with the previous point's parameters.
+FAILURE_LINES = re.compile(r"timestep too small|aborted|^\s*error\b|\berror:|no such command|"
+                           r"is not a valid|ignored!|could not find|unknown (subckt|model|parameter)",
+                           re.IGNORECASE | re.MULTILINE)
 
 
 SHOWN = ("slew", "load", "state", "tree")

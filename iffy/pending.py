@@ -4,12 +4,14 @@
 
 import argparse
 import fnmatch
+import json
 import re
 import sys
 import tomllib
 from pathlib import Path
 
 ACCURACY_ROWS = ("step_bounds", "window_*", "pi_model", "driver_playback", "timed_paths", "sta_window")
+PREFIX = "sky130_fd_sc_hd__"
 ROW = re.compile(r"^(?P<key>[A-Za-z0-9_.*:/!+-]+)\s+(?P<reason>\S.*)$")
 
 
@@ -32,7 +34,8 @@ def read(path):
     return rows
 
 
-def built_rows(config):
+def load(config):
+    """A configuration with its included files, lists joined as signoff adds them up."""
     config = Path(config)
     if not config.is_file():
         raise PendingError(f"configuration missing: {config}")
@@ -40,7 +43,25 @@ def built_rows(config):
         data = tomllib.loads(config.read_text())
     except tomllib.TOMLDecodeError as error:
         raise PendingError(f"{config}: {error}") from error
+    include = data.pop("include", None)
+    for name in [include] if isinstance(include, str) else include or []:
+        for key, value in load(name).items():
+            if isinstance(value, list):
+                data[key] = value + data.get(key, [])
+            else:
+                data.setdefault(key, value)
+    return data
+
+
+def built_rows(data):
     return {row["name"] for row in data.get("spec", [])}
+
+
+def bare_corners(data, name="lpflow"):
+    """Corners that no [[corner]] entry gives a lib, each with its expected open-list key."""
+    with_lib = {corner["name"] for corner in data.get("corner", []) if corner.get("lib")}
+    names = [corner["name"] for corner in data.get("corner", [])]
+    return {f"{name}:liberty:{corner}/present" for corner in names if corner not in with_lib}
 
 
 def accuracy_gate(name):
@@ -59,14 +80,34 @@ def violations(rows, built):
     return found
 
 
+def left_out_keys(data, reports):
+    """Open-list keys of the arcs that the build left out, from each corner's report."""
+    keys = set()
+    for corner in data.get("corner", []):
+        if not corner.get("lib"):
+            continue
+        path = Path(reports) / f"characterise_{corner['name']}.json"
+        if not path.is_file():
+            raise PendingError(f"characterisation report missing: {path}")
+        try:
+            entries = json.loads(path.read_text())["left_out"]
+            keys |= {f"iffy:arc:{entry['cell'].removeprefix(PREFIX)}/{entry['arc']}/{entry['corner']}"
+                     for entry in entries}
+        except (ValueError, KeyError, TypeError) as error:
+            raise PendingError(f"{path}: unreadable report: {error!r}") from error
+    return keys
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="iffy pending")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--config", default="signoff/lpflow.toml")
+    parser.add_argument("--reports", default="build/reports")
     arguments = parser.parse_args(argv)
     try:
         rows = read(arguments.pending)
-        built = built_rows(arguments.config)
+        data = load(arguments.config)
+        dropped = left_out_keys(data, arguments.reports)
     except PendingError as error:
         print(f"pending: {error}", file=sys.stderr)
         return 1
@@ -74,8 +115,14 @@ def main(argv=None):
     print(f"open list {arguments.pending}: {len(rows)} rows")
     for key, reason in rows:
         print(f"  {key:45s} {reason}")
-    bad = violations(rows, built)
+    bad = violations(rows, built_rows(data))
     for key, _ in bad:
         print(f"pending: {key} is an accuracy gate of a built part and may not stand on the open list",
               file=sys.stderr)
-    return 1 if bad else 0
+    keys = {key for key, _ in rows}
+    unlisted = sorted(bare_corners(data) - keys)
+    for key in unlisted:
+        print(f"pending: corner {key.split(':')[2].split('/')[0]} has no lib and no row {key}", file=sys.stderr)
+    for key in sorted(dropped - keys):
+        print(f"pending: the build left out an arc with no row {key}", file=sys.stderr)
+    return 1 if bad or unlisted or dropped - keys else 0

@@ -22,6 +22,8 @@ def read(path, names=None):
         # of the file in memory, several GB for a large tree deck.
         available = {name.lower(): name for name in RawRead(str(path), traces_to_read=[], verbose=False)
                      .get_trace_names()}
+        if not available:
+            raise RawError(f"{path}: header lists no trace")
         wanted = list(available) if names is None else [name.lower() for name in names]
         missing = [key for key in wanted if key not in available]
         if missing:

@@ -1,0 +1,193 @@
+# ------------------------------------------------------------------------------
+#  test_kit.py    kit paths, corners and Liberty header tests
+# ------------------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from iffy import kit
+
+FIXTURE = Path(__file__).parent / "fixtures" / "tiny_tt.lib"
+CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+
+
+@pytest.fixture
+def fixture_kit(tmp_path, monkeypatch):
+    """A kit folder whose tt Liberty is the two-cell fixture."""
+    folder = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    folder.mkdir(parents=True)
+    shutil.copy(FIXTURE, folder / "sky130_fd_sc_hd__tt_025C_1v80.lib")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return tmp_path
+
+
+def header_variant(tmp_path, old, new):
+    text = FIXTURE.read_text()
+    assert old in text
+    path = tmp_path / "variant.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# ------------------------------------------------------------------------------
+#  Kits and corners
+# ------------------------------------------------------------------------------
+
+def test_corner_table():
+    assert kit.corner("tt").reference == "tt_025C_1v80"
+    assert kit.corner("ss").vdd < kit.corner("tt").vdd < kit.corner("ff").vdd
+    assert kit.corner("ss").temp > kit.corner("tt").temp > kit.corner("ff").temp
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(kit.KitError, match="unknown corner 'tf'"):
+        kit.corner("tf")
+    with pytest.raises(kit.KitError, match="unknown corner"):
+        kit.shipped_liberty("fs")
+
+
+def test_unknown_kit_fails_on_every_path():
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        kit.kit_dir("nokit")
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        kit.model_library("nokit")
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        kit.model_init("nokit")
+
+
+def test_unknown_kit_fails_for_library_views():
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        kit.shipped_liberty("tt", "nokit")
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        kit.cell_spice("nokit")
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        kit.cell_area(CELL, "nokit")
+
+
+def test_kit_folder_or_file_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="not found"):
+        kit.model_library()
+
+    (tmp_path / "sky130A").mkdir()
+    with pytest.raises(kit.KitError, match="kit file missing"):
+        kit.model_library()
+    with pytest.raises(kit.KitError, match="kit file missing"):
+        kit.shipped_liberty("tt")
+
+
+def test_installed_kit_files():
+    assert kit.model_library().name == "sky130.lib.spice"
+    assert kit.model_init().is_file()
+    assert kit.cell_spice().name == "sky130_fd_sc_hd.spice"
+    assert kit.cell_area(CELL) == pytest.approx(3.7536)
+
+
+# ------------------------------------------------------------------------------
+#  Liberty header
+# ------------------------------------------------------------------------------
+
+def test_shipped_tt_thresholds():
+    found = kit.thresholds(kit.shipped_liberty("tt"))
+    assert (found.input_rise, found.input_fall, found.output_rise, found.output_fall) == (0.5, 0.5, 0.5, 0.5)
+    assert (found.slew_low_rise, found.slew_high_rise) == (0.2, 0.8)
+    assert (found.slew_low_fall, found.slew_high_fall) == (0.2, 0.8)
+    assert found.slew_derate == 1.0
+    assert found.full_ramp(0.6e-9) == pytest.approx(1e-9)
+    assert kit.units(kit.shipped_liberty("tt")) == (pytest.approx(1e-9), pytest.approx(1e-12))
+
+
+def test_fixture_header_reads():
+    found = kit.thresholds(FIXTURE)
+    assert found.output_fall == 0.5
+    assert found.slew_high_fall == 0.8
+    assert kit.units(FIXTURE) == (pytest.approx(1e-9), pytest.approx(1e-12))
+
+
+def test_liberty_file_missing(tmp_path):
+    with pytest.raises(kit.KitError, match="Liberty file missing"):
+        kit.thresholds(tmp_path / "absent.lib")
+
+
+def test_header_missing_a_threshold(tmp_path):
+    path = header_variant(tmp_path, "    output_threshold_pct_rise : 50.000000000;\n", "")
+    with pytest.raises(kit.KitError, match="no output_threshold_pct_rise"):
+        kit.thresholds(path)
+
+
+@pytest.mark.parametrize("value", ["120", "100", "0"])
+def test_header_threshold_out_of_range(tmp_path, value):
+    path = header_variant(tmp_path, "input_threshold_pct_rise : 50.000000000",
+                          f"input_threshold_pct_rise : {value}")
+    with pytest.raises(kit.KitError, match="lies outside 0 to 100"):
+        kit.thresholds(path)
+
+
+def test_header_threshold_just_inside_range(tmp_path):
+    path = header_variant(tmp_path, "input_threshold_pct_rise : 50.000000000",
+                          "input_threshold_pct_rise : 99.9")
+    assert kit.thresholds(path).input_rise == pytest.approx(0.999)
+
+
+def test_header_with_unequal_slew_spans(tmp_path):
+    path = header_variant(tmp_path, "slew_upper_threshold_pct_fall :  80.00000000",
+                          "slew_upper_threshold_pct_fall :  70.00000000")
+    with pytest.raises(kit.KitError, match="spans differ"):
+        kit.thresholds(path)
+
+
+def test_header_that_does_not_parse(tmp_path):
+    path = header_variant(tmp_path, 'delay_model : "table_lookup";', 'delay_model : "table_lookup"; {{')
+    with pytest.raises(kit.KitError, match="does not parse"):
+        kit.thresholds(path)
+
+
+def test_header_with_no_cell(tmp_path):
+    path = tmp_path / "empty.lib"
+    path.write_text('library ("x") {\n    time_unit : "1ns";\n}\n')
+    with pytest.raises(kit.KitError, match="no cell group"):
+        kit.thresholds(path)
+
+
+def test_garbled_units(tmp_path):
+    path = header_variant(tmp_path, 'time_unit : "1ns"', 'time_unit : "1 fortnight"')
+    with pytest.raises(kit.KitError, match="time_unit"):
+        kit.units(path)
+    path = header_variant(tmp_path, 'capacitive_load_unit(1.0000000000, "pf")', 'capacitive_load_unit(1.0, "pv")')
+    with pytest.raises(kit.KitError, match="capacitive_load_unit"):
+        kit.units(path)
+
+
+def test_units_scale_the_index_range(fixture_kit):
+    path = kit.shipped_liberty("tt")
+    path.write_text(path.read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"')
+                    .replace('capacitive_load_unit(1.0000000000, "pf")', 'capacitive_load_unit(1.0, "ff")'))
+    (slew_low, slew_high), (load_low, load_high) = kit.index_range("tt", "sky130_fd_sc_hd__ascending", "Y", "A")
+    assert (slew_low, slew_high) == (pytest.approx(0.01e-12), pytest.approx(1.5e-12))
+    assert (load_low, load_high) == (pytest.approx(0.0005e-15), pytest.approx(0.19e-15))
+
+
+# ------------------------------------------------------------------------------
+#  Index ranges
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__ascending", "sky130_fd_sc_hd__descending"])
+def test_index_range_picks_least_and_greatest(fixture_kit, cell):
+    (slew_low, slew_high), (load_low, load_high) = kit.index_range("tt", cell, "Y", "A")
+    assert (slew_low, slew_high) == (pytest.approx(0.01e-9), pytest.approx(1.5e-9))
+    assert (load_low, load_high) == (pytest.approx(0.0005e-12), pytest.approx(0.19e-12))
+
+
+def test_index_range_of_the_shipped_cell():
+    (slew_low, slew_high), (load_low, load_high) = kit.index_range("tt", CELL, "Y", "A")
+    assert (slew_low, slew_high) == (pytest.approx(0.01e-9), pytest.approx(1.5e-9))
+    assert (load_low, load_high) == (pytest.approx(0.0005e-12), pytest.approx(0.191355e-12))
+
+
+def test_index_range_of_a_missing_cell_or_arc(fixture_kit):
+    with pytest.raises(kit.KitError, match="no cell"):
+        kit.index_range("tt", "sky130_fd_sc_hd__absent", "Y", "A")
+    with pytest.raises(kit.KitError, match="no kit arc B to Y"):
+        kit.index_range("tt", "sky130_fd_sc_hd__ascending", "Y", "B")

@@ -1,0 +1,185 @@
+# ------------------------------------------------------------------------------
+#  test_ngspice.py    batch runs, failure detection and raw reading
+# ------------------------------------------------------------------------------
+
+import re
+import shutil
+
+import numpy as np
+import pytest
+
+from iffy import kit, ngspice, raw
+
+LADDER = """\
+v1 in 0 pwl(0 0 1n 1)
+r1 in mid 1k
+c1 mid 0 1p
+r2 mid out 1k
+c2 out 0 1p
+"""
+
+
+def deck(title, circuit=LADDER, commands="tran 10p 5n\nwrite rc.raw"):
+    return f"* {title}\n{circuit}.control\nset filetype=binary\n{commands}\nquit\n.endc\n.end\n"
+
+
+@pytest.fixture(scope="module")
+def ladder_raw(tmp_path_factory):
+    """One good RC ladder run, kept for the reader tests."""
+    folder = tmp_path_factory.mktemp("ladder")
+    return ngspice.run(deck("rc ladder"), folder / "run", [("rc.raw", 5e-9)])[0]
+
+
+# ------------------------------------------------------------------------------
+#  Good runs
+# ------------------------------------------------------------------------------
+
+def test_good_run_writes_its_raw_file(ladder_raw):
+    assert ladder_raw.name == "rc.raw"
+    init = (ladder_raw.parent / ".spiceinit").read_text()
+    assert init.startswith(kit.model_init().read_text())
+    assert init.rstrip().endswith("set num_threads=1")
+
+
+def test_reader_returns_lower_case_traces(ladder_raw):
+    traces = raw.read(ladder_raw)
+    assert set(traces) == {"time", "v(in)", "v(mid)", "v(out)", "i(v1)"}
+    assert traces["time"][-1] == pytest.approx(5e-9)
+    assert traces["v(in)"][-1] == pytest.approx(1.0)
+    assert 0.0 < traces["v(out)"][-1] < traces["v(mid)"][-1] < 1.0
+
+
+def test_reader_takes_named_traces_in_any_case(ladder_raw):
+    assert set(raw.read(ladder_raw, ["TIME", "V(Out)"])) == {"time", "v(out)"}
+
+
+def test_operating_point_needs_no_time_axis(tmp_path):
+    text = deck("rc operating point", "v1 in 0 1\nr1 in out 1k\nr2 out 0 1k\n", "op\nwrite op.raw")
+    path = ngspice.run(text, tmp_path / "run", [("op.raw", None)])[0]
+    assert raw.read(path, ["v(out)"])["v(out)"][0] == pytest.approx(0.5)
+
+
+# ------------------------------------------------------------------------------
+#  Broken raw files
+# ------------------------------------------------------------------------------
+
+def test_missing_raw_file(tmp_path):
+    with pytest.raises(raw.RawError, match="raw file missing"):
+        raw.read(tmp_path / "absent.raw")
+
+
+def test_raw_file_missing_a_trace(ladder_raw):
+    with pytest.raises(raw.RawError, match=r"no trace v\(nowhere\)"):
+        raw.read(ladder_raw, ["time", "v(nowhere)"])
+
+
+def test_raw_file_cut_in_its_data(ladder_raw, tmp_path):
+    data = ladder_raw.read_bytes()
+    path = tmp_path / "cut.raw"
+    path.write_bytes(data[:len(data) - 5])
+    with pytest.raises(raw.RawError, match="unreadable"):
+        raw.read(path)
+
+
+def test_raw_file_cut_in_its_header(ladder_raw, tmp_path):
+    data = ladder_raw.read_bytes()
+    path = tmp_path / "cut.raw"
+    path.write_bytes(data[:data.index(b"Variables:")])
+    with pytest.raises(raw.RawError):
+        raw.read(path)
+
+
+def test_raw_file_with_time_going_back(ladder_raw, tmp_path):
+    data = bytearray(ladder_raw.read_bytes())
+    header = data.index(b"Binary:\n") + len(b"Binary:\n")
+    variables = int(re.search(rb"No\. Variables:\s*(\d+)", data)[1])
+
+    # the second point's time, a double, is set back before the first
+    offset = header + variables * 8
+    data[offset:offset + 8] = np.float64(-1.0).tobytes()
+    path = tmp_path / "back.raw"
+    path.write_bytes(bytes(data))
+    with pytest.raises(raw.RawError, match="not strictly increasing"):
+        raw.read(path)
+
+
+# ------------------------------------------------------------------------------
+#  Failed runs
+# ------------------------------------------------------------------------------
+
+def test_run_that_cannot_converge(tmp_path):
+    circuit = "v1 in 0 1\nv2 in 0 2\nr1 in out 1k\nc1 out 0 1p\n"
+    with pytest.raises(ngspice.SimulationError, match="timestep too small"):
+        ngspice.run(deck("two sources in parallel", circuit), tmp_path / "run", [("rc.raw", 5e-9)])
+
+
+def test_run_with_a_missing_include(tmp_path):
+    circuit = '.include "/nonexistent/cells.sp"\n' + LADDER
+    with pytest.raises(ngspice.SimulationError, match="exited with 1"):
+        ngspice.run(deck("missing include", circuit), tmp_path / "run", [("rc.raw", 5e-9)])
+
+
+def test_run_with_an_unknown_control_command(tmp_path):
+    circuit = ".param rval=1k\nv1 in 0 pwl(0 0 1n 1)\nr1 in out 'rval'\nc1 out 0 1p\n"
+    commands = "alterparm rval=2k\nreset\ntran 10p 5n\nwrite rc.raw"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck("misspelt alterparam", circuit, commands), tmp_path / "run", [("rc.raw", 5e-9)])
+
+
+def test_run_with_an_element_line_ngspice_drops(tmp_path):
+    circuit = LADDER.replace("r2 mid out 1k", "r2 mid out")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck("resistor without a value", circuit), tmp_path / "run", [("rc.raw", 5e-9)])
+
+
+def test_run_that_writes_no_raw_file(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="raw file missing"):
+        ngspice.run(deck("no write", commands="tran 10p 5n"), tmp_path / "run", [("rc.raw", 5e-9)])
+
+
+def test_raw_file_ending_before_its_stop_time(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="before its stop time"):
+        ngspice.run(deck("short run"), tmp_path / "run", [("rc.raw", 5.01e-9)])
+
+
+def test_raw_file_ending_just_at_its_stop_time(tmp_path):
+    assert ngspice.run(deck("exact run"), tmp_path / "run", [("rc.raw", 5e-9)])
+
+
+def test_missing_simulator(tmp_path, monkeypatch):
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(ngspice.SimulationError, match="ngspice not found"):
+        ngspice.run(deck("no simulator"), tmp_path / "run", [("rc.raw", 5e-9)])
+
+
+# ------------------------------------------------------------------------------
+#  Many-point runs
+# ------------------------------------------------------------------------------
+
+def final_output(point, traces):
+    return traces["v(out)"][-1]
+
+
+def test_run_points_reduces_and_deletes(tmp_path):
+    points = [ngspice.Point("rc", 5e-9, {"load": 1e-12})]
+    rows = ngspice.run_points(deck("rc ladder"), tmp_path / "run", points, final_output)
+    assert 0.0 < rows[0] < 1.0
+    assert not (tmp_path / "run" / "rc.raw").exists()
+
+    ngspice.run_points(deck("rc ladder"), tmp_path / "run", points, final_output, keep=True)
+    assert (tmp_path / "run" / "rc.raw").exists()
+
+
+def test_run_points_names_the_failing_point(tmp_path):
+    def reject(point, traces):
+        raise ValueError("output never settled")
+
+    points = [ngspice.Point("rc", 5e-9, {"slew": 1e-10, "load": 1e-12, "tmax": 1e-12})]
+    with pytest.raises(ngspice.SimulationError, match=r"deck\.sp: point rc \{'slew': 1e-10, 'load': 1e-12\}: "
+                                                      r"output never settled"):
+        ngspice.run_points(deck("rc ladder"), tmp_path / "run", points, reject)
+
+
+def test_pool_keeps_job_order():
+    assert ngspice.pool_map(abs, [(-3,), (1,), (-2,)], count=2) == [3, 1, 2]
+    assert ngspice.pool_map(abs, [(-3,), (1,)], count=1) == [3, 1]
