@@ -63,18 +63,23 @@ built, and plants each `[[fault]]`. Only a run whose last line is
 SIGNOFF PASS is signed off.
 
 Open items stand in signoff/pending, one row each with its reason. No release
-is cut while the list holds a row. CI fails when the list holds a row for an
+is cut while the list holds a row. Note that signoff only notes a corner that
+has no lib once a `[[spec]]` row is configured, so its verdict does not show
+the missing ss and ff corners. Their rows start with 'tool:', and
+`python -m iffy pending` fails when a corner has neither a lib nor a row. CI fails when the list holds a row for an
 accuracy gate of a built part, or when a corner without a lib has no row.
 
 ## 4. Figures
 
-The figures below come from the runs named with them.
+The figures below come from one `signoff run signoff/lpflow.toml` on commit
+5af14dc, run on 2026-12-19, apart from the two-tmax figure, which
+`python -m iffy steps` printed in the same run of the budget (reports/budget.md).
 
-| figure                                          | value     | limit  | run                                       |
-|-------------------------------------------------|-----------|--------|-------------------------------------------|
-| step bench, worst sample outside the bounds     | 0.0023 %  | 0.5 %  | `signoff run`, step_bounds row            |
-| step bench, two-tmax change of a sink crossing  | 0.0010 ps | 0.25 ps| `python -m iffy steps`                    |
-| kit median error of delays and slews, tt, plain | 11.38 %   | 25 %   | `signoff run`, reference item tt/plain    |
+| figure                                          | value     | limit   | item                      |
+|-------------------------------------------------|-----------|---------|---------------------------|
+| step bench, worst sample outside the bounds     | 0.0023 %  | 0.5 %   | spec row step_bounds      |
+| step bench, two-tmax change of a sink crossing  | 0.0010 ps | 0.25 ps | `python -m iffy steps`    |
+| kit median error of delays and slews, tt, plain | 11.38 %   | 25 %    | reference item tt/plain   |
 
 Only lpflow_clkinvkapwr_1 is characterised so far, and only at tt. The other
 cells and corners, and the parts not built yet, are rows of signoff/pending.
