@@ -9,10 +9,10 @@ Design review
 1. Plan findings
 ================
 
-The plan was reviewed before any design work by reviewers who had only the
-requirements and the plan. Each finding below came with a failing case. The
-last column names the test or run that covers it now, or the open-list row
-that stands for it while its part is not built.
+The findings below came from a reading of the plan against the requirements
+before design work, each with a failing case. The last column names the test
+or run that covers it now, or the open-list row that stands for it while its
+part is not built.
 
 ==== ================================================ ======== ========================================================= ==============================================================
 #    failing case                                     severity fix                                                       covered by
