@@ -10,8 +10,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+from iffy import netlist
+
 ACCURACY_ROWS = ("step_bounds", "window_*", "pi_model", "driver_playback", "timed_paths", "sta_window")
-PREFIX = "sky130_fd_sc_hd__"
 ROW = re.compile(r"^(?P<key>[A-Za-z0-9_.*:/!+-]+)\s+(?P<reason>\S.*)$")
 
 
@@ -91,7 +92,7 @@ def left_out_keys(data, reports):
             raise PendingError(f"characterisation report missing: {path}")
         try:
             entries = json.loads(path.read_text())["left_out"]
-            keys |= {f"iffy:arc:{entry['cell'].removeprefix(PREFIX)}/{entry['arc']}/{entry['corner']}"
+            keys |= {f"iffy:arc:{entry['cell'].removeprefix(netlist.PREFIX)}/{entry['arc']}/{entry['corner']}"
                      for entry in entries}
         except (ValueError, KeyError, TypeError) as error:
             raise PendingError(f"{path}: unreadable report: {error!r}") from error

@@ -48,22 +48,17 @@ def test_unknown_corner_fails():
         kit.shipped_liberty("fs")
 
 
-def test_unknown_kit_fails_on_every_path():
+@pytest.mark.parametrize("view", [
+    lambda: kit.kit_dir("nokit"),
+    lambda: kit.model_library("nokit"),
+    lambda: kit.model_init("nokit"),
+    lambda: kit.shipped_liberty("tt", "nokit"),
+    lambda: kit.cell_spice("nokit"),
+    lambda: kit.cell_area(CELL, "nokit"),
+], ids=["kit_dir", "model_library", "model_init", "shipped_liberty", "cell_spice", "cell_area"])
+def test_unknown_kit_fails_on_every_path(view):
     with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
-        kit.kit_dir("nokit")
-    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
-        kit.model_library("nokit")
-    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
-        kit.model_init("nokit")
-
-
-def test_unknown_kit_fails_for_library_views():
-    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
-        kit.shipped_liberty("tt", "nokit")
-    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
-        kit.cell_spice("nokit")
-    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
-        kit.cell_area(CELL, "nokit")
+        view()
 
 
 def test_kit_folder_or_file_missing(tmp_path, monkeypatch):
