@@ -5,7 +5,7 @@
 PYTHON  ?= /usr/bin/python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
-CORNERS := tt
+CORNERS := tt ss ff
 
 .PHONY: venv lib check test signoff pending clean
 
@@ -21,7 +21,7 @@ $(VENV)/.installed: requirements.txt
 # ------------------------------------------------------------------------------
 
 lib: venv
-	for corner in $(CORNERS); do $(PY) -m iffy lib --corner $$corner || exit 1; done
+	$(PY) -m iffy lib $(addprefix --corner ,$(CORNERS))
 
 # ------------------------------------------------------------------------------
 #  Tests and sign-off

@@ -45,10 +45,23 @@ Each arc starts on 8 slews and 8 loads, geometric between the least and the
 greatest index of the kit's table for the same arc and corner. The centre of
 every grid cell is simulated as well and compared with bilinear interpolation
 of its four corners. Where a centre differs by more than half the arc limit
-(2.5 % or 1 ps, whichever is larger) on any of the four tables, the cell's
-centre slew and load join the grid as a new row and column, for at most three
-rounds and 16 points an axis. An arc whose worst centre still misses twice
-that allowance is left out of the library and listed in signoff/pending.
+(2.5 % or 1 ps, whichever is larger) on any of the four tables, the grid is
+split through that centre along the axis whose curvature causes the miss.
+
+The curvature along each axis is estimated from the second differences of the
+grid values beside the cell, which cost no simulation. Linear lookup along an
+axis errs by h\ :sup:`2` f'' / 8 at the middle of an interval of width h, so
+each axis gets an estimate of its share of the miss. The axis with the greater
+estimate is split, and the other one too when its own estimate is past half
+the arc limit. Splitting both axes of every failing cell, as the first builds
+did, gave the sink inverters grids of 13 by 15 points whose last round still
+missed, because most of the new rows and columns went where only one axis was
+curved.
+
+Refinement runs for at most six rounds and 20 points an axis. When a round's
+splits would pass 20 points, the cells with the worst centres are split first.
+An arc whose worst centre still misses twice that allowance is left out of the
+library and listed in signoff/pending.
 
 2.2 Stimulus
 ------------
@@ -70,8 +83,13 @@ step  event                                                       measured
 5     SLEEP_B rises                                               Q fall, window 3
 ===== =========================================================== =================
 
+Only the two rising edges of SLEEP_B take the point's ramp. The closing edges
+and the moves of D take 50 ps ramps, because at the slow end of the grid four
+more ramps of 2.5 ns at the time step of Q's fast edges cost more than the
+rest of the point.
+
 Every quiet interval, counted from the end of an input ramp, is one settle
-allowance long: eight times the slower expected output transition plus 20 ps.
+allowance long (section 2.4).
 
 2.3 Measurement
 ---------------
@@ -98,13 +116,39 @@ grid's centre.
 2.4 Time step
 -------------
 
-Four long points at the corners of the grid calibrate the faster and the
-slower output transition and the supply's settling time. At each point tmax
-is the faster transition, interpolated bilinearly, over 30, and the settle
-allowance uses the slower one or 1.5 times the settling time, whichever is
-longer. The four table corners and the first grid's centre are simulated
-again at tmax / 4, and every delay and slew must agree within 0.25 % or
-0.25 ps, whichever is larger, or the build stops.
+Four long points at the corners of the grid calibrate the faster output
+transition and the settling time. The settling time of a point is the latest
+of four moments after the end of its input ramp: the output entering 0.5 % of
+VDD of its rail, and the supply current settling, on each edge. It is never
+less than the slower output transition. Both figures are interpolated
+bilinearly between the four corners. At each point tmax is the faster
+transition over 30, and the settle allowance is 1.5 times the settling time
+plus 20 ps. Settling can grow faster than the interpolation between the
+corners inside the grid, as for isobufsrc_4 SLEEP to X at ss at 0.85 ns and
+0.5 fF. A point whose output or supply has not settled at the end of a window
+is therefore simulated again with its settling time doubled, at most three
+times, and fails after that. The build report counts such points for every
+arc (``stretched`` in build/reports/characterise_CORNER.json).
+
+The first builds sized the allowance as eight slower transitions, and
+counted the supply's settling from the start of the input ramp. At the slow
+end of the grid a 2.5 ns ramp then went into every quiet interval again, and
+points at the slow end of the grid took several times the steps they needed.
+
+The four table corners and the first grid's centre are simulated again at
+tmax / 4, and every delay and slew must agree within 0.25 % or 0.25 ps,
+whichever is larger, or the build stops.
+
+2.5 Sessions
+------------
+
+Loading the combined sky130 model library takes several seconds of every
+ngspice process. Each arc therefore runs in one ngspice session in pipe mode
+(``ngspice -p``), which loads the deck once and takes every round's points as
+a batch of ``alterparam``, ``reset``, ``tran`` and ``write`` commands on its
+input. A batch ends with an echoed mark, and the output up to the mark is
+searched for the same failure lines as a batch run's log. The latch's
+constraint search keeps one session a worker for all its steps.
 
 3. Leakage
 ==========

@@ -23,8 +23,8 @@ R1   Output crosses 50 % before its input (inv_4,     serious  Crossings are sea
 R2   Gate-drain overlap lifts the output 40 to 50 mV  serious  The cell-driven window is judged on crossing times, and    ``iffy:part:window``
      past the rail, so a per-sample 0.5 % window               the overshoot is its own figure. Every-sample
      fails on clean runs                                       containment stays for step-driven linear trees.
-R3   Build over 200 CPU minutes, past 60 minutes on   serious  Full pulses, many points a process, rounds merged into    ``reports/budget.md``
-     two cores                                                 one ngspice process each, benches run once.
+R3   Build over 200 CPU minutes, past 60 minutes on   serious  Full pulses, many points a process, one ngspice session   ``reports/budget.md``
+     two cores                                                 an arc, benches run once.
 R4   The pfet-length patch has nothing to patch in    serious  ``iffy.netlist`` writes each cell into build/netlists,    ``[[fault]] clkinv_pfet_length`` (fails ``arcs``); its drift
      the kit's SPICE                                           and the patch doubles l of X0 and X2 there.               and window catch is ``iffy:fault:clkinv_pfet_length_window``
 R5   raw_fall_for_rise crashes instead of failing     serious  Every input is a full pulse, so the patched code returns  ``[[fault]] raw_fall_for_rise`` (fails ``arcs``); its window
@@ -44,7 +44,7 @@ M2   Drift windows taken from tt flag every ss sample minor    Each corner's win
 M3   A 3-node tree cannot hold eight leaf sinks       minor    Sinks never exceed the tree's leaves.                     ``test_tree.py`` (3-node cases of every set)
 M4   Latch searches may never bracket, and a 10 %-of- minor    Pass is Q at the expected rail within 10 % of the         ``test_constraint.py``: ``test_search_that_never_brackets_names_its_deck``,
      rail pass converges on the metastable point               unconstrained delay; the window doubles six times, then   ``test_search_doubles_its_window_and_counts_it``, ``test_setup_delay_limit``;
-                                                               the search fails with its deck.                           the ss constraints come with the ss corner (``lpflow:liberty:ss/present``)
+                                                               the search fails with its deck.                           the latch constraints of every corner in each build (``reports/budget.md``)
 M5   Latch start-up state is arbitrary                minor    Each latch deck opens the latch, sets D and closes it     ``test_constraint.py::test_layout_places_the_edges``;
                                                                before it measures.                                       ``test_characterise.py::test_load_deck_moves_the_latch_data_while_closed``
 M6   A failed transient in a ``.control`` loop need   minor    A point fails on an error line, "timestep too small" or   ``test_ngspice.py``
@@ -93,9 +93,9 @@ B2   Leakage at ngspice's default gmin of 1e-12 S is  The leakage deck runs at g
 B3   signoff runs a ``no_corners`` command once for   The step bench works in ``$SIGNOFF_DIR`` when it is set.  ``step_bounds`` row
      each corner, side by side, so a fixed run
      folder is shared by three runs
-B4   With a ``[[spec]]`` row configured, signoff only The rows ``lpflow:liberty:ss/present`` and ``ff/present`` ``iffy pending`` in .ci/run
-     notes a corner that has no lib                   stay as ``tool:`` rows, and ``iffy pending`` fails CI
-                                                      when such a corner has no row.
+B4   With a ``[[spec]]`` row configured, signoff only ``iffy pending`` fails CI when a corner has neither a lib ``test_pending.py``; ``iffy pending`` in .ci/run
+     notes a corner that has no lib                   nor a row. All three corners have their lib since the ss
+                                                      and ff builds.
 B5   tmax from the slower output edge: isobufsrc_4    tmax comes from the faster of the two output transitions  the two-tmax check of every table; ``test_make_point``
      A to X at 1.5 ns and 255 fF moved its fall slew  and the settling time from the slower, each calibrated at
      by 7.8 times the allowance between tmax and      the four corners of the grid.
@@ -117,5 +117,21 @@ B10  abc maps the isolation cells as plain gates:     None in the library, whose
      ``sleep`` drives pin A of an inputiso1p_1 in an  equal; a flow must keep these cells dont_use for logic    (strict xfail), open-list row ``iffy:miss:yosys_isolation_pins``
      OR chain of iso_ctrl, where its SLEEP pin        or place them from its power intent.
      belongs
-
+B11  The settle allowance of eight slower transitions The settling time is counted from the end of the input    ``test_characterise.py``:
+     counted the supply's settling from the start of  ramp, as the latest of the output entering 0.5 % of its   ``test_calibration_waits_for_the_latest_settling``,
+     the input ramp, so at the slow end of the grid   rail and the supply settling on either edge, and the      ``test_calibration_doubles_the_window_of_each_corner_alone``,
+     every quiet interval held a 2.5 ns ramp again;   allowance is 1.5 times it. The latch's closing edges and  ``test_enable_windows_close_and_move_the_data_on_short_ramps``;
+     the tt build took 41 CPU minutes and three       data moves take 50 ps ramps.                              the settle check of every point; ``reports/budget.md``
+     corners would have taken about 97 minutes on two
+     cores
+B12  Splitting both axes of every failing cell        Each failing cell is split along the axis whose           ``test_characterise.py``:
+     stopped the sink inverters at 13 by 15 points:   curvature, from the grid's second differences, causes the ``test_split_axes_follows_the_curvature``,
+     an ff build of commit 5e249b1 left out inv_1,    miss, for six rounds and 20 points an axis, the worst     ``test_curvature_ratio_at_the_edge_of_the_axis``,
+     inv_2, inv_4 and isobufsrc_4 SLEEP to X, whose   cells first.                                              ``test_refinement_takes_the_worst_cell_first_at_the_axis_limit``;
+     worst centres lay 2.07 to 2.37 times half the                                                              the worst centre of every arc in build/reports
+     limit
+B13  Every round of an arc and every step of the      One ngspice session in pipe mode an arc, and one a worker ``test_ngspice.py``:
+     constraint search started ngspice again and      for the constraint search, takes each round as a batch of ``test_session_keeps_its_circuit_between_batches``,
+     loaded the combined model library                commands.                                                 ``test_session_matches_a_batch_run`` and the failure cases of
+                                                                                                                a session
 ==== ================================================ ========================================================= ==============================================================

@@ -14,14 +14,18 @@ from iffy.deck import spice_number
 GRID_POINTS       = 8
 REFINE_PCT        = 2.5
 REFINE_PS         = 1.0
-REFINE_ROUNDS     = 3
+REFINE_ROUNDS     = 6
 ARC_LIMIT_RATIO   = 2.0
-MAX_AXIS_POINTS   = 16
+MAX_AXIS_POINTS   = 20
 STEPS_PER_EDGE    = 30
 SETTLE_WIDTHS     = 8
+OUTPUT_SETTLE     = 0.005
+SET_RAMP          = 50e-12
 START_TIME        = 20e-12
 CALIBRATE_WIDTH   = 2e-9
 CALIBRATE_TRIES   = 6
+CALIBRATE_STEPS   = 6000
+SETTLE_STRETCHES  = 3
 SIMULATOR         = {"method": "gear", "reltol": "1e-4", "options": ""}
 LATCH_STATE_SHARE = 0.1
 LATCH_SETTLE      = 20e-9
@@ -30,6 +34,7 @@ SETTLE_MARGIN     = 1.5
 SUPPLY_FLOOR      = 1e-17
 QUANTITIES        = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 RAIL              = {0: "0", 1: "'vdd'"}
+PLACEHOLDER       = {"ramp": 1e-10, "width": 1e-9, "load": 1e-15}
 
 
 class CharacteriseError(Exception):
@@ -72,6 +77,7 @@ class ArcResult:
     midpoint_checked: int = 0
     convergence: list = field(default_factory=list)
     state:    tuple = ()
+    stretched: int = 0
 
     def values(self, quantity):
         return np.array([[self.rows[(s, l)][quantity] for l in self.loads] for s in self.slews])
@@ -111,9 +117,11 @@ def pwl(points):
 
 # Enable stimulus: the latch opens at 0 s with the data pin low, closes, the
 # data pin rises, the enable rises (output rises), the latch closes again,
-# the data pin falls, and the enable rises once more (output falls). Every
-# quiet interval is one width long.
-ENABLE_RISES = ("t0+2*ramp+2*width", "t0+5*ramp+5*width")
+# the data pin falls, and the enable rises once more (output falls). Only the
+# two enable rises take the point's ramp; the closing edges and the data moves
+# take SET_RAMP, which keeps the time step from crawling over four more long
+# ramps. Every quiet interval is one width long.
+ENABLE_RISES = ("t0+2*edge+2*width", "t0+4*edge+5*width+ramp")
 
 
 def input_lines(setup):
@@ -125,13 +133,13 @@ def input_lines(setup):
     else:
         first, second = ENABLE_RISES
         lines.append("vin in 0 " + pwl([
-            (0, "'vdd'"), ("'t0'", "'vdd'"), ("'t0+ramp'", 0),
+            (0, "'vdd'"), ("'t0'", "'vdd'"), ("'t0+edge'", 0),
             (f"'{first}'", 0), (f"'{first}+ramp'", "'vdd'"), (f"'{first}+ramp+width'", "'vdd'"),
-            (f"'{first}+2*ramp+width'", 0), (f"'{second}'", 0), (f"'{second}+ramp'", "'vdd'")]))
+            (f"'{first}+ramp+width+edge'", 0), (f"'{second}'", 0), (f"'{second}+ramp'", "'vdd'")]))
         data = setup.arc.data.lower()
         lines.append(f"vside_{data} side_{data} 0 " + pwl([
-            (0, 0), ("'t0+ramp+width'", 0), ("'t0+2*ramp+width'", "'vdd'"),
-            ("'t0+4*ramp+4*width'", "'vdd'"), ("'t0+5*ramp+4*width'", 0)]))
+            (0, 0), ("'t0+edge+width'", 0), ("'t0+2*edge+width'", "'vdd'"),
+            (f"'{first}+ramp+2*width+edge'", "'vdd'"), (f"'{first}+ramp+2*width+2*edge'", 0)]))
     for pin, level in setup.side:
         lines.append(f"vside_{pin.lower()} side_{pin.lower()} 0 {RAIL[level]}")
     return "\n".join(lines)
@@ -155,49 +163,77 @@ def control_block(points):
                      f"{spice_number(point.params['tmax'])}")
         lines.append(f"write {point.name}.raw")
         lines.append("destroy all")
-    return "\n".join(lines)
+    return lines
 
 
-def load_deck(setup, points):
-    first = points[0].params
+def load_deck(setup):
+    """The arc's deck for a session; ramp, width and load are set again by every point."""
     return deck.render(
         "cell_load.sp",
         cell=setup.netlist.name, related=setup.arc.related, output=setup.arc.output,
         corner=setup.corner.name, models=kit.model_library(), process=setup.corner.process,
         netlist=setup.path.resolve(), temp=spice_number(setup.corner.temp),
-        vdd=spice_number(setup.corner.vdd), t0=spice_number(START_TIME),
-        ramp=spice_number(first["ramp"]), width=spice_number(first["width"]),
-        load=spice_number(first["load"]), supplies=supply_lines(setup.netlist),
+        vdd=spice_number(setup.corner.vdd), t0=spice_number(START_TIME), edge=spice_number(SET_RAMP),
+        ramp=spice_number(PLACEHOLDER["ramp"]), width=spice_number(PLACEHOLDER["width"]),
+        load=spice_number(PLACEHOLDER["load"]), supplies=supply_lines(setup.netlist),
         inputs=input_lines(setup),
         ports=port_nodes(setup.netlist, setup.arc.related, setup.arc.output, driven_pins(setup)),
-        saves=supply_saves(setup.netlist), points=control_block(points), **SIMULATOR)
+        saves=supply_saves(setup.netlist), **SIMULATOR)
+
+
+def state_tag(side):
+    return "_".join(f"{pin.lower()}{level}" for pin, level in side) or "alone"
+
+
+class Sessions:
+    """The ngspice sessions of one arc, one for each side state it simulates."""
+
+    def __init__(self):
+        self.open = {}
+        self.stretched = 0
+
+    def get(self, setup):
+        if setup.side not in self.open:
+            run_dir = setup.run_root / f"{setup.netlist.name}.{setup.arc.name}.{state_tag(setup.side)}"
+            self.open[setup.side] = ngspice.Session(load_deck(setup), run_dir)
+        return self.open[setup.side]
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        codes = {session.deck: session.close() for session in self.open.values()}
+        failed = [f"{deck} ({code})" for deck, code in codes.items() if code != 0]
+        if kind is None and failed:
+            raise ngspice.SimulationError(f"ngspice exited with an error: {', '.join(failed)}")
 
 
 # ------------------------------------------------------------------------------
 #  Points
 # ------------------------------------------------------------------------------
 
-def windows(stimulus, ramp, width, first_rising):
+def windows(stimulus, ramp, width, first_rising, edge=None):
     """Measurement windows of one point, each ending where the output must have settled."""
+    edge = SET_RAMP if edge is None else edge
     if stimulus == "pulse":
         middle = START_TIME + ramp + width
         stop = START_TIME + 2.0 * (ramp + width)
         return [Window(START_TIME, middle, True, first_rising),
                 Window(middle, stop, False, not first_rising)]
     if stimulus == "enable":
-        first = START_TIME + 2.0 * ramp + 2.0 * width
-        second = START_TIME + 5.0 * ramp + 5.0 * width
+        first = START_TIME + 2.0 * edge + 2.0 * width
+        second = first + ramp + 3.0 * width + 2.0 * edge
         return [Window(first, first + ramp + width, True, True),
                 Window(first + ramp + width, second, False, True, moves=False),
                 Window(second, second + ramp + width, True, False)]
     raise CharacteriseError(f"unknown stimulus {stimulus!r}")
 
 
-def make_point(setup, name, slew, load, transitions, tmax_divisor=1.0):
-    """One point; transitions holds the expected faster and slower output transition."""
-    fast, slow = transitions
+def make_point(setup, name, slew, load, expected, tmax_divisor=1.0):
+    """One point; expected holds the faster output transition and the settling time after a ramp."""
+    fast, settle = expected
     ramp = setup.threshold.full_ramp(slew)
-    width = SETTLE_WIDTHS * slow + START_TIME
+    width = SETTLE_MARGIN * settle + START_TIME
     tmax = fast / STEPS_PER_EDGE / tmax_divisor
     first_rising = setup.arc.sense == "positive_unate"
     parts = windows(setup.arc.stimulus, ramp, width, first_rising)
@@ -237,6 +273,7 @@ def reduce_point(point, traces):
             continue
 
         t_out, slew = measure.edge(time, vout, window.output_high, vdd, threshold, start, stop)
+        late = measure.crossings(time, np.abs(vout - rail), OUTPUT_SETTLE * vdd, start, stop)
 
         # Leakage is taken as the settled supply current at the end of the window.
         supply = sum(-measure.charge(time, current, start, stop) for current in powered)
@@ -248,6 +285,7 @@ def reduce_point(point, traces):
         row[f"cell_{edge}"] = t_out - t_in
         row[f"{edge}_transition"] = slew
         row[f"{edge}_energy"] = energy
+        row[f"{edge}_output_settle"] = late[-1][0] - start if late else 0.0
         switched[edge] = (start, stop, dynamic)
 
     # Internal nodes can draw supply current long after the output has settled,
@@ -278,56 +316,115 @@ def supply_settle(time, supply, start, stop, limit):
     return float(time[inside][np.flatnonzero(late)[-1]] - start)
 
 
-def simulate(setup, specs, estimate, tag):
-    """One ngspice process for a list of (slew, load, tmax divisor); rows by that triple."""
+@dataclass(frozen=True)
+class Unsettled:
+    reason: str
+
+
+def reduce_settled(point, traces):
+    """reduce_point, with a point whose window ends before the output or the supply has settled
+    kept as Unsettled."""
+    try:
+        return reduce_point(point, traces)
+    except measure.MeasureError as error:
+        if "not within 1 %" in str(error) or "has not settled" in str(error):
+            return Unsettled(str(error))
+        raise
+
+
+def simulate(setup, specs, estimate, tag, sessions=None, stretches=SETTLE_STRETCHES):
+    """One batch of (slew, load, tmax divisor) points in the arc's session; rows by that triple.
+
+    The settling time is interpolated between four calibrated corners, so a
+    point inside the grid may need more. Such a point is simulated again with
+    its settling time doubled, at most stretches times, and fails after that.
+    """
     specs = list(dict.fromkeys(specs))
     if not specs:
         return {}
-    points = [make_point(setup, f"p{index:03d}", slew, load, estimate(slew, load), divisor)
-              for index, (slew, load, divisor) in enumerate(specs)]
-    run_dir = setup.run_root / f"{setup.netlist.name}.{setup.arc.name}.{tag}"
-    rows = ngspice.run_points(load_deck(setup, points), run_dir, points, reduce_point)
-    return dict(zip(specs, rows))
+    if sessions is None:
+        with Sessions() as own:
+            return simulate(setup, specs, estimate, tag, own, stretches)
+
+    session, found, waiting = sessions.get(setup), {}, specs
+    for stretch in range(stretches + 1):
+        points = []
+        for index, (slew, load, divisor) in enumerate(waiting):
+            fast, settle = estimate(slew, load)
+            name = f"{tag}_p{index:03d}" if stretch == 0 else f"{tag}_s{stretch}_p{index:03d}"
+            points.append(make_point(setup, name, slew, load, (fast, settle * 2 ** stretch), divisor))
+        rows = session.run_points(control_block(points), points, reduce_settled)
+        found.update((spec, row) for spec, row in zip(waiting, rows))
+        waiting = [spec for spec in waiting if isinstance(found[spec], Unsettled)]
+        if not waiting:
+            break
+        if stretch == stretches:
+            spec = waiting[0]
+            raise ngspice.SimulationError(f"{session.deck}: point {tag} at slew {spec[0]:.4g} s and load "
+                                          f"{spec[1]:.4g} F, after {stretches} doublings of its window: "
+                                          f"{found[spec].reason}")
+        sessions.stretched += len(waiting)
+    return {spec: found[spec] for spec in specs}
 
 
 # ------------------------------------------------------------------------------
 #  Calibration
 # ------------------------------------------------------------------------------
 
-def calibrate(setup, slews, loads):
-    """Faster and slower output transition over the grid, from a long point at each of its corners.
+def long_window(setup, width):
+    """Expected figures that give a point a window of the given width.
 
-    The faster edge sets tmax and the slower one the settling time, because the
-    two edges of a cell such as isobufsrc_4 differ by a factor of five. Both
-    are interpolated bilinearly between the corners.
+    The time step comes from an eighth of the window or the input ramp, but
+    stays above the window over CALIBRATE_STEPS, because a 17 ps ramp would
+    otherwise set a step under a picosecond over a window of tens of
+    nanoseconds.
     """
-    width = CALIBRATE_WIDTH
-    picks = [(slew, load, 1.0) for slew in (slews[0], slews[-1]) for load in (loads[0], loads[-1])]
-    for _ in range(CALIBRATE_TRIES + 1):
-        settle = width / SETTLE_WIDTHS
-        try:
-            rows = simulate(setup, picks, lambda slew, load: (min(setup.threshold.full_ramp(slew), settle), settle),
-                            "calibrate")
-            break
-        except ngspice.SimulationError as error:
-            if "not within 1 %" not in str(error) and "has not settled" not in str(error):
-                raise
-            width *= 2.0
-    else:
-        raise CharacteriseError(f"{setup.netlist.name} {setup.arc.name}: output never settled in "
-                                f"{width:.3g} s of calibration window")
+    def expected(slew, load):
+        fast = max(min(setup.threshold.full_ramp(slew), width / SETTLE_WIDTHS),
+                   STEPS_PER_EDGE * width / CALIBRATE_STEPS)
+        return fast, (width - START_TIME) / SETTLE_MARGIN
+    return expected
 
-    # The slower figure also covers the supply's settling, with half as much again.
+
+def calibrate(setup, slews, loads, sessions=None):
+    """Faster output transition and settling time over the grid, from a long point at each of its corners.
+
+    The faster edge sets tmax. The window after each input ramp must hold the
+    output's settling into 0.5 % of its rail and the supply's settling, and
+    never less than the slower transition. Both figures are interpolated
+    bilinearly between the corners.
+    """
+    # Each corner doubles its own window until it settles, because the
+    # largest load needs windows many times those of the least.
+    picks = [(slew, load, 1.0) for slew in (slews[0], slews[-1]) for load in (loads[0], loads[-1])]
+    rows = {}
+    for index, pick in enumerate(picks):
+        width = CALIBRATE_WIDTH
+        for attempt in range(CALIBRATE_TRIES + 1):
+            try:
+                rows.update(simulate(setup, [pick], long_window(setup, width), f"calibrate{index}_{attempt}",
+                                     sessions, stretches=0))
+                break
+            except ngspice.SimulationError as error:
+                if "not within 1 %" not in str(error) and "has not settled" not in str(error):
+                    raise
+                width *= 2.0
+        else:
+            raise CharacteriseError(f"{setup.netlist.name} {setup.arc.name}: output never settled in "
+                                    f"{width / 2.0:.3g} s of calibration window at slew {pick[0]:.3g} s "
+                                    f"and load {pick[1]:.3g} F")
+
     def fast(row):
         return min(row["rise_transition"], row["fall_transition"])
 
-    def slow(row):
-        return max(row["rise_transition"], row["fall_transition"],
-                   SETTLE_MARGIN * max(row["rise_settle"], row["fall_settle"]) / SETTLE_WIDTHS)
+    def settle(row):
+        ramp = setup.threshold.full_ramp(row["slew"])
+        late = max(row[f"{edge}_{kind}"] for edge in ("rise", "fall") for kind in ("settle", "output_settle"))
+        return max(late - ramp, row["rise_transition"], row["fall_transition"])
 
     edges = ([slews[0], slews[-1]], [loads[0], loads[-1]])
     corners = [np.array([[pick(rows[(slew, load, 1.0)]) for load in edges[1]] for slew in edges[0]])
-               for pick in (fast, slow)]
+               for pick in (fast, settle)]
     return lambda slew, load: tuple(table.bilinear(*edges, values, slew, load) for values in corners)
 
 
@@ -359,7 +456,7 @@ def midpoint_errors(result, centres):
     return worst
 
 
-def choose_state(setup, slews, loads):
+def choose_state(setup, slews, loads, sessions=None):
     """The setup at the slowest side state its `when` allows, probed at the grid centre."""
     states = setup.arc.states
     if len(states) == 1:
@@ -367,23 +464,74 @@ def choose_state(setup, slews, loads):
     probe = (slews[GRID_POINTS // 2], loads[GRID_POINTS // 2], 1.0)
 
     def delay(state):
-        tag = "state_" + "_".join(f"{pin.lower()}{level}" for pin, level in state)
-        settle = CALIBRATE_WIDTH / SETTLE_WIDTHS
-        row = simulate(replace(setup, state=state), [probe],
-                       lambda slew, load: (min(setup.threshold.full_ramp(slew), settle), settle), tag)
+        tag = "state_" + state_tag(state)
+        row = simulate(replace(setup, state=state), [probe], long_window(setup, CALIBRATE_WIDTH), tag, sessions)
         return max(row[probe]["cell_rise"], row[probe]["cell_fall"])
 
     return replace(setup, state=cells.slowest_state(states, delay))
 
 
+def curvature_ratio(axis, values, index, value_limits):
+    """Error of linear lookup at the middle of interval index, from the second differences beside it.
+
+    values holds every quantity along the axis at one point of the other axis;
+    the greater estimate of the two neighbouring triples is kept, as a share of
+    the limit at the interval's centre.
+    """
+    width = axis[index + 1] - axis[index]
+    worst = 0.0
+    for first in (index - 1, index):
+        if first < 0 or first + 2 >= len(axis):
+            continue
+        x0, x1, x2 = axis[first:first + 3]
+        for quantity, series in values.items():
+            f0, f1, f2 = series[first:first + 3]
+            second = 2.0 * ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0)
+            worst = max(worst, width ** 2 / 8.0 * abs(second) / value_limits[quantity])
+    return worst
+
+
+def split_axes(result, cell, row):
+    """Which axes of a failing cell to split: the one whose curvature is the greater,
+    and the other as well when its own estimate is past the target."""
+    s0, s1, l0, l1 = cell
+    i, j = result.slews.index(s0), result.loads.index(l0)
+    limits = {quantity: limit(row[quantity]) for quantity in QUANTITIES}
+    along_slew = max(curvature_ratio(result.slews, {q: result.values(q)[:, k] for q in QUANTITIES}, i, limits)
+                     for k in (j, j + 1))
+    along_load = max(curvature_ratio(result.loads, {q: result.values(q)[k, :] for q in QUANTITIES}, j, limits)
+                     for k in (i, i + 1))
+    return along_slew >= along_load or along_slew > 1.0, along_load >= along_slew or along_load > 1.0
+
+
+def refinement(result, failing, checked, simulated):
+    """New slews and loads for the failing cells, the worst first, within MAX_AXIS_POINTS an axis."""
+    new_slews, new_loads = [], []
+    for cell in sorted(failing, key=lambda cell: -checked[cell]):
+        split_slew, split_load = split_axes(result, cell, simulated[centre(cell)])
+        middle_slew, middle_load = centre(cell)
+        if split_slew and middle_slew not in new_slews and \
+                len(result.slews) + len(new_slews) < MAX_AXIS_POINTS:
+            new_slews.append(middle_slew)
+        if split_load and middle_load not in new_loads and \
+                len(result.loads) + len(new_loads) < MAX_AXIS_POINTS:
+            new_loads.append(middle_load)
+    return sorted(new_slews), sorted(new_loads)
+
+
 def characterise_arc(setup):
-    """Delay, slew and energy tables of one arc at one corner, one process a round."""
+    """Delay, slew and energy tables of one arc at one corner, in one ngspice session a side state."""
+    with Sessions() as sessions:
+        return refine_arc(setup, sessions)
+
+
+def refine_arc(setup, sessions):
     (s_low, s_high), (l_low, l_high) = kit.index_range(setup.corner.name, setup.netlist.name,
                                                        setup.arc.output, setup.arc.related)
     slews = list(np.geomspace(s_low, s_high, GRID_POINTS))
     loads = list(np.geomspace(l_low, l_high, GRID_POINTS))
-    setup = choose_state(setup, slews, loads)
-    estimate = calibrate(setup, slews, loads)
+    setup = choose_state(setup, slews, loads, sessions)
+    estimate = calibrate(setup, slews, loads, sessions)
 
     # The table's corners stay grid points through refinement, and so does the
     # first grid's centre, so the tmax / 4 repeats go into the first round.
@@ -396,7 +544,7 @@ def characterise_arc(setup):
     specs += [(*centre(cell), 1.0) for cell in pending] + [(s, l, 4.0) for s, l in repeats]
 
     for round_number in range(REFINE_ROUNDS + 1):
-        rows = simulate(setup, specs, estimate, f"round{round_number}")
+        rows = simulate(setup, specs, estimate, f"round{round_number}", sessions)
         simulated.update({(s, l): row for (s, l, divisor), row in rows.items() if divisor == 1.0})
         result.rows = {pair: simulated[pair] for pair in itertools.product(result.slews, result.loads)}
         if round_number == 0:
@@ -404,10 +552,10 @@ def characterise_arc(setup):
 
         checked.update(midpoint_errors(result, {cell: simulated[centre(cell)] for cell in pending}))
         failing = [cell for cell in grid_cells(result.slews, result.loads) if checked[cell] > 1.0]
-        new_slews = sorted({centre(cell)[0] for cell in failing} - set(result.slews))
-        new_loads = sorted({centre(cell)[1] for cell in failing} - set(result.loads))
-        if not failing or round_number == REFINE_ROUNDS or len(result.slews) + len(new_slews) > MAX_AXIS_POINTS \
-                or len(result.loads) + len(new_loads) > MAX_AXIS_POINTS:
+        if not failing or round_number == REFINE_ROUNDS:
+            break
+        new_slews, new_loads = refinement(result, failing, checked, simulated)
+        if not new_slews and not new_loads:
             break
 
         result.slews = sorted(result.slews + new_slews)
@@ -417,6 +565,7 @@ def characterise_arc(setup):
         specs += [(*centre(cell), 1.0) for cell in pending]
 
     final = {cell: checked[cell] for cell in grid_cells(result.slews, result.loads)}
+    result.stretched = sessions.stretched
     result.midpoint_where = max(final, key=final.get)
     result.midpoint_error = final[result.midpoint_where]
     result.midpoint_checked = len(checked)

@@ -12,12 +12,12 @@ def lib(argv):
     from iffy import flow
 
     parser = argparse.ArgumentParser(prog="iffy lib")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", action="append", help="corner name, repeated; default tt")
     parser.add_argument("--cell", action="append", help="full cell name; default every cell of the table")
     arguments = parser.parse_args(argv)
     names = arguments.cell or list(cells.CELLS)
-    path, report = flow.build(arguments.corner, names, "python -m iffy lib --corner " + arguments.corner)
-    print(f"{path}: {len(names)} cells in {report['seconds']} s")
+    for path, report in flow.build_corners(arguments.corner or ["tt"], names):
+        print(f"{path}: {len(names)} cells in {report['seconds']} s")
     return 0
 
 

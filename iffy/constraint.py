@@ -95,6 +95,23 @@ class Bench:
     data:      str = "D"
     enable:    str = "SLEEP_B"
     output:    str = "Q"
+    sessions:  dict = field(default_factory=dict, compare=False, repr=False)
+
+    def run_dir(self, k):
+        return Path(self.run_root) / f"{self.cell.name}.constraint.{self.corner.name}.{k:02d}"
+
+    def session(self, k, points):
+        """Worker k's ngspice session, started on its first chunk."""
+        if k not in self.sessions:
+            self.sessions[k] = ngspice.Session(trial_deck(self, points), self.run_dir(k))
+        return self.sessions[k]
+
+    def close(self, check=True):
+        codes = {session.deck: session.close() for session in self.sessions.values()}
+        self.sessions.clear()
+        failed = [f"{deck} ({code})" for deck, code in codes.items() if code != 0]
+        if check and failed:
+            raise ConstraintError(f"ngspice exited with an error: {', '.join(failed)}")
 
 
 @dataclass
@@ -343,10 +360,11 @@ def control_block(points):
         tmax = spice_number(point.params["tmax"])
         lines += ["reset", f"tran {tmax} {spice_number(point.stop)} 0 {tmax}", f"write {point.name}.raw",
                   "destroy all"]
-    return "\n".join(lines)
+    return lines
 
 
 def trial_deck(bench, points):
+    """The session deck; its breakpoints are the first point's, and every point sets its own."""
     first = points[0].params["breakpoints"]
     return deck.render(
         "constraint.sp",
@@ -357,7 +375,7 @@ def trial_deck(bench, points):
         breakpoints=" ".join(f"{name}={spice_number(value)}" for name, value in first.items()),
         supplies=supply_lines(bench.cell), data_wave=wave_text("data", DATA_POINTS),
         enable_wave=wave_text("enable", ENABLE_POINTS), ports=port_nodes(bench),
-        points=control_block(points), **SIMULATOR)
+        **SIMULATOR)
 
 
 # ------------------------------------------------------------------------------
@@ -478,8 +496,9 @@ def reduce_trial(point, traces):
 #  Steps
 # ------------------------------------------------------------------------------
 
-def run_chunk(deck_text, run_dir, points):
-    return ngspice.run_points(deck_text, run_dir, points, reduce_trial)
+def run_chunk(bench, k, tag, points):
+    """One step's chunk in worker k's session; the point names carry the step's tag."""
+    return bench.session(k, points).run_points(control_block(points), points, reduce_trial)
 
 
 def split(points, count):
@@ -494,19 +513,17 @@ def split(points, count):
 
 
 def run_step(bench, trials, tag):
-    """One set of decks for the trials, split over the workers; outcomes in trial order."""
+    """One step's trials, split over the workers' sessions; outcomes in trial order."""
     if not trials:
         return []
-    points = [trial_point(bench, trial, f"t{index:03d}") for index, trial in enumerate(trials)]
-    jobs = []
-    for k, chunk in enumerate(split(points, ngspice.workers())):
-        run_dir = Path(bench.run_root) / f"{bench.cell.name}.constraint.{bench.corner.name}.{tag}.{k:02d}"
-        jobs.append((trial_deck(bench, chunk), run_dir, chunk))
+    points = [trial_point(bench, trial, f"{tag}_t{index:03d}") for index, trial in enumerate(trials)]
+    chunks = split(points, ngspice.workers())
+    results = ngspice.thread_map(run_chunk, [(bench, k, tag, chunk) for k, chunk in enumerate(chunks)])
 
     outcomes = {}
-    for (_, run_dir, chunk), rows in zip(jobs, ngspice.pool_map(run_chunk, jobs)):
+    for k, (chunk, rows) in enumerate(zip(chunks, results)):
         for point, outcome in zip(chunk, rows):
-            outcome.deck = Path(run_dir) / "deck.sp"
+            outcome.deck = bench.run_dir(k) / "deck.sp"
             outcomes[point.name] = outcome
     return [outcomes[point.name] for point in points]
 
@@ -847,9 +864,14 @@ def characterise(netlist_cell, path, corner, threshold, run_root, data="D", enab
     """Setup, hold and pulse-width tables of the latch at one corner, each value checked again."""
     started, cpu = clock.time(), cpu_seconds()
     bench = make_bench(netlist_cell, path, corner, threshold, run_root, data, enable, output)
-    states, found, report = search(bench, plan(bench))
-    written = tables(bench, states)
-    failures, checked = verify(bench, written, states, found)
+    try:
+        states, found, report = search(bench, plan(bench))
+        written = tables(bench, states)
+        failures, checked = verify(bench, written, states, found)
+    except BaseException:
+        bench.close(check=False)
+        raise
+    bench.close()
 
     report.update({
         "corner": corner.name, "cell": netlist_cell.name, "workers": ngspice.workers(),

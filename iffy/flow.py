@@ -39,6 +39,7 @@ def arc_entry(result, seconds):
         "side_state": liberty.when(result.state),
         "slews": len(result.slews), "loads": len(result.loads), "points": len(result.rows),
         "midpoints_checked": result.midpoint_checked,
+        "stretched": result.stretched,
         "midpoint_ratio": round(result.midpoint_error, 4),
         "tmax_ratio": round(max(item[-1] for item in result.convergence), 4),
         "seconds": round(seconds, 1),
@@ -59,23 +60,45 @@ def constraints(spec, corner, found, path, threshold, run_root):
 
 
 def build(corner_name, cell_names, generator="python -m iffy lib"):
-    corner = kit.corner(corner_name)
+    return build_corners([corner_name], cell_names, lambda name: generator)[0]
+
+
+def build_corners(corner_names, cell_names, generator=lambda name: f"python -m iffy lib --corner {name}"):
+    """One library a corner, with the arcs and leakage decks of every corner in one pool."""
+    corners = [kit.corner(name) for name in corner_names]
     threshold = kit.thresholds(kit.shipped_liberty("tt"))
-    run_root = BUILD / "runs" / corner.name
-    if run_root.exists():
-        shutil.rmtree(run_root)
+    for corner in corners:
+        run_root = BUILD / "runs" / corner.name
+        if run_root.exists():
+            shutil.rmtree(run_root)
     paths = netlist.write(cell_names, BUILD / "netlists")
     started = time.time()
 
     # every arc and every leakage deck is one job of the pool
     jobs = []
-    for name in cell_names:
-        spec, found = cells.spec(name), netlist.extract(name)
-        for arc in spec.arcs:
-            jobs.append(("arc", characterise.Setup(spec, arc, corner, found, paths[name], threshold, run_root)))
-        jobs.append(("leakage", spec, corner, found, paths[name], run_root))
+    for corner in corners:
+        run_root = BUILD / "runs" / corner.name
+        for name in cell_names:
+            spec, found = cells.spec(name), netlist.extract(name)
+            for arc in spec.arcs:
+                jobs.append(("arc", characterise.Setup(spec, arc, corner, found, paths[name], threshold, run_root)))
+            jobs.append(("leakage", spec, corner, found, paths[name], run_root))
     results = iter(ngspice.pool_map(job, jobs))
+    pooled = time.time() - started
 
+    built = []
+    for corner in corners:
+        path, report = assemble(corner, cell_names, results, paths, threshold, generator(corner.name))
+        report["pool"] = {"corners": [item.name for item in corners], "seconds": round(pooled, 1)}
+        report["seconds"] = round(time.time() - started, 1)
+        (BUILD / "reports" / f"characterise_{corner.name}.json").write_text(json.dumps(report, indent=2) + "\n")
+        built.append((path, report))
+    return built
+
+
+def assemble(corner, cell_names, results, paths, threshold, generator):
+    """A corner's library from its pool results, with the latch constraints searched here."""
+    run_root = BUILD / "runs" / corner.name
     written, report = [], {"corner": corner.name, "cells": {}, "left_out": []}
     for name in cell_names:
         spec, found = cells.spec(name), netlist.extract(name)
@@ -119,7 +142,5 @@ def build(corner_name, cell_names, generator="python -m iffy lib"):
 
     path = BUILD / "lib" / corner.name / f"iffy_lpflow_{corner.name}.lib"
     liberty.write(path, corner, threshold, written, generator)
-    report["seconds"] = round(time.time() - started, 1)
     (BUILD / "reports").mkdir(parents=True, exist_ok=True)
-    (BUILD / "reports" / f"characterise_{corner.name}.json").write_text(json.dumps(report, indent=2) + "\n")
     return path, report

@@ -8,7 +8,7 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -24,6 +24,7 @@ FAILURE_LINES = re.compile(r"timestep too small|aborted|^\s*error\b|\berror:|no 
 
 
 SHOWN = ("slew", "load", "state", "tree")
+QUITS = re.compile(r"^\s*quit\b", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(Exception):
@@ -46,8 +47,12 @@ def spiceinit():
     return kit.model_init().read_text() + "set num_threads=1\n"
 
 
-def run(deck_text, run_dir, raws):
-    """Run one deck in batch mode; raws pairs each raw file name with its stop time."""
+def environment():
+    return dict(os.environ, OMP_NUM_THREADS="1")
+
+
+def prepare(deck_text, run_dir):
+    """A fresh run folder holding the deck and its .spiceinit; the deck's path."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice not found on PATH")
     run_dir = Path(run_dir)
@@ -57,24 +62,22 @@ def run(deck_text, run_dir, raws):
     deck = run_dir / "deck.sp"
     deck.write_text(deck_text)
     (run_dir / ".spiceinit").write_text(spiceinit())
+    return deck
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(run_dir / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
-    text = (run_dir / "ngspice.log").read_text(errors="replace")
 
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {result.returncode}")
+def check_log(deck, text):
     failure = FAILURE_LINES.search(text)
     if failure:
         line = text[text.rfind("\n", 0, failure.start()) + 1:text.find("\n", failure.end())]
         raise SimulationError(f"{deck}: ngspice log says {line.strip()!r}")
 
+
+def collect(deck, raws):
+    """Paths of the raw files, each read far enough to know it reaches its stop time."""
     # An operating point has no time axis and comes with stop None.
     paths = []
     for name, stop in raws:
-        path = run_dir / name
+        path = deck.parent / name
         try:
             traces = raw.read(path, [] if stop is None else ["time"])
         except raw.RawError as error:
@@ -84,6 +87,112 @@ def run(deck_text, run_dir, raws):
                                   f"before its stop time {stop:.4g} s")
         paths.append(path)
     return paths
+
+
+def run(deck_text, run_dir, raws):
+    """Run one deck in batch mode; raws pairs each raw file name with its stop time."""
+    deck = prepare(deck_text, run_dir)
+    with open(deck.parent / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment())
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {result.returncode}")
+    check_log(deck, (deck.parent / "ngspice.log").read_text(errors="replace"))
+    return collect(deck, raws)
+
+
+# ------------------------------------------------------------------------------
+#  Sessions
+# ------------------------------------------------------------------------------
+
+class Session:
+    """One ngspice process in pipe mode, holding its circuit and models between batches.
+
+    Loading the combined sky130 library takes most of a small run's time, so an
+    arc or a search keeps one session for all its rounds. Each batch of commands
+    ends with an echoed mark, and the output up to the mark is that batch's log.
+    """
+
+    def __init__(self, deck_text, run_dir):
+        if QUITS.search(deck_text):
+            raise SimulationError(f"{run_dir}: a session deck must not quit in its control block")
+        self.deck = prepare(deck_text, run_dir)
+        self.log = open(self.deck.parent / "ngspice.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.deck.parent,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, env=environment(), text=True,
+                                        errors="replace", bufsize=1)
+        self.batches = 0
+        try:
+            self.batch(["set noaskquit"])
+        except SimulationError:
+            self.close()
+            raise
+
+    def batch(self, commands):
+        """Send commands and wait for their mark; the batch's output."""
+        self.batches += 1
+        mark = f"@@ batch {self.batches} done @@"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"{self.deck}: ngspice exited before batch {self.batches}") from None
+
+        lines = []
+        for line in iter(self.process.stdout.readline, ""):
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            code = self.process.wait()
+            raise SimulationError(f"{self.deck}: ngspice exited with {code} in batch {self.batches}")
+        self.log.flush()
+        text = "".join(lines)
+        check_log(self.deck, text)
+        return text
+
+    def run(self, commands, raws):
+        for name, _ in raws:
+            (self.deck.parent / name).unlink(missing_ok=True)
+        self.batch(commands)
+        return collect(self.deck, raws)
+
+    def run_points(self, commands, points, reduce, keep=False):
+        paths = self.run(commands, [(point.name + ".raw", point.stop) for point in points])
+        return reduce_points(self.deck, points, paths, reduce, keep)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.log.write(self.process.stdout.read())
+        self.process.stdout.close()
+        code = self.process.wait()
+        self.log.close()
+        return code
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        code = self.close()
+        if kind is None and code != 0:
+            raise SimulationError(f"{self.deck}: ngspice exited with {code}")
+
+
+def thread_map(function, jobs):
+    """Apply function to each job's arguments in threads, for work that waits on ngspice."""
+    jobs = list(jobs)
+    if len(jobs) <= 1:
+        return [function(*job) for job in jobs]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as executor:
+        futures = [executor.submit(function, *job) for job in jobs]
+        return [future.result() for future in futures]
 
 
 def not_finite(value, key=""):
@@ -110,10 +219,7 @@ def not_finite(value, key=""):
     return None
 
 
-def run_points(deck_text, run_dir, points, reduce, keep=False):
-    """Run a many-point deck and reduce each raw file to a row, deleting it."""
-    paths = run(deck_text, run_dir, [(point.name + ".raw", point.stop) for point in points])
-    deck = Path(run_dir) / "deck.sp"
+def reduce_points(deck, points, paths, reduce, keep):
     rows = []
     for point, path in zip(points, paths):
         where = {key: value for key, value in point.params.items() if key in SHOWN}
@@ -130,6 +236,12 @@ def run_points(deck_text, run_dir, points, reduce, keep=False):
         if not keep:
             path.unlink()
     return rows
+
+
+def run_points(deck_text, run_dir, points, reduce, keep=False):
+    """Run a many-point deck and reduce each raw file to a row, deleting it."""
+    paths = run(deck_text, run_dir, [(point.name + ".raw", point.stop) for point in points])
+    return reduce_points(Path(run_dir) / "deck.sp", points, paths, reduce, keep)
 
 
 def pool_map(function, jobs, count=None):

@@ -2,6 +2,7 @@
 #  test_characterise.py    sweep points, reduction, refinement and a .meas check
 # ------------------------------------------------------------------------------
 
+import itertools
 import re
 import subprocess
 
@@ -111,7 +112,7 @@ def run_arc(setup, monkeypatch, bumps):
     grid = characterise.grid_cells(slews, loads)
     raised = {characterise.centre(grid[index]): share for index, share in bumps.items()}
 
-    def simulate(setup, specs, estimate, tag):
+    def simulate(setup, specs, estimate, tag, sessions=None, stretches=None):
         rows = {}
         for s, l, divisor in specs:
             value = base(s, l)
@@ -135,15 +136,70 @@ def test_arc_reports_its_worst_midpoint(setup, monkeypatch, worst, other):
     assert result.midpoint_checked == len(grid)
 
 
+# A bump at one centre leaves no curvature on the grid, so exactly one axis
+# gains a point, whichever rounding favours.
 @pytest.mark.parametrize("cell, share, points", [
-    (0,  0.99, 8),    # centre near 29 ps, limit 1 ps
-    (0,  1.01, 9),
-    (20, 0.99, 8),    # centre near 324 ps, limit 2.5 %
-    (20, 1.01, 9),
+    (0,  0.99, 16),    # centre near 29 ps, limit 1 ps
+    (0,  1.01, 17),
+    (20, 0.99, 16),    # centre near 324 ps, limit 2.5 %
+    (20, 1.01, 17),
 ])
 def test_arc_refines_just_past_its_limit(setup, monkeypatch, cell, share, points):
     result, grid = run_arc(setup, monkeypatch, {cell: share})
-    assert len(result.slews) == len(result.loads) == points
+    assert len(result.slews) + len(result.loads) == points
+
+
+def curved(slew_bend, load_bend):
+    """A 7 by 7 result on unit axes whose middle-of-interval error along each axis is that share of
+    the 2.5 ps target at 100 ps."""
+    axis = [float(k) for k in range(7)]
+    rows = {}
+    for s, l in itertools.product(axis, axis):
+        value = 100 * PS + 10 * PS * (slew_bend * s * s + load_bend * l * l)
+        rows[(s, l)] = {"slew": s, "load": l, **dict.fromkeys(QUANTITIES, value)}
+    return characterise.ArcResult(None, axis, list(axis), rows)
+
+
+@pytest.mark.parametrize("slew_bend, load_bend, split", [
+    (1.0, 0.0, (True, False)),
+    (0.0, 1.0, (False, True)),
+    (1.0, 0.9, (True, False)),
+    (0.9, 1.0, (False, True)),
+    (0.99, 1.01, (False, True)),
+    (1.01, 0.99, (True, False)),
+    (1.2, 1.1, (True, True)),
+    (1.1, 1.2, (True, True)),
+])
+def test_split_axes_follows_the_curvature(slew_bend, load_bend, split):
+    result = curved(slew_bend, load_bend)
+    cell = (2.0, 3.0, 2.0, 3.0)
+    row = {quantity: 100 * PS for quantity in QUANTITIES}
+    assert characterise.split_axes(result, cell, row) == split
+
+
+def test_curvature_ratio_at_the_edge_of_the_axis():
+    axis = [0.0, 1.0, 2.0, 4.0]
+    values = {"cell_rise": [0.0, 1.0 * PS, 4.0 * PS, 16.0 * PS]}
+    limits = {"cell_rise": 1.0 * PS}
+    # first interval: one triple, second difference 2 ps, width 1
+    assert characterise.curvature_ratio(axis, values, 0, limits) == approx(2.0 / 8.0)
+    # last interval: one triple, width 2
+    assert characterise.curvature_ratio(axis, values, 2, limits) == approx(4.0 * 2.0 / 8.0)
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 2.0), (2.0, 3.0)])
+def test_refinement_takes_the_worst_cell_first_at_the_axis_limit(monkeypatch, first, second):
+    result = curved(1.0, 0.0)
+    result.slews = [float(k) for k in range(characterise.MAX_AXIS_POINTS - 1)]
+    for s, l in itertools.product(result.slews, result.loads):
+        result.rows[(s, l)] = {"slew": s, "load": l, **dict.fromkeys(QUANTITIES, 100 * PS + 4 * PS * s * s)}
+    cells = [(1.0, 2.0, 0.0, 1.0), (4.0, 5.0, 0.0, 1.0)]
+    checked = {cells[0]: first, cells[1]: second}
+    simulated = {characterise.centre(cell): {q: 100 * PS for q in QUANTITIES} for cell in cells}
+    new_slews, new_loads = characterise.refinement(result, cells, checked, simulated)
+    worst = cells[0] if first > second else cells[1]
+    assert new_slews == [characterise.centre(worst)[0]]
+    assert new_loads == []
 
 
 def test_convergence_report_ratios(setup, monkeypatch):
@@ -159,15 +215,15 @@ def test_convergence_report_ratios(setup, monkeypatch):
 STEPS = characterise.STEPS_PER_EDGE
 
 
-@pytest.mark.parametrize("fast, slow, divisor, tmax", [
+@pytest.mark.parametrize("fast, settle, divisor, tmax", [
     (50 * PS,  50 * PS,  1.0, 50 * PS / STEPS),
     (50 * PS,  250 * PS, 4.0, 50 * PS / (4 * STEPS)),
     (300 * PS, 300 * PS, 1.0, 300 * PS / STEPS),
 ])
-def test_make_point(setup, fast, slow, divisor, tmax):
-    point = characterise.make_point(setup, "p000", 0.1e-9, 10e-15, (fast, slow), divisor)
+def test_make_point(setup, fast, settle, divisor, tmax):
+    point = characterise.make_point(setup, "p000", 0.1e-9, 10e-15, (fast, settle), divisor)
     ramp = 0.1e-9 / 0.6
-    width = 8 * slow + 20 * PS
+    width = 1.5 * settle + 20 * PS
     p = point.params
     assert p["ramp"] == approx(ramp)
     assert p["width"] == approx(width)
@@ -180,7 +236,7 @@ def test_make_point(setup, fast, slow, divisor, tmax):
 
 def test_enable_windows_follow_the_two_pulses():
     ramp, width = 100 * PS, 1000 * PS
-    first, hold, second = characterise.windows("enable", ramp, width, True)
+    first, hold, second = characterise.windows("enable", ramp, width, True, edge=ramp)
     assert (first.start, first.stop) == (approx(2220 * PS), approx(3320 * PS))
     assert (first.input_rising, first.output_high, first.moves) == (True, True, True)
     assert (hold.start, hold.stop) == (approx(3320 * PS), approx(5520 * PS))
@@ -191,10 +247,19 @@ def test_enable_windows_follow_the_two_pulses():
         characterise.windows("step", ramp, width, True)
 
 
+def test_enable_windows_close_and_move_the_data_on_short_ramps():
+    ramp, width = 1000 * PS, 1000 * PS
+    first, hold, second = characterise.windows("enable", ramp, width, True)
+    # close, data rise, close and data fall each take 50 ps
+    assert first.start == approx(20 * PS + 2 * 50 * PS + 2 * width)
+    assert hold.stop - hold.start == approx(2 * width + 2 * 50 * PS)
+    assert second.stop - second.start == approx(ramp + width)
+
+
 def test_control_block_text():
     points = [ngspice.Point("p000", 2.42e-9, {"ramp": 2e-10, "width": 1e-9, "load": 1e-14, "tmax": 5e-12}),
               ngspice.Point("p001", 4.5e-9, {"ramp": 5e-10, "width": 1.5e-9, "load": 2.5e-15, "tmax": 1.25e-12})]
-    assert characterise.control_block(points).splitlines() == [
+    assert characterise.control_block(points) == [
         "alterparam ramp=2e-10", "alterparam width=1e-09", "alterparam load=1e-14", "reset",
         "tran 5e-12 2.42e-09 0 5e-12", "write p000.raw", "destroy all",
         "alterparam ramp=5e-10", "alterparam width=1.5e-09", "alterparam load=2.5e-15", "reset",
@@ -203,7 +268,7 @@ def test_control_block_text():
 
 
 def test_load_deck_ties_every_supply(setup):
-    text = characterise.load_deck(setup, [characterise.make_point(setup, "p000", 0.1e-9, 10e-15, (50 * PS,) * 2)])
+    text = characterise.load_deck(setup)
     assert "xdut in kapwr vgnd vnb vpb vpwr out sky130_fd_sc_hd__lpflow_clkinvkapwr_1" in text
     for line in ("vkapwr kapwr 0 'vdd'", "vvpwr vpwr 0 'vdd'", "vvpb vpb 0 'vdd'", "vvgnd vgnd 0 0", "vvnb vnb 0 0"):
         assert line in text
@@ -220,23 +285,25 @@ def other_setup(folder, name, arc_index):
 
 def test_load_deck_holds_the_side_pin(tmp_path):
     setup = other_setup(tmp_path, "sky130_fd_sc_hd__lpflow_isobufsrc_4", 1)
-    text = characterise.load_deck(setup, [characterise.make_point(setup, "p000", 0.1e-9, 10e-15, (50 * PS,) * 2)])
+    text = characterise.load_deck(setup)
     assert "xdut side_a in vgnd vnb vpb vpwr out sky130_fd_sc_hd__lpflow_isobufsrc_4" in text
     assert "vside_a side_a 0 'vdd'" in text
 
 
 def test_load_deck_moves_the_latch_data_while_closed(tmp_path):
     setup = other_setup(tmp_path, "sky130_fd_sc_hd__lpflow_inputisolatch_1", 1)
-    text = characterise.load_deck(setup, [characterise.make_point(setup, "p000", 0.1e-9, 10e-15, (50 * PS,) * 2)])
+    text = characterise.load_deck(setup)
     assert "xdut side_d in vgnd vnb vpb vpwr out sky130_fd_sc_hd__lpflow_inputisolatch_1" in text
     enable = next(line for line in text.splitlines() if line.startswith("vin "))
     data = next(line for line in text.splitlines() if line.startswith("vside_d "))
 
     # the latch opens at 0 s, and the data pin moves only between a close and the next rise
-    assert enable.startswith("vin in 0 pwl(0 'vdd' 't0' 'vdd' 't0+ramp' 0 ")
-    assert "'t0+2*ramp+2*width' 0 't0+2*ramp+2*width+ramp' 'vdd'" in enable
-    assert data == ("vside_d side_d 0 pwl(0 0 't0+ramp+width' 0 't0+2*ramp+width' 'vdd' "
-                    "'t0+4*ramp+4*width' 'vdd' 't0+5*ramp+4*width' 0)")
+    assert enable.startswith("vin in 0 pwl(0 'vdd' 't0' 'vdd' 't0+edge' 0 ")
+    assert "'t0+2*edge+2*width' 0 't0+2*edge+2*width+ramp' 'vdd'" in enable
+    assert enable.endswith("'t0+4*edge+5*width+ramp' 0 't0+4*edge+5*width+ramp+ramp' 'vdd')")
+    assert data == ("vside_d side_d 0 pwl(0 0 't0+edge+width' 0 't0+2*edge+width' 'vdd' "
+                    "'t0+2*edge+2*width+ramp+2*width+edge' 'vdd' 't0+2*edge+2*width+ramp+2*width+2*edge' 0)")
+    assert ".param vdd=1.8 t0=2e-11 edge=5e-11 " in text
 
 
 def test_garbled_port_fails(tmp_path):
@@ -244,7 +311,7 @@ def test_garbled_port_fails(tmp_path):
     setup = characterise.Setup(setup.cell, setup.arc, setup.corner, setup.netlist, setup.path, setup.threshold,
                                setup.run_root, state=())
     with pytest.raises(characterise.CharacteriseError, match="port A is neither supply, arc pin nor side pin"):
-        characterise.load_deck(setup, [characterise.make_point(setup, "p000", 0.1e-9, 10e-15, (50 * PS,) * 2)])
+        characterise.load_deck(setup)
 
 
 # ------------------------------------------------------------------------------
@@ -263,7 +330,7 @@ def test_slowest_side_state_is_kept(setup, monkeypatch, delays, slower):
     assert arc.states == [(("B", 1), ("C", 0)), (("B", 1), ("C", 1))]
     probed = []
 
-    def simulate(setup, specs, estimate, tag):
+    def simulate(setup, specs, estimate, tag, sessions=None, stretches=None):
         probed.append(setup.state)
         delay = delays[setup.state[1][1]]
         return {spec: {"cell_rise": delay, "cell_fall": delay - 20 * PS} for spec in specs}
@@ -409,6 +476,105 @@ def test_supply_settle_time():
     assert row["rise_settle"] == approx((1299 - 1120) * PS)
 
 
+def test_output_settle_time():
+    row = characterise.reduce_point(pulse_point(), pulse())
+
+    # the output enters the 0.5 % band 1 ps before the end of its 200 ps fall,
+    # and 0.6 ps before the end of its 120 ps rise
+    assert row["fall_output_settle"] == approx((249 - 20) * PS)
+    assert row["rise_output_settle"] == approx((1299.4 - 1120) * PS)
+
+
+def calibration_row(slew, load, **figures):
+    row = {"slew": slew, "load": load, "rise_transition": 40 * PS, "fall_transition": 30 * PS,
+           "rise_settle": 0.0, "fall_settle": 0.0, "rise_output_settle": 0.0, "fall_output_settle": 0.0}
+    row.update(figures)
+    return row
+
+
+@pytest.mark.parametrize("figure", ["rise_settle", "fall_settle", "rise_output_settle", "fall_output_settle"])
+def test_calibration_waits_for_the_latest_settling(setup, monkeypatch, figure):
+    slews, loads = [1e-11, 1e-10, 1e-9], [1e-15, 1e-14, 1e-13]
+
+    other = "rise_output_settle" if figure == "fall_settle" else "fall_settle"
+
+    def simulate(setup, specs, estimate, tag, sessions=None, stretches=None):
+        return {spec: calibration_row(spec[0], spec[1], **{other: 500 * PS, figure: 900 * PS}) for spec in specs}
+
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    estimate = characterise.calibrate(setup, slews, loads)
+    ramp = setup.threshold.full_ramp(slews[0])
+    fast, settle = estimate(slews[0], loads[0])
+    assert fast == approx(30 * PS)
+    assert settle == approx(900 * PS - ramp)
+
+
+def test_calibration_doubles_the_window_of_each_corner_alone(setup, monkeypatch):
+    slews, loads = [1e-11, 1e-9], [1e-15, 1e-13]
+    widths = []
+
+    def simulate(setup, specs, estimate, tag, sessions=None, stretches=None):
+        (slew, load, _), = specs
+        width = characterise.SETTLE_MARGIN * estimate(slew, load)[1] + START_TIME
+        widths.append((slew, load, round(width / characterise.CALIBRATE_WIDTH)))
+        if load > 1e-14 and width < 4 * characterise.CALIBRATE_WIDTH:
+            raise ngspice.SimulationError("point p000: output at 0.9 V at 2e-09 s, not within 1 % of 1.8 V")
+        return {specs[0]: calibration_row(slew, load)}
+
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    characterise.calibrate(setup, slews, loads)
+    assert widths == [(1e-11, 1e-15, 1), (1e-11, 1e-13, 1), (1e-11, 1e-13, 2), (1e-11, 1e-13, 4),
+                      (1e-9, 1e-15, 1), (1e-9, 1e-13, 1), (1e-9, 1e-13, 2), (1e-9, 1e-13, 4)]
+
+
+def test_calibration_that_never_settles_names_its_corner(setup, monkeypatch):
+    def simulate(setup, specs, estimate, tag, sessions=None, stretches=None):
+        if specs[0][1] > 1e-14:
+            raise ngspice.SimulationError("point p000: supply current 1e-06 A at 2e-09 s has not settled")
+        return {specs[0]: calibration_row(*specs[0][:2])}
+
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    with pytest.raises(characterise.CharacteriseError,
+                       match=r"never settled in 1\.28e-07 s of calibration window at slew 1e-11 s and load 1e-13 F"):
+        characterise.calibrate(setup, [1e-11, 1e-9], [1e-15, 1e-13])
+
+
+def test_calibration_stops_on_any_other_failure(setup, monkeypatch):
+    def simulate(setup, specs, estimate, tag, sessions=None, stretches=None):
+        raise ngspice.SimulationError("deck.sp: ngspice log says 'timestep too small'")
+
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    with pytest.raises(ngspice.SimulationError, match="timestep too small"):
+        characterise.calibrate(setup, [1e-11, 1e-9], [1e-15, 1e-13])
+
+
+def test_calibration_settles_for_no_less_than_the_slower_transition(setup, monkeypatch):
+    slews, loads = [1e-11, 1e-9], [1e-15, 1e-13]
+
+    def simulate(setup, specs, estimate, tag, sessions=None, stretches=None):
+        return {spec: calibration_row(spec[0], spec[1], rise_settle=setup.threshold.full_ramp(spec[0]) + 10 * PS)
+                for spec in specs}
+
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    estimate = characterise.calibrate(setup, slews, loads)
+    assert estimate(slews[-1], loads[-1]) == (approx(30 * PS), approx(40 * PS))
+
+
+def test_calibration_interpolates_between_its_corners(setup, monkeypatch):
+    slews, loads = [1e-10, 3e-10], [1e-15, 3e-15]
+    late = {(1e-10, 1e-15): 300, (1e-10, 3e-15): 500, (3e-10, 1e-15): 700, (3e-10, 3e-15): 1300}
+
+    def simulate(setup, specs, estimate, tag, sessions=None, stretches=None):
+        return {spec: calibration_row(spec[0], spec[1], fall_settle=setup.threshold.full_ramp(spec[0])
+                                      + late[spec[:2]] * PS) for spec in specs}
+
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    estimate = characterise.calibrate(setup, slews, loads)
+    # a quarter of the way along the slew and three quarters along the load
+    expected = (0.75 * 0.25 * 300 + 0.75 * 0.75 * 500 + 0.25 * 0.25 * 700 + 0.25 * 0.75 * 1300) * PS
+    assert estimate(1.5e-10, 2.5e-15)[1] == approx(expected)
+
+
 @pytest.mark.parametrize("settle, ok", [(0.0099, True), (0.0101, False)])
 def test_reduce_point_settle_limit(settle, ok):
     if ok:
@@ -460,7 +626,7 @@ def enable_traces(disturb=0.0):
 
 def enable_point():
     params = dict(slew=0.06e-9, load=LOAD, ramp=RAMP, width=WIDTH, tmax=1 * PS, vdd=VDD,
-                  windows=characterise.windows("enable", RAMP, WIDTH, False), threshold=SKEWED,
+                  windows=characterise.windows("enable", RAMP, WIDTH, False, edge=RAMP), threshold=SKEWED,
                   supplies=("VGND", "VNB", "VPB", "VPWR"))
     return ngspice.Point("p000", 6620 * PS, params)
 
@@ -516,7 +682,7 @@ cload out 0 10f
 
 def test_flow_delay_matches_ngspice_meas(setup, tmp_path):
     slew, load = 0.1e-9, 10e-15
-    flow = characterise.simulate(setup, [(slew, load, 1.0)], lambda slew, load: (0.1e-9,) * 2, "cross")[(slew, load, 1.0)]
+    flow = characterise.simulate(setup, [(slew, load, 1.0)], lambda slew, load: (0.1e-9, 0.55e-9), "cross")[(slew, load, 1.0)]
 
     # own deck: rail-to-rail ramp of slew / 0.6, 1 ns high, same models and netlist
     assert setup.netlist.ports == ("A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y")
@@ -549,7 +715,7 @@ def test_flow_delay_matches_ngspice_meas(setup, tmp_path):
 def test_inv_4_falls_before_its_slow_input(tmp_path):
     setup = other_setup(tmp_path, "sky130_fd_sc_hd__inv_4", 0)
     slew, load = 1.5e-9, 0.5e-15
-    row = characterise.simulate(setup, [(slew, load, 1.0)], lambda slew, load: (0.1e-9,) * 2, "r1")[(slew, load, 1.0)]
+    row = characterise.simulate(setup, [(slew, load, 1.0)], lambda slew, load: (0.1e-9, 0.55e-9), "r1")[(slew, load, 1.0)]
 
     # A 2.5 ns input ramp turns the inverter over well before mid-rail, so the
     # output's 50 % fall comes first and the delay is kept negative.
@@ -574,3 +740,78 @@ def test_latch_leakage_holds_each_stored_level(tmp_path):
     held = {liberty.when(pairs): watts for pairs, watts in found.items()}
     assert held["!D&!SLEEP_B&Q"] != held["!D&!SLEEP_B&!Q"]
     assert all(0 < watts < 1e-9 for watts in found.values())
+
+
+# ------------------------------------------------------------------------------
+#  Windows stretched for a point that has not settled
+# ------------------------------------------------------------------------------
+
+class NeedsWidth:
+    """A session in which a point settles once its width reaches needed(slew, load)."""
+
+    def __init__(self, needed):
+        self.needed, self.widths, self.deck = needed, [], "runs/arc/deck.sp"
+
+    def run_points(self, commands, points, reduce):
+        rows = []
+        for point in points:
+            p = point.params
+            self.widths.append((p["slew"], p["load"], p["width"]))
+            if p["width"] < self.needed(p["slew"], p["load"]):
+                rows.append(characterise.Unsettled("output at 0.9 V at 2e-09 s, not within 1 % of 1.8 V"))
+            else:
+                rows.append({"slew": p["slew"], "load": p["load"], "width": p["width"]})
+        return rows
+
+
+class OneSession:
+    def __init__(self, session):
+        self.session, self.stretched = session, 0
+
+    def get(self, setup):
+        return self.session
+
+
+def stretch_width(settle):
+    return characterise.SETTLE_MARGIN * settle + START_TIME
+
+
+def test_unsettled_point_doubles_its_own_window(setup):
+    settle = 100 * PS
+    session = NeedsWidth(lambda slew, load: stretch_width(4 * settle) if load > 1e-14 else 0.0)
+    sessions = OneSession(session)
+    specs = [(1e-10, 1e-15, 1.0), (1e-10, 1e-13, 1.0)]
+    rows = characterise.simulate(setup, specs, lambda slew, load: (30 * PS, settle), "round0", sessions)
+    assert rows[specs[0]]["width"] == approx(stretch_width(settle))
+    assert rows[specs[1]]["width"] == approx(stretch_width(4 * settle))
+    assert [load for _, load, _ in session.widths] == [1e-15, 1e-13, 1e-13, 1e-13]
+    assert sessions.stretched == 2
+
+
+@pytest.mark.parametrize("doublings, ok", [(3, True), (4, False)])
+def test_point_that_never_settles_fails_after_three_doublings(setup, doublings, ok):
+    settle = 100 * PS
+    sessions = OneSession(NeedsWidth(lambda slew, load: stretch_width(2 ** doublings * settle)))
+    specs = [(1e-10, 1e-13, 1.0)]
+    if ok:
+        characterise.simulate(setup, specs, lambda slew, load: (30 * PS, settle), "round1", sessions)
+    else:
+        with pytest.raises(ngspice.SimulationError,
+                           match=r"deck\.sp: point round1 at slew 1e-10 s and load 1e-13 F, after 3 "
+                                 r"doublings of its window: output at 0\.9 V"):
+            characterise.simulate(setup, specs, lambda slew, load: (30 * PS, settle), "round1", sessions)
+
+
+def test_reduce_settled_keeps_other_failures(monkeypatch):
+    def glitch(point, traces):
+        raise measure.MeasureError("3 crossings of 0.9 V")
+
+    monkeypatch.setattr(characterise, "reduce_point", glitch)
+    with pytest.raises(measure.MeasureError, match="3 crossings"):
+        characterise.reduce_settled(None, {})
+
+
+def test_reduce_settled_marks_a_short_window():
+    row = characterise.reduce_settled(pulse_point(), pulse(0.0101))
+    assert isinstance(row, characterise.Unsettled)
+    assert "not within 1 %" in row.reason

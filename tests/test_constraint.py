@@ -41,14 +41,15 @@ REFERENCE = Outcome(True, delay=100 * PS, settle=200 * PS, transition=30 * PS)
 
 def synthetic(boundaries, offsets=None):
     """A chunk runner that passes a trial at or above its search's boundary."""
-    def run_chunk(deck_text, run_dir, points):
-        assert deck_text.startswith(f"* constraint {CELL}")
+    def run_chunk(bench, k, tag, points):
+        assert constraint.trial_deck(bench, points).startswith(f"* constraint {CELL}")
+        folder = f"{CELL}.constraint.tt.{tag}.{k:02d}"
         rows = []
         for point in points:
             p = point.params
             search = p["search"]
             if offsets is not None:
-                offsets.append((Path(run_dir).name, p["role"], search, p["offset"]))
+                offsets.append((folder, p["role"], search, p["offset"]))
             if p["role"] == "reference":
                 rows.append(replace(REFERENCE))
             else:
@@ -117,7 +118,7 @@ def test_search_doubles_its_window_and_counts_it(bench, simulator):
 def test_search_that_never_brackets_names_its_deck(bench, simulator):
     search = one(bench, "setup", "rise", 1)
     simulator({("setup", "rise", 1): 65 * constraint.window(bench, search)})
-    with pytest.raises(ConstraintError, match=r"step08\.00/deck\.sp: setup rise \(Q to 1\) at related slew "
+    with pytest.raises(ConstraintError, match=r"constraint\.tt\.00/deck\.sp: setup rise \(Q to 1\) at related slew "
                                               r"0\.01 ns, constrained slew 0\.01 ns: no boundary .* after 6 doublings"):
         constraint.search(bench, [search])
 
@@ -155,7 +156,7 @@ def test_searches_step_in_lockstep_after_one_reference_step(bench, simulator):
 def test_reference_that_fails_stops_the_search(bench, monkeypatch):
     monkeypatch.setenv("IFFY_WORKERS", "1")
     monkeypatch.setattr(constraint, "run_chunk",
-                        lambda deck_text, run_dir, points: [Outcome(False, "Q never crosses 0.9 V") for _ in points])
+                        lambda bench, k, tag, points: [Outcome(False, "Q never crosses 0.9 V") for _ in points])
     with pytest.raises(ConstraintError, match=r"unconstrained setup rise .* fails: Q never crosses 0\.9 V"):
         constraint.search(bench, [one(bench, "setup", "rise", 1)])
 
@@ -163,7 +164,7 @@ def test_reference_that_fails_stops_the_search(bench, monkeypatch):
 def test_reference_transition_below_its_time_step_stops_the_search(bench, monkeypatch):
     monkeypatch.setenv("IFFY_WORKERS", "1")
     fast = Outcome(True, delay=100 * PS, settle=200 * PS, transition=9 * PS)
-    monkeypatch.setattr(constraint, "run_chunk", lambda deck_text, run_dir, points: [fast for _ in points])
+    monkeypatch.setattr(constraint, "run_chunk", lambda bench, k, tag, points: [fast for _ in points])
     with pytest.raises(ConstraintError, match="shorter than the 1e-11 s that set its time step"):
         constraint.search(bench, [one(bench, "setup", "rise", 1)])
 
@@ -171,7 +172,7 @@ def test_reference_transition_below_its_time_step_stops_the_search(bench, monkey
 def test_non_monotone_pass_rule_stops_the_search(bench, monkeypatch):
     monkeypatch.setenv("IFFY_WORKERS", "1")
 
-    def run_chunk(deck_text, run_dir, points):
+    def run_chunk(bench, k, tag, points):
         return [REFERENCE if p.params["role"] == "reference" else Outcome(p.params["offset"] < 0, "synthetic")
                 for p in points]
     monkeypatch.setattr(constraint, "run_chunk", run_chunk)
@@ -308,7 +309,7 @@ def test_search_on_a_margin_takes_fewer_trials(bench, monkeypatch, kind, edge, l
     search = one(bench, kind, edge, level)
     counts = []
     for slope in (None, 0.05 / PS):
-        def run_chunk(deck_text, run_dir, points):
+        def run_chunk(bench, k, tag, points):
             rows = []
             for point in points:
                 offset = point.params["offset"]
@@ -655,9 +656,11 @@ def test_deck_ties_every_supply_and_sets_each_trial(bench):
     for line in ("vvpwr vpwr 0 'vdd'", "vvpb vpb 0 'vdd'", "vvgnd vgnd 0 0", "vvnb vnb 0 0"):
         assert line in text
     assert ".param vdd=1.8 load=5e-16" in text
-    assert text.count("alterparam") == 2 * 2 * (5 + 7)
-    assert "write t000.raw" in text and "write t001.raw" in text
-    tran = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", text, re.M)
+    assert "quit" not in text
+    commands = "\n".join(constraint.control_block(points))
+    assert commands.count("alterparam") == 2 * 2 * (5 + 7)
+    assert "write t000.raw" in commands and "write t001.raw" in commands
+    tran = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", commands, re.M)
     assert [float(stop) for _, stop, _ in tran] == [point.stop for point in points]
 
 
@@ -866,19 +869,21 @@ def test_trace_ending_before_the_last_edge_fails(bench):
 def test_garbled_raw_file_stops_the_step(bench, tmp_path, monkeypatch):
     monkeypatch.setenv("IFFY_WORKERS", "1")
 
-    def run(deck_text, run_dir, raws):
-        Path(run_dir).mkdir(parents=True, exist_ok=True)
+    def run(session, commands, raws):
         paths = []
         for name, _ in raws:
-            path = Path(run_dir) / name
+            path = session.deck.parent / name
             path.write_bytes(b"Title: garbled\nNo. Variables: 4\n\x00\x01")
             paths.append(path)
         return paths
-    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(ngspice.Session, "run", run)
     trial = Trial(one(bench, "setup", "rise", 1), 50 * PS, 1e-9, 30 * PS, 100 * PS)
-    with pytest.raises(ngspice.SimulationError,
-                       match=r"garbled\.00/deck\.sp: point t000 .*t000\.raw: header lists no trace"):
-        constraint.run_step(bench, [trial], "garbled")
+    try:
+        with pytest.raises(ngspice.SimulationError,
+                           match=r"tt\.00/deck\.sp: point garbled_t000 .*garbled_t000\.raw: header lists no trace"):
+            constraint.run_step(bench, [trial], "garbled")
+    finally:
+        bench.close()
 
 
 # ------------------------------------------------------------------------------

@@ -48,8 +48,9 @@ def test_corner_table():
 
 
 def test_unknown_corner_fails():
-    with pytest.raises(kit.KitError, match="unknown corner 'tf'"):
-        kit.corner("tf")
+    with pytest.raises(kit.KitError, match="unknown corner 'nokit'"):
+        kit.corner("nokit")
+    # fs is a section of the model library, but not a corner of this project
     with pytest.raises(kit.KitError, match="unknown corner"):
         kit.shipped_liberty("fs")
 

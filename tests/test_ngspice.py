@@ -244,3 +244,82 @@ def test_run_points_stops_on_a_nan_in_a_supply_current(tmp_path):
 def test_pool_keeps_job_order():
     assert ngspice.pool_map(abs, [(-3,), (1,), (-2,)], count=2) == [3, 1, 2]
     assert ngspice.pool_map(abs, [(-3,), (1,)], count=1) == [3, 1]
+
+
+# ------------------------------------------------------------------------------
+#  Sessions
+# ------------------------------------------------------------------------------
+
+PARAM_LADDER = ".param rval=1k\nv1 in 0 pwl(0 0 1n 1)\nr1 in out 'rval'\nc1 out 0 1p\n"
+SESSION_DECK = f"* session ladder\n{PARAM_LADDER}.control\nset filetype=binary\n.endc\n.end\n"
+
+
+def point_commands(name, resistance):
+    return [f"alterparam rval={resistance}", "reset", "tran 10p 5n", f"write {name}.raw", "destroy all"]
+
+
+def test_session_keeps_its_circuit_between_batches(tmp_path):
+    with ngspice.Session(SESSION_DECK, tmp_path / "run") as session:
+        fast = session.run_points(point_commands("a", "1k"), [ngspice.Point("a", 5e-9)], final_output)
+        slow = session.run_points(point_commands("b", "2k"), [ngspice.Point("b", 5e-9)], final_output)
+        again = session.run_points(point_commands("a", "1k"), [ngspice.Point("a", 5e-9)], final_output)
+    assert 0.0 < slow[0] < fast[0] < 1.0
+    assert again == fast
+    log = (tmp_path / "run" / "ngspice.log").read_text()
+    assert log.count("\n@@ batch") == 4
+
+
+def test_session_matches_a_batch_run(tmp_path):
+    text = deck("ladder", PARAM_LADDER, "\n".join(point_commands("rc", "2k")))
+    batch = ngspice.run_points(text, tmp_path / "batch", [ngspice.Point("rc", 5e-9)], final_output)
+    with ngspice.Session(SESSION_DECK, tmp_path / "run") as session:
+        piped = session.run_points(point_commands("rc", "2k"), [ngspice.Point("rc", 5e-9)], final_output)
+    assert piped == batch
+
+
+def test_session_names_the_batch_with_an_unknown_command(tmp_path):
+    with ngspice.Session(SESSION_DECK, tmp_path / "run") as session:
+        session.run_points(point_commands("a", "1k"), [ngspice.Point("a", 5e-9)], final_output)
+        with pytest.raises(ngspice.SimulationError, match="alterparm: no such command"):
+            session.run(["alterparm rval=2k", "reset", "tran 10p 5n", "write b.raw"], [("b.raw", 5e-9)])
+
+
+def test_session_with_a_missing_include_fails_at_load(tmp_path):
+    text = SESSION_DECK.replace(".param", '.include "/nonexistent/cells.sp"\n.param')
+    with pytest.raises(ngspice.SimulationError, match="deck.sp: ngspice"):
+        ngspice.Session(text, tmp_path / "run")
+
+
+def test_session_that_ngspice_leaves_mid_batch(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="exited with 0 in batch 2"):
+        with ngspice.Session(SESSION_DECK, tmp_path / "run") as session:
+            session.run(["tran 10p 5n", "quit", "write rc.raw"], [("rc.raw", 5e-9)])
+
+
+def test_session_deck_that_quits_is_refused(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="must not quit"):
+        ngspice.Session(deck("batch deck"), tmp_path / "run")
+
+
+def test_session_does_not_take_a_stale_raw_file(tmp_path):
+    with ngspice.Session(SESSION_DECK, tmp_path / "run") as session:
+        session.run(point_commands("rc", "1k"), [("rc.raw", 5e-9)])
+        with pytest.raises(ngspice.SimulationError, match="raw file missing"):
+            session.run(["alterparam rval=2k", "reset", "tran 10p 5n"], [("rc.raw", 5e-9)])
+
+
+def test_session_raw_file_ending_before_its_stop_time(tmp_path):
+    with ngspice.Session(SESSION_DECK, tmp_path / "run") as session:
+        with pytest.raises(ngspice.SimulationError, match="before its stop time"):
+            session.run(point_commands("rc", "1k"), [("rc.raw", 5.01e-9)])
+
+
+def test_session_that_cannot_converge(tmp_path):
+    text = SESSION_DECK.replace(".param rval=1k\n", ".param rval=1k\nv2 in 0 2\n")
+    with ngspice.Session(text, tmp_path / "run") as session:
+        with pytest.raises(ngspice.SimulationError, match="timestep too small"):
+            session.run(point_commands("rc", "1k"), [("rc.raw", 5e-9)])
+
+
+def test_thread_map_keeps_job_order():
+    assert ngspice.thread_map(abs, [(-3,), (1,), (-2,)]) == [3, 1, 2]

@@ -7,7 +7,7 @@
 .include "{netlist}"
 .temp {temp}
 
-.param vdd={vdd} t0={t0} ramp={ramp} width={width} load={load}
+.param vdd={vdd} t0={t0} edge={edge} ramp={ramp} width={width} load={load}
 .options method={method} reltol={reltol} {options}
 
 * supplies
@@ -23,7 +23,5 @@ cload out 0 'load'
 
 .control
 set filetype=binary
-{points}
-quit
 .endc
 .end

@@ -25,7 +25,5 @@ cload out 0 'load'
 
 .control
 set filetype=binary
-{points}
-quit
 .endc
 .end

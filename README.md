@@ -21,12 +21,12 @@ the written Liberty and the bench figures.
 | `iffy.cells`        | the cell table: pins, functions, arcs, side states, latch            |
 | `iffy.netlist`      | copies each cell's netlist out of the kit SPICE into build/netlists   |
 | `iffy.deck`         | fills the SPICE templates in iffy/decks                               |
-| `iffy.ngspice`      | batch runs, one thread and one run folder a worker, failure detection |
+| `iffy.ngspice`      | batch runs and pipe-mode sessions, one thread a run, failure lines    |
 | `iffy.raw`          | reads ngspice binary raw files with spicelib                          |
 | `iffy.measure`      | threshold crossings, slews, charge and the two-tmax rule in numpy     |
 | `iffy.characterise` | NLDM grid with midpoint refinement, energy, leakage by state          |
 | `iffy.constraint`   | latch setup, hold and pulse width by lockstep search, and checks      |
-| `iffy.flow`         | one corner's build: arcs, leakage, constraints, pin capacitance       |
+| `iffy.flow`         | the corners' builds: arcs, leakage, constraints, pin capacitance      |
 | `iffy.liberty`      | writes the NLDM Liberty of one corner                                 |
 | `iffy.pending`      | prints the open list and holds its accuracy-gate rule                 |
 
@@ -62,8 +62,11 @@ are needed.
     make lib      # venv, characterisation, build/lib/CORNER/iffy_lpflow_CORNER.lib
     make check    # the same build, then pytest and signoff run signoff/lpflow.toml
 
-`make lib` builds the venv from requirements.txt with /usr/bin/python3. CI
-runs .ci/run, which installs what it uses, prints the open list and calls
+`make lib` builds the venv from requirements.txt with /usr/bin/python3 and
+characterises every cell at tt, ss and ff in one run of
+`python -m iffy lib --corner tt --corner ss --corner ff`, whose arcs share one
+pool of workers (`IFFY_WORKERS`, by default every core the process may use).
+CI runs .ci/run, which installs what it uses, prints the open list and calls
 `make check`.
 
 ## 3. Sign-off
@@ -87,38 +90,46 @@ ITEM), so a two-part key such as `lpflow:spec` or a pattern such as
 `lpflow:spec:step_*` covers every built accuracy row it matches, and any row
 under the `reference` check, or under `arcs` with no item or a `*`, fails. It
 also fails when a corner has neither a lib nor a row, or when the build left
-out an arc or a constraint table that has no row. Note that signoff only notes
-a corner that has no lib once a `[[spec]]` row is configured, so its verdict
-does not show the missing ss and ff corners; their rows start with 'tool:'.
+out an arc or a constraint table that has no row, because signoff only notes
+a corner that has no lib once a `[[spec]]` row is configured.
 
 ## 4. Figures
 
-The figures below come from one `signoff run signoff/lpflow.toml` on the
-library built by `python -m iffy lib --corner tt` on 2026-12-20, the library
-committed as lib/tt/iffy_lpflow_tt.lib in commit 0ca9b79, whose build is also
-the one measured in reports/budget.md.
+The figures below come from one `signoff run signoff/lpflow.toml` on
+2026-12-20 on the libraries built by
+`python -m iffy lib --corner tt --corner ss --corner ff` from the tree of the
+commit that adds this section, the same libraries that are committed in
+lib/CORNER/iffy_lpflow_CORNER.lib and that `[[rebuilt]]` holds every later
+build to. The run's verdict was SIGNOFF PASS.
 
 | figure                                          | value     | limit   | item                      |
 |-------------------------------------------------|-----------|---------|---------------------------|
 | step bench, worst sample outside the bounds     | 0.0023 %  | 0.5 %   | spec row step_bounds      |
 | step bench, two-tmax change of a sink crossing  | 0.0010 ps | 0.25 ps | the steps bench's output  |
-| kit median error of delays and slews, tt, plain | 11.73 %   | 25 %    | reference item tt/plain   |
+| kit median error of delays and slews, tt, plain | 10.81 %   | 25 %    | reference item tt/plain   |
+| kit median error of delays and slews, ss, plain | 18.95 %   | 25 %    | reference item ss/plain   |
+| kit median error of delays and slews, ff, plain | 10.41 %   | 25 %    | reference item ff/plain   |
 | kit median error of the latch constraints, tt   | 33.4 %    | none    | reported, not judged      |
-| arcs items passed (grid, between points, constraints, capacitance, leakage, energy) | 139 of 139 | | signoff arcs at tt |
+| kit median error of the latch constraints, ss   | 41.7 %    | none    | reported, not judged      |
+| kit median error of the latch constraints, ff   | 26.0 %    | none    | reported, not judged      |
+| arcs items passed (grid, between points, constraints, capacitance, leakage, energy) | 414 of 414 | | signoff arcs at tt, ss and ff |
 
-The median error of each cell's delays and slews against the kit's tt tables,
-read from the run's models/reference.tt.csv, is listed below.
+The median error of each cell's delays and slews against the kit's tables of
+the same corner, read from the run's models/reference.CORNER.csv, is listed
+below with the number of entries compared at tt, ss and ff.
 
-| cell                   | entries | median error |
-|------------------------|---------|--------------|
-| inv_1                  | 780     | 11.14 %      |
-| inv_2                  | 780     | 6.31 %       |
-| inv_4                  | 780     | 6.52 %       |
-| lpflow_clkinvkapwr_1   | 780     | 11.39 %      |
-| lpflow_clkbufkapwr_8   | 360     | 16.91 %      |
-| lpflow_isobufsrc_4     | 1176    | 11.65 %      |
-| lpflow_inputiso1p_1    | 924     | 14.86 %      |
-| lpflow_inputisolatch_1 | 512     | 16.14 %      |
+| cell                   | entries (tt, ss, ff) | tt      | ss      | ff      |
+|------------------------|----------------------|---------|---------|---------|
+| inv_1                  | 952, 1520, 1008      | 10.99 % | 18.60 % | 15.41 % |
+| inv_2                  | 832, 1600, 1064      | 5.72 %  | 12.29 % | 13.39 % |
+| inv_4                  | 1008, 1520, 936      | 5.58 %  | 14.72 % | 9.97 %  |
+| lpflow_clkinvkapwr_1   | 840, 784, 780        | 11.35 % | 14.93 % | 11.00 % |
+| lpflow_clkbufkapwr_8   | 324, 528, 400        | 16.91 % | 23.48 % | 8.53 %  |
+| lpflow_isobufsrc_4     | 1016, 1140, 1260     | 10.66 % | 20.55 % | 6.28 %  |
+| lpflow_inputiso1p_1    | 672, 748, 1052       | 13.34 % | 24.34 % | 10.23 % |
+| lpflow_inputisolatch_1 | 512, 760, 684        | 16.15 % | 29.19 % | 11.41 % |
 
-All eight cells are characterised at tt only. The ss and ff corners, and the
-parts not built yet, are rows of signoff/pending.
+At ss the bench lies further from the kit than at tt and ff, and the latch's
+median there is past 25 % on its own. The limit holds for the whole library,
+where the median is 18.95 %. Every cell is characterised at all three
+corners. The parts not built yet are rows of signoff/pending.
