@@ -36,10 +36,14 @@ pending: venv
 signoff: lib
 	signoff run signoff/lpflow.toml
 
+# pytest runs on one core, so it shares the machine with signoff, and its log
+# follows signoff's verdict
 check: lib
 	$(PY) -m iffy pending
-	$(PY) -m pytest -q
-	signoff run signoff/lpflow.toml
+	$(PY) -m pytest -q > build/pytest.log 2>&1 & tests=$$!; \
+	signoff run signoff/lpflow.toml; verdict=$$?; \
+	wait $$tests; passed=$$?; cat build/pytest.log; \
+	test $$verdict -eq 0 && test $$passed -eq 0
 
 clean:
 	rm -rf build

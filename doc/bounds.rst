@@ -197,7 +197,51 @@ time is returned from the side where the upper bound is still below L (or as
 t_s when the upper bound already reaches L there), and the latest from the side
 where the lower bound has reached L, so rounding never narrows the window.
 
-6. Step bench
+6. Array form
+=============
+
+``TreeArrays`` holds a tree as arrays in preorder, with the root at index 0:
+the parent index of every node, the resistance of the edge above it, its
+capacitance and its name. It is built once from the graph that ``iffy.tree``
+reads and applies the checks of section 2. ``TreeArrays.constants(R_d)``
+returns the constants of section 2 as arrays in the same order, together with
+T_P, and they equal those of ``constants`` to a relative 1e-12.
+
+The leaf-to-root pass sums the capacitance of each preorder subtree, which is
+a contiguous run of the arrays, in one reduction. The root-to-leaf
+recurrences of section 2 become sums over the ancestors of each node, taken by
+pointer jumping over 1, 2, 4 ... generations, so a tree of depth d needs
+about log2(d) array passes.
+
+``window(levels, t_s, T, edge)`` returns the earliest and the latest crossing
+time of every node at every level, as rows of nodes and columns of levels,
+with the meaning of section 5. A step (T = 0) is inverted in closed form piece
+by piece, as listed below, where u = 1 - L and the times are taken from t_s.
+
+=========  =====================================  ==============================================
+bound      level                                  crossing time
+=========  =====================================  ==============================================
+upper      L <= 1 - T_D / T_P                     0
+upper      1 - T_D / T_P < L < 1 - T_R / T_P      T_D - T_P u
+upper      L >= 1 - T_R / T_P                     T_D - T_R + T_R ln(T_R / (T_P u))
+lower      L < 1 - T_D / T_P                      T_D / u - T_R
+lower      L >= 1 - T_D / T_P                     T_P - T_R + T_P ln(T_D / (T_P u))
+=========  =====================================  ==============================================
+
+A ramp response is the step response averaged over the ramp, so it lies below
+the step response at the same time and above the step response one ramp
+duration earlier. Its crossing therefore lies between the step crossing t_c
+and t_c + T. A Newton search starts in the middle of that bracket, using the
+derivative (v(t - t_s) - v(t - t_s - T)) / T of the ramp bound, and narrows
+the bracket with every evaluation. A Newton step that would leave the bracket
+is replaced by bisection. The search stops when the step is at most 1e-18 s,
+or 1e-15 of the time when that is larger, and fails after 100 steps.
+
+On every tree case, at both edges, for a step and for ramps from 1 fs to
+10 ns, and with R_d of 0 and 300 ohm, the window agrees with ``crossing``
+within 1e-15 s.
+
+7. Step bench
 =============
 
 The step bench (``python -m iffy steps``) places the twelve trees of the
@@ -242,28 +286,33 @@ the bench exits non-zero. It also exits non-zero when a simulation fails, when
 a case, a raw file or a trace is missing, when a node has not settled within
 1 % of VDD at the stop time, or when a sink does not cross 50 % exactly once.
 
-7. Verification
+8. Verification
 ===============
 
 The engine is checked by the tests listed below.
 
-====================  ==========================================================
-test file             what is checked
-====================  ==========================================================
-test_elmore.py        T_Di of every node of a three-node chain and of a branched
-                      four-node tree against the sum of R_ki C_k written out in
-                      the test, with and without R_d, and T_P, R_ii and T_Ri
-test_bounds.py        each bound piece at one point, continuity at the knees,
-                      the single RC section, a node with T_D = T_R, the order
-                      T_R <= T_D <= T_P on every tree case, the step and ramp
-                      bounds against an exact response from the eigenvalues of
-                      C^-1 G on the step trees, the crossing window against the
-                      closed-form inverse in every piece, and garbled input
-test_steps.py         the excursion judge just inside and just past 0.5 % of
-                      VDD on either bound, the worst node picked first and
-                      last, the crossing and tmax check limits, missing raw
-                      files, traces and cases, the deck, and one ngspice run
-====================  ==========================================================
+=====================  ==========================================================
+test file              what is checked
+=====================  ==========================================================
+test_elmore.py         T_Di of every node of a three-node chain and of a branched
+                       four-node tree against the sum of R_ki C_k written out in
+                       the test, with and without R_d, and T_P, R_ii and T_Ri
+test_bounds.py         each bound piece at one point, continuity at the knees,
+                       the single RC section, a node with T_D = T_R, the order
+                       T_R <= T_D <= T_P on every tree case, the step and ramp
+                       bounds against an exact response from the eigenvalues of
+                       C^-1 G on the step trees, the crossing window against the
+                       closed-form inverse in every piece, and garbled input
+test_bounds_arrays.py  the array constants against ``constants`` on every tree
+                       case, the window against ``crossing`` within 1e-15 s on
+                       every tree case, both edges, steps and ramps from 1 fs
+                       to 10 ns, earliest never after latest, and garbled trees,
+                       levels, ramps and driver resistances
+test_steps.py          the excursion judge just inside and just past 0.5 % of
+                       VDD on either bound, the worst node picked first and
+                       last, the crossing and tmax check limits, missing raw
+                       files, traces and cases, the deck, and one ngspice run
+=====================  ==========================================================
 
 The planted fault ``tests/faults/rkk_for_rki.patch`` sets T_Di to T_P. It
 fails every case of test_elmore.py, and the step bench run on a patched copy

@@ -122,7 +122,7 @@ of four moments after the end of its input ramp: the output entering 0.5 % of
 VDD of its rail, and the supply current settling, on each edge. It is never
 less than the slower output transition. Both figures are interpolated
 bilinearly between the four corners. At each point tmax is the faster
-transition over 30, and the settle allowance is 1.5 times the settling time
+transition over 30, and the settle allowance is 1.25 times the settling time
 plus 20 ps. Settling can grow faster than the interpolation between the
 corners inside the grid, as for isobufsrc_4 SLEEP to X at ss at 0.85 ns and
 0.5 fF. A point whose output or supply has not settled at the end of a window
@@ -269,3 +269,41 @@ must pass, and at v - max(0.3 \|v\|, two tolerances), where it must fail. A
 negative hold therefore moves further from zero, towards violation. A table
 with a value that misses either part is left out of the library and listed in
 signoff/pending with the value.
+
+5. Driver tables
+================
+
+Every grid point of every kept arc also records the output's crossings at 10,
+20, 50, 80 and 90 % of its swing on each edge, counted from the input's delay
+threshold crossing. A saturated ramp from 0 to 1 (start t0, duration dt)
+behind a resistance R_d into the point's load C is fitted to those five times
+by least squares. The ramp's response on C is
+
+    v(u) = (I(u) - I(u - dt)) / dt,   I(x) = x - R_d C (1 - exp(-x / (R_d C)))   for x > 0
+
+where u is the time since the ramp's start, and each crossing is found from it
+by a safeguarded Newton search. The fit runs Levenberg-Marquardt in t0,
+log dt and log R_d C, so that both durations stay positive, and the greatest
+of the five differences between fitted and measured crossings is kept as the
+point's residual.
+
+The tables of a corner are written to build/models/CORNER/drivers.json by
+every build, committed as models/CORNER/drivers.json and held to the build by
+the ``[[rebuilt]]`` check of ``signoff``. Their fields are listed below, each a table over
+the arc's own slews and loads.
+
+============ ====== =====================================================
+field        unit   meaning
+============ ====== =====================================================
+``t0``       s      start of the ramp after the input's 50 % crossing
+``dt``       s      duration of the ramp
+``r_d``      ohm    resistance between the ramp and the load
+``residual`` s      worst difference of the five crossings
+============ ====== =====================================================
+
+A point whose five crossings are not strictly in order stops the build. Where
+the ramp is far shorter than R_d C, or R_d C far shorter than the ramp, only
+t0 + dt / 2 or only dt is fixed by the crossings, and the other figure is
+whatever the fit reached. The residual is a figure of the model, not a limit.
+``python -m iffy drivers --run TEXT`` writes reports/drivers.md, the worst
+residual of every arc, edge and corner with the grid point where it falls.

@@ -120,10 +120,10 @@ B10  abc maps the isolation cells as plain gates:     None in the library, whose
 B11  The settle allowance of eight slower transitions The settling time is counted from the end of the input    ``test_characterise.py``:
      counted the supply's settling from the start of  ramp, as the latest of the output entering 0.5 % of its   ``test_calibration_waits_for_the_latest_settling``,
      the input ramp, so at the slow end of the grid   rail and the supply settling on either edge, and the      ``test_calibration_doubles_the_window_of_each_corner_alone``,
-     every quiet interval held a 2.5 ns ramp again;   allowance is 1.5 times it. The latch's closing edges and  ``test_enable_windows_close_and_move_the_data_on_short_ramps``;
-     the tt build took 41 CPU minutes and three       data moves take 50 ps ramps.                              the settle check of every point; ``reports/budget.md``
-     corners would have taken about 97 minutes on two
-     cores
+     every quiet interval held a 2.5 ns ramp again;   allowance is 1.25 times it. A point that has not settled  ``test_unsettled_point_doubles_its_own_window``,
+     the tt build took 41 CPU minutes and three       is simulated again with its settling time doubled, at     ``test_enable_windows_close_and_move_the_data_on_short_ramps``;
+     corners would have taken about 97 minutes on two most three times. The latch's closing edges and data      the settle check of every point; ``reports/budget.md``
+     cores                                            moves take 50 ps ramps.
 B12  Splitting both axes of every failing cell        Each failing cell is split along the axis whose           ``test_characterise.py``:
      stopped the sink inverters at 13 by 15 points:   curvature, from the grid's second differences, causes the ``test_split_axes_follows_the_curvature``,
      an ff build of commit 5e249b1 left out inv_1,    miss, for six rounds and 20 points an axis, the worst     ``test_curvature_ratio_at_the_edge_of_the_axis``,

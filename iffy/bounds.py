@@ -257,3 +257,239 @@ def _first_reach(bound, level, start, span):
         low = np.where(reached, low, middle)
     high = np.where(already, low, high)
     return low, high
+
+
+# ------------------------------------------------------------------------------
+#  Array form of a tree
+# ------------------------------------------------------------------------------
+
+NEWTON_STEPS     = 100
+NEWTON_TOLERANCE = 1e-18
+NEWTON_RELATIVE  = 1e-15
+
+
+class TreeArrays:
+    """A tree held as arrays in preorder, the root at index 0.
+
+    Edge resistance and capacitance are stored against the child node, so
+    the root carries zeros.
+    """
+
+    def __init__(self, tree, root=ROOT):
+        if not isinstance(tree, nx.DiGraph) or root not in tree:
+            raise BoundsError(f"tree has no node {root!r}")
+        not_a_tree = BoundsError(f"graph is not a tree rooted at {root!r}")
+
+        # parents and edges
+        parent_of, children, edges = {}, {}, {}
+        for parent, neighbours in tree.adjacency():
+            children[parent] = neighbours
+            for child, data in neighbours.items():
+                if child in parent_of:
+                    raise not_a_tree
+                parent_of[child] = parent
+                edges[child] = data.get("resistance")
+        if root in parent_of or len(children) < 2:
+            raise not_a_tree
+
+        # preorder and depth
+        names, depth, parent_index = [], [], []
+        stack = [(root, -1, 0)]
+        while stack:
+            node, parent, level = stack.pop()
+            index = len(names)
+            names.append(node)
+            depth.append(level)
+            parent_index.append(parent)
+            stack.extend((child, index, level + 1) for child in reversed(children[node]))
+        if len(names) != len(children):
+            raise not_a_tree
+
+        # element values
+        capacitance = dict(tree.nodes(data="capacitance"))
+        capacitance = [capacitance[node] for node in names[1:]]
+        resistance = [edges[node] for node in names[1:]]
+        if None in capacitance:
+            node = names[1 + capacitance.index(None)]
+            raise BoundsError(f"node {node!r} has no capacitance")
+        if None in resistance:
+            node = names[1 + resistance.index(None)]
+            raise BoundsError(f"edge {parent_of[node]!r}-{node!r} has no resistance")
+        self.capacitance = np.array([0.0] + capacitance, dtype=float)
+        self.resistance = np.array([0.0] + resistance, dtype=float)
+        for values, what in ((self.capacitance, "capacitance"), (self.resistance, "resistance")):
+            bad = np.flatnonzero(~(np.isfinite(values[1:]) & (values[1:] > 0.0)))
+            if bad.size:
+                node = names[1 + bad[0]]
+                where = f"node {node!r}" if what == "capacitance" else f"edge {parent_of[node]!r}-{node!r}"
+                raise BoundsError(f"{where} has {what} {values[1 + bad[0]]}")
+
+        size = len(names)
+        self.root = root
+        self.names = names
+        self.parent = np.array(parent_index)
+
+        # subtree ends
+        subtree = [1] * size
+        for index in range(size - 1, 0, -1):
+            subtree[parent_index[index]] += subtree[index]
+        order = np.arange(size)
+        self._subtrees = np.stack((order, order + subtree), axis=1).ravel()
+
+        # ancestor jumps of 1, 2, 4 ... generations, the root pointing at a zero pad
+        ancestor = np.append(np.where(self.parent < 0, size, self.parent), size)
+        self._jumps = [ancestor]
+        while 2 ** len(self._jumps) <= max(depth):
+            ancestor = ancestor[ancestor]
+            self._jumps.append(ancestor)
+
+    def __len__(self):
+        return len(self.names)
+
+    def _path_sums(self, weights):
+        """Sum of the weights of every node and its ancestors, on the last axis."""
+        total = np.concatenate((weights, np.zeros(weights.shape[:-1] + (1,))), axis=-1)
+        for ancestor in self._jumps:
+            total = total + total[..., ancestor]
+        return total[..., :-1]
+
+    def constants(self, driver_resistance=0.0):
+        driver_resistance = float(driver_resistance)
+        if not math.isfinite(driver_resistance) or driver_resistance < 0.0:
+            raise BoundsError(f"driver resistance {driver_resistance} is not a finite value >= 0")
+
+        # leaf to root
+        padded = np.append(self.capacitance, 0.0)
+        c_down = np.add.reduceat(padded, self._subtrees)[::2]
+        t_p = float(np.dot(self.resistance[1:], c_down[1:])) + driver_resistance * c_down[0]
+
+        # root to leaf
+        r_path = driver_resistance + self._path_sums(self.resistance)
+        r_parent = r_path[np.maximum(self.parent, 0)]
+        steps = np.stack((self.resistance * c_down, (r_path**2 - r_parent**2) * c_down))
+        steps[:, 0] = driver_resistance * c_down[0], driver_resistance**2 * c_down[0]
+        elmore, second = self._path_sums(steps)
+
+        first = 0 if driver_resistance > 0.0 else 1
+        return ArrayConstants(driver_resistance, t_p, self.names[first:], r_path[first:],
+                              elmore[first:], second[first:] / r_path[first:])
+
+
+@dataclass(frozen=True, eq=False)
+class ArrayConstants:
+    driver_resistance: float
+    t_p: float
+    names: list
+    path_resistance: np.ndarray
+    elmore: np.ndarray
+    t_r: np.ndarray
+
+    def window(self, levels, start=0.0, duration=0.0, edge="rise"):
+        """Earliest and latest crossing of every node (rows) at every level (columns).
+
+        The earliest time is where the upper bound first reaches the level and
+        the latest where the lower bound does, as in StepBound.crossing.
+        """
+        levels = np.atleast_1d(np.asarray(levels, dtype=float))
+        if levels.ndim != 1 or np.any(~np.isfinite(levels)) or np.any(levels <= 0.0) or np.any(levels >= 1.0):
+            raise BoundsError(f"crossing levels must lie strictly between 0 and 1: {levels}")
+        if edge not in ("rise", "fall"):
+            raise BoundsError(f"edge must be rise or fall, not {edge!r}")
+        duration, start = float(duration), float(start)
+        if duration < 0.0 or not math.isfinite(duration):
+            raise BoundsError(f"ramp duration {duration} is not a finite value >= 0")
+        if not math.isfinite(start):
+            raise BoundsError(f"ramp start {start} is not finite")
+        rise_level = levels if edge == "rise" else 1.0 - levels
+
+        pieces = _Pieces(self.elmore, self.t_r, self.t_p)
+        step = pieces.step_inverse(rise_level)
+        if duration > 0.0:
+            step = pieces.ramp_inverse(rise_level, step, duration)
+        return start + step[0], start + step[1]
+
+
+# ------------------------------------------------------------------------------
+#  Piecewise bounds of many nodes
+# ------------------------------------------------------------------------------
+
+class _Pieces:
+    """Upper (index 0) and lower (index 1) step bounds of every node.
+
+    Each bound is 0 before its begin, a line (upper) or a hyperbola (lower)
+    up to its knee, and 1 - amplitude exp(-(t - knee) / tau) after it.
+    """
+
+    def __init__(self, elmore, t_r, t_p):
+        a = np.minimum(elmore, t_p)[:, None]
+        r = np.minimum(t_r, a[:, 0])[:, None]
+        p = np.full_like(a, t_p)
+        self.a, self.r, self.p = a, r, p
+        self.begin = np.stack((np.zeros_like(a), a - r))
+        self.knee = np.stack((a - r, p - r))
+        self.amplitude = np.stack((r / p, a / p))
+        self.tau = np.stack((r, p))
+        self.charge = self.amplitude * self.tau
+
+    # distance 1 - v of the step bounds from their final value
+    def distance(self, x):
+        a, r, p = self.a, self.r, self.p
+        inner = np.minimum(np.maximum(x, self.begin), self.knee)
+        piece = np.empty(np.broadcast_shapes(x.shape, inner.shape))
+        piece[..., 0, :, :] = (a - inner[..., 0, :, :]) / p
+        piece[..., 1, :, :] = a / (inner[..., 1, :, :] + r)
+        tail = self.amplitude * np.exp((self.knee - np.maximum(x, self.knee)) / self.tau)
+        return np.where(x < self.begin, 1.0, np.where(x < self.knee, piece, tail))
+
+    # area under the step bounds over the window [x - width, x]
+    def area(self, x, width):
+        a, r, p = self.a, self.r, self.p
+        after_begin = np.minimum(np.maximum(x - self.begin, 0.0), width)
+        after_knee = np.minimum(np.maximum(x - self.knee, 0.0), width)
+        piece_width = after_begin - after_knee
+        piece_begin = np.maximum(x - width, self.begin)
+        piece = np.empty_like(piece_width)
+        piece[0] = piece_width[0] * (a - piece_begin[0] - 0.5 * piece_width[0]) / p
+        piece[1] = a * np.log1p(piece_width[1] / (piece_begin[1] + r))
+        tail = (self.charge * np.exp((self.knee - np.maximum(x - width, self.knee)) / self.tau)
+                * -np.expm1(-after_knee / self.tau))
+        return after_begin - piece - tail
+
+    def step_inverse(self, level):
+        """First time each step bound reaches each level, in closed form."""
+        a, r, p = self.a, self.r, self.p
+        remaining = 1.0 - level
+        jump = 1.0 - a / p
+        line = a - p * remaining
+        upper_tail = (a - r) + r * np.log(r / (p * remaining))
+        upper = np.where(level <= jump, 0.0, np.where(level < 1.0 - r / p, line, upper_tail))
+        hyperbola = a / remaining - r
+        lower_tail = (p - r) + p * np.log(a / (p * remaining))
+        lower = np.where(level < jump, hyperbola, lower_tail)
+        return np.stack((upper, lower))
+
+    def ramp_inverse(self, level, step, duration):
+        """First time each ramp bound reaches each level.
+
+        The ramp bound averages the step bound over the ramp, so it crosses
+        within one duration after the step bound does. Newton steps that leave
+        that bracket are replaced by bisection.
+        """
+        low, high = step, step + duration
+        x = step + 0.5 * duration
+        target = level * duration
+        with np.errstate(divide="ignore", invalid="ignore"):
+            for _ in range(NEWTON_STEPS):
+                excess = self.area(x, duration) - target
+                reached = excess >= 0.0
+                low = np.where(reached, low, x)
+                high = np.where(reached, x, high)
+                ends = self.distance(np.stack((x - duration, x)))
+                newton = x - excess / (ends[0] - ends[1])
+                inside = (newton >= low) & (newton <= high)
+                following = np.where(inside, newton, 0.5 * (low + high))
+                change = np.abs(following - x)
+                x = following
+                if np.all(change <= np.maximum(NEWTON_TOLERANCE, NEWTON_RELATIVE * np.abs(x))):
+                    return x
+        raise BoundsError(f"ramp crossing did not converge in {NEWTON_STEPS} steps")

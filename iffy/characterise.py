@@ -30,7 +30,7 @@ SIMULATOR         = {"method": "gear", "reltol": "1e-4", "options": ""}
 LATCH_STATE_SHARE = 0.1
 LATCH_SETTLE      = 20e-9
 SUPPLY_SHARE      = 0.01
-SETTLE_MARGIN     = 1.5
+SETTLE_MARGIN     = 1.25
 SUPPLY_FLOOR      = 1e-17
 QUANTITIES        = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 RAIL              = {0: "0", 1: "'vdd'"}
@@ -78,6 +78,7 @@ class ArcResult:
     convergence: list = field(default_factory=list)
     state:    tuple = ()
     stretched: int = 0
+    drivers:  dict = field(default_factory=dict)
 
     def values(self, quantity):
         return np.array([[self.rows[(s, l)][quantity] for l in self.loads] for s in self.slews])
@@ -273,6 +274,7 @@ def reduce_point(point, traces):
             continue
 
         t_out, slew = measure.edge(time, vout, window.output_high, vdd, threshold, start, stop)
+        shares = measure.levels(time, vout, window.output_high, vdd, start, stop)
         late = measure.crossings(time, np.abs(vout - rail), OUTPUT_SETTLE * vdd, start, stop)
 
         # Leakage is taken as the settled supply current at the end of the window.
@@ -286,6 +288,7 @@ def reduce_point(point, traces):
         row[f"{edge}_transition"] = slew
         row[f"{edge}_energy"] = energy
         row[f"{edge}_output_settle"] = late[-1][0] - start if late else 0.0
+        row[f"{edge}_crossings"] = [when - t_in for when in shares]
         switched[edge] = (start, stop, dynamic)
 
     # Internal nodes can draw supply current long after the output has settled,

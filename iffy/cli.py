@@ -21,6 +21,22 @@ def lib(argv):
     return 0
 
 
+def drivers(argv):
+    from pathlib import Path
+
+    from iffy import driver
+
+    parser = argparse.ArgumentParser(prog="iffy drivers")
+    parser.add_argument("--models", default="models", help="folder holding CORNER/drivers.json")
+    parser.add_argument("--run", required=True, help="the run that fitted the tables, named in the report")
+    parser.add_argument("--out", default="reports/drivers.md")
+    arguments = parser.parse_args(argv)
+    paths = [Path(arguments.models) / corner / "drivers.json" for corner in ("tt", "ss", "ff")]
+    Path(arguments.out).write_text(driver.report(paths, arguments.run))
+    print(arguments.out)
+    return 0
+
+
 def netlists(argv):
     from iffy import netlist
 
@@ -47,7 +63,7 @@ def pending(argv):
     return open_list.main(argv)
 
 
-COMMANDS = {"lib": lib, "netlist": netlists, "tree": tree, "steps": steps, "pending": pending}
+COMMANDS = {"lib": lib, "drivers": drivers, "netlist": netlists, "tree": tree, "steps": steps, "pending": pending}
 
 
 def main(argv=None):

@@ -316,8 +316,11 @@ def breakpoints(data_wave, enable_wave, vdd):
 
 
 def trial_point(bench, trial, name):
+    # The time step resolves Q's own transition. The input edges are PWL
+    # breakpoints that ngspice lands on, and a 17 ps ramp setting the step of
+    # trials up to 15 ns long took about half the steps of the search at ss.
     related, constrained = ramps(bench, trial.search)
-    fast = min(related, constrained, trial.transition)
+    fast = trial.transition
     data_wave, enable_wave, marks, stop = layout(trial.search, trial.offset, trial.quiet, related, constrained,
                                                  bench.threshold, fast)
     tmax = fast / STEPS_PER_EDGE

@@ -7,7 +7,7 @@ import shutil
 import time
 from pathlib import Path
 
-from iffy import cells, characterise, constraint, kit, liberty, netlist, ngspice
+from iffy import cells, characterise, constraint, driver, kit, liberty, netlist, ngspice
 
 BUILD = Path("build")
 
@@ -29,6 +29,8 @@ def job(kind, *arguments):
     started = time.time()
     if kind == "arc":
         result = characterise.characterise_arc(*arguments)
+        setup = arguments[0]
+        result.drivers = driver.arc_tables(result, f"{setup.netlist.name} {setup.arc.name} at {setup.corner.name}")
     else:
         result = characterise.leakage(*arguments)
     return result, time.time() - started
@@ -99,7 +101,7 @@ def build_corners(corner_names, cell_names, generator=lambda name: f"python -m i
 def assemble(corner, cell_names, results, paths, threshold, generator):
     """A corner's library from its pool results, with the latch constraints searched here."""
     run_root = BUILD / "runs" / corner.name
-    written, report = [], {"corner": corner.name, "cells": {}, "left_out": []}
+    written, report, drivers = [], {"corner": corner.name, "cells": {}, "left_out": []}, {}
     for name in cell_names:
         spec, found = cells.spec(name), netlist.extract(name)
         timed = [next(results) for _ in spec.arcs]
@@ -137,10 +139,12 @@ def assemble(corner, cell_names, results, paths, threshold, generator):
                                for pairs, value in sorted(leakage.items())}
         entry["rise_capacitance_fF"] = {pin: round(value * 1e15, 4) for pin, value in rise.items()}
         entry["fall_capacitance_fF"] = {pin: round(value * 1e15, 4) for pin, value in fall.items()}
+        drivers[name] = {result.arc.name: result.drivers for result in kept}
         written.append(liberty.CellData(spec, found.supplies, kit.cell_area(name), rise, fall, leakage, kept,
                                         tables))
 
     path = BUILD / "lib" / corner.name / f"iffy_lpflow_{corner.name}.lib"
     liberty.write(path, corner, threshold, written, generator)
+    driver.write(BUILD / "models" / corner.name / "drivers.json", corner.name, drivers, generator)
     (BUILD / "reports").mkdir(parents=True, exist_ok=True)
     return path, report

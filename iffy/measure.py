@@ -5,6 +5,7 @@
 import numpy as np
 
 SETTLE_SHARE     = 0.01
+DRIVER_LEVELS    = (0.1, 0.2, 0.5, 0.8, 0.9)
 CONVERGENCE_PCT  = 0.25
 CONVERGENCE_PS   = 0.25
 
@@ -81,6 +82,12 @@ def edge(time, signal, rising, vdd, thresholds, start, stop, delay_level=None):
     if span <= 0.0:
         raise MeasureError(f"slew thresholds crossed out of order at {t_low:.4g} and {t_high:.4g} s")
     return t_middle, thresholds.table_slew(span)
+
+
+def levels(time, signal, rising, vdd, start, stop, shares=DRIVER_LEVELS):
+    """Crossing times of an edge at each share of its swing, counted in its own direction."""
+    return [crossing(time, signal, (share if rising else 1.0 - share) * vdd, rising, start, stop)
+            for share in shares]
 
 
 def settled(time, signal, rail, vdd, at):

@@ -223,7 +223,7 @@ STEPS = characterise.STEPS_PER_EDGE
 def test_make_point(setup, fast, settle, divisor, tmax):
     point = characterise.make_point(setup, "p000", 0.1e-9, 10e-15, (fast, settle), divisor)
     ramp = 0.1e-9 / 0.6
-    width = 1.5 * settle + 20 * PS
+    width = 1.25 * settle + 20 * PS
     p = point.params
     assert p["ramp"] == approx(ramp)
     assert p["width"] == approx(width)

@@ -7,7 +7,7 @@ import json
 import pytest
 from liberty.parser import parse_liberty
 
-from iffy import characterise, flow, pending
+from iffy import characterise, driver, flow, pending
 
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
 INV = "sky130_fd_sc_hd__inv_1"
@@ -29,6 +29,8 @@ def fake_arc(midpoint=0.5, tmax_ratio=0.3):
                     "rise_energy": 5e-15, "fall_energy": 4e-15,
                     "input_rise_charge": (2.0 + i + j) * 1e-15 * VDD,
                     "input_fall_charge": -(1.5 + i + j) * 1e-15 * VDD,
+                    "rise_crossings": list(driver.model_crossings((5 + i) * PS, (20 + 10 * i) * PS, 3000.0, load)),
+                    "fall_crossings": list(driver.model_crossings((4 + i) * PS, (25 + 10 * i) * PS, 2500.0, load)),
                 }
         result = characterise.ArcResult(setup.arc, list(SLEWS), list(LOADS), rows, state=setup.side)
         result.midpoint_error = midpoint
@@ -131,3 +133,23 @@ def test_pin_capacitance_is_charge_over_swing_at_the_centre(project, monkeypatch
     assert pin["rise_capacitance"] == pytest.approx(0.004)
     assert pin["fall_capacitance"] == pytest.approx(0.0035)
     assert report["cells"][CLKINV]["leakage_nW"] == {"!A": pytest.approx(0.001), "A": pytest.approx(0.002)}
+
+
+# ------------------------------------------------------------------------------
+#  Driver tables
+# ------------------------------------------------------------------------------
+
+def test_build_writes_the_driver_tables_of_kept_arcs(project, monkeypatch):
+    build(monkeypatch, names=(CLKINV, INV))
+    data = driver.load(project / "build" / "models" / "tt" / "drivers.json")
+    assert data["corner"] == "tt"
+    assert set(data["cells"]) == {CLKINV, INV}
+    tables = data["cells"][CLKINV]["A_Y"]
+    assert tables["rise"]["r_d"][0][0] == pytest.approx(3000.0, rel=1e-6)
+    assert tables["fall"]["dt"][2][1] == pytest.approx(45 * PS, rel=1e-6, abs=0)
+
+
+def test_left_out_arc_has_no_driver_table(project, monkeypatch):
+    build(monkeypatch, midpoint=characterise.ARC_LIMIT_RATIO * 1.01, names=(CLKINV, INV))
+    data = driver.load(project / "build" / "models" / "tt" / "drivers.json")
+    assert data["cells"] == {}

@@ -333,3 +333,23 @@ def test_output_crossing_ahead_of_the_input_keeps_a_negative_delay():
     assert t_in == pytest.approx(1.35e-9, rel=1e-9, abs=0)
     assert t_out == pytest.approx(1.30e-9, rel=1e-9, abs=0)
     assert t_out - t_in == pytest.approx(-50e-12, rel=1e-9, abs=0)
+
+
+# ------------------------------------------------------------------------------
+#  Crossings at the driver levels
+# ------------------------------------------------------------------------------
+
+def test_levels_of_a_rising_and_a_falling_ramp():
+    time = np.linspace(0.0, 100e-12, 101)
+    up = np.clip((time - 10e-12) / 50e-12, 0.0, 1.0) * 1.8
+    down = 1.8 - up
+    expected = [10e-12 + share * 50e-12 for share in measure.DRIVER_LEVELS]
+    assert measure.levels(time, up, True, 1.8, 0.0, 100e-12) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert measure.levels(time, down, False, 1.8, 0.0, 100e-12) == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_levels_need_every_crossing():
+    time = np.linspace(0.0, 100e-12, 101)
+    partial = np.clip((time - 10e-12) / 50e-12, 0.0, 0.85) * 1.8
+    with pytest.raises(measure.MeasureError, match="0 crossings of 1.62 V"):
+        measure.levels(time, partial, True, 1.8, 0.0, 100e-12)

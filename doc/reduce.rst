@@ -1,0 +1,196 @@
+.. ------------------------------------------------------------------------------
+..  reduce.rst    Pi load and effective capacitance of RC trees
+.. ------------------------------------------------------------------------------
+
+=================
+RC tree reduction
+=================
+
+1. Design
+=========
+
+``iffy.reduce`` turns an RC tree read by ``iffy.tree`` into the load that a
+driving cell sees at the root. It gives the Elmore delay of every node, the
+first three moments of the driving-point admittance at the root, the pi load
+built from those moments, and the effective capacitance of that pi load under a
+ramp driver. Sink pin capacitances can be passed as a map from node to farads,
+and each is added to the capacitance of its node. The sinks are the leaves of
+the tree.
+
+The module provides the functions below. Times are in seconds, resistances in
+ohm and capacitances in farads.
+
+===============================================================  ====================================
+function                                                         result
+===============================================================  ====================================
+``elmore(tree, driver_resistance=0.0, pins=None, name=None)``    ``Elmore`` with ``delay`` (every
+                                                                 node) and ``sink_delay`` (every leaf)
+``moments(tree, pins=None, name=None)``                          ``Moments`` with ``y1``, ``y2``,
+                                                                 ``y3``
+``pi_model(moments, name="pi load")``                            ``Pi`` with ``c_near``, ``r_pi``,
+                                                                 ``c_far`` and ``total``
+``pi_load(tree, pins=None, name=None)``                          ``Pi`` of the tree
+``effective_capacitance(load, t0, dt, r_d, name="pi load")``     Ceff of one driver point
+``solve_ceff(load, driver, name)``                               converged Ceff and the step count
+===============================================================  ====================================
+
+Every error raises ``ReduceError``, and its message begins with the name of the
+tree. The name defaults to the subcircuit name held by the tree.
+
+2. Elmore delay
+===============
+
+The Elmore delay of node i is T_Di, the sum over k of R_ki C_k, where R_ki is
+the resistance shared by the paths from the ideal source to nodes i and k. The
+driver resistance R_d lies between the source and the root, so it adds to
+every R_ki. The delays are taken from ``iffy.bounds.constants`` on a copy of
+the tree that carries the pin capacitances, and the root is reported only when
+R_d is not zero. The Elmore sink delay of a leaf is ln 2 times its T_Di, which
+is the 50 % delay of a single RC section.
+
+3. Admittance moments
+=====================
+
+The driving-point admittance at the root, with the root driven by an ideal
+source, is expanded as
+
+.. math::
+
+   Y(s) = y_1 s + y_2 s^2 + y_3 s^3 + \dots
+
+A subtree of admittance Y placed behind a series resistor R presents
+Y / (1 + R Y). Expanding this to third order gives
+
+.. math::
+
+   y_1' = y_1, \qquad
+   y_2' = y_2 - R\,y_1^2, \qquad
+   y_3' = y_3 - 2R\,y_1 y_2 + R^2 y_1^3.
+
+One leaf-to-root pass gives the moments. Each node starts with its own
+capacitance (wire and pin) in y1 and zero in y2 and y3, adds the moments of
+its children, and passes the sum through its own resistor into its parent.
+The root collects the result. For an RC tree y1 is the total capacitance,
+y2 equals minus the sum of C_k T_Dk taken with R_d = 0, and the signs are
+y1 > 0, y2 < 0 and y3 > 0.
+
+4. Pi load
+==========
+
+The pi load of O'Brien and Savarino ("Modeling the Driving-Point
+Characteristic of Resistive Interconnect for Accurate Delay Estimation")
+matches the same three moments with a near capacitor at the root, a series
+resistor and a far capacitor.
+
+.. math::
+
+   C_\mathrm{far} = \frac{y_2^2}{y_3}, \qquad
+   C_\mathrm{near} = y_1 - C_\mathrm{far}, \qquad
+   R_\pi = -\frac{y_3^2}{y_2^3}
+
+Because the admittance of an RC tree is a sum of terms with positive
+residues, y2^2 <= y1 y3, so C_near is never negative. A single section R into
+C gives C_near = 0, R_pi = R and C_far = C exactly. Rounding can leave C_near a
+few ulps either side of zero there, so a C_near below 1e-9 y1 is set to zero
+and C_far to y1. Moments with the wrong signs, or a C_near more negative than
+that, raise ``ReduceError``.
+
+5. Effective capacitance
+========================
+
+5.1 One driver point
+--------------------
+
+The driver of an arc at one input slew is a callable ``driver(load)`` that
+returns ``(t0, dt, r_d)``. It stands for a saturated ramp from 0 to 1 that
+starts at t0 and lasts dt, behind the resistance r_d, fitted at the given
+lumped load. A dt of zero is a step.
+
+The effective capacitance Ceff of a pi load at a driver point is the lumped
+capacitance that draws the same charge from the ramp source as the pi load
+does, from t0 until the driving point (the node between r_d and the pi load)
+crosses 50 % of the swing under the pi load. Both circuits start at rest at
+t0, so t0 drops out of the result.
+
+Both responses are computed in closed form. The ramp is the difference of two
+delayed unit ramps. The state matrix C^-1 G of the pi circuit is symmetrised
+with C^1/2 and decomposed into two real modes, and the lumped load is a single
+RC section. The charge drawn up to the crossing equals the charge held on the
+capacitors then. The 50 % time of the driving point is found by bisection on a
+bracket that starts at dt + (r_d + R_pi)(C_near + C_far) and doubles at most 64
+times. Ceff then solves C v_C(t_50) = Q by bisection from the bracket
+[0, C_near + C_far]. Both searches run until the bracket is narrower than
+1e-15 of its upper end, or for at most 200 steps. The charge drawn by a
+lumped load grows with its capacitance, so the second search has one root.
+
+A pi load with C_near = 0 driven by a step lifts the driving point to
+R_pi / (r_d + R_pi) at once. When that is 50 % or more no charge is drawn
+before the crossing, and ``ReduceError`` is raised.
+
+5.2 Iteration
+-------------
+
+The driver is fitted at a lumped load, and Ceff depends on the driver, so
+``solve_ceff`` iterates to a fixed point under the rules below.
+
+=====================  ====================================================
+rule                   value
+=====================  ====================================================
+start                  C_0 = y1, the total capacitance
+step                   C_k+1 = Ceff(driver(C_k))
+convergence            abs(C_k+1 - C_k) < 0.01 C_k
+step limit             20
+result                 C_k+1 and the step count k + 1
+=====================  ====================================================
+
+When the 20th step has not converged, ``ReduceError`` is raised. Its message
+names the tree, says that the iteration did not converge in 20 steps and gives
+the last two values in fF.
+
+6. Input checks
+===============
+
+The inputs below raise ``ReduceError``.
+
+=====================  ==========================================================
+input                  condition
+=====================  ==========================================================
+tree                   not a tree rooted at ``root``, a node without capacitance,
+                       an edge without resistance, a value that is not finite
+                       and positive, or a negative R_d
+pins                   a node that is not in the tree or is the root, or a value
+                       that is not finite and positive
+pi load                C_near negative, R_pi or C_far not finite and positive
+driver point           not three numbers, t0 not finite, dt not finite or
+                       negative, r_d not finite and positive
+=====================  ==========================================================
+
+7. Verification
+===============
+
+The module is checked by ``tests/test_reduce.py``, with the tests listed below.
+
+=====================  ==============================================================
+test                   what is checked
+=====================  ==============================================================
+moments                y1, y2, y3 and the pi values of a two-node tree worked out
+                       by hand in the test, a pin capacitance against the same
+                       capacitance placed in the tree, and the moments of every
+                       tree case against y1 = 1^T C 1, y2 = -C^T G^-1 C and
+                       y3 = (G^-1 C)^T diag(C) (G^-1 C) from the nodal matrix
+single section         C_near = 0, R_pi = R and C_far = C for three sections
+Elmore                 every node of every tree case against
+                       ``iffy.bounds.constants`` with R_d of 0 and 50 ohm, the
+                       sink delays, and pin capacitances
+one driver point       a lumped load (1 milliohm into 5 fF) gives 5 fF, a far 50 fF
+                       behind 5 kohm gives less than half the total, t0 drops
+                       out, a ramp of 1e-19 s meets the step, and one pi load
+                       against fixed-step trapezoidal integration to 1e-3
+iteration              exactly three steps, a move of 1.01 % that takes one more
+                       step and one of 0.99 % that stops, and a driver whose r_d
+                       alternates that fails after 20 calls with the tree named
+input checks           every condition of section 6
+=====================  ==============================================================
+
+The trapezoidal check uses a pi load of 2 fF, 1 kohm and 10 fF behind 800 ohm
+with a 20 ps ramp, and the two values agreed to 1.1e-8.

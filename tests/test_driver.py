@@ -1,0 +1,283 @@
+# ------------------------------------------------------------------------------
+#  test_driver.py    ramp driver fit, tables and report
+# ------------------------------------------------------------------------------
+
+import json
+import math
+
+import numpy as np
+import pytest
+
+from iffy import characterise, driver, measure
+
+PS, FF = 1e-12, 1e-15
+
+
+# ------------------------------------------------------------------------------
+#  Response of a ramp through R into C
+# ------------------------------------------------------------------------------
+
+def test_step_response_is_one_rc_section():
+    tau = 20 * PS
+    assert driver.ramp_response(tau, 0.0, tau) == pytest.approx(1.0 - math.exp(-1.0), rel=1e-15)
+
+
+def test_ramp_response_by_hand():
+    # 80 ps ramp into tau = 20 ps: at 20 ps the integral of 1 - exp(-t / tau) is
+    # 20 ps exp(-1), over the ramp's 80 ps
+    assert driver.ramp_response(20 * PS, 80 * PS, 20 * PS) == pytest.approx(math.exp(-1.0) / 4.0, rel=1e-12)
+    # after the ramp the response is the step's, averaged over the ramp
+    late = (math.exp(-(200 - 80) / 20) - math.exp(-200 / 20)) * 20 / 80
+    assert driver.ramp_response(200 * PS, 80 * PS, 20 * PS) == pytest.approx(1.0 - late, rel=1e-12)
+
+
+@pytest.mark.parametrize("level", measure.DRIVER_LEVELS)
+def test_crossing_inverts_the_response(level):
+    for dt, tau in ((0.0, 20 * PS), (80 * PS, 20 * PS), (2e-9, 1 * PS)):
+        when = driver.ramp_crossing(level, dt, tau)
+        assert driver.ramp_response(when, dt, tau) == pytest.approx(level, abs=1e-12)
+
+
+# ------------------------------------------------------------------------------
+#  Fit
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("t0, dt, r_d, load", [
+    (5 * PS, 80 * PS, 2000.0, 10 * FF),
+    (-30 * PS, 500 * PS, 800.0, 100 * FF),
+    (50 * PS, 2e-9, 3000.0, 200 * FF),
+])
+def test_fit_recovers_a_ramp_through_r_into_c(t0, dt, r_d, load):
+    crossings = driver.model_crossings(t0, dt, r_d, load)
+    found = driver.fit(crossings, load)
+    assert found["t0"] == pytest.approx(t0, rel=1e-6, abs=0)
+    assert found["dt"] == pytest.approx(dt, rel=1e-6, abs=0)
+    assert found["r_d"] == pytest.approx(r_d, rel=1e-6, abs=0)
+    assert found["residual"] < 1e-18
+
+
+def test_fit_crossings_by_hand():
+    # a step behind 1 kohm into 10 fF crosses L at -tau ln(1 - L) after its start
+    tau = 10 * PS
+    crossings = [2 * PS - tau * math.log1p(-share) for share in measure.DRIVER_LEVELS]
+    found = driver.fit(crossings, 10 * FF)
+    assert found["residual"] < 1e-16
+    assert found["r_d"] * 10 * FF + 0.5 * found["dt"] / 1.0 > 0.0
+    np.testing.assert_allclose(driver.model_crossings(found["t0"], found["dt"], found["r_d"], 10 * FF), crossings,
+                               rtol=0, atol=1e-16)
+
+
+def test_residual_is_the_worst_crossing_miss():
+    crossings = list(driver.model_crossings(5 * PS, 80 * PS, 2000.0, 10 * FF))
+    crossings[2] += 3 * PS
+    found = driver.fit(crossings, 10 * FF)
+    fitted = driver.model_crossings(found["t0"], found["dt"], found["r_d"], 10 * FF)
+    assert found["residual"] == pytest.approx(np.max(np.abs(fitted - np.array(crossings))), rel=1e-9, abs=0)
+    assert 0.5 * PS < found["residual"] < 3 * PS
+
+
+@pytest.mark.parametrize("crossings, message", [
+    ([1, 2, 2, 4, 5], "not in order"),
+    ([1, 3, 2, 4, 5], "not in order"),
+    ([1, 2, 3, 4], "not 5 finite times"),
+    ([1, 2, float("nan"), 4, 5], "not 5 finite times"),
+])
+def test_crossings_out_of_order_or_garbled_fail(crossings, message):
+    with pytest.raises(driver.DriverError, match=message):
+        driver.fit([value * PS for value in crossings], 10 * FF, "inv_1 A_Y rise at slew 1e-11 s")
+
+
+def test_fit_needs_a_load():
+    with pytest.raises(driver.DriverError, match="load 0.0 is not a positive value"):
+        driver.fit(driver.model_crossings(5 * PS, 80 * PS, 2000.0, 10 * FF), 0.0)
+
+
+@pytest.mark.parametrize("first, second", [(2 * PS, 1 * PS), (1 * PS, 2 * PS)])
+def test_worst_residual_in_either_order(first, second):
+    entries = [{"residual": first, "slew": 1}, {"residual": second, "slew": 2}]
+    assert driver.worst(entries)["residual"] == 2 * PS
+    with pytest.raises(driver.DriverError, match="no driver points"):
+        driver.worst([])
+
+
+# ------------------------------------------------------------------------------
+#  Tables and their file
+# ------------------------------------------------------------------------------
+
+def fake_result():
+    slews, loads = [10 * PS, 100 * PS], [1 * FF, 10 * FF, 100 * FF]
+    rows = {}
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            rows[(slew, load)] = {
+                "rise_crossings": list(driver.model_crossings((5 + i) * PS, (30 + 20 * i) * PS, 2000.0 + j, load)),
+                "fall_crossings": list(driver.model_crossings((6 + i) * PS, (40 + 20 * i) * PS, 1500.0 + j, load)),
+            }
+    return characterise.ArcResult(None, slews, loads, rows)
+
+
+def written(tmp_path):
+    tables = driver.arc_tables(fake_result(), "inv_1 A_Y at tt")
+    return driver.write(tmp_path / "tt" / "drivers.json", "tt", {"sky130_fd_sc_hd__inv_1": {"A_Y": tables}}, "pytest")
+
+
+def test_tables_round_trip(tmp_path):
+    data = driver.load(written(tmp_path))
+    tables = data["cells"]["sky130_fd_sc_hd__inv_1"]["A_Y"]
+    assert tables["rise"]["r_d"][1][2] == pytest.approx(2002.0, rel=1e-6)
+    assert tables["fall"]["dt"][1][0] == pytest.approx(60 * PS, rel=1e-6, abs=0)
+    assert tables["rise"]["t0"][0][1] == pytest.approx(5 * PS, rel=1e-6, abs=0)
+
+
+def test_missing_driver_tables_fail(tmp_path):
+    with pytest.raises(driver.DriverError, match="no driver tables"):
+        driver.load(tmp_path / "ss" / "drivers.json")
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text[:-40], "not JSON"),
+    (lambda text: text.replace('"levels"', '"level"'), "no 'levels'"),
+    (lambda text: json.dumps({**json.loads(text), "levels": [0.1, 0.5, 0.9]}), "levels"),
+    (lambda text: text.replace('"r_d": [', '"r_d": [[1.0], ', 1), "r_d is not a finite 2 by 3 table"),
+    (lambda text: text.replace('"dt": [\n', '"dt": [\n[-1.0, 1.0, 1.0],\n', 1), "dt is not a finite"),
+])
+def test_garbled_driver_tables_fail(tmp_path, garble, message):
+    path = written(tmp_path)
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(driver.DriverError, match=message):
+        driver.load(path)
+
+
+def test_negative_resistance_fails(tmp_path):
+    path = written(tmp_path)
+    data = json.loads(path.read_text())
+    data["cells"]["sky130_fd_sc_hd__inv_1"]["A_Y"]["rise"]["r_d"][0][0] = -5.0
+    path.write_text(json.dumps(data))
+    with pytest.raises(driver.DriverError, match="r_d holds a value that is not positive"):
+        driver.load(path)
+
+
+def test_report_names_the_worst_point(tmp_path):
+    path = written(tmp_path)
+    data = json.loads(path.read_text())
+    data["cells"]["sky130_fd_sc_hd__inv_1"]["A_Y"]["fall"]["residual"][1][1] = 2.5e-12
+    path.write_text(json.dumps(data))
+    text = driver.report([path], "the test's own build")
+    assert "| tt | inv_1 | A_Y | fall | 2.500 | 0.1 | 10 |" in text
+    assert "the test's own build" in text
+
+
+# ------------------------------------------------------------------------------
+#  One fitted point against a second simulation
+# ------------------------------------------------------------------------------
+
+RC_DECK = """* fitted driver into its load
+vs src 0 pwl(0 0 {start} 0 {end} 1)
+rd src out {r_d}
+cl out 0 {load}
+.control
+set filetype=binary
+tran {step} {stop}
+write rc.raw
+quit
+.endc
+.end
+"""
+
+
+def test_fitted_driver_against_ngspice(tmp_path):
+    from iffy import cells, kit, netlist, ngspice, raw
+
+    name = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+    spec = cells.spec(name)
+    path = netlist.write([name], tmp_path / "netlists")[name]
+    setup = characterise.Setup(spec, spec.arcs[0], kit.corner("tt"), netlist.extract(name), path,
+                               kit.thresholds(kit.shipped_liberty("tt")), tmp_path / "runs", state=())
+    point = (0.1e-9, 10 * FF, 1.0)
+    row = characterise.simulate(setup, [point], lambda slew, load: (0.1e-9, 0.55e-9), "fit")[point]
+
+    # The output falls on the input's rise and rises on its fall; each edge gets its own fit.
+    for edge in ("rise", "fall"):
+        crossings = row[f"{edge}_crossings"]
+        found = driver.fit(crossings, 10 * FF, edge)
+        shift = 1e-9
+        start, end = shift + found["t0"], shift + found["t0"] + found["dt"]
+        text = RC_DECK.format(start=f"{start:.9e}", end=f"{end:.9e}", r_d=f"{found['r_d']:.9e}", load="10f",
+                              step="0.05p", stop=f"{end + 20 * found['r_d'] * 10 * FF:.6e}")
+        traces = raw.read(ngspice.run(text, tmp_path / f"rc_{edge}", [("rc.raw", None)])[0])
+        simulated = measure.levels(traces["time"], traces["v(out)"], True, 1.0, 0.0, traces["time"][-1])
+        simulated = np.array(simulated) - shift
+
+        # the closed form agrees with ngspice to a small part of a picosecond, and the
+        # cell's own crossings lie within the fit's residual of it
+        np.testing.assert_allclose(simulated, driver.model_crossings(found["t0"], found["dt"], found["r_d"], 10 * FF),
+                                   rtol=0, atol=0.05 * PS)
+        assert np.max(np.abs(simulated - np.array(crossings))) <= found["residual"] + 0.05 * PS
+        assert found["residual"] < 0.2 * (crossings[3] - crossings[1])
+
+    # a swapped edge would not fit: the fall of this point is its own
+    assert driver.fit(row["rise_crossings"], 10 * FF)["t0"] != pytest.approx(
+        driver.fit(row["fall_crossings"], 10 * FF)["t0"], rel=0.05, abs=0)
+
+
+# ------------------------------------------------------------------------------
+#  Lookup between grid points
+# ------------------------------------------------------------------------------
+
+def corner_tables():
+    """Two slews by three loads, every entry its own value."""
+    slews, loads = [10 * PS, 100 * PS], [1 * FF, 10 * FF, 100 * FF]
+    t0 = [[1 * PS, 2 * PS, 4 * PS], [3 * PS, 5 * PS, 11 * PS]]
+    dt = [[10 * PS, 20 * PS, 70 * PS], [30 * PS, 50 * PS, 130 * PS]]
+    r_d = [[1000.0, 1100.0, 1300.0], [1700.0, 2300.0, 2900.0]]
+    edge = {"t0": t0, "dt": dt, "r_d": r_d, "residual": [[0.0] * 3] * 2}
+    return {"slews": slews, "loads": loads, "rise": edge, "fall": edge}
+
+
+def test_lookup_off_the_grid_in_both_axes():
+    # a quarter of the way in slew, 4 fF is a third of the first load interval
+    u, w = 0.25, 1.0 / 3.0
+    t0, dt, r_d = driver.lookup(corner_tables(), "rise", 32.5 * PS, 4 * FF)
+    assert r_d == pytest.approx((1 - u) * (1 - w) * 1000 + u * (1 - w) * 1700 + (1 - u) * w * 1100
+                                + u * w * 2300, rel=1e-12)
+    assert t0 == pytest.approx(((1 - u) * (1 - w) * 1 + u * (1 - w) * 3 + (1 - u) * w * 2 + u * w * 5) * PS,
+                               rel=1e-12, abs=0)
+
+
+def test_lookup_in_the_last_interval():
+    # half way in slew, 55 fF is half way along the last load interval
+    t0, dt, r_d = driver.lookup(corner_tables(), "fall", 55 * PS, 55 * FF)
+    assert dt == pytest.approx(0.25 * (20 + 70 + 50 + 130) * PS, rel=1e-12, abs=0)
+    assert r_d == pytest.approx(0.25 * (1100 + 1300 + 2300 + 2900), rel=1e-12)
+
+
+def test_source_is_a_function_of_load():
+    at = driver.source(corner_tables(), "rise", 10 * PS)
+    assert at(10 * FF) == (pytest.approx(2 * PS, abs=0), pytest.approx(20 * PS, abs=0), pytest.approx(1100.0))
+    with pytest.raises(driver.DriverError, match="edge must be rise or fall"):
+        driver.lookup(corner_tables(), "up", 10 * PS, 10 * FF)
+
+
+# ------------------------------------------------------------------------------
+#  Effective capacitance on the committed tables
+# ------------------------------------------------------------------------------
+
+def test_effective_capacitance_converges_on_every_tree_case():
+    from pathlib import Path
+
+    from iffy import reduce, tree
+
+    root = Path(__file__).parent.parent
+    tables = driver.load(root / "models" / "tt" / "drivers.json")["cells"][
+        "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"]["A_Y"]
+    cases = sorted((root / "tests" / "cases" / "trees").glob("fit_*.sp")) + \
+        sorted((root / "tests" / "cases" / "trees").glob("unseen_*.sp"))
+    assert len(cases) == 48
+    for path in cases:
+        case = tree.read(path)
+        load = reduce.pi_load(case, {leaf: 2.5 * FF for leaf in tree.leaves(case)}, path.stem)
+        for edge in driver.EDGES:
+            for slew in (tables["slews"][0], tables["slews"][-1]):
+                ceff, steps = reduce.solve_ceff(load, driver.source(tables, edge, slew), path.stem)
+                assert load.c_near < ceff <= load.total * (1 + 1e-9), (path.stem, edge, slew)
+                assert steps <= reduce.CEFF_STEPS

@@ -28,11 +28,14 @@ the written Liberty and the bench figures.
 | `iffy.constraint`   | latch setup, hold and pulse width by lockstep search, and checks      |
 | `iffy.flow`         | the corners' builds: arcs, leakage, constraints, pin capacitance      |
 | `iffy.liberty`      | writes the NLDM Liberty of one corner                                 |
+| `iffy.driver`       | Thevenin ramp driver fitted to every grid point, models/CORNER        |
+| `iffy.reduce`       | Elmore delays, pi load from three moments, effective capacitance      |
 | `iffy.pending`      | prints the open list and holds its accuracy-gate rule                 |
 
 The derivation of the bounds is in doc/bounds.rst, the characterisation
-method (grid, stimulus, settling, energy, leakage and the latch's constraint
-search) in doc/characterisation.rst, and the findings against the plan with
+method (grid, stimulus, settling, energy, leakage, the latch's constraint
+search and the driver tables) in doc/characterisation.rst, the Elmore and pi
+reduction of the trees in doc/reduce.rst, and the findings against the plan with
 the test or run that covers each in doc/design_review.rst.
 
 Every number comes from the project's own ngspice runs on the kit's transistor
@@ -60,7 +63,7 @@ sky130A kit in `$PDK_ROOT` and the sign-off command `signoff`. Two commands
 are needed.
 
     make lib      # venv, characterisation, build/lib/CORNER/iffy_lpflow_CORNER.lib
-    make check    # the same build, then pytest and signoff run signoff/lpflow.toml
+    make check    # the same build, then pytest beside signoff run signoff/lpflow.toml
 
 `make lib` builds the venv from requirements.txt with /usr/bin/python3 and
 characterises every cell at tt, ss and ff in one run of
@@ -108,8 +111,8 @@ build to. The run's verdict was SIGNOFF PASS.
 | step bench, two-tmax change of a sink crossing  | 0.0010 ps | 0.25 ps | the steps bench's output  |
 | kit median error of delays and slews, tt, plain | 10.81 %   | 25 %    | reference item tt/plain   |
 | kit median error of delays and slews, ss, plain | 18.95 %   | 25 %    | reference item ss/plain   |
-| kit median error of delays and slews, ff, plain | 10.41 %   | 25 %    | reference item ff/plain   |
-| kit median error of the latch constraints, tt   | 33.4 %    | none    | reported, not judged      |
+| kit median error of delays and slews, ff, plain | 10.42 %   | 25 %    | reference item ff/plain   |
+| kit median error of the latch constraints, tt   | 33.6 %    | none    | reported, not judged      |
 | kit median error of the latch constraints, ss   | 41.7 %    | none    | reported, not judged      |
 | kit median error of the latch constraints, ff   | 26.0 %    | none    | reported, not judged      |
 | arcs items passed (grid, between points, constraints, capacitance, leakage, energy) | 414 of 414 | | signoff arcs at tt, ss and ff |
@@ -124,10 +127,10 @@ below with the number of entries compared at tt, ss and ff.
 | inv_2                  | 832, 1600, 1064      | 5.72 %  | 12.29 % | 13.39 % |
 | inv_4                  | 1008, 1520, 936      | 5.58 %  | 14.72 % | 9.97 %  |
 | lpflow_clkinvkapwr_1   | 840, 784, 780        | 11.35 % | 14.93 % | 11.00 % |
-| lpflow_clkbufkapwr_8   | 324, 528, 400        | 16.91 % | 23.48 % | 8.53 %  |
+| lpflow_clkbufkapwr_8   | 324, 528, 400        | 16.91 % | 23.48 % | 8.54 %  |
 | lpflow_isobufsrc_4     | 1016, 1140, 1260     | 10.66 % | 20.55 % | 6.28 %  |
 | lpflow_inputiso1p_1    | 672, 748, 1052       | 13.34 % | 24.34 % | 10.23 % |
-| lpflow_inputisolatch_1 | 512, 760, 684        | 16.15 % | 29.19 % | 11.41 % |
+| lpflow_inputisolatch_1 | 512, 760, 684        | 16.16 % | 29.19 % | 11.41 % |
 
 At ss the bench lies further from the kit than at tt and ff, and the latch's
 median there is past 25 % on its own. The limit holds for the whole library,

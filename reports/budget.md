@@ -1,72 +1,96 @@
 # Build budget
 
-## 1. Measured run
+## 1. Measured runs
 
-The figures below come from one tt build of all eight cells on two workers of
-an 8-core machine of the kind that CI uses (`taskset -c 0,1`,
-`IFFY_WORKERS=2`), with the venv already built, and from the
-`signoff run signoff/lpflow.toml` on its library, both on 2026-12-20 from the
-tree of the commit that adds this report. CPU time is user plus system time,
-children included. The per-part split comes from build/reports/characterise_tt.json,
-whose seconds are the wall time of each single-threaded job.
+Two runs were measured on 2026-12-20 on an 8-core machine of the kind that CI
+uses. CPU time is user plus system time, children included, and the split by
+part comes from build/reports/characterise_CORNER.json, whose seconds are the
+wall time of each single-threaded job.
 
-| part                                              | wall (s) | CPU (s) |
-|---------------------------------------------------|----------|---------|
-| `python -m iffy lib --corner tt`, whole           | 1292     | 2470    |
-| of which the 11 delay arcs, 3154 table points     | 850      | 1699    |
-| of which the 8 leakage decks                      | 42       | 84      |
-| of which the latch constraints (11 steps, 579 trials) | 353  | 688     |
-| `signoff run`, whole                              | 198      | 339     |
-| of which the four planted faults                  | 159      | not split |
+The first is the CI run of commit 30f2876, the first commit with all three
+corners: `.ci/run` on a fresh clone with an empty HOME under `taskset -c 0,1`.
+It took 61 min 7 s of wall time and 114 CPU minutes, past the 60 minutes of CI.
 
-The CI run of commit 0ca9b79 (`.ci/run` on a fresh clone with an empty HOME,
-under `taskset -c 0,1`) took 30 min 12 s of wall time and 52 CPU minutes in
-all: the venv, the same tt build (1311 s), the open list, pytest (525 passed
-and 1 expected failure in 214 s) and `signoff run` (SIGNOFF PASS).
+| part of the CI run of 30f2876                         | wall (s) | CPU (s) |
+|-------------------------------------------------------|----------|---------|
+| `python -m iffy lib --corner tt --corner ss --corner ff` | 3186  | 6253    |
+| of which the pool of 33 arcs and 24 leakage decks     | 2166     | 4273    |
+| of which the latch constraints of three corners       | 1018     | 1978    |
+| pytest (592 passed, 1 expected failure)               | 175      | not split |
+| `signoff run` (sum of its checks), of which the faults | 317, 172 | not split |
 
-The eleven arcs are listed below with their final grids. An arc's points are
-its grid and the centres checked between grid points; the five repeats at
-tmax / 4 and the four calibration points come on top.
+The second is the three-corner build of the commit that adds this report,
+with two savings over 30f2876: the settle allowance is 1.25 rather than 1.5
+times the settling time, and the constraint trials take their time step from
+Q's transition alone. It ran with six workers on six cores
+(`taskset -c 2-7`, `IFFY_WORKERS=6`), with pytest running beside it on two of
+those cores for part of the run, in 17 min 18 s of wall time and 92.3 CPU
+minutes. Its CPU time by part is listed below.
 
-| cell                   | arc       | grid    | points | worst centre (share of half the limit) | tmax check | CPU (s) |
-|------------------------|-----------|---------|--------|------|------|-------|
-| lpflow_clkinvkapwr_1   | A to Y    | 13 x 15 | 412    | 0.71 | 0.31 | 86    |
-| lpflow_clkbufkapwr_8   | A to X    | 9 x 10  | 181    | 0.83 | 0.40 | 180   |
-| lpflow_isobufsrc_4     | A to X    | 9 x 11  | 204    | 0.80 | 0.38 | 193   |
-| lpflow_isobufsrc_4     | SLEEP to X| 13 x 15 | 412    | 0.94 | 0.55 | 300   |
-| lpflow_inputiso1p_1    | A to X    | 11 x 11 | 254    | 0.60 | 0.40 | 104   |
-| lpflow_inputiso1p_1    | SLEEP to X| 10 x 11 | 229    | 0.74 | 0.32 | 114   |
-| lpflow_inputisolatch_1 | D to Q    | 8 x 8   | 113    | 0.99 | 0.29 | 118   |
-| lpflow_inputisolatch_1 | SLEEP_B to Q | 8 x 8 | 113  | 0.73 | 0.48 | 286   |
-| inv_1                  | A to Y    | 13 x 15 | 412    | 1.33 | 0.36 | 92    |
-| inv_2                  | A to Y    | 13 x 15 | 412    | 1.79 | 0.32 | 98    |
-| inv_4                  | A to Y    | 13 x 15 | 412    | 1.75 | 0.39 | 127   |
+| corner | arcs (s) | leakage (s) | constraints (s) |
+|--------|----------|-------------|-----------------|
+| tt     | 1076     | 107         | 439             |
+| ss     | 1462     | 95          | 608             |
+| ff     | 1335     | 102         | 447             |
+| total  | 3873     | 304         | 1494            |
 
-The three sink inverters stop at 13 by 15 points, where a further round would
-pass the 16 points an axis, with their worst centre between one and two times
-half the limit, which keeps them in the library. The largest size of
-build/runs at the end of the build was 6.7 MB.
+The arcs of that build are listed below with their final grids. An arc's
+points are its grid and the centres checked between grid points; the four
+calibration points and the five repeats at tmax / 4 come on top. The worst
+centre is a share of half the arc limit, the tmax check a share of the
+allowance of 0.25 % or 0.25 ps, and the stretched points are those simulated
+again with a longer window.
 
-## 2. Projection
+| corner | cell                   | arc          | grid    | points | worst centre | tmax check | stretched | CPU (s) |
+|--------|------------------------|--------------|---------|--------|------|------|-----------|---------|
+| tt     | lpflow_clkinvkapwr_1   | A to Y       | 14 x 15 |    463 | 0.60 | 0.27 |         0 |    56.1 |
+| tt     | lpflow_clkbufkapwr_8   | A to X       | 9 x 9   |    158 | 0.93 | 0.40 |         0 |   109.0 |
+| tt     | lpflow_isobufsrc_4     | A to X       | 9 x 8   |    135 | 0.80 | 0.68 |         0 |   101.1 |
+| tt     | lpflow_isobufsrc_4     | SLEEP to X   | 14 x 13 |    403 | 0.76 | 0.55 |         0 |   208.3 |
+| tt     | lpflow_inputiso1p_1    | A to X       | 11 x 8  |    179 | 0.64 | 0.29 |         0 |    55.7 |
+| tt     | lpflow_inputiso1p_1    | SLEEP to X   | 10 x 8  |    157 | 0.77 | 0.34 |         0 |    52.8 |
+| tt     | lpflow_inputisolatch_1 | D to Q       | 8 x 8   |    113 | 0.99 | 0.26 |         0 |    79.6 |
+| tt     | lpflow_inputisolatch_1 | SLEEP_B to Q | 8 x 8   |    113 | 0.73 | 0.38 |         0 |   165.1 |
+| tt     | inv_1                  | A to Y       | 14 x 17 |    539 | 0.92 | 0.36 |         0 |    60.7 |
+| tt     | inv_2                  | A to Y       | 13 x 16 |    467 | 0.92 | 0.32 |         0 |    69.1 |
+| tt     | inv_4                  | A to Y       | 14 x 18 |    579 | 0.98 | 0.39 |         0 |   118.8 |
+| ss     | lpflow_clkinvkapwr_1   | A to Y       | 14 x 14 |    413 | 0.88 | 0.33 |         0 |    51.2 |
+| ss     | lpflow_clkbufkapwr_8   | A to X       | 12 x 11 |    285 | 0.62 | 0.35 |         0 |   160.8 |
+| ss     | lpflow_isobufsrc_4     | A to X       | 10 x 9  |    181 | 0.94 | 0.29 |         0 |   126.3 |
+| ss     | lpflow_isobufsrc_4     | SLEEP to X   | 15 x 13 |    438 | 0.85 | 0.67 |        25 |   235.4 |
+| ss     | lpflow_inputiso1p_1    | A to X       | 11 x 9  |    204 | 0.92 | 0.52 |         0 |    63.3 |
+| ss     | lpflow_inputiso1p_1    | SLEEP to X   | 11 x 8  |    179 | 0.86 | 0.35 |         0 |    56.7 |
+| ss     | lpflow_inputisolatch_1 | D to Q       | 10 x 10 |    205 | 0.83 | 0.35 |         0 |   126.5 |
+| ss     | lpflow_inputisolatch_1 | SLEEP_B to Q | 9 x 10  |    181 | 0.83 | 0.65 |         0 |   251.1 |
+| ss     | inv_1                  | A to Y       | 19 x 20 |    903 | 1.18 | 0.34 |         0 |    89.5 |
+| ss     | inv_2                  | A to Y       | 20 x 20 |    949 | 0.91 | 0.33 |         0 |   127.1 |
+| ss     | inv_4                  | A to Y       | 19 x 20 |    901 | 1.20 | 0.39 |         0 |   173.9 |
+| ff     | lpflow_clkinvkapwr_1   | A to Y       | 13 x 15 |    422 | 0.90 | 0.26 |         0 |    47.1 |
+| ff     | lpflow_clkbufkapwr_8   | A to X       | 10 x 10 |    205 | 0.98 | 0.39 |         0 |   129.1 |
+| ff     | lpflow_isobufsrc_4     | A to X       | 10 x 9  |    181 | 0.79 | 0.38 |         0 |   123.6 |
+| ff     | lpflow_isobufsrc_4     | SLEEP to X   | 15 x 15 |    522 | 0.87 | 0.43 |         0 |   261.1 |
+| ff     | lpflow_inputiso1p_1    | A to X       | 13 x 11 |    316 | 0.76 | 0.23 |         0 |    90.2 |
+| ff     | lpflow_inputiso1p_1    | SLEEP to X   | 12 x 10 |    257 | 0.99 | 0.16 |         0 |    79.3 |
+| ff     | lpflow_inputisolatch_1 | D to Q       | 10 x 9  |    181 | 0.79 | 0.16 |         0 |   125.4 |
+| ff     | lpflow_inputisolatch_1 | SLEEP_B to Q | 9 x 9   |    158 | 0.67 | 0.51 |         0 |   208.9 |
+| ff     | inv_1                  | A to Y       | 14 x 18 |    589 | 0.83 | 0.33 |         0 |    73.3 |
+| ff     | inv_2                  | A to Y       | 14 x 19 |    617 | 0.91 | 0.23 |         0 |    88.7 |
+| ff     | inv_4                  | A to Y       | 13 x 18 |    545 | 0.88 | 0.31 |         0 |   108.2 |
 
-The projection below scales the measured tt build to three corners, with ss
-counted twice for the delay tables (its ramps reach 8 ns) and 1.7 times for
-the constraints, the ratio of a constraint-only run at ss to one at tt on the
-same two cores.
+## 2. CI time
 
-| part                                    | basis                               | CPU (min) |
-|-----------------------------------------|-------------------------------------|-----------|
-| delay tables and leakage                | 30 min at tt, 4 corner units        | 119       |
-| latch constraints                       | 11.5 min at tt, 3.7 corner units    | 42        |
-| `signoff` run, three corners            | 5.7 min at tt, logic and arcs again | 10        |
-| window, playback, ordering, drift       | plan figures                        | 16        |
-| pytest                                  | 214 s on two cores in the CI run    | 7         |
-| total                                   |                                     | about 194 |
+On two cores the build of this commit comes to about 46 minutes, half its
+92.3 CPU minutes, against 53.1 minutes for 30f2876. `make check` now runs
+pytest, which is single-threaded, beside `signoff run` rather than after it,
+which takes about 3 minutes off the 8 that the two took in sequence. The CI
+run of this commit is therefore expected at about 52 minutes, under the 60 of
+CI but without the 8 minutes that the window, playback, ordering and drift
+benches are planned to take (16 CPU minutes in section 12 of the
+architecture). That room is a row of signoff/pending.
 
-On two cores that is about 97 minutes, past the 60 minutes of CI. The tt build
-alone fits, at about 22 minutes of the 30-minute CI run. Before ss and ff are built the
-delay tables must get at least twice as cheap. The measured costs point at
-two savings: a refinement that splits only the axis whose curvature causes a
-miss (the inverters' 13 by 15 grids hold 195 points where the kit's tables
-hold 49), and fewer model loads, which cost about 7 s a process and a quarter
-of the constraint search's CPU.
+The costliest arcs are isobufsrc_4 SLEEP to X and the latch's SLEEP_B to Q,
+whose output edges differ by a factor of up to five, so the time step of the
+faster edge runs through the settling of the slower one. A window width of
+its own for each edge would shorten their points, and is not built. The 24
+leakage decks each load the model library for a few operating points, and
+one deck a corner would save most of their 5 CPU minutes.
