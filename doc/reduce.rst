@@ -173,8 +173,8 @@ The module is checked by ``tests/test_reduce.py``, with the tests listed below.
 =====================  ==============================================================
 test                   what is checked
 =====================  ==============================================================
-moments                y1, y2, y3 and the pi values of a two-node tree worked out
-                       by hand in the test, a pin capacitance against the same
+moments                y1, y2, y3 and the pi values of a two-node tree, written out
+                       in the test's comment, a pin capacitance against the same
                        capacitance placed in the tree, and the moments of every
                        tree case against y1 = 1^T C 1, y2 = -C^T G^-1 C and
                        y3 = (G^-1 C)^T diag(C) (G^-1 C) from the nodal matrix

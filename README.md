@@ -100,8 +100,8 @@ a corner that has no lib once a `[[spec]]` row is configured.
 
 The figures below come from one `signoff run signoff/lpflow.toml` on
 2026-12-20 on the libraries built by
-`python -m iffy lib --corner tt --corner ss --corner ff` from the tree of the
-commit that adds this section, the same libraries that are committed in
+`python -m iffy lib --corner tt --corner ss --corner ff` from the tree of
+commit 292af9f, the same libraries that are committed in
 lib/CORNER/iffy_lpflow_CORNER.lib and that `[[rebuilt]]` holds every later
 build to. The run's verdict was SIGNOFF PASS.
 

@@ -19,8 +19,8 @@ It took 61 min 7 s of wall time and 114 CPU minutes, past the 60 minutes of CI.
 | pytest (592 passed, 1 expected failure)               | 175      | not split |
 | `signoff run` (sum of its checks), of which the faults | 317, 172 | not split |
 
-The second is the three-corner build of the commit that adds this report,
-with two savings over 30f2876: the settle allowance is 1.25 rather than 1.5
+The second is the three-corner build of the code of commit 292af9f, with
+two savings over 30f2876: the settle allowance is 1.25 rather than 1.5
 times the settling time, and the constraint trials take their time step from
 Q's transition alone. It ran with six workers on six cores
 (`taskset -c 2-7`, `IFFY_WORKERS=6`), with pytest running beside it on two of
@@ -79,14 +79,25 @@ again with a longer window.
 
 ## 2. CI time
 
-On two cores the build of this commit comes to about 46 minutes, half its
-92.3 CPU minutes, against 53.1 minutes for 30f2876. `make check` now runs
-pytest, which is single-threaded, beside `signoff run` rather than after it,
-which takes about 3 minutes off the 8 that the two took in sequence. The CI
-run of this commit is therefore expected at about 52 minutes, under the 60 of
-CI but without the 8 minutes that the window, playback, ordering and drift
-benches are planned to take (16 CPU minutes in section 12 of the
-architecture). That room is a row of signoff/pending.
+The CI run of commit 292af9f, whose code and libraries are those of the
+second run above, took 45 min 17 s of wall time and 87.7 CPU minutes
+(`.ci/run` on a fresh clone with an empty HOME under `taskset -c 0,1`). It
+ended in SIGNOFF PASS, with pytest at 877 passed and 1 expected failure. Its
+parts are listed below.
+
+| part of the CI run of 292af9f                          | wall (s) |
+|--------------------------------------------------------|----------|
+| `python -m iffy lib --corner tt --corner ss --corner ff` | 2352   |
+| of which the pool of 33 arcs and 24 leakage decks      | 1767     |
+| of which the latch constraints of three corners        | 585      |
+| pytest, beside `signoff run`                           | 302      |
+| `signoff run` (sum of its checks), of which the faults | 397, 199 |
+
+The build takes 39.2 minutes on two cores against 53.1 for 30f2876. `make
+check` now runs pytest, which is single-threaded, beside `signoff run` rather
+than after it. The 14.7 minutes left of CI's 60 cover the 8 minutes that the
+window, playback, ordering and drift benches are planned to take (16 CPU
+minutes in section 12 of the architecture), with about 6 minutes to spare.
 
 The costliest arcs are isobufsrc_4 SLEEP to X and the latch's SLEEP_B to Q,
 whose output edges differ by a factor of up to five, so the time step of the

@@ -1,7 +1,7 @@
 # Driver fit residuals
 
 This report is written by `python -m iffy drivers` from models/CORNER/drivers.json.
-The tables were fitted in the three-corner build of the commit that adds this report (python -m iffy lib --corner tt --corner ss --corner ff, 2026-12-20).
+The tables were fitted in the three-corner build of commit 292af9f (python -m iffy lib --corner tt --corner ss --corner ff, 2026-12-20).
 Each output edge of every grid point is a saturated ramp (start t0, duration dt) behind
 R_d into the point's load, fitted by least squares to the output's 10, 20, 50, 80 and 90 %
 crossings. The residual is the worst of the five differences between the fitted and the
