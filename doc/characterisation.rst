@@ -97,7 +97,10 @@ allowance long (section 2.4).
 Delays are taken between the 50 % crossings of the input and the output,
 each searched from the start of the input ramp, so a delay may be negative
 (inv_4 at 1.5 ns and 0.5 fF falls ahead of its input). Every level must be
-crossed exactly once in its window, in the expected direction. A window is
+crossed exactly once in its window, in the expected direction. The output's
+delay and slew thresholds and the five driver levels of an edge are read in
+one call of ``measure.edge``, through ``measure.edge_times``, the one edge
+reader that the window bench uses too (doc/window.rst section 2.3). A window is
 valid only when, at its end, the output lies within 1 % of VDD of its rail
 and the supply current has settled: the current left at the end, over the
 window's length, must stay under 1 % of the greater switching charge of the
@@ -307,3 +310,9 @@ t0 + dt / 2 or only dt is fixed by the crossings, and the other figure is
 whatever the fit reached. The residual is a figure of the model, not a limit.
 ``python -m iffy drivers --run TEXT`` writes reports/drivers.md, the worst
 residual of every arc, edge and corner with the grid point where it falls.
+
+The same file holds two more figures for the window bench (doc/window.rst).
+Each arc carries ``margin`` (s), the worst miss of its crossings into the fit
+sample of trees, and the file carries ``sinks``, the least and greatest
+Q(v)/dV of the input of inv_1, inv_2 and inv_4 on each edge (F). The build
+finds both after the arc's tables, in the same pool of workers.

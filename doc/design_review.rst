@@ -20,17 +20,22 @@ part is not built.
 R1   Output crosses 50 % before its input (inv_4,     serious  Crossings are searched from the start of the input ramp   ``test_measure.py`` (output crossing ahead of the input);
      1.5 ns, 0.5 fF at tt), so "first crossing after           and signed delays are kept (``iffy.measure.crossing``).   ``test_characterise.py::test_inv_4_falls_before_its_slow_input``
      the input" finds none                                                                                               (ngspice at that point)
-R2   Gate-drain overlap lifts the output 40 to 50 mV  serious  The cell-driven window is judged on crossing times, and    ``iffy:part:window``
-     past the rail, so a per-sample 0.5 % window               the overshoot is its own figure. Every-sample
-     fails on clean runs                                       containment stays for step-driven linear trees.
+R2   Gate-drain overlap lifts the output 40 to 50 mV  serious  The cell-driven window is judged on crossing times, and   window_CELL rows at tt, ss and ff (``python -m iffy window``,
+     past the rail, so a per-sample 0.5 % window               the overshoot is its own figure. Every-sample containment clkinvkapwr_1 at its smallest slew into the 3-node unseen_101
+     fails on clean runs                                       stays for step-driven linear trees.                       among its runs); ``overshoot_pct_vdd`` of every window bench
 R3   Build over 200 CPU minutes, past 60 minutes on   serious  Full pulses, many points a process, one ngspice session   ``reports/budget.md``
      two cores                                                 an arc, benches run once.
-R4   The pfet-length patch has nothing to patch in    serious  ``iffy.netlist`` writes each cell into build/netlists,    ``[[fault]] clkinv_pfet_length`` (fails ``arcs``); its drift
-     the kit's SPICE                                           and the patch doubles l of X0 and X2 there.               and window catch is ``iffy:fault:clkinv_pfet_length_window``
-R5   raw_fall_for_rise crashes instead of failing     serious  Every input is a full pulse, so the patched code returns  ``[[fault]] raw_fall_for_rise`` (fails ``arcs``); its window
-                                                               the other edge's time, a finite wrong value.              catch is ``iffy:fault:raw_fall_for_rise_window``
-R6   One ramp behind a fixed R_d misses by 16 to      serious  The driver is tabulated by slew and load and picked by    ``iffy:part:driver``, ``iffy:gate:driver_playback``
-     22 % on clkinvkapwr_1                                     effective capacitance.
+R4   The pfet-length patch has nothing to patch in    serious  ``iffy.netlist`` writes each cell into build/netlists,    ``[[fault]] clkinv_pfet_length`` (fails ``arcs``) and
+     the kit's SPICE                                           and the patch doubles l of X0 and X2 there.               ``clkinv_pfet_length_window`` (fails
+                                                                                                                         window_lpflow_clkinvkapwr_1); its drift catch is
+                                                                                                                         ``iffy:fault:clkinv_pfet_length_drift``
+R5   raw_fall_for_rise crashes instead of failing     serious  Every input is a full pulse, so the patched edge reader   ``[[fault]] raw_fall_for_rise`` (fails ``arcs``) and
+                                                               returns the other edge's time, a finite wrong value.      ``raw_fall_for_rise_window`` (fails
+                                                                                                                         window_lpflow_clkinvkapwr_1)
+R6   One ramp behind a fixed R_d misses by 16 to 22 % serious  The driver is tabulated by slew and load and picked by    models/CORNER/drivers.json (``[[rebuilt]]``),
+     on clkinvkapwr_1                                          effective capacitance.                                    ``test_driver.py``; the window_CELL rows drive every unseen
+                                                                                                                         sample tree with the tables; the pi and playback gates are
+                                                                                                                         ``iffy:gate:pi_model`` and ``iffy:gate:driver_playback``
 R7   The ordering bench has no second corner, and a   serious  The ordering bench runs all three corners itself and      ``iffy:part:ordering``, ``iffy:fault:corner_swap``
      swap of model names alone moves little                    corner_swap swaps whole rows.
 R8   A PWL step of 0.1 ps shifts a 2 ps RC by 2.5 %   serious  ``uic``, capacitors at 0 V and the source already at      ``step_bounds`` row; the single RC section of the step bench
@@ -70,9 +75,10 @@ S1   Raising a side-branch resistor from 400 to       serious  Per-level orderin
 S2   A written setup of half the true value passes    serious  Each written constraint is simulated in its own deck and  every build (``iffy.constraint.verify``, 84 trials at tt);
      the 30 %-short check, and 70 % of a negative              must pass there, and 30 % of its magnitude (at least two  ``test_verification_catches_half_the_setup``,
      hold is the safer side                                    tolerances) towards violation must fail.                  ``test_verification_moves_a_negative_hold_further_negative``
-S3   Tree and path runs never get the two-tmax check, serious  A fixed subset of tree and path runs repeats at tmax / 4  step trees: the step bench repeats every run at tmax / 4 and
-     and the ordering margin comes from lumped loads           with sink crossings held to 0.25 % or 0.25 ps, and the    holds sink crossings to it; ``iffy:part:cell_tree``,
-                                                               ordering margin comes from those runs.                    ``iffy:part:paths``, ``iffy:part:ordering``
+S3   Tree and path runs never get the two-tmax check, serious  A fixed subset of tree and path runs repeats at tmax / 4  step trees: the step bench repeats every run at tmax / 4; cell
+     and the ordering margin comes from lumped loads           with sink crossings held to 0.25 % or 0.25 ps, and the    trees: every window bench repeats unseen_101 and unseen_102 at
+                                                               ordering margin comes from those runs.                    tmax / 4 for every arc and corner (``tmax_check_ratio``);
+                                                                                                                         ``iffy:part:paths``, ``iffy:part:ordering``
 ==== ================================================ ======== ========================================================= ==============================================================
 
 3. Changes found while building
@@ -135,3 +141,35 @@ B13  Every round of an arc and every step of the      One ngspice session in pip
      loaded the combined model library                commands.                                                 ``test_session_matches_a_batch_run`` and the failure cases of
                                                                                                                 a session
 ==== ================================================ ========================================================= ==============================================================
+
+4. Review of the driver and window design
+=========================================
+
+The driver and window part was read once more before it was built, with
+ngspice runs at tt on clkinvkapwr_1 and clkbufkapwr_8 into lumped loads and
+four unseen trees. The findings below came from that reading, and the last
+column names what covers each now.
+
+==== ================================================ ======== ========================================================= ==============================================================
+#    failing case                                     severity fix                                                       covered by
+==== ================================================ ======== ========================================================= ==============================================================
+W1   Sink pins bracketed by whole-swing charge over   serious  Each sink pin is bracketed by its least and greatest      ``test_window.py::test_w1_root_fall_inside_its_window``
+     swing: inv_4 on a falling input draws 6.1 fF up           Q(v)/dV over the five levels of the edge, measured on the (ngspice); unseen_111 in the sample of every window bench at
+     to 20 % and 8.2 fF over the swing, and the root           inverter's own netlist at four ramps, and the brackets    every corner
+     of clkinvkapwr_1 at 10 ps into unseen_111                 are written with the driver tables.
+     crossed 50 % at 315.8 ps against a window from
+     364.9 ps
+W2   Mixed driver parameters: the earliest start of   serious  Each load point around the effective capacitance drives   ``test_window.py::test_window_order_on_every_tree_case`` (all
+     one load point with the duration of another gave          the tree with its own (t0, dt, R_d), and the window is    48 fit and unseen trees, both edges, three slews); unseen_112
+     unseen_112 a window whose earliest came after             the least earliest and greatest latest over them.         in every window bench, which fails on a window out of order
+     its latest
+W3   raw_fall_for_rise could not fail the window: it  serious  One edge reader, ``measure.edge_times``, serves the       ``[[fault]] raw_fall_for_rise_window`` (fails
+     edited only the lumped-load path, and a rebuilt           characteriser and the window bench, and the bench reads   window_lpflow_clkinvkapwr_1)
+     driver table absorbs the error                            the committed tables.
+W4   The latch's SLEEP_B to Q arc moves Q only on a   serious  The tree deck takes the lumped-load deck's stimulus: two  window_lpflow_inputisolatch_1 at tt, ss and ff, which needs
+     rising SLEEP_B, so one pulse gives one edge at            SLEEP_B pulses with D moved while the latch is closed.    both edges of Q at every root and sink
+     most
+W5   The speed target counted against ngspice's whole minor    The figure is ngspice's own analysis time against the     reports/bounds_speed.md; the target is missed
+     process, where the networkx constants alone took          window with its constants, held in arrays.                (``iffy:miss:bounds_speed``)
+     more than the target
+==== ================================================ ======== ========================================================= ==============================================================

@@ -244,6 +244,11 @@ def make_point(setup, name, slew, load, expected, tmax_divisor=1.0):
         windows=parts, threshold=setup.threshold, supplies=setup.netlist.supplies))
 
 
+def edge_spans(parts, end):
+    """Where each moving output edge of a point lies, by its way, for the edge reader."""
+    return {window.output_high: (window.start, min(window.stop, end)) for window in parts if window.moves}
+
+
 def reduce_point(point, traces):
     """Delays, slews, energies and input charge of every window of one point."""
     p = point.params
@@ -252,6 +257,7 @@ def reduce_point(point, traces):
     powered = [traces[f"i(v{port.lower()})"] for port in p["supplies"] if cells.RAILS[port] == "vdd"]
 
     row = {"slew": p["slew"], "load": p["load"], "vdd": vdd}
+    spans = edge_spans(p["windows"], time[-1])
     switched = {}
     for window in p["windows"]:
         start, stop = window.start, min(window.stop, time[-1])
@@ -273,8 +279,8 @@ def reduce_point(point, traces):
                                            f"in {start:.4g} to {stop:.4g} s, where it must hold")
             continue
 
-        t_out, slew = measure.edge(time, vout, window.output_high, vdd, threshold, start, stop)
-        shares = measure.levels(time, vout, window.output_high, vdd, start, stop)
+        t_out, slew, shares = measure.edge(time, vout, window.output_high, vdd, threshold, spans,
+                                           measure.DRIVER_LEVELS)
         late = measure.crossings(time, np.abs(vout - rail), OUTPUT_SETTLE * vdd, start, stop)
 
         # Leakage is taken as the settled supply current at the end of the window.

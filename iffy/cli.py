@@ -58,12 +58,18 @@ def steps(argv):
     return bench.main(argv)
 
 
+def window(argv):
+    from iffy import window as bench
+    return bench.main(argv)
+
+
 def pending(argv):
     from iffy import pending as open_list
     return open_list.main(argv)
 
 
-COMMANDS = {"lib": lib, "drivers": drivers, "netlist": netlists, "tree": tree, "steps": steps, "pending": pending}
+COMMANDS = {"lib": lib, "drivers": drivers, "netlist": netlists, "tree": tree, "steps": steps, "window": window,
+            "pending": pending}
 
 
 def main(argv=None):

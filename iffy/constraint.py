@@ -458,7 +458,7 @@ def judge(params, traces):
         if settled is None or not ok:
             return Outcome(False, f"unconstrained Q at {value:.4g} V at {quiet_end:.4g} s, not yet settled",
                            delay=delay)
-        _, transition = measure.edge(time, out, rising, vdd, threshold, 0.0, stop)
+        _, transition, _ = measure.edge(time, out, rising, vdd, threshold, {rising: (0.0, stop)})
         return Outcome(True, "", delay=delay, settle=settled - t_in, transition=transition)
 
     # delay against the unconstrained trial

@@ -170,13 +170,17 @@ def rounded(tables):
     out = {"slews": [number(s) for s in tables["slews"]], "loads": [number(l) for l in tables["loads"]]}
     for edge in EDGES:
         out[edge] = {figure: [[number(v) for v in row] for row in tables[edge][figure]] for figure in FIGURES}
+    out["margin"] = number(tables["margin"])
     return out
 
 
-def write(path, corner, arcs, generator):
-    """models/CORNER/drivers.json: cell, then arc, then the tables of both edges."""
+def write(path, corner, arcs, generator, sinks):
+    """models/CORNER/drivers.json: the sink pins' capacitance brackets, then cell, arc, the tables
+    of both edges and the arc's window margin."""
     data = {"generator": generator, "corner": corner, "levels": list(measure.DRIVER_LEVELS),
-            "units": {"time": "s", "resistance": "ohm", "load": "F"},
+            "units": {"time": "s", "resistance": "ohm", "load": "F", "capacitance": "F"},
+            "sinks": {cell: {edge: [number(v) for v in sinks[cell][edge]] for edge in EDGES}
+                      for cell in sorted(sinks)},
             "cells": {cell: {arc: rounded(tables) for arc, tables in sorted(entries.items())}
                       for cell, entries in sorted(arcs.items())}}
     path = Path(path)
@@ -194,13 +198,23 @@ def load(path):
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise DriverError(f"{path}: not JSON: {error}") from error
-    for key in ("corner", "levels", "cells"):
+    for key in ("corner", "levels", "cells", "sinks"):
         if key not in data:
             raise DriverError(f"{path}: no {key!r}")
     if tuple(data["levels"]) != measure.DRIVER_LEVELS:
         raise DriverError(f"{path}: levels {data['levels']} are not {list(measure.DRIVER_LEVELS)}")
+    for cell, edges in data["sinks"].items():
+        for edge in EDGES:
+            pair = edges.get(edge) if isinstance(edges, dict) else None
+            if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(v, (int, float)) for v in pair)
+                    and all(math.isfinite(v) and v > 0.0 for v in pair) and pair[0] <= pair[1]):
+                raise DriverError(f"{path}: sink {cell} {edge} capacitance {pair!r} is not a bracket of two "
+                                  f"positive values, least first")
     for cell, arcs in data["cells"].items():
         for arc, tables in arcs.items():
+            margin = tables.get("margin")
+            if not (isinstance(margin, (int, float)) and math.isfinite(margin) and margin >= 0.0):
+                raise DriverError(f"{path}: {cell} {arc} window margin {margin!r} is not a finite value >= 0")
             shape = (len(tables.get("slews", [])), len(tables.get("loads", [])))
             for edge in EDGES:
                 for figure in FIGURES:

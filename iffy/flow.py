@@ -5,9 +5,10 @@
 import json
 import shutil
 import time
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
-from iffy import cells, characterise, constraint, driver, kit, liberty, netlist, ngspice
+from iffy import cells, characterise, constraint, driver, kit, liberty, netlist, ngspice, tree, window
 
 BUILD = Path("build")
 
@@ -25,15 +26,46 @@ def pin_capacitance(result, edge):
 
 
 def job(kind, *arguments):
-    """One arc or one leakage deck, with its own wall time (one thread, so its CPU time too)."""
+    """One arc, leakage deck, sink-pin deck or window margin, with its own wall time (one
+    thread, so its CPU time too)."""
     started = time.time()
     if kind == "arc":
         result = characterise.characterise_arc(*arguments)
         setup = arguments[0]
         result.drivers = driver.arc_tables(result, f"{setup.netlist.name} {setup.arc.name} at {setup.corner.name}")
-    else:
+    elif kind == "leakage":
         result = characterise.leakage(*arguments)
+    elif kind == "sinks":
+        result = window.sink_capacitance(*arguments)
+    elif kind == "margin":
+        result = window.fit_margin(*arguments)
+    else:
+        raise FlowError(f"unknown job kind {kind!r}")
     return result, time.time() - started
+
+
+def run_pool(jobs, follow):
+    """Run keyed jobs, one run folder a worker; follow(key, results) gives the keyed jobs that
+    a finished one makes ready. Returns every job's result by key."""
+    results = {}
+    count = max(1, ngspice.workers())
+    if count == 1:
+        queue = list(jobs.items())
+        while queue:
+            key, arguments = queue.pop(0)
+            results[key] = job(*arguments)
+            queue += list(follow(key, results))
+        return results
+    with ProcessPoolExecutor(max_workers=count) as executor:
+        waiting = {executor.submit(job, *arguments): key for key, arguments in jobs.items()}
+        while waiting:
+            done, _ = wait(waiting, return_when=FIRST_COMPLETED)
+            for future in done:
+                key = waiting.pop(future)
+                results[key] = future.result()
+                for new_key, arguments in follow(key, results):
+                    waiting[executor.submit(job, *arguments)] = new_key
+    return results
 
 
 def arc_entry(result, seconds):
@@ -73,24 +105,50 @@ def build_corners(corner_names, cell_names, generator=lambda name: f"python -m i
         run_root = BUILD / "runs" / corner.name
         if run_root.exists():
             shutil.rmtree(run_root)
-    paths = netlist.write(cell_names, BUILD / "netlists")
+    paths = netlist.write(list(dict.fromkeys([*cell_names, *tree.SINK_CELLS])), BUILD / "netlists")
     started = time.time()
 
-    # every arc and every leakage deck is one job of the pool
-    jobs = []
+    # Every arc, leakage deck and sink-pin deck is one job of the pool. An arc's
+    # window margin follows once the arc and its corner's sink pins are done.
+    jobs = {}
+    for corner in corners:
+        run_root = BUILD / "runs" / corner.name
+        jobs[("sinks", corner.name)] = ("sinks", corner, paths, run_root / "sinks")
     for corner in corners:
         run_root = BUILD / "runs" / corner.name
         for name in cell_names:
             spec, found = cells.spec(name), netlist.extract(name)
             for arc in spec.arcs:
-                jobs.append(("arc", characterise.Setup(spec, arc, corner, found, paths[name], threshold, run_root)))
-            jobs.append(("leakage", spec, corner, found, paths[name], run_root))
-    results = iter(ngspice.pool_map(job, jobs))
+                setup = characterise.Setup(spec, arc, corner, found, paths[name], threshold, run_root)
+                jobs[("arc", corner.name, name, arc.name)] = ("arc", setup)
+            jobs[("leakage", corner.name, name)] = ("leakage", spec, corner, found, paths[name], run_root)
+
+    def follow(key, results):
+        ready = []
+        if key[0] == "arc" and ("sinks", key[1]) in results:
+            ready = [key]
+        elif key[0] == "sinks":
+            ready = [done for done in results if done[0] == "arc" and done[1] == key[1]]
+        for arc_key in ready:
+            setup = jobs[arc_key][1]
+            result, _ = results[arc_key]
+            sinks, _ = results[("sinks", arc_key[1])]
+            yield ("margin", *arc_key[1:]), ("margin", setup, paths, result.drivers, sinks,
+                                             setup.run_root / "margins" / f"{setup.netlist.name}.{setup.arc.name}")
+
+    results = run_pool(jobs, follow)
     pooled = time.time() - started
+
+    # An arc's margin is its worst fit miss over every corner of the build, which
+    # triples the trees that it is calibrated on.
+    margins = {}
+    for key, (miss, _) in results.items():
+        if key[0] == "margin":
+            margins[key[2:]] = max(margins.get(key[2:], 0.0), miss)
 
     built = []
     for corner in corners:
-        path, report = assemble(corner, cell_names, results, paths, threshold, generator(corner.name))
+        path, report = assemble(corner, cell_names, results, paths, threshold, generator(corner.name), margins)
         report["pool"] = {"corners": [item.name for item in corners], "seconds": round(pooled, 1)}
         report["seconds"] = round(time.time() - started, 1)
         (BUILD / "reports" / f"characterise_{corner.name}.json").write_text(json.dumps(report, indent=2) + "\n")
@@ -98,17 +156,28 @@ def build_corners(corner_names, cell_names, generator=lambda name: f"python -m i
     return built
 
 
-def assemble(corner, cell_names, results, paths, threshold, generator):
+def assemble(corner, cell_names, results, paths, threshold, generator, margins):
     """A corner's library from its pool results, with the latch constraints searched here."""
     run_root = BUILD / "runs" / corner.name
     written, report, drivers = [], {"corner": corner.name, "cells": {}, "left_out": []}, {}
+    sinks, sinks_seconds = results[("sinks", corner.name)]
+    report["sinks"] = {"capacitance_fF": {cell: {edge: [round(value * 1e15, 4) for value in pair]
+                                                 for edge, pair in edges.items()}
+                                          for cell, edges in sinks.items()},
+                       "seconds": round(sinks_seconds, 1)}
     for name in cell_names:
         spec, found = cells.spec(name), netlist.extract(name)
-        timed = [next(results) for _ in spec.arcs]
+        timed = [results[("arc", corner.name, name, arc.name)] for arc in spec.arcs]
         arcs = [result for result, _ in timed]
-        leakage, leakage_seconds = next(results)
+        leakage, leakage_seconds = results[("leakage", corner.name, name)]
         entry = {"arcs": {result.arc.name: arc_entry(result, seconds) for result, seconds in timed},
                  "leakage_seconds": round(leakage_seconds, 1)}
+        for result in arcs:
+            miss, margin_seconds = results[("margin", corner.name, name, result.arc.name)]
+            result.drivers["margin"] = margins[(name, result.arc.name)]
+            entry["arcs"][result.arc.name]["window_fit_miss_ps"] = round(miss * 1e12, 3)
+            entry["arcs"][result.arc.name]["window_margin_ps"] = round(result.drivers["margin"] * 1e12, 3)
+            entry["arcs"][result.arc.name]["margin_seconds"] = round(margin_seconds, 1)
         for result in arcs:
             worst_step = entry["arcs"][result.arc.name]["tmax_ratio"]
             if worst_step > 1.0:
@@ -145,6 +214,6 @@ def assemble(corner, cell_names, results, paths, threshold, generator):
 
     path = BUILD / "lib" / corner.name / f"iffy_lpflow_{corner.name}.lib"
     liberty.write(path, corner, threshold, written, generator)
-    driver.write(BUILD / "models" / corner.name / "drivers.json", corner.name, drivers, generator)
+    driver.write(BUILD / "models" / corner.name / "drivers.json", corner.name, drivers, generator, sinks)
     (BUILD / "reports").mkdir(parents=True, exist_ok=True)
     return path, report

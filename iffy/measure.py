@@ -66,28 +66,44 @@ def crossing(time, signal, level, rising, start, stop):
 #  Edges
 # ------------------------------------------------------------------------------
 
-def edge(time, signal, rising, vdd, thresholds, start, stop, delay_level=None):
-    """Delay-threshold crossing and table slew of one output edge."""
-    if rising:
-        middle = thresholds.output_rise if delay_level is None else delay_level
-        low, high = thresholds.slew_low_rise, thresholds.slew_high_rise
-    else:
-        middle = thresholds.output_fall if delay_level is None else delay_level
-        low, high = thresholds.slew_low_fall, thresholds.slew_high_fall
+def edge_times(time, signal, rising, vdd, spans, shares):
+    """The one edge reader: times at which one edge of a pulse crosses each share of its swing.
 
-    t_middle = crossing(time, signal, middle * vdd, rising, start, stop)
-    t_low = crossing(time, signal, low * vdd, rising, start, stop)
-    t_high = crossing(time, signal, high * vdd, rising, start, stop)
-    span = t_high - t_low if rising else t_low - t_high
-    if span <= 0.0:
-        raise MeasureError(f"slew thresholds crossed out of order at {t_low:.4g} and {t_high:.4g} s")
-    return t_middle, thresholds.table_slew(span)
-
-
-def levels(time, signal, rising, vdd, start, stop, shares=DRIVER_LEVELS):
-    """Crossing times of an edge at each share of its swing, counted in its own direction."""
+    spans maps the way of each edge of the pulse (True for the rising edge,
+    False for the falling one) to the (start, stop) in which it lies. A share
+    is counted from the rail that the edge leaves, so 0.2 of a falling edge
+    is 0.8 of VDD. Every bench and the characteriser read output edges here.
+    """
+    if rising not in spans:
+        raise MeasureError(f"no span is given for the {'rising' if rising else 'falling'} edge")
+    start, stop = spans[rising]
     return [crossing(time, signal, (share if rising else 1.0 - share) * vdd, rising, start, stop)
             for share in shares]
+
+
+def threshold_shares(rising, thresholds):
+    """Delay and slew thresholds of one edge as shares of its swing: middle, start and end of the slew."""
+    if rising:
+        return thresholds.output_rise, thresholds.slew_low_rise, thresholds.slew_high_rise
+    return tuple(round(1.0 - value, 12) for value in
+                 (thresholds.output_fall, thresholds.slew_high_fall, thresholds.slew_low_fall))
+
+
+def edge(time, signal, rising, vdd, thresholds, spans, shares=()):
+    """Delay-threshold crossing and table slew of one output edge, and its crossings at the
+    given shares of the swing, all from one reading of the edge."""
+    middle, first, last = threshold_shares(rising, thresholds)
+    wanted = sorted({middle, first, last, *shares})
+    times = dict(zip(wanted, edge_times(time, signal, rising, vdd, spans, wanted)))
+    span = times[last] - times[first]
+    if span <= 0.0:
+        raise MeasureError(f"slew thresholds crossed out of order at {times[first]:.4g} and {times[last]:.4g} s")
+    return times[middle], thresholds.table_slew(span), [times[share] for share in shares]
+
+
+def levels(time, signal, rising, vdd, spans, shares=DRIVER_LEVELS):
+    """Crossing times of an edge at each share of its swing, counted in its own direction."""
+    return edge_times(time, signal, rising, vdd, spans, shares)
 
 
 def settled(time, signal, rail, vdd, at):

@@ -116,9 +116,13 @@ def fake_result():
     return characterise.ArcResult(None, slews, loads, rows)
 
 
+SINKS = {"sky130_fd_sc_hd__inv_1": {"rise": [1.4 * FF, 2.3 * FF], "fall": [1.3 * FF, 2.1 * FF]}}
+
+
 def written(tmp_path):
-    tables = driver.arc_tables(fake_result(), "inv_1 A_Y at tt")
-    return driver.write(tmp_path / "tt" / "drivers.json", "tt", {"sky130_fd_sc_hd__inv_1": {"A_Y": tables}}, "pytest")
+    tables = {**driver.arc_tables(fake_result(), "inv_1 A_Y at tt"), "margin": 0.5 * PS}
+    return driver.write(tmp_path / "tt" / "drivers.json", "tt", {"sky130_fd_sc_hd__inv_1": {"A_Y": tables}}, "pytest",
+                        SINKS)
 
 
 def test_tables_round_trip(tmp_path):
@@ -127,6 +131,8 @@ def test_tables_round_trip(tmp_path):
     assert tables["rise"]["r_d"][1][2] == pytest.approx(2002.0, rel=1e-6)
     assert tables["fall"]["dt"][1][0] == pytest.approx(60 * PS, rel=1e-6, abs=0)
     assert tables["rise"]["t0"][0][1] == pytest.approx(5 * PS, rel=1e-6, abs=0)
+    assert tables["margin"] == pytest.approx(0.5 * PS, rel=1e-6, abs=0)
+    assert data["sinks"]["sky130_fd_sc_hd__inv_1"]["fall"] == pytest.approx([1.3 * FF, 2.1 * FF], rel=1e-6, abs=0)
 
 
 def test_missing_driver_tables_fail(tmp_path):
@@ -205,7 +211,7 @@ def test_fitted_driver_against_ngspice(tmp_path):
         text = RC_DECK.format(start=f"{start:.9e}", end=f"{end:.9e}", r_d=f"{found['r_d']:.9e}", load="10f",
                               step="0.05p", stop=f"{end + 20 * found['r_d'] * 10 * FF:.6e}")
         traces = raw.read(ngspice.run(text, tmp_path / f"rc_{edge}", [("rc.raw", None)])[0])
-        simulated = measure.levels(traces["time"], traces["v(out)"], True, 1.0, 0.0, traces["time"][-1])
+        simulated = measure.levels(traces["time"], traces["v(out)"], True, 1.0, {True: (0.0, traces["time"][-1])})
         simulated = np.array(simulated) - shift
 
         # the closed form agrees with ngspice to a small part of a picosecond, and the

@@ -7,7 +7,7 @@ import json
 import pytest
 from liberty.parser import parse_liberty
 
-from iffy import characterise, driver, flow, pending
+from iffy import characterise, driver, flow, pending, tree, window
 
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
 INV = "sky130_fd_sc_hd__inv_1"
@@ -46,11 +46,26 @@ def fake_leakage(spec, corner, found, path, run_root):
     return {pairs: 1e-12 * (index + 1) for index, (pairs, _) in enumerate(characterise.leakage_states(spec))}
 
 
+SINKS = {cell: {"rise": [1.0e-15, 2.0e-15], "fall": [1.1e-15, 1.9e-15]} for cell in tree.SINK_CELLS}
+MARGINS = {CLKINV: 0.7 * PS, INV: 0.2 * PS}
+
+
+def fake_sinks(corner, paths, run_dir):
+    return SINKS
+
+
+def fake_margin(setup, paths, tables, sinks, run_dir):
+    assert sinks is SINKS and tables["slews"] == SLEWS
+    return MARGINS[setup.netlist.name]
+
+
 @pytest.fixture
 def project(tmp_path, monkeypatch):
     monkeypatch.setenv("IFFY_WORKERS", "1")
     monkeypatch.setattr(flow, "BUILD", tmp_path / "build")
     monkeypatch.setattr(characterise, "leakage", fake_leakage)
+    monkeypatch.setattr(window, "sink_capacitance", fake_sinks)
+    monkeypatch.setattr(window, "fit_margin", fake_margin)
     return tmp_path
 
 
@@ -153,3 +168,42 @@ def test_left_out_arc_has_no_driver_table(project, monkeypatch):
     build(monkeypatch, midpoint=characterise.ARC_LIMIT_RATIO * 1.01, names=(CLKINV, INV))
     data = driver.load(project / "build" / "models" / "tt" / "drivers.json")
     assert data["cells"] == {}
+
+
+# ------------------------------------------------------------------------------
+#  Window margins and sink pins
+# ------------------------------------------------------------------------------
+
+def test_margins_and_sink_pins_go_with_the_driver_tables(project, monkeypatch):
+    arcs = {CLKINV: fake_arc(), INV: fake_arc()}
+    monkeypatch.setattr(characterise, "characterise_arc", lambda setup: arcs[setup.cell.name](setup))
+    path, report = flow.build("tt", [CLKINV, INV], "pytest")
+    data = driver.load(project / "build" / "models" / "tt" / "drivers.json")
+    assert data["cells"][CLKINV]["A_Y"]["margin"] == pytest.approx(0.7 * PS, rel=1e-6, abs=0)
+    assert data["cells"][INV]["A_Y"]["margin"] == pytest.approx(0.2 * PS, rel=1e-6, abs=0)
+    assert data["sinks"] == SINKS
+    assert report["cells"][CLKINV]["arcs"]["A_Y"]["window_margin_ps"] == 0.7
+
+
+@pytest.mark.parametrize("misses", [(0.4, 0.9), (0.9, 0.4)], ids=["worst at ss", "worst at tt"])
+def test_margin_is_the_worst_fit_miss_over_the_corners(project, monkeypatch, misses):
+    by_corner = dict(zip(("tt", "ss"), misses))
+    monkeypatch.setattr(characterise, "characterise_arc", fake_arc())
+    monkeypatch.setattr(window, "fit_margin",
+                        lambda setup, paths, tables, sinks, run_dir: by_corner[setup.corner.name] * PS)
+    built = flow.build_corners(["tt", "ss"], [CLKINV])
+    for corner, (path, report) in zip(("tt", "ss"), built):
+        data = driver.load(project / "build" / "models" / corner / "drivers.json")
+        assert data["cells"][CLKINV]["A_Y"]["margin"] == pytest.approx(0.9 * PS, rel=1e-6, abs=0)
+        assert report["cells"][CLKINV]["arcs"]["A_Y"]["window_fit_miss_ps"] == by_corner[corner]
+
+
+def test_failed_margin_stops_the_build(project, monkeypatch):
+    def failing(setup, paths, tables, sinks, run_dir):
+        raise window.WindowError("fit_2 node n4 rise: no crossings")
+
+    monkeypatch.setattr(window, "fit_margin", failing)
+    with pytest.raises(window.WindowError, match="fit_2 node n4"):
+        build(monkeypatch)
+    assert not (project / "build" / "models" / "tt" / "drivers.json").exists()
+

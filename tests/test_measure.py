@@ -138,7 +138,7 @@ def test_rising_edge_delay_point_and_slew():
     time = np.array([0.0, 1e-9, 2e-9, 3e-9])
     signal = np.array([0.0, 0.0, VDD, VDD])
 
-    middle, slew = measure.edge(time, signal, True, VDD, THRESHOLDS, 0.0, 3e-9)
+    middle, slew, _ = measure.edge(time, signal, True, VDD, THRESHOLDS, {True: (0.0, 3e-9)})
 
     assert middle == pytest.approx(1.5e-9, rel=1e-9, abs=0)
     assert slew == pytest.approx(0.8e-9 - 0.2e-9, rel=1e-9, abs=0)
@@ -149,7 +149,7 @@ def test_falling_edge_uses_fall_thresholds():
     time = np.array([0.0, 1e-9, 2e-9, 3e-9])
     signal = np.array([VDD, VDD, 0.0, 0.0])
 
-    middle, slew = measure.edge(time, signal, False, VDD, threshold, 0.0, 3e-9)
+    middle, slew, _ = measure.edge(time, signal, False, VDD, threshold, {False: (0.0, 3e-9)})
 
     # the level v is crossed at 2 ns - v * 1 ns; the span is divided by the derate
     assert middle == pytest.approx(2e-9 - 0.4e-9, rel=1e-9, abs=0)
@@ -195,7 +195,7 @@ def test_edge_takes_the_thresholds_of_its_own_direction(tmp_path, rise, fall, ex
     assert (found.slew_low_fall, found.slew_high_fall) == (fall[2] / 100, fall[3] / 100)
 
     time, signal = knee(rising)
-    middle, slew = measure.edge(time, signal, rising, VDD, found, 0.0, time[-1])
+    middle, slew, _ = measure.edge(time, signal, rising, VDD, found, {rising: (0.0, time[-1])})
     assert middle == pytest.approx(expected[0], rel=1e-9, abs=0)
     assert slew == pytest.approx(expected[1], rel=1e-9, abs=0)
 
@@ -204,7 +204,7 @@ def test_edge_fails_when_a_slew_level_is_crossed_twice():
     time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9])
     signal = np.array([0.0, 0.5, 0.0, 0.0, VDD, VDD])
     with pytest.raises(measure.MeasureError, match="3 crossings"):
-        measure.edge(time, signal, True, VDD, THRESHOLDS, 0.0, 5e-9)
+        measure.edge(time, signal, True, VDD, THRESHOLDS, {True: (0.0, 5e-9)})
 
 
 # ------------------------------------------------------------------------------
@@ -344,12 +344,12 @@ def test_levels_of_a_rising_and_a_falling_ramp():
     up = np.clip((time - 10e-12) / 50e-12, 0.0, 1.0) * 1.8
     down = 1.8 - up
     expected = [10e-12 + share * 50e-12 for share in measure.DRIVER_LEVELS]
-    assert measure.levels(time, up, True, 1.8, 0.0, 100e-12) == pytest.approx(expected, rel=1e-9, abs=0)
-    assert measure.levels(time, down, False, 1.8, 0.0, 100e-12) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert measure.levels(time, up, True, 1.8, {True: (0.0, 100e-12)}) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert measure.levels(time, down, False, 1.8, {False: (0.0, 100e-12)}) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_levels_need_every_crossing():
     time = np.linspace(0.0, 100e-12, 101)
     partial = np.clip((time - 10e-12) / 50e-12, 0.0, 0.85) * 1.8
     with pytest.raises(measure.MeasureError, match="0 crossings of 1.62 V"):
-        measure.levels(time, partial, True, 1.8, 0.0, 100e-12)
+        measure.levels(time, partial, True, 1.8, {True: (0.0, 100e-12)})

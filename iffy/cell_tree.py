@@ -1,0 +1,229 @@
+# ------------------------------------------------------------------------------
+#  cell_tree.py    one arc of a cell into RC trees with transistor-level sinks
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from iffy import characterise, deck, kit, measure, netlist, ngspice, tree
+from iffy.deck import spice_number
+
+TEMPLATE        = "cell_tree.sp"
+SINK_LOAD       = 2e-15
+STEPS_PER_EDGE  = 25
+TMAX_CAP        = 10e-12
+SETTLE_LEVEL    = 0.99
+SETTLE_MARGIN   = 1.5
+FINE_DIVISOR    = 4
+EDGES           = {True: "rise", False: "fall"}
+
+
+class CellTreeError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Case:
+    name:  str
+    path:  Path
+    graph: object
+
+    @property
+    def sinks(self):
+        return self.graph.graph["sinks"]
+
+    @property
+    def nodes(self):
+        """The saved nodes: the root, then every sink in the file's order."""
+        return [tree.ROOT] + [node for node, _ in self.sinks]
+
+    def net(self, node):
+        return f"{self.name}_{node}"
+
+
+def load_cases(set_name, seeds=None, folder=tree.DEFAULT_FOLDER):
+    """Tree cases of a set, or of the given seeds of it, in seed order."""
+    paths = tree.set_files(set_name, folder)
+    if seeds is not None:
+        wanted = {tree.case_path(set_name, seed, folder) for seed in seeds}
+        unknown = wanted - set(paths)
+        if unknown:
+            raise CellTreeError(f"seeds outside the {set_name} set: {', '.join(sorted(map(str, unknown)))}")
+        paths = [path for path in paths if path in wanted]
+    return [Case(path.stem, path.resolve(), tree.read(path)) for path in paths]
+
+
+# ------------------------------------------------------------------------------
+#  Deck
+# ------------------------------------------------------------------------------
+
+def ports(cell, nodes):
+    """Port list of an instance, each port mapped by nodes or, for a supply, its own rail net."""
+    out = []
+    for port in cell.ports:
+        if port in cell.supplies:
+            out.append(port.lower())
+        elif port in nodes:
+            out.append(nodes[port])
+        else:
+            raise CellTreeError(f"{cell.name}: port {port} is not connected")
+    return " ".join(out)
+
+
+def supply_lines(cells):
+    seen = {}
+    for cell in cells:
+        for port in cell.supplies:
+            seen.setdefault(port, characterise.supply_lines(netlist.Cell(cell.name, (port,), "")))
+    return "\n".join(seen.values())
+
+
+def render(setup, cases, paths):
+    """The arc's tree deck: every case behind its own cell instance, on the arc's stimulus."""
+    sink_names = sorted({cell for case in cases for _, cell in case.sinks})
+    sink_cells = {name: netlist.extract(name) for name in sink_names}
+    missing = [name for name in [setup.netlist.name, *sink_names] if name not in paths]
+    if missing:
+        raise CellTreeError(f"no netlist file for {', '.join(missing)}")
+
+    driven = characterise.driven_pins(setup)
+    pins = {setup.arc.related: "in", **{pin: f"side_{pin.lower()}" for pin in driven}}
+    instances, saves = [], ["v(in)"]
+    for case in cases:
+        dut = ports(setup.netlist, {**pins, setup.arc.output: case.net(tree.ROOT)})
+        instances.append(f"xdut_{case.name} {dut} {setup.netlist.name}")
+        instances.append(f"x{case.name} {' '.join(case.net(node) for node in case.nodes)} "
+                         f"{case.graph.graph['name']}")
+        for node, cell in case.sinks:
+            sink = sink_cells[cell]
+            output = next(port for port in sink.signals if port != "A")
+            instances.append(f"xsink_{case.name}_{node} "
+                             f"{ports(sink, {'A': case.net(node), output: case.net(node) + '_y'})} {cell}")
+            instances.append(f"cy_{case.name}_{node} {case.net(node)}_y 0 {spice_number(SINK_LOAD)}")
+        saves += [f"v({case.net(node)})" for node in case.nodes]
+
+    corner = setup.corner
+    placeholder = characterise.PLACEHOLDER
+    return deck.render(
+        TEMPLATE,
+        cell=setup.netlist.name, related=setup.arc.related, output=setup.arc.output, corner=corner.name,
+        models=kit.model_library(), process=corner.process,
+        netlists="\n".join(f'.include "{Path(paths[name]).resolve()}"'
+                           for name in dict.fromkeys([setup.netlist.name, *sink_names])),
+        trees="\n".join(f'.include "{case.path}"' for case in cases),
+        temp=spice_number(corner.temp), vdd=spice_number(corner.vdd),
+        t0=spice_number(characterise.START_TIME), edge=spice_number(characterise.SET_RAMP),
+        ramp=spice_number(placeholder["ramp"]), width=spice_number(placeholder["width"]),
+        supplies=supply_lines([setup.netlist, *sink_cells.values()]),
+        inputs=characterise.input_lines(setup), instances="\n".join(instances), saves=" ".join(saves),
+        **characterise.SIMULATOR)
+
+
+# ------------------------------------------------------------------------------
+#  Points
+# ------------------------------------------------------------------------------
+
+def make_point(setup, name, slew, fast, settle, tmax_divisor=1.0):
+    """One slew of the arc; fast is the quickest expected output transition and settle the
+    time after an input ramp's start by which every node has settled."""
+    if not (fast > 0.0 and settle > 0.0):
+        raise CellTreeError(f"{name}: expected transition {fast} s and settling time {settle} s must be positive")
+    ramp = setup.threshold.full_ramp(slew)
+    width = SETTLE_MARGIN * settle + characterise.START_TIME
+    first_rising = setup.arc.sense == "positive_unate"
+    parts = characterise.windows(setup.arc.stimulus, ramp, width, first_rising)
+    stop = float(spice_number(parts[-1].stop))
+    return ngspice.Point(name, stop, dict(
+        slew=slew, ramp=ramp, width=width, tmax=min(fast / STEPS_PER_EDGE, TMAX_CAP) / tmax_divisor,
+        vdd=setup.corner.vdd, windows=parts, threshold=setup.threshold))
+
+
+def control_block(points):
+    lines = []
+    for point in points:
+        for name in ("ramp", "width"):
+            lines.append(f"alterparam {name}={spice_number(point.params[name])}")
+        lines.append("reset")
+        tmax = spice_number(point.params["tmax"])
+        lines.append(f"tran {tmax} {spice_number(point.stop)} 0 {tmax}")
+        lines.append(f"write {point.name}.raw")
+        lines.append("destroy all")
+    return lines
+
+
+def reducer(cases):
+    """Reduce one point's raw file to its crossings, read through the one edge reader."""
+
+    def reduce(point, traces):
+        p = point.params
+        vdd, threshold = p["vdd"], p["threshold"]
+        time, vin = traces["time"], traces["v(in)"]
+        moving = [window for window in p["windows"] if window.moves]
+        spans = characterise.edge_spans(p["windows"], time[-1])
+
+        # input 50 % crossing of each output edge's window
+        t_in = {}
+        for window in moving:
+            level = (threshold.input_rise if window.input_rising else threshold.input_fall) * vdd
+            t_in[window.output_high] = measure.crossing(time, vin, level, window.input_rising,
+                                                        window.start, min(window.stop, time[-1]))
+
+        crossings, overshoot = {}, 0.0
+        for case in cases:
+            for node in case.nodes:
+                name = f"v({case.net(node)})"
+                if name not in traces:
+                    raise CellTreeError(f"no trace {name} for {case.name} node {node}")
+                signal = traces[name]
+                for window in p["windows"]:
+                    rail = vdd if window.output_high else 0.0
+                    ok, value = measure.settled(time, signal, rail, vdd, min(window.stop, time[-1]))
+                    if not ok:
+                        raise CellTreeError(f"{case.name} node {node} at {value:.4g} V at the end of a window, "
+                                            f"not within 1 % of {rail:.4g} V")
+                for rising in spans:
+                    try:
+                        times = measure.levels(time, signal, rising, vdd, spans)
+                    except measure.MeasureError as error:
+                        raise CellTreeError(f"{case.name} node {node} {EDGES[rising]}: {error}") from None
+                    crossings[(case.name, node, EDGES[rising])] = [when - t_in[rising] for when in times]
+                overshoot = max(overshoot, float(np.max(signal)) - vdd, -float(np.min(signal)))
+        return {"slew": p["slew"], "crossings": crossings, "overshoot_pct_vdd": 100.0 * overshoot / vdd}
+
+    return reduce
+
+
+def run(setup, cases, paths, plan, run_dir, tmax_divisor=1.0):
+    """Run the arc into every case at each (slew, fast, settle) of the plan in one ngspice session."""
+    if not cases:
+        raise CellTreeError("no tree case to run")
+    points = [make_point(setup, f"slew{index}", slew, fast, settle, tmax_divisor)
+              for index, (slew, fast, settle) in enumerate(plan)]
+    with ngspice.Session(render(setup, cases, paths), run_dir) as session:
+        return session.run_points(control_block(points), points, reducer(cases))
+
+
+def convergence(coarse, fine):
+    """Worst sink crossing difference between a run and its repeat at tmax / 4, as a share of
+    the allowance (0.25 % or 0.25 ps, whichever is larger), with its key."""
+    worst, where = None, None
+    for row_coarse, row_fine in zip(coarse, fine, strict=True):
+        for key, reference in row_fine["crossings"].items():
+            if key not in row_coarse["crossings"]:
+                raise CellTreeError(f"the tmax run holds no crossings of {key}")
+            for share, a, b in zip(measure.DRIVER_LEVELS, row_coarse["crossings"][key], reference, strict=True):
+                ratio = abs(a - b) / measure.convergence_limit(b)
+                if worst is None or ratio > worst:
+                    worst, where = ratio, (row_fine["slew"], *key, share)
+    if worst is None:
+        raise CellTreeError("no sink crossing to compare between tmax and tmax / 4")
+    return worst, where
+
+
+def sink_rows(rows, cases):
+    """The rows with only the sinks' crossings, for the time-step check."""
+    names = {(case.name, node) for case in cases for node, _ in case.sinks}
+    return [{**row, "crossings": {key: value for key, value in row["crossings"].items() if key[:2] in names}}
+            for row in rows]

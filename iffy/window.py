@@ -1,0 +1,474 @@
+# ------------------------------------------------------------------------------
+#  window.py    bounds window of a cell driving an RC tree, and its bench
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import statistics
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from iffy import bounds, cell_tree, cells, characterise, deck, driver, kit, measure, netlist, ngspice, reduce, tree
+
+LEVELS          = measure.DRIVER_LEVELS
+SLOPE_STEP      = 0.005
+LIMIT_PCT_VDD   = 0.5
+EDGES           = ("rise", "fall")
+# The bench runs a fixed sample of the unseen set: the 3-node and 40-node
+# trees, unseen_111 (design review W1), unseen_112 (W2), the other 3-node
+# tree and one with an inv_4 sink. `--all` runs the whole set.
+UNSEEN_SAMPLE   = (101, 102, 108, 111, 112, 121)
+STEP_TREES      = (101, 102)
+# The margin is taken on a fixed sample of the fit set: its 3-node and
+# 40-node trees, the one with the most inv_4 sinks, and a 4-node tree.
+FIT_SAMPLE      = (1, 2, 16, 23)
+SINK_RAMPS      = (5e-12, 50e-12, 500e-12, 5e-9)
+SINK_WIDTH      = 2e-9
+SINK_STEPS      = 50
+
+
+class WindowError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+#  Sink pin capacitance
+# ------------------------------------------------------------------------------
+
+def sink_deck(corner, paths):
+    """Each sink inverter on its own ideal pulse, its output loaded as in the trees."""
+    found = {name: netlist.extract(name) for name in tree.SINK_CELLS}
+    instances, saves = [], []
+    for k, (name, cell) in enumerate(found.items()):
+        ramp = "pwl(0 0 't0' 0 't0+ramp' 'vdd' 't0+ramp+width' 'vdd' 't0+2*ramp+width' 0)"
+        output = next(port for port in cell.signals if port != "A")
+        instances.append(f"vsrc{k} a{k} 0 {ramp}")
+        instances.append(f"xsink{k} {cell_tree.ports(cell, {'A': f'a{k}', output: f'y{k}'})} {name}")
+        instances.append(f"cy{k} y{k} 0 {deck.spice_number(cell_tree.SINK_LOAD)}")
+        saves.append(f"i(vsrc{k})")
+    return deck.render(
+        "sink_pins.sp", cells=" ".join(found), corner=corner.name, models=kit.model_library(),
+        process=corner.process,
+        netlists="\n".join(f'.include "{Path(paths[name]).resolve()}"' for name in found),
+        temp=deck.spice_number(corner.temp), vdd=deck.spice_number(corner.vdd),
+        t0=deck.spice_number(characterise.START_TIME), ramp=deck.spice_number(SINK_RAMPS[0]),
+        width=deck.spice_number(SINK_WIDTH), supplies=cell_tree.supply_lines(found.values()),
+        instances="\n".join(instances), saves=" ".join(saves), **characterise.SIMULATOR), list(found)
+
+
+def pin_ratios(time, current, start, ramp, vdd, rising):
+    """Q(v) / dV of one input edge at each level: the charge drawn from the edge's start until
+    the ideal ramp reaches the level, over the level's distance from the rail it left."""
+    ratios = []
+    for share in LEVELS:
+        charge = -measure.charge(time, current, start, start + share * ramp)
+        ratios.append(abs(charge) / (share * vdd))
+        if (charge > 0.0) != rising and charge != 0.0:
+            raise WindowError(f"input charge {charge:.4g} C up to {share:.0%} of a "
+                              f"{'rising' if rising else 'falling'} edge has the wrong sign")
+    return ratios
+
+
+def sink_capacitance(corner, paths, run_dir):
+    """Smallest and largest Q(v) / dV of each sink inverter's input over the five levels of
+    each edge and every ramp of SINK_RAMPS: {cell: {"rise": [low, high], "fall": [low, high]}}."""
+    text, names = sink_deck(corner, paths)
+    points = []
+    for index, ramp in enumerate(SINK_RAMPS):
+        stop = characterise.START_TIME + 2.0 * (ramp + SINK_WIDTH)
+        points.append(ngspice.Point(f"ramp{index}", stop, {"ramp": ramp, "tmax": ramp / SINK_STEPS}))
+    commands = []
+    for point in points:
+        commands += [f"alterparam ramp={deck.spice_number(point.params['ramp'])}", "reset",
+                     f"tran {deck.spice_number(point.params['tmax'])} {deck.spice_number(point.stop)} 0 "
+                     f"{deck.spice_number(point.params['tmax'])}",
+                     f"write {point.name}.raw", "destroy all"]
+
+    def reduce_ramp(point, traces):
+        ramp, start = point.params["ramp"], characterise.START_TIME
+        fall_start = start + ramp + SINK_WIDTH
+        return {name: {"rise": pin_ratios(traces["time"], traces[f"i(vsrc{k})"], start, ramp, corner.vdd, True),
+                       "fall": pin_ratios(traces["time"], traces[f"i(vsrc{k})"], fall_start, ramp, corner.vdd,
+                                          False)}
+                for k, name in enumerate(names)}
+
+    with ngspice.Session(text, run_dir) as session:
+        rows = session.run_points(commands, points, reduce_ramp)
+    return {name: {edge: [min(min(row[name][edge]) for row in rows), max(max(row[name][edge]) for row in rows)]
+                   for edge in EDGES} for name in names}
+
+
+# ------------------------------------------------------------------------------
+#  Windows
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Bound:
+    """Earliest and latest time of one node at each level, from the input's 50 % crossing,
+    with the bound's slope (share of VDD a second) at each."""
+    earliest:  np.ndarray
+    latest:    np.ndarray
+    early_slope: np.ndarray
+    late_slope:  np.ndarray
+
+
+def with_pins(graph, pins):
+    """A copy of the tree with each sink pin's capacitance added to its node."""
+    loaded = graph.copy()
+    for node, value in pins.items():
+        if node not in loaded or node == tree.ROOT:
+            raise WindowError(f"pin capacitance on {node!r}, which is not a sink of the tree")
+        loaded.nodes[node]["capacitance"] = loaded.nodes[node]["capacitance"] + value
+    return loaded
+
+
+def sink_pins(graph, sinks, edge, side):
+    """Each sink's bracketing pin capacitance: side 0 the smallest, 1 the largest."""
+    pins = {}
+    for node, cell in graph.graph["sinks"]:
+        if cell not in sinks:
+            raise WindowError(f"no pin capacitance of sink cell {cell}")
+        pins[node] = sinks[cell][edge][side]
+    return pins
+
+
+def neighbours(loads, low, high):
+    """Indices of the grid loads around [low, high]: from the last at or below low to the
+    first at or above high, clamped to the grid."""
+    loads = np.asarray(loads, dtype=float)
+    first = max(int(np.searchsorted(loads, low, side="right")) - 1, 0)
+    last = min(int(np.searchsorted(loads, high, side="left")), loads.size - 1)
+    return list(range(first, max(last, first) + 1))
+
+
+def effective_loads(graph, tables, edge, slew, sinks, name):
+    """Effective capacitance of the tree with the smallest and with the largest sink pins."""
+    found = []
+    for side in (0, 1):
+        pins = sink_pins(graph, sinks, edge, side)
+        load = reduce.pi_load(graph, pins, name)
+        found.append(reduce.solve_ceff(load, driver.source(tables, edge, slew), name)[0])
+    return found
+
+
+def bound_times(graph, pins, point, edge, levels):
+    """Earliest and latest crossings of every node at each level behind one driver point."""
+    t0, dt, r_d = point
+    constants = bounds.TreeArrays(with_pins(graph, pins)).constants(r_d)
+    earliest, latest = constants.window(levels, t0, dt, edge)
+    return constants.names, earliest, latest
+
+
+def window(graph, tables, edge, slew_index, sinks, margin, name="tree", levels=LEVELS):
+    """Window of every node of a tree driven at one grid slew: {node: Bound}.
+
+    Each load point around the effective capacitance drives the linear tree with its own
+    (t0, dt, R_d); no figure of one point is mixed with another's. The earliest time is the
+    least upper-bound crossing with the smallest sink pins, less that point's residual; the
+    latest the greatest lower-bound crossing with the largest, plus its residual. The arc's
+    margin widens both.
+    """
+    if not (math.isfinite(margin) and margin >= 0.0):
+        raise WindowError(f"{name}: margin {margin} is not a finite value >= 0")
+    slew = tables["slews"][slew_index]
+    low, high = sorted(effective_loads(graph, tables, edge, slew, sinks, name))
+    levels = np.asarray(levels, dtype=float)
+    count = levels.size
+    # levels are shares of the swing; the bounds take a falling edge's levels as voltages
+    asked = np.concatenate((levels, levels - SLOPE_STEP, levels + SLOPE_STEP))
+    asked = asked if edge == "rise" else 1.0 - asked
+    figures = tables[edge]
+    pins = [sink_pins(graph, sinks, edge, side) for side in (0, 1)]
+
+    best = None
+    for j in neighbours(tables["loads"], low, high):
+        point = tuple(figures[key][slew_index][j] for key in ("t0", "dt", "r_d"))
+        residual = figures["residual"][slew_index][j]
+        names, earliest, _ = bound_times(graph, pins[0], point, edge, asked)
+        names_high, _, latest = bound_times(graph, pins[1], point, edge, asked)
+        if names_high != names:
+            raise WindowError(f"{name}: node order differs between the two sink brackets")
+        early_slope = 2.0 * SLOPE_STEP / (earliest[:, 2 * count:] - earliest[:, count:2 * count])
+        late_slope = 2.0 * SLOPE_STEP / (latest[:, 2 * count:] - latest[:, count:2 * count])
+        earliest = earliest[:, :count] - residual - margin
+        latest = latest[:, :count] + residual + margin
+        if best is None:
+            best = [names, earliest, latest, early_slope, late_slope]
+            continue
+        sooner = earliest < best[1]
+        later = latest > best[2]
+        best[1] = np.where(sooner, earliest, best[1])
+        best[3] = np.where(sooner, early_slope, best[3])
+        best[2] = np.where(later, latest, best[2])
+        best[4] = np.where(later, late_slope, best[4])
+    names = best[0]
+    if np.any(best[1] > best[2]):
+        raise WindowError(f"{name}: a window's earliest comes after its latest")
+    return {node: Bound(best[1][k], best[2][k], best[3][k], best[4][k]) for k, node in enumerate(names)}
+
+
+# ------------------------------------------------------------------------------
+#  Judge
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Miss:
+    """One crossing against its window: the time and the share of VDD beyond it (negative
+    inside, by the nearer end), and where it lies."""
+    seconds:  float
+    pct_vdd:  float
+    where:    tuple
+
+
+def miss(time, bound, k):
+    """Distance of a crossing beyond its window at level k, in time and as % of VDD along the
+    bound's slope; both are negative when it lies inside."""
+    early = bound.earliest[k] - time
+    late = time - bound.latest[k]
+    if early >= late:
+        return early, 100.0 * early * bound.early_slope[k]
+    return late, 100.0 * late * bound.late_slope[k]
+
+
+def judge(crossings, windows, where=()):
+    """Worst crossing against its window over every node, edge and level.
+
+    crossings maps (case, node, edge) to the five crossing times; windows maps (case, edge) to
+    the {node: Bound} of that case's saved nodes. A crossing with no window, or a window with
+    no crossing, fails.
+    """
+    expected = {(case, node, edge) for (case, edge), nodes in windows.items() for node in nodes}
+    lacking = sorted(expected - crossings.keys())
+    if lacking:
+        raise WindowError(f"no crossings of {lacking[0][0]} node {lacking[0][1]} {lacking[0][2]}")
+    worst = None
+    for (case, node, edge), times in crossings.items():
+        if (case, node, edge) not in expected:
+            raise WindowError(f"{case} node {node} {edge}: no window")
+        if len(times) != len(LEVELS) or not all(math.isfinite(t) for t in times):
+            raise WindowError(f"{case} node {node} {edge}: crossings {times} are not {len(LEVELS)} finite times")
+        bound = windows[(case, edge)][node]
+        for k, time in enumerate(times):
+            seconds, pct = miss(time, bound, k)
+            if worst is None or pct > worst.pct_vdd:
+                worst = Miss(seconds, pct, (*where, case, node, edge, LEVELS[k]))
+    if worst is None:
+        raise WindowError("no crossing to judge")
+    return worst
+
+
+def widths(crossings, windows):
+    """Width of each sink's 50 % window as a share of its sink delay, in %, and the count of
+    sinks left out because their delay is not positive (the output crossed 50 % before the
+    input did), for which no share can be given."""
+    middle = LEVELS.index(0.5)
+    found, left_out = [], 0
+    for (case, node, edge), times in crossings.items():
+        if node == tree.ROOT:
+            continue
+        bound = windows[(case, edge)][node]
+        if times[middle] <= 0.0:
+            left_out += 1
+            continue
+        found.append(100.0 * (bound.latest[middle] - bound.earliest[middle]) / times[middle])
+    return found, left_out
+
+
+def worst_of(misses):
+    """The miss that lies furthest beyond its window; the first of a tie."""
+    if not misses:
+        raise WindowError("no miss to pick the worst from")
+    return max(misses, key=lambda item: item.pct_vdd)
+
+
+# ------------------------------------------------------------------------------
+#  Runs
+# ------------------------------------------------------------------------------
+
+def slew_indices(tables):
+    """Smallest, middle and largest slew of the arc's grid."""
+    count = len(tables["slews"])
+    if count < 3:
+        raise WindowError(f"the arc's grid has {count} slews, under three")
+    return [0, count // 2, count - 1]
+
+
+def settle_time(graph, tables, edge, slew_index, sinks, load):
+    """Time from the input's 50 % crossing by which every node of the tree has settled, as the
+    single-pole estimate t0 + dt + ln(1 / (1 - SETTLE_LEVEL)) T_D of the slowest node behind
+    each load point from the smaller effective capacitance up, with the largest sink pins."""
+    figures = tables[edge]
+    loaded = bounds.TreeArrays(with_pins(graph, sink_pins(graph, sinks, edge, 1)))
+    ln = -math.log(1.0 - cell_tree.SETTLE_LEVEL)
+    found = 0.0
+    for j in neighbours(tables["loads"], load, graph_total(loaded)):
+        t0, dt, r_d = (figures[key][slew_index][j] for key in ("t0", "dt", "r_d"))
+        found = max(found, t0 + dt + ln * float(np.max(loaded.constants(r_d).elmore)))
+    return found
+
+
+def graph_total(arrays):
+    return float(np.sum(arrays.capacitance))
+
+
+def plan(cases, tables, sinks, margin, threshold):
+    """Windows of the saved nodes of every case, edge and slew, and the (slew, fast, settle) of
+    each slew: the quickest 20 to 80 % span of the driver into a tree's smaller effective
+    capacitance, for the time step, and
+    the time after the input ramp's start by which every node has settled, for the simulated
+    window (settle_time)."""
+    windows, schedule = {}, []
+    for index in slew_indices(tables):
+        slew = tables["slews"][index]
+        fast, settle = math.inf, 0.0
+        for case in cases:
+            for edge in EDGES:
+                found = window(case.graph, tables, edge, index, sinks, margin, case.name)
+                windows[(index, case.name, edge)] = {node: found[node] for node in case.nodes}
+                low = min(effective_loads(case.graph, tables, edge, slew, sinks, case.name))
+                modelled = driver.model_crossings(*driver.lookup(tables, edge, slew, low), low)
+                fast = min(fast, modelled[3] - modelled[1])
+                settle = max(settle, settle_time(case.graph, tables, edge, index, sinks, low))
+        if not fast > 0.0:
+            raise WindowError(f"slew {slew:.4g} s: the driver gives no 20 to 80 % span")
+        schedule.append((slew, fast, 0.5 * threshold.full_ramp(slew) + settle))
+    return windows, schedule
+
+
+def run_arc(setup, cases, paths, tables, sinks, margin, run_dir, fine_cases=()):
+    """Every crossing of the arc into the cases at three slews against its windows, and the
+    repeat of fine_cases at tmax / 4."""
+    windows, schedule = plan(cases, tables, sinks, margin, setup.threshold)
+    jobs = [(setup, cases, paths, schedule, Path(run_dir) / "tmax")]
+    if fine_cases:
+        jobs.append((setup, fine_cases, paths, schedule, Path(run_dir) / "tmax4", cell_tree.FINE_DIVISOR))
+    results = ngspice.thread_map(cell_tree.run, jobs)
+    rows = results[0]
+    misses, width, negative, overshoot = [], [], 0, 0.0
+    for index, row in zip(slew_indices(tables), rows, strict=True):
+        limits = {(case.name, edge): windows[(index, case.name, edge)] for case in cases for edge in EDGES}
+        misses.append(judge(row["crossings"], limits, (setup.netlist.name, setup.arc.name, row["slew"])))
+        shares, left_out = widths(row["crossings"], limits)
+        width += shares
+        negative += left_out
+        overshoot = max(overshoot, row["overshoot_pct_vdd"])
+    step_check = None
+    if fine_cases:
+        names = {case.name for case in fine_cases}
+        coarse = [{**row, "crossings": {k: v for k, v in row["crossings"].items() if k[0] in names}} for row in rows]
+        step_check = cell_tree.convergence(cell_tree.sink_rows(coarse, fine_cases),
+                                           cell_tree.sink_rows(results[1], fine_cases))
+    return {"worst": worst_of(misses), "widths": width, "negative_delays": negative,
+            "overshoot_pct_vdd": overshoot, "step": step_check,
+            "rows": rows, "windows": windows}
+
+
+# ------------------------------------------------------------------------------
+#  Margin on the fit set
+# ------------------------------------------------------------------------------
+
+def worst_seconds(crossings, windows):
+    """Greatest time by which any crossing lies beyond its window; negative when all lie inside."""
+    judge(crossings, windows)
+    return max(miss(time, windows[(case, edge)][node], k)[0]
+               for (case, node, edge), times in crossings.items() for k, time in enumerate(times))
+
+
+def fit_margin(setup, paths, tables, sinks, run_dir, folder=tree.DEFAULT_FOLDER):
+    """The arc's worst miss at one corner over the fit sample at three slews, with no margin, and
+    zero when every crossing lies inside. The build writes the worst over its corners as the
+    arc's margin."""
+    cases = cell_tree.load_cases("fit", FIT_SAMPLE, folder)
+    windows, schedule = plan(cases, tables, sinks, 0.0, setup.threshold)
+    rows = cell_tree.run(setup, cases, paths, schedule, run_dir)
+    worst = max(worst_seconds(row["crossings"], {(case.name, edge): windows[(index, case.name, edge)]
+                                                 for case in cases for edge in EDGES})
+                for index, row in zip(slew_indices(tables), rows, strict=True))
+    return max(worst, 0.0)
+
+
+# ------------------------------------------------------------------------------
+#  Bench
+# ------------------------------------------------------------------------------
+
+def cell_tables(data, cell):
+    """The committed driver tables of every arc of a cell, which must all be there."""
+    spec = cells.spec(cell)
+    found = data["cells"].get(spec.name)
+    if not found:
+        raise WindowError(f"no driver tables of {spec.name} at {data['corner']}")
+    missing = [arc.name for arc in spec.arcs if arc.name not in found]
+    if missing:
+        raise WindowError(f"no driver tables of {spec.name} {', '.join(missing)} at {data['corner']}")
+    return spec, found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="iffy window",
+                                     description="A cell's crossings into RC trees against their bounds windows.")
+    parser.add_argument("--cell", required=True, help="cell name, with or without the sky130_fd_sc_hd__ prefix")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
+                        help="corner; default $SIGNOFF_CORNER")
+    parser.add_argument("--models", default="models", help="folder holding the committed CORNER/drivers.json")
+    parser.add_argument("--cases", default=str(tree.DEFAULT_FOLDER), help="tree case folder")
+    parser.add_argument("--all", action="store_true", help="every tree of the unseen set, not the fixed sample")
+    parser.add_argument("--run-dir", default=None, help="run folder; default $SIGNOFF_DIR/window or build/runs")
+    args = parser.parse_args(argv)
+    if not args.corner:
+        print("window: no corner: give --corner or set SIGNOFF_CORNER", file=sys.stderr)
+        return 2
+    name = netlist.full_name(args.cell)
+    short = name.removeprefix(netlist.PREFIX)
+    run_dir = Path(args.run_dir or (Path(os.environ["SIGNOFF_DIR"]) / "window" if os.environ.get("SIGNOFF_DIR")
+                                    else Path("build/runs/window") / args.corner / short))
+
+    try:
+        corner = kit.corner(args.corner)
+        data = driver.load(Path(args.models) / corner.name / "drivers.json")
+        spec, found = cell_tables(data, name)
+        threshold = kit.thresholds(kit.shipped_liberty("tt"))
+        paths = netlist.write([name, *tree.SINK_CELLS], run_dir / "netlists")
+        cases = cell_tree.load_cases("unseen", None if args.all else UNSEEN_SAMPLE, args.cases)
+        fine = cell_tree.load_cases("unseen", STEP_TREES, args.cases)
+        jobs = []
+        for arc in spec.arcs:
+            setup = characterise.Setup(spec, arc, corner, netlist.extract(name), paths[name], threshold, run_dir)
+            jobs.append((setup, cases, paths, found[arc.name], data["sinks"], found[arc.name]["margin"],
+                         run_dir / arc.name, fine))
+        with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), ngspice.workers() // 2))) as executor:
+            results = list(executor.map(lambda job: run_arc(*job), jobs))
+    except (WindowError, cell_tree.CellTreeError, driver.DriverError, reduce.ReduceError, bounds.BoundsError,
+            tree.TreeError, kit.KitError, netlist.NetlistError, deck.DeckError, ngspice.SimulationError,
+            KeyError) as error:
+        print(f"window: {error}", file=sys.stderr)
+        return 1
+
+    worst = worst_of([result["worst"] for result in results])
+    shares = [share for result in results for share in result["widths"]]
+    negative = sum(result["negative_delays"] for result in results)
+    step, step_where = max((result["step"] for result in results), key=lambda item: item[0])
+    print(f"excursion_pct_vdd = {max(worst.pct_vdd, 0.0):.4f}")
+    if shares:
+        print(f"width_pct = {statistics.median(shares):.4f}")
+    print(f"overshoot_pct_vdd = {max(result['overshoot_pct_vdd'] for result in results):.4f}")
+    print(f"tmax_check_ratio = {step:.4f}")
+    cell, arc, slew, case, node, edge, level = worst.where
+    side = "outside" if worst.pct_vdd > 0.0 else "inside"
+    print(f"worst crossing: {short} {arc} at slew {slew * 1e12:.4g} ps, {case} node {node} {edge} "
+          f"{level:.0%} level, {abs(worst.seconds) * 1e12:.4g} ps and {abs(worst.pct_vdd):.4g} % of VDD {side} "
+          f"its window")
+    for arc, result in zip(spec.arcs, results):
+        print(f"arc {arc.name}: margin {found[arc.name]['margin'] * 1e12:.4g} ps, worst "
+              f"{result['worst'].pct_vdd:.4g} % of VDD, {len(result['widths'])} sink windows")
+    if negative:
+        print(f"width: {negative} sink crossings at 50 % came before the input's, and have no share of a delay")
+    if step > 1.0:
+        print(f"window: sink crossing of {step_where} moves by {step:.3g} times its allowance "
+              f"between tmax and tmax / 4", file=sys.stderr)
+        return 1
+    return 0

@@ -30,13 +30,16 @@ the written Liberty and the bench figures.
 | `iffy.liberty`      | writes the NLDM Liberty of one corner                                 |
 | `iffy.driver`       | Thevenin ramp driver fitted to every grid point, models/CORNER        |
 | `iffy.reduce`       | Elmore delays, pi load from three moments, effective capacitance      |
+| `iffy.cell_tree`    | one arc of a cell into RC trees with the kit's inverters at the sinks |
+| `iffy.window`       | window bench: tree crossings against the driver tables' bounds        |
 | `iffy.pending`      | prints the open list and holds its accuracy-gate rule                 |
 
 The derivation of the bounds is in doc/bounds.rst, the characterisation
 method (grid, stimulus, settling, energy, leakage, the latch's constraint
 search and the driver tables) in doc/characterisation.rst, the Elmore and pi
-reduction of the trees in doc/reduce.rst, and the findings against the plan with
-the test or run that covers each in doc/design_review.rst.
+reduction of the trees in doc/reduce.rst, the windows of a cell driving a tree
+in doc/window.rst, and the findings against the plan with the test or run that
+covers each in doc/design_review.rst.
 
 Every number comes from the project's own ngspice runs on the kit's transistor
 netlists with libs.tech/combined/sky130.lib.spice. Of the shipped Liberty
@@ -81,8 +84,9 @@ signoff/lpflow.limits.toml, a copy of the locked limits, which fixes the kind
 reads each written Liberty with OpenSTA and Yosys, simulates the kit's own
 netlists again for logic, delays, slews, constraints, capacitance, leakage and
 energy, compares the tables with the kit's shipped ones, runs the step bench
-for the `step_bounds` row, checks that the committed library equals the one
-just built, and plants each `[[fault]]`. Only a run whose last line is
+for the `step_bounds` row and the window bench of every cell at every corner
+for its `window_CELL` row, checks that the committed library and driver tables
+equal the ones just built, and plants each `[[fault]]`. Only a run whose last line is
 SIGNOFF PASS is signed off.
 
 Open items stand in signoff/pending, one row each with its reason. No release
@@ -135,4 +139,30 @@ below with the number of entries compared at tt, ss and ff.
 At ss the bench lies further from the kit than at tt and ff, and the latch's
 median there is past 25 % on its own. The limit holds for the whole library,
 where the median is 18.95 %. Every cell is characterised at all three
-corners. The parts not built yet are rows of signoff/pending.
+corners.
+
+The window figures below come from the window benches of a
+`signoff run signoff/lpflow.toml` on 2026-12-20 (verdict SIGNOFF PASS) on the
+tree of the commit that added the window bench, whose driver tables and
+margins are the committed models/CORNER/drivers.json. Each bench ran every arc
+of its cell at three slews into the unseen sample (unseen_101, 102, 108, 111,
+112 and 121). The excursion is the worst crossing beyond its window, 0 when
+all lie inside, and its limit is 0.5 % of VDD at every corner. The closest
+crossing is the worst signed figure, negative inside the window. The median
+width is that of the sinks' 50 % windows over their sink delays.
+
+| cell                   | excursion (tt, ss, ff) | closest crossing (tt, ss, ff) | median width (tt, ss, ff) |
+|------------------------|------------------------|-------------------------------|---------------------------|
+| inv_1                  | 0, 0, 0 %              | -1.05, -0.78, -0.56 %         | 44.3, 40.4, 39.0 %        |
+| inv_2                  | 0, 0, 0 %              | -0.89, -0.77, -0.50 %         | 44.8, 36.7, 54.9 %        |
+| inv_4                  | 0, 0, 0 %              | -1.26, -0.84, -1.17 %         | 52.3, 40.9, 61.5 %        |
+| lpflow_clkinvkapwr_1   | 0, 0, 0 %              | -0.92, -0.90, -0.49 %         | 46.1, 37.6, 47.2 %        |
+| lpflow_clkbufkapwr_8   | 0, 0, 0 %              | -2.38, -1.63, -2.71 %         | 29.5, 21.4, 34.4 %        |
+| lpflow_isobufsrc_4     | 0, 0, 0 %              | -1.06, -0.38, -0.20 %         | 42.7, 32.5, 45.7 %        |
+| lpflow_inputiso1p_1    | 0, 0, 0 %              | -0.76, -0.63, -0.37 %         | 46.6, 43.8, 44.3 %        |
+| lpflow_inputisolatch_1 | 0, 0, 0 %              | -0.57, -0.87, -1.30 %         | 40.7, 36.1, 39.7 %        |
+
+The greatest feedthrough beyond a rail, reported and not judged, is 21.5 %
+of VDD (inv_4), and the worst two-tmax check is 0.75 of its allowance
+(inputiso1p_1). The whole unseen set (`--all`) was not run. The parts not
+built yet are rows of signoff/pending.
