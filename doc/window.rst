@@ -102,7 +102,10 @@ crossed exactly once in its direction, or the run fails.
 The driver tables give, at every slew and load of the arc's grid, the start
 t0, the duration dt and the resistance R_d of a saturated ramp that matches
 the cell's 10 to 90 % crossings into that load, and the worst residual of the
-fit. The bench reads the committed tables in models/CORNER/drivers.json, never
+fit. The ramp starts t0 after the input's 50 % crossing, and its response on
+a lumped load C is the closed form of a ramp through R_d into C. The three
+figures are fitted to the five crossings by Levenberg-Marquardt, and the
+residual is the greatest of the five differences that remain. The bench reads the committed tables in models/CORNER/drivers.json, never
 those of the build it runs beside, so a fault in the edge reader shows against
 windows that it cannot move.
 

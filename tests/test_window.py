@@ -103,6 +103,29 @@ def test_judge_names_the_worse_crossing(order):
 
 
 # ------------------------------------------------------------------------------
+#  Margin
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_margin_is_the_greatest_time_outside(order):
+    # 3 ps early at 20 % and 2 ps late at 90 %; the late one lies further out in VDD
+    early, late = inside(BOUND), inside(BOUND)
+    early[1] = BOUND.earliest[1] - 3 * PS
+    late[4] = BOUND.latest[4] + 2 * PS
+    crossings = {("case_a", "root", "rise"): early, ("case_b", "n3", "rise"): late}
+    windows = {("case_a", "rise"): {"root": BOUND}, ("case_b", "rise"): {"n3": BOUND}}
+    if order == "worst last":
+        crossings = dict(reversed(crossings.items()))
+    assert window.worst_seconds(crossings, windows) == pytest.approx(3 * PS, rel=1e-9, abs=0)
+
+
+def test_margin_is_negative_when_every_crossing_lies_inside():
+    crossings = {("case_a", "root", "rise"): inside(BOUND)}
+    found = window.worst_seconds(crossings, {("case_a", "rise"): {"root": BOUND}})
+    assert found == pytest.approx(-min(0.5 * (BOUND.latest - BOUND.earliest)), rel=1e-9, abs=0)
+
+
+# ------------------------------------------------------------------------------
 #  Missing or garbled input
 # ------------------------------------------------------------------------------
 
@@ -161,6 +184,13 @@ def test_reducer_fails_on_a_sink_that_never_crosses():
     assert set(row["crossings"]) == {("tiny", node, edge) for node in ("root", "n1") for edge in ("rise", "fall")}
     # input 50 % at 70 ps, root 50 % at 150 ps
     assert row["crossings"][("tiny", "root", "fall")][2] == pytest.approx(80 * PS, rel=1e-9, abs=0)
+
+    # the root lifted 0.1 V past VDD before it falls gives 0.1 / 1.8 of VDD
+    assert row["overshoot_pct_vdd"] == pytest.approx(0.0, abs=1e-9)
+    lifted = dict(traces)
+    lifted["v(tiny_root)"] = trace([(0, VDD), (30, VDD + 0.1), (50, VDD), (250, 0), (1150, 0), (1350, VDD),
+                                    (2220, VDD)])
+    assert reduce(point, lifted)["overshoot_pct_vdd"] == pytest.approx(100.0 * 0.1 / VDD, rel=1e-9)
 
     # a sink already low when the output's falling edge begins
     traces["v(tiny_n1)"] = trace([(0, 0), (1150, 0), (1350, VDD), (2220, VDD)])
@@ -388,3 +418,66 @@ def test_w1_root_fall_inside_its_window(bench):
     assert bound.earliest[2] <= crossing <= bound.latest[2]
     assert window.miss(crossing, bound, 2)[1] <= window.LIMIT_PCT_VDD
     assert result["worst"].pct_vdd <= window.LIMIT_PCT_VDD, result["worst"]
+
+
+# ------------------------------------------------------------------------------
+#  Sink pins against .meas
+# ------------------------------------------------------------------------------
+
+PINS_DECK = """* inv_1 input charge by .meas
+.lib "{models}" {process}
+.include "{netlist}"
+.temp {temp}
+.options method=gear reltol=1e-4
+vpwr vpwr 0 {vdd}
+vpb vpb 0 {vdd}
+vgnd vgnd 0 0
+vnb vnb 0 0
+vsrc a 0 pwl(0 0 {t0} 0 {top} {vdd} {fall} {vdd} {bottom} 0)
+xsink {ports} sky130_fd_sc_hd__inv_1
+cy y 0 2f
+.tran {tmax} {stop} 0 {tmax}
+{meas}
+.end
+"""
+
+
+def test_sink_pins_against_a_meas_deck(bench, monkeypatch):
+    setup, paths, folder = bench
+    ramp = 50 * PS
+    monkeypatch.setattr(window, "SINK_RAMPS", (ramp,))
+    found = window.sink_capacitance(setup.corner, paths, folder / "pins")["sky130_fd_sc_hd__inv_1"]
+
+    # The charge up to each level of both edges, integrated by ngspice itself
+    # at a tenth of the product's time step. At the product's own step, .meas
+    # put the 10 % level of the fall, 5 ps into the ramp, 1.7 % below the finer
+    # run, where the product's reading lies 0.3 % from it.
+    vdd, t0, width = setup.corner.vdd, characterise.START_TIME, window.SINK_WIDTH
+    fall = t0 + ramp + width
+    meas = []
+    for k, share in enumerate(LEVELS):
+        meas.append(f".meas tran qr{k} integ i(vsrc) from={t0:.9g} to={t0 + share * ramp:.9g}")
+        meas.append(f".meas tran qf{k} integ i(vsrc) from={fall:.9g} to={fall + share * ramp:.9g}")
+    ports = " ".join({"A": "a", "Y": "y"}.get(port, port.lower()) for port in netlist.extract(
+        "sky130_fd_sc_hd__inv_1").ports)
+    text = PINS_DECK.format(models=kit.model_library(), process=setup.corner.process,
+                            netlist=Path(paths["sky130_fd_sc_hd__inv_1"]).resolve(), temp=setup.corner.temp, vdd=vdd,
+                            t0=f"{t0:.9g}", top=f"{t0 + ramp:.9g}", fall=f"{fall:.9g}",
+                            bottom=f"{fall + ramp:.9g}", ports=ports, tmax=f"{ramp / window.SINK_STEPS / 10:.9g}",
+                            stop=f"{t0 + 2 * (ramp + width):.9g}", meas="\n".join(meas))
+    meas_dir = folder / "pins_meas"
+    meas_dir.mkdir()
+    (meas_dir / "deck.sp").write_text(text)
+    (meas_dir / ".spiceinit").write_text(kit.model_init().read_text())
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=meas_dir, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL, env=ngspice.environment())
+    values = {name: float(value) for name, value in
+              re.findall(r"^\s*(q[rf]\d)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)}
+    assert len(values) == 2 * len(LEVELS), result.stdout[-2000:] + result.stderr[-2000:]
+
+    # the source's current flows into it, so the pin draws minus its integral
+    rise = [-values[f"qr{k}"] / (share * vdd) for k, share in enumerate(LEVELS)]
+    fall = [values[f"qf{k}"] / (share * vdd) for k, share in enumerate(LEVELS)]
+    assert found["rise"] == pytest.approx([min(rise), max(rise)], rel=0.01, abs=0)
+    assert found["fall"] == pytest.approx([min(fall), max(fall)], rel=0.01, abs=0)
+

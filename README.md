@@ -143,8 +143,9 @@ corners.
 
 The window figures below come from the window benches of a
 `signoff run signoff/lpflow.toml` on 2026-12-20 (verdict SIGNOFF PASS) on the
-tree of the commit that added the window bench, whose driver tables and
-margins are the committed models/CORNER/drivers.json. Each bench ran every arc
+tree of commit c688355, whose driver tables and margins are the committed
+models/CORNER/drivers.json. The CI run of that commit printed the same
+figures. Each bench ran every arc
 of its cell at three slews into the unseen sample (unseen_101, 102, 108, 111,
 112 and 121). The excursion is the worst crossing beyond its window, 0 when
 all lie inside, and its limit is 0.5 % of VDD at every corner. The closest

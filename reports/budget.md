@@ -105,3 +105,34 @@ faster edge runs through the settling of the slower one. A window width of
 its own for each edge would shorten their points, and is not built. The 24
 leakage decks each load the model library for a few operating points, and
 one deck a corner would save most of their 5 CPU minutes.
+
+## 3. CI time with the window benches
+
+The CI run of commit c688355, which adds the window benches, the fit-sample
+margins and the sink-pin decks, took 58 min 1 s of wall time and 114 CPU
+minutes (`.ci/run` on a fresh clone with an empty HOME under
+`taskset -c 0,1`, on 2026-12-20). It ended in SIGNOFF PASS, with pytest at
+907 passed and 1 expected failure. Its parts are listed below. `signoff run`
+runs its checks side by side, so their times overlap.
+
+| part of the CI run of c688355                              | wall (s) |
+|------------------------------------------------------------|----------|
+| `python -m iffy lib --corner tt --corner ss --corner ff`   | 1958     |
+| of which the pool of arcs, leakage, sink-pin and margin jobs | 1552   |
+| `signoff run`, from the end of the build                   | about 1500 |
+| of which logic, arcs, spec (window and step benches), faults | 455, 1275, 1287, 193 |
+| pytest, beside `signoff run`                               | 518      |
+
+The margin jobs of the build, 33 runs of the fit sample, took 805 CPU
+seconds, and the three sink-pin decks 30. The window benches are not timed
+apart from the spec check, which holds them and the step bench. On the 8-core
+machine with nothing beside it, the whole `signoff run` of the same tree took
+8 min 7 s of wall time and 57 CPU minutes.
+
+CI now ends 2 minutes inside its 60, where the run-to-run spread of the
+build alone was about 12 % (section 2). The next savings are the ones named
+in section 2, and running the 40-node tree of each window bench in a session
+of its own: the light trees then take a coarser window and the 40-node tree
+a coarser time step. Counted from the benches' plans at every corner, the
+time steps times the sinks of each deck would fall by about half, for two
+more model loads an arc.
