@@ -72,14 +72,6 @@ def ports(cell, nodes):
     return " ".join(out)
 
 
-def supply_lines(cells):
-    seen = {}
-    for cell in cells:
-        for port in cell.supplies:
-            seen.setdefault(port, characterise.supply_lines(netlist.Cell(cell.name, (port,), "")))
-    return "\n".join(seen.values())
-
-
 def render(setup, cases, paths):
     """The arc's tree deck: every case behind its own cell instance, on the arc's stimulus."""
     sink_names = sorted({cell for case in cases for _, cell in case.sinks})
@@ -116,7 +108,7 @@ def render(setup, cases, paths):
         temp=spice_number(corner.temp), vdd=spice_number(corner.vdd),
         t0=spice_number(characterise.START_TIME), edge=spice_number(characterise.SET_RAMP),
         ramp=spice_number(placeholder["ramp"]), width=spice_number(placeholder["width"]),
-        supplies=supply_lines([setup.netlist, *sink_cells.values()]),
+        supplies=characterise.supply_lines(setup.netlist, *sink_cells.values()),
         inputs=characterise.input_lines(setup), instances="\n".join(instances), saves=" ".join(saves),
         **characterise.SIMULATOR)
 

@@ -88,9 +88,10 @@ class ArcResult:
 #  Deck lines
 # ------------------------------------------------------------------------------
 
-def supply_lines(cell):
+def supply_lines(*found):
+    """One source for each supply port of the given cells, each port once."""
     lines = []
-    for port in cell.supplies:
+    for port in dict.fromkeys(port for cell in found for port in cell.supplies):
         rail = "'vdd'" if cells.RAILS[port] == "vdd" else "0"
         lines.append(f"v{port.lower()} {port.lower()} 0 {rail}")
     return "\n".join(lines)

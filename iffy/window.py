@@ -43,9 +43,9 @@ class WindowError(Exception):
 def sink_deck(corner, paths):
     """Each sink inverter on its own ideal pulse, its output loaded as in the trees."""
     found = {name: netlist.extract(name) for name in tree.SINK_CELLS}
+    ramp = "pwl(0 0 't0' 0 't0+ramp' 'vdd' 't0+ramp+width' 'vdd' 't0+2*ramp+width' 0)"
     instances, saves = [], []
     for k, (name, cell) in enumerate(found.items()):
-        ramp = "pwl(0 0 't0' 0 't0+ramp' 'vdd' 't0+ramp+width' 'vdd' 't0+2*ramp+width' 0)"
         output = next(port for port in cell.signals if port != "A")
         instances.append(f"vsrc{k} a{k} 0 {ramp}")
         instances.append(f"xsink{k} {cell_tree.ports(cell, {'A': f'a{k}', output: f'y{k}'})} {name}")
@@ -57,7 +57,7 @@ def sink_deck(corner, paths):
         netlists="\n".join(f'.include "{Path(paths[name]).resolve()}"' for name in found),
         temp=deck.spice_number(corner.temp), vdd=deck.spice_number(corner.vdd),
         t0=deck.spice_number(characterise.START_TIME), ramp=deck.spice_number(SINK_RAMPS[0]),
-        width=deck.spice_number(SINK_WIDTH), supplies=cell_tree.supply_lines(found.values()),
+        width=deck.spice_number(SINK_WIDTH), supplies=characterise.supply_lines(*found.values()),
         instances="\n".join(instances), saves=" ".join(saves), **characterise.SIMULATOR), list(found)
 
 
@@ -164,19 +164,19 @@ def bound_times(graph, pins, point, edge, levels):
     return constants.names, earliest, latest
 
 
-def window(graph, tables, edge, slew_index, sinks, margin, name="tree", levels=LEVELS):
+def window(graph, tables, edge, slew_index, sinks, margin, name="tree", levels=LEVELS, loads=None):
     """Window of every node of a tree driven at one grid slew: {node: Bound}.
 
     Each load point around the effective capacitance drives the linear tree with its own
     (t0, dt, R_d); no figure of one point is mixed with another's. The earliest time is the
     least upper-bound crossing with the smallest sink pins, less that point's residual; the
     latest the greatest lower-bound crossing with the largest, plus its residual. The arc's
-    margin widens both.
+    margin widens both. loads are the two effective capacitances, found here when not given.
     """
     if not (math.isfinite(margin) and margin >= 0.0):
         raise WindowError(f"{name}: margin {margin} is not a finite value >= 0")
     slew = tables["slews"][slew_index]
-    low, high = sorted(effective_loads(graph, tables, edge, slew, sinks, name))
+    low, high = sorted(loads or effective_loads(graph, tables, edge, slew, sinks, name))
     levels = np.asarray(levels, dtype=float)
     count = levels.size
     # levels are shares of the swing; the bounds take a falling edge's levels as voltages
@@ -306,14 +306,10 @@ def settle_time(graph, tables, edge, slew_index, sinks, load):
     loaded = bounds.TreeArrays(with_pins(graph, sink_pins(graph, sinks, edge, 1)))
     ln = -math.log(1.0 - cell_tree.SETTLE_LEVEL)
     found = 0.0
-    for j in neighbours(tables["loads"], load, graph_total(loaded)):
+    for j in neighbours(tables["loads"], load, float(np.sum(loaded.capacitance))):
         t0, dt, r_d = (figures[key][slew_index][j] for key in ("t0", "dt", "r_d"))
         found = max(found, t0 + dt + ln * float(np.max(loaded.constants(r_d).elmore)))
     return found
-
-
-def graph_total(arrays):
-    return float(np.sum(arrays.capacitance))
 
 
 def plan(cases, tables, sinks, margin, threshold):
@@ -328,9 +324,10 @@ def plan(cases, tables, sinks, margin, threshold):
         fast, settle = math.inf, 0.0
         for case in cases:
             for edge in EDGES:
-                found = window(case.graph, tables, edge, index, sinks, margin, case.name)
+                loads = effective_loads(case.graph, tables, edge, slew, sinks, case.name)
+                found = window(case.graph, tables, edge, index, sinks, margin, case.name, loads=loads)
                 windows[(index, case.name, edge)] = {node: found[node] for node in case.nodes}
-                low = min(effective_loads(case.graph, tables, edge, slew, sinks, case.name))
+                low = min(loads)
                 modelled = driver.model_crossings(*driver.lookup(tables, edge, slew, low), low)
                 fast = min(fast, modelled[3] - modelled[1])
                 settle = max(settle, settle_time(case.graph, tables, edge, index, sinks, low))
@@ -359,9 +356,7 @@ def run_arc(setup, cases, paths, tables, sinks, margin, run_dir, fine_cases=()):
         overshoot = max(overshoot, row["overshoot_pct_vdd"])
     step_check = None
     if fine_cases:
-        names = {case.name for case in fine_cases}
-        coarse = [{**row, "crossings": {k: v for k, v in row["crossings"].items() if k[0] in names}} for row in rows]
-        step_check = cell_tree.convergence(cell_tree.sink_rows(coarse, fine_cases),
+        step_check = cell_tree.convergence(cell_tree.sink_rows(rows, fine_cases),
                                            cell_tree.sink_rows(results[1], fine_cases))
     return {"worst": worst_of(misses), "widths": width, "negative_delays": negative,
             "overshoot_pct_vdd": overshoot, "step": step_check,

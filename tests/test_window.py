@@ -352,6 +352,19 @@ MEAS_DECK = """* {cell} into {case}: one sink delay by .meas
 """
 
 
+def run_meas(folder, text, names):
+    """Run a plain deck in ngspice batch mode and read the named .meas results."""
+    folder.mkdir()
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text(kit.model_init().read_text())
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL, env=ngspice.environment())
+    values = {name: float(value) for name, value in
+              re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M) if name in names}
+    assert set(values) == set(names), result.stdout[-2000:] + result.stderr[-2000:]
+    return values
+
+
 def instance(name, cell, nodes):
     """An instance line with each signal port from nodes and each supply on its own rail net."""
     ports = [nodes.get(port, port.lower()) for port in netlist.extract(cell).ports]
@@ -389,15 +402,8 @@ def test_sink_delay_against_a_meas_deck(bench):
                             width=f"{point.params['width']:.9g}", sources="\n".join(sources),
                             instances="\n".join(lines), tmax=f"{point.params['tmax']:.9g}",
                             stop=f"{point.stop:.9g}", half=0.5 * setup.corner.vdd, sink=case.net(sink))
-    meas_dir = folder / "meas"
-    meas_dir.mkdir()
-    (meas_dir / "deck.sp").write_text(text)
-    (meas_dir / ".spiceinit").write_text(kit.model_init().read_text())
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=meas_dir, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, env=ngspice.environment())
-    found = re.search(r"^\s*delay\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)
-    assert found, result.stdout[-2000:] + result.stderr[-2000:]
-    measured = float(found.group(1))
+    values = run_meas(folder / "meas", text, ["delay"])
+    measured = values["delay"]
 
     # within 1 ps and 2 %; the same sink's falling edge lies outside that, so a swapped edge fails
     assert abs(bench_delay - measured) <= 1 * PS
@@ -465,15 +471,8 @@ def test_sink_pins_against_a_meas_deck(bench, monkeypatch):
                             t0=f"{t0:.9g}", top=f"{t0 + ramp:.9g}", fall=f"{fall:.9g}",
                             bottom=f"{fall + ramp:.9g}", ports=ports, tmax=f"{ramp / window.SINK_STEPS / 10:.9g}",
                             stop=f"{t0 + 2 * (ramp + width):.9g}", meas="\n".join(meas))
-    meas_dir = folder / "pins_meas"
-    meas_dir.mkdir()
-    (meas_dir / "deck.sp").write_text(text)
-    (meas_dir / ".spiceinit").write_text(kit.model_init().read_text())
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=meas_dir, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, env=ngspice.environment())
-    values = {name: float(value) for name, value in
-              re.findall(r"^\s*(q[rf]\d)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)}
-    assert len(values) == 2 * len(LEVELS), result.stdout[-2000:] + result.stderr[-2000:]
+    values = run_meas(folder / "pins_meas", text,
+                      [f"q{edge}{k}" for edge in "rf" for k in range(len(LEVELS))])
 
     # the source's current flows into it, so the pin draws minus its integral
     rise = [-values[f"qr{k}"] / (share * vdd) for k, share in enumerate(LEVELS)]
