@@ -67,11 +67,15 @@ library and listed in signoff/pending.
 ------------
 
 An input slew s is a straight rail-to-rail ramp of s / 0.6, the slew band of
-the kit header (20 % to 80 %, derate 1.0). Every combinational arc gets one
-full pulse, rise then fall, so one transient gives both output edges. The
-latch's SLEEP_B to Q arc gets the enable sequence below, because Q follows
-SLEEP_B only on its rising edge and only when D has moved while the latch was
-closed.
+the kit header (20 % to 80 %, derate 1.0). A combinational arc gets a full
+pulse, rise then fall, run as two transients. Each transient holds one input
+edge and starts from the DC operating point at the level that the related pin
+holds before it. The ramp starts 20 ps in, and the run ends one settle
+allowance after the ramp. The two runs are read as one record, the second
+placed on the time axis after the first, so the edge reader sees both edges
+of the pulse. The latch's SLEEP_B to Q arc gets the enable sequence
+below instead, in one transient, because Q follows SLEEP_B only on its rising
+edge and only when D has moved while the latch was closed.
 
 ===== =========================================================== =================
 step  event                                                       measured
@@ -90,6 +94,21 @@ rest of the point.
 
 Every quiet interval, counted from the end of an input ramp, is one settle
 allowance long (section 2.4).
+
+An edge that followed the other in one transient would start from what the
+first edge left on nodes that only leakage holds. In isobufsrc_4 the node
+between the SLEEP pull-ups and the pull-ups gated by the inverted A
+(a_27_297#) is such a node while SLEEP is high. After X falls it holds about
+0.68 V and decays towards its operating point of 0.36 V over far more than a
+quiet interval (0.51 V after 73 ns). At ss, a slew of 1452 ps and 1.354 fF, X
+then rose in 364.5 ps with a slew of 187.3 ps, against 373.8 ps and 178.5 ps
+from the operating point, which a plain ngspice deck also gives
+(``test_isobufsrc_sleep_grid_points_match_ngspice_meas``).
+
+The deck parameter ``initial`` (0 or 1) sets the level of the pulse before its
+first edge. A run stops where the pulse's second ramp would begin, and ngspice
+stops with a time step too small when rounding puts that PWL corner just ahead
+of the stop time, so the deck's quiet time is twice the width in these runs.
 
 2.3 Measurement
 ---------------
@@ -314,5 +333,6 @@ residual of every arc, edge and corner with the grid point where it falls.
 The same file holds two more figures for the window bench (doc/window.rst).
 Each arc carries ``margin`` (s), the worst miss of its crossings into the fit
 sample of trees, and the file carries ``sinks``, the least and greatest
-Q(v)/dV of the input of inv_1, inv_2 and inv_4 on each edge (F). The build
+incremental capacitance dQ/dv of the input of inv_1, inv_2 and inv_4 on each
+edge (F). The build
 finds both after the arc's tables, in the same pool of workers.

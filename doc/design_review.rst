@@ -21,7 +21,7 @@ R1   Output crosses 50 % before its input (inv_4,     serious  Crossings are sea
      1.5 ns, 0.5 fF at tt), so "first crossing after           and signed delays are kept (``iffy.measure.crossing``).   ``test_characterise.py::test_inv_4_falls_before_its_slow_input``
      the input" finds none                                                                                               (ngspice at that point)
 R2   Gate-drain overlap lifts the output 40 to 50 mV  serious  The cell-driven window is judged on crossing times, and   window_CELL rows at tt, ss and ff (``python -m iffy window``,
-     past the rail, so a per-sample 0.5 % window               the overshoot is its own figure. Every-sample containment clkinvkapwr_1 at its smallest slew into the 3-node unseen_101
+     past the rail, so a per-sample 0.5 % window               the overshoot is its own figure. Every-sample containment clkinvkapwr_1 at its smallest slew into the 3-node gate_301
      fails on clean runs                                       stays for step-driven linear trees.                       among its runs); ``overshoot_pct_vdd`` of every window bench
 R3   Build over 200 CPU minutes, past 60 minutes on   serious  Full pulses, many points a process, one ngspice session   ``reports/budget.md``
      two cores                                                 an arc, benches run once.
@@ -76,7 +76,7 @@ S2   A written setup of half the true value passes    serious  Each written cons
      the 30 %-short check, and 70 % of a negative              must pass there, and 30 % of its magnitude (at least two  ``test_verification_catches_half_the_setup``,
      hold is the safer side                                    tolerances) towards violation must fail.                  ``test_verification_moves_a_negative_hold_further_negative``
 S3   Tree and path runs never get the two-tmax check, serious  A fixed subset of tree and path runs repeats at tmax / 4  step trees: the step bench repeats every run at tmax / 4; cell
-     and the ordering margin comes from lumped loads           with sink crossings held to 0.25 % or 0.25 ps, and the    trees: every window bench repeats unseen_101 and unseen_102 at
+     and the ordering margin comes from lumped loads           with sink crossings held to 0.25 % or 0.25 ps, and the    trees: every window bench repeats gate_301 and gate_302 at
                                                                ordering margin comes from those runs.                    tmax / 4 for every arc and corner (``tmax_check_ratio``);
                                                                                                                          ``iffy:part:paths``, ``iffy:part:ordering``
 ==== ================================================ ======== ========================================================= ==============================================================
@@ -140,6 +140,14 @@ B13  Every round of an arc and every step of the      One ngspice session in pip
      constraint search started ngspice again and      for the constraint search, takes each round as a batch of ``test_session_keeps_its_circuit_between_batches``,
      loaded the combined model library                commands.                                                 ``test_session_matches_a_batch_run`` and the failure cases of
                                                                                                                 a session
+B14  A grid point of isobufsrc_4 SLEEP to X rise at   Each input edge of a pulse is a transient of its own from ``test_characterise.py::test_isobufsrc_sleep_grid_points_match_ngspice_meas``
+     ss (1452 ps, 1.354 fF) lay 2.35 % (delay) and    the DC operating point before it, and the two runs are    (three grid points against a plain .meas deck, ngspice);
+     4.47 % (slew) from signoff's run: the second     read as one record, so the edge reader still sees both    ``test_second_run_follows_the_first``
+     edge of the pulse started from what the first    edges of the pulse and the raw_fall_for_rise patch still
+     left on a node that only leakage holds           returns the other edge.
+B15  A session batch longer than the pipe (two runs   The commands go in from a thread of their own while the   ``test_ngspice.py::test_session_takes_a_batch_longer_than_the_pipe``
+     a point at up to 20 points an axis) blocked      answers are read.
+     ngspice and the build on their pipes
 ==== ================================================ ========================================================= ==============================================================
 
 4. Review of the driver and window design
@@ -154,14 +162,14 @@ column names what covers each now.
 #    failing case                                     severity fix                                                       covered by
 ==== ================================================ ======== ========================================================= ==============================================================
 W1   Sink pins bracketed by whole-swing charge over   serious  Each sink pin is bracketed by its least and greatest      ``test_window.py::test_w1_root_fall_inside_its_window``
-     swing: inv_4 on a falling input draws 6.1 fF up           Q(v)/dV over the five levels of the edge, measured on the (ngspice); unseen_111 in the sample of every window bench at
-     to 20 % and 8.2 fF over the swing, and the root           inverter's own netlist at four ramps, and the brackets    every corner
+     swing: inv_4 on a falling input draws 6.1 fF up           Q(v)/dV over the five levels of the edge, measured on the (ngspice); the bracket is now the incremental one of W6
+     to 20 % and 8.2 fF over the swing, and the root           inverter's own netlist at four ramps, and the brackets
      of clkinvkapwr_1 at 10 ps into unseen_111                 are written with the driver tables.
      crossed 50 % at 315.8 ps against a window from
      364.9 ps
 W2   Mixed driver parameters: the earliest start of   serious  Each load point around the effective capacitance drives   ``test_window.py::test_window_order_on_every_tree_case`` (all
-     one load point with the duration of another gave          the tree with its own (t0, dt, R_d), and the window is    48 fit and unseen trees, both edges, three slews); unseen_112
-     unseen_112 a window whose earliest came after             the least earliest and greatest latest over them.         in every window bench, which fails on a window out of order
+     one load point with the duration of another gave          the tree with its own (t0, dt, R_d), and the window is    72 fit, unseen and gate trees, both edges, three slews);
+     unseen_112 a window whose earliest came after             the least earliest and greatest latest over them.         every window bench, which fails on a window out of order
      its latest
 W3   raw_fall_for_rise could not fail the window: it  serious  One edge reader, ``measure.edge_times``, serves the       ``[[fault]] raw_fall_for_rise_window`` (fails
      edited only the lumped-load path, and a rebuilt           characteriser and the window bench, and the bench reads   window_lpflow_clkinvkapwr_1)
@@ -172,4 +180,43 @@ W4   The latch's SLEEP_B to Q arc moves Q only on a   serious  The tree deck tak
 W5   The speed target counted against ngspice's whole minor    The figure is ngspice's own analysis time against the     reports/bounds_speed.md; the target is missed
      process, where the networkx constants alone took          window with its constants, held in arrays.                (``iffy:miss:bounds_speed``)
      more than the target
+==== ================================================ ======== ========================================================= ==============================================================
+
+5. Second review: the window's soundness and the remaining parts
+================================================================
+
+The landed window bench was probed again, run on fresh generator trees at six
+cells and three corners, and the plan of the remaining parts was read once
+more. W6 to W8 were found in the landed code and W9 to W12 in the plan. The
+last column names what covers each now, or the open-list row that stands for
+it while its part is not built.
+
+==== ================================================ ======== ========================================================= ==============================================================
+#    failing case                                     severity fix                                                       covered by
+==== ================================================ ======== ========================================================= ==============================================================
+W6   The secant Q(v)/dV bracket does not bound a      serious  Each sink pin is bracketed by the least and greatest      ``test_window.py``: ``test_single_line_into_inv_4_lies_in_its_window``
+     node: a single line of 10 kohm from a 1.5 ns              incremental capacitance dQ/dv on the edge's swing,        (2, 10 and 30 kohm, ngspice), ``test_secant_bracket_misses_the_single_line``,
+     ramp into inv_4 at tt crossed 50 % 45.3 ps after          sample by sample on ramps of 5 ps to 5 ns.                ``test_sink_pins_against_a_meas_deck`` (least and greatest
+     its latest bound, because inv_4's dQ/dv reaches                                                                     current by .meas), ``test_incremental_capacitance_*``; the
+     20.3 fF at the Miller peak                                                                                          window_CELL rows on the gate sample
+W7   The margin rule was chosen on its gate sample:   serious  The margin of an arc at a corner is its worst miss over   ``test_window.py::test_the_margin_reads_fit_trees_alone``;
+     margins pooled over the corners were adopted              the fit sample at that corner, a rule fixed on the fit    the check of the rule on all 24 fit trees (``doc/window.rst``
+     after an unseen miss of clkbufkapwr_8 at ss               set, and the window rows judge the gate set (gate_301     section 5); the window_CELL rows on the gate sample;
+     (1.01 % of VDD)                                           to gate_324), written after the rule was fixed.           ``iffy:part:window_fit_set``
+W8   A tree session took its step from the lightest   serious  Each tree's step follows from its own edges and the       ``test_window.py``: ``test_tree_gives_the_same_crossings_alone_as_beside_others``,
+     tree in it, so inputiso1p_1 at ss passed its              input ramp, rounded down to 10 ps over a power of two,    ``test_plan_steps_each_tree_from_its_own_edges_and_the_input_ramp``,
+     tmax / 4 check at 0.75 beside unseen_108 and              and trees of equal steps share a session.                 ``test_tree_step_*``, ``test_groups_share_a_session_only_on_equal_steps``;
+     failed at 1.23 without it                                                                                           ``tmax_check_ratio`` of every window bench
+W9   The resistor ordering fails at transistor level: serious  The element ordering is judged on linear trees behind     ``iffy:part:ordering``
+     behind clkinvkapwr_1 a 10 % raise of a side-              the fitted driver; the transistor-level raises are
+     branch resistor lowered a sink's integrated               reported.
+     delay by 0.79 ps
+W10  SDF written with three digits of the 1 ns unit   serious  ``write_sdf -digits 6``, and arrivals agree within        ``iffy:part:paths``
+     rounds each arc to 1 ps, and a ten-stage chain            0.01 ps.
+     drifted by up to 2.0 ps
+W11  A drift bench run at every corner holds ss to    serious  The drift bench sets its own corners (``no_corners``).    ``iffy:part:drift``
+     the tt baseline
+W12  The budget table did not add up, and faults that minor    The table is corrected, and each fault's build remakes    reports/budget.md after each part lands
+     rebuilt every table would add about 60 CPU                only the cell and corner its command reads.
+     minutes
 ==== ================================================ ======== ========================================================= ==============================================================

@@ -30,12 +30,15 @@ ramp source and a linear resistor          Bounding Approach to Timing Analysis 
                                            superposition (``doc/bounds.rst``)
 the cell as a ramp behind R_d              fitted on lumped loads; each grid point carries
                                            its worst residual
-the sink pins as linear capacitors         bracketed by measured Q(v)/dV; the Monotone
-between their least and greatest Q(v)/dV   Response Theorem of section II, 2.2 covers
-                                           nonlinear capacitors on RC lines, and the report
-                                           states that it has no proof for RC trees
-the arc's margin                           calibrated on the fit sample of trees, never
-                                           adjusted on the unseen set
+the sink pins as linear capacitors         bracketed by the least and greatest incremental
+between their least and greatest dQ/dv     capacitance measured on ideal ramps; the Monotone
+                                           Response Theorem of section II, 2.2 covers
+                                           nonlinear capacitors so bracketed on RC lines,
+                                           and the report states that it has no proof for
+                                           RC trees; the Miller current of a sink depends on
+                                           its input's slope, which the ramps only sample
+the arc's margin                           calibrated on the fit sample of trees at the
+                                           arc's own corner; no unseen or gate tree moves it
 ========================================== ===================================================
 
 The window is judged on crossing times rather than on every sample. The
@@ -54,37 +57,50 @@ bound that. The feedthrough is reported as its own figure.
 of the set is included from tests/cases/trees and driven by its own instance
 of the cell, whose related and side pins share one set of sources. Each sink
 is the input A of the inverter named in the tree file, whose output carries
-2 fF. Only the input, the roots and the sinks are saved. One ngspice session
-serves an arc at a corner, and the three slews of a run are points of that
-session (``doc/characterisation.rst`` section 2.5).
+2 fF. Only the input, the roots and the sinks are saved. The trees whose time
+steps agree at all three slews share one ngspice session (section 2.2), and
+the three slews are points of that session (``doc/characterisation.rst``
+section 2.5).
 
-The stimulus is the one of the lumped-load deck. A combinational arc gets one
-full pulse, rise then fall, so each run gives both output edges. The latch's
-SLEEP_B to Q arc gets two SLEEP_B pulses with D moved while the latch is
-closed, so Q rises on the first and falls on the second (design review finding
-W4). The slews are the smallest, the middle and the largest of the arc's grid.
+The stimulus is the one of the lumped-load deck. A combinational arc gets a
+full pulse run as two transients, each input edge from the DC operating point
+before it, and the two are read as one record (``doc/characterisation.rst``
+section 2.2). The latch's SLEEP_B to Q arc gets two SLEEP_B pulses with D
+moved while the latch is closed, so Q rises on the first and falls on the
+second (design review finding W4). The slews are the smallest, the middle and
+the largest of the arc's grid.
 
 2.2 Time step and settling
 --------------------------
 
-The time step of a point is the smaller of a 25th of its quickest expected
-edge and 10 ps. The quickest edge is the 20 to 80 % span of the
-driver into the smaller effective capacitance of the lightest tree. The cap of
-10 ps holds the slow slews, where the 10 % crossing of a 3-node tree comes
-within a few picoseconds of the input's 50 % crossing and the allowance below
-is 0.25 ps.
+Each tree takes a time step from its own edges, so a tree gives the same
+crossings alone as beside other trees (design review finding W8). At each
+slew the step is a 25th of the quickest of two spans, the input ramp's 20 to
+80 % span and the driver's 20 to 80 % span into the tree's smaller effective
+capacitance on either edge, at most 10 ps, and rounded down to 10 ps over a
+power of two. Trees whose steps agree at every slew share a session. The input
+ramp's span holds the step of a heavy tree to the cell's own switching: with
+the driver's span alone, fit_2 (40 nodes) behind clkinvkapwr_1 at tt and 10 ps
+took its step from its own slow edge, and its sinks' 10 % crossings moved by
+2.68 times the allowance below at tmax / 4. The cap of 10 ps holds the slow slews, where the
+10 % crossing of a 3-node tree comes within a few picoseconds of the input's
+50 % crossing and the allowance is 0.25 ps.
 
 The quiet time after each input edge is 1.5 times the single-pole estimate
 t0 + dt + ln(100) T_D of the slowest node, taken behind every load point from
 the smaller effective capacitance up to the tree's total and with the largest
-sink pins. Every saved node must lie within 1 % of VDD of its rail at the end
-of each window, or the run fails.
+sink pins. Trees that share a session take the greatest quiet time of theirs.
+Every saved node must lie within 1 % of VDD of its rail at the end of each
+window, or the run fails.
 
-The 3-node and the 40-node trees of the unseen set (unseen_101 and
-unseen_102) are run again at a quarter of the time step, for every arc and
-corner and at all three slews, in a second session beside the first. Every
-sink crossing at all five levels must agree with the first run within 0.25 %
-or 0.25 ps, whichever is larger, or the bench fails.
+The 3-node and the 40-node trees of the set that the bench runs (gate_301 and
+gate_302) are run again at a quarter of their own time steps, for every arc
+and corner and at all three slews. Every sink crossing at all five levels
+must agree with the first run within 0.25 % or 0.25 ps, whichever is larger,
+or the bench fails. The rule above was fixed on fit trees. With the driver
+tables of commit 78b9c3c, the window bench on the fit set repeated fit_1 and
+fit_2 within 0.90 of the allowance at every arc and corner, the most at
+isobufsrc_4 at ss.
 
 2.3 Crossings
 -------------
@@ -123,18 +139,38 @@ review finding W2).
 4. Sink pins
 ============
 
-A sink pin is a linear capacitor in the bounds engine, bracketed by the
-smallest and the largest ratio Q(v)/dV over the five levels of the edge. Q(v)
-is the charge drawn by the inverter's input from the start of an ideal ramp
-until the ramp reaches the level, and dV is the level's distance from the rail
-that the ramp left. ``iffy/decks/sink_pins.sp`` drives each of inv_1, inv_2
-and inv_4, with 2 fF on its output, by full pulses of 5 ps, 50 ps, 500 ps and
-5 ns, and the bracket is the least and greatest ratio over the levels and the
-ramps. A whole-swing value alone does not serve. On a falling input inv_4
-draws 6.1 fF up to 20 % and 8.2 fF over the swing, and the whole-swing value
-put the root's 50 % crossing of clkinvkapwr_1 at 10 ps into unseen_111
-49 ps ahead of its window (design review finding W1). The brackets are
-measured by the build, once a corner, and written into drivers.json.
+A sink pin is a linear capacitor in the bounds engine, bracketed by the least
+and the greatest incremental capacitance dQ/dv that the inverter's input shows
+anywhere on the swing of the edge. ``iffy/decks/sink_pins.sp`` drives each of
+inv_1, inv_2 and inv_4, with 2 fF on its output, from an ideal source by full
+pulses whose ramps take 5 ps, 50 ps, 500 ps and 5 ns, each ramp in 800 time
+steps. On a ramp the input current over the ramp's slope is dQ/dv, read
+sample by sample from 2 % of the swing to its end. The first 2 % is left out
+because the current builds up over the first steps after the ramp's ideal
+corner, which no node of a tree shows. The quiet time between the edges is
+200 ps, and each output must lie within 1 % of its rail at its end. The
+brackets are measured by the build, once a corner, and written into
+drivers.json.
+
+A ratio of charge to swing does not bound a node. On a 5 ns rise inv_4's
+dQ/dv reaches 22.3 fF near 47 % of the swing, where the output swings through
+the gate-drain overlap (the Miller peak), and stays near 6.2 fF elsewhere,
+while the ratio Q(v)/dV up to the five levels stayed between 5.15 and
+9.81 fF. A single line of 10 kohm from an ideal 1.5 ns ramp into inv_4 at tt
+crossed 50 % 45.8 ps after the latest time of the ratio's window, and lies
+inside the window of the incremental bracket at 2, 10 and 30 kohm (design
+review finding W6, ``test_single_line_into_inv_4_lies_in_its_window``).
+
+The least and greatest dQ/dv of each sink pin, in fF, as measured by the
+build that the README names, are listed below.
+
+======= ============ ============ ============ ============ ============ ============
+cell    tt rise      tt fall      ss rise      ss fall      ff rise      ff fall
+======= ============ ============ ============ ============ ============ ============
+inv_1   1.31, 5.35   1.35, 5.53   1.30, 4.89   1.33, 5.05   1.33, 4.69   1.37, 5.15
+inv_2   2.55, 10.79  2.62, 11.32  2.52, 10.33  2.58, 10.65  2.56, 9.69   2.66, 9.80
+inv_4   4.86, 22.30  5.03, 22.32  4.83, 21.26  4.97, 21.83  4.88, 19.74  5.11, 19.18
+======= ============ ============ ============ ============ ============ ============
 
 5. Window
 =========
@@ -146,20 +182,24 @@ where the lower bound reaches it, plus the residual. The window is the least
 earliest and the greatest latest over the neighbours, widened on both sides
 by the arc's margin.
 
-The margin is the worst time by which any crossing lies outside its window,
-with no margin, over the fit sample (fit_1, fit_2, fit_16 and fit_23) at the
-three slews and at every corner of the build. It is zero where every crossing
-lies inside. The build runs the fit sample for every arc and corner once the
-arc's tables and the corner's sink pins are done, and writes the arc's worst
-miss over the corners into each corner's driver tables, while
-build/reports/characterise_CORNER.json keeps each corner's own miss
-(``window_fit_miss_ps``). Taking the worst over the corners calibrates each
-arc on three times as many runs. With a margin of each corner's own, the ss
-run of clkbufkapwr_8 put the 80 % crossing of unseen_108's sink on a falling
-edge at 10 ps 0.75 ps ahead of its window, 1.02 % of VDD, where the fit
-sample's worst at ss was 1.13 ps and at ff 3.31 ps. The unseen set never
-moves the margin. The fit sample holds four of the 24 fit trees because each
-arc and corner runs it in the build.
+The margin rule is fixed on the fit set alone, and no unseen or gate result
+changes it or any number of it. The margin of an arc at a corner is the
+greatest time by which any crossing of the fit sample lies outside its window
+with no margin, over the three slews of that corner, and zero when every
+crossing lies inside. The build runs the fit sample for every arc and corner
+once the arc's tables and the corner's sink pins are done, and writes the
+margin into that corner's driver tables (``window_margin_ps`` in
+build/reports/characterise_CORNER.json).
+
+The fit sample holds the fit trees that set the worst miss of some arc and
+corner when all 24 fit trees were run with no margin (reports/window_fit.md,
+written by ``scripts/window_fit.py``). These are fit_1, the 3-node tree, and
+fit_7, whose root sees the least of its capacitance (0.29 fF near the root and
+90 fF behind 422 ohm in its pi load). The first sample (fit_1, fit_2, fit_16
+and fit_23) held none of the trees whose root is so shielded, and in that run
+fit_7 lay 4.6 ps beyond its margin on inv_2 at ff and 2.9 ps on inv_4 at ss.
+The whole fit set takes about 12 CPU hours, so the build runs the sample
+alone, and the run is repeated whenever the driver model changes.
 
 A crossing outside its window is measured in time and turned into a share of
 VDD along the slope of the bound that it passed, taken from the bound's
@@ -169,18 +209,19 @@ crossings 0.5 % of the swing either side of the level.
 ========
 
 ``python -m iffy window --cell CELL`` runs every arc of one cell at the corner
-in SIGNOFF_CORNER (or ``--corner``) on the unseen sample below, and
-``--all`` runs the whole unseen set. The sample holds the 3-node and 40-node
-trees, unseen_111 (finding W1), unseen_112 (finding W2), the other 3-node tree
-and one with an inv_4 sink. clkinvkapwr_1 at its smallest slew into the 3-node
-tree (finding R2) is one of its runs.
+in SIGNOFF_CORNER (or ``--corner``) on the fixed sample of a tree set,
+``--set gate`` by default, and ``--all`` runs the whole set. The gate set
+(gate_301 to gate_324) is written once the margin rule is fixed, and only
+judges. The unseen trees stay as design cases, because three of them
+(unseen_108, 111 and 112) shaped the window and its margin rule.
 
-======== =========================================
-set      trees
-======== =========================================
-sample   unseen_101, 102, 108, 111, 112 and 121
-fit      fit_1, fit_2, fit_16 and fit_23
-======== =========================================
+======== ============================================= ==========================================
+set      sample                                        used for
+======== ============================================= ==========================================
+gate     gate_301 to gate_306 (3 and 40 nodes first)   the window_CELL rows of ``signoff``
+unseen   unseen_101, 102, 108, 111, 112 and 121        design cases (findings W1, W2 and R2)
+fit      fit_1 and fit_7                               the margin, in the build
+======== ============================================= ==========================================
 
 The bench prints the figures below for the cell, and ``signoff`` runs it at
 every corner as the bench window_CELL.

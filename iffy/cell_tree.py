@@ -2,6 +2,7 @@
 #  cell_tree.py    one arc of a cell into RC trees with transistor-level sinks
 # ------------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -117,32 +118,34 @@ def render(setup, cases, paths):
 #  Points
 # ------------------------------------------------------------------------------
 
-def make_point(setup, name, slew, fast, settle, tmax_divisor=1.0):
-    """One slew of the arc; fast is the quickest expected output transition and settle the
-    time after an input ramp's start by which every node has settled."""
-    if not (fast > 0.0 and settle > 0.0):
-        raise CellTreeError(f"{name}: expected transition {fast} s and settling time {settle} s must be positive")
+def tree_step(fast):
+    """Time step of a tree whose quickest edge, of its input ramp and its expected output,
+    takes fast: a STEPS_PER_EDGE-th of it, at most TMAX_CAP, rounded down to TMAX_CAP over a
+    power of two. The rounding puts trees of like weight on one step, so they can share a
+    session."""
+    if not (math.isfinite(fast) and fast > 0.0):
+        raise CellTreeError(f"expected transition {fast} s is not a positive time")
+    halvings = max(0, math.ceil(math.log2(TMAX_CAP * STEPS_PER_EDGE / fast) - 1e-9))
+    return TMAX_CAP / 2 ** halvings
+
+
+def make_point(setup, name, slew, step, settle, tmax_divisor=1.0):
+    """One slew of the arc at the time step given; settle is the time after an input ramp's
+    start by which every node has settled."""
+    if not (step > 0.0 and settle > 0.0):
+        raise CellTreeError(f"{name}: time step {step} s and settling time {settle} s must be positive")
     ramp = setup.threshold.full_ramp(slew)
     width = SETTLE_MARGIN * settle + characterise.START_TIME
     first_rising = setup.arc.sense == "positive_unate"
     parts = characterise.windows(setup.arc.stimulus, ramp, width, first_rising)
-    stop = float(spice_number(parts[-1].stop))
+    runs, stop, quiet = characterise.runs_of(setup.arc.stimulus, parts, width)
     return ngspice.Point(name, stop, dict(
-        slew=slew, ramp=ramp, width=width, tmax=min(fast / STEPS_PER_EDGE, TMAX_CAP) / tmax_divisor,
-        vdd=setup.corner.vdd, windows=parts, threshold=setup.threshold))
+        slew=slew, ramp=ramp, width=width, quiet=quiet, tmax=step / tmax_divisor,
+        vdd=setup.corner.vdd, windows=parts, threshold=setup.threshold), runs)
 
 
 def control_block(points):
-    lines = []
-    for point in points:
-        for name in ("ramp", "width"):
-            lines.append(f"alterparam {name}={spice_number(point.params[name])}")
-        lines.append("reset")
-        tmax = spice_number(point.params["tmax"])
-        lines.append(f"tran {tmax} {spice_number(point.stop)} 0 {tmax}")
-        lines.append(f"write {point.name}.raw")
-        lines.append("destroy all")
-    return lines
+    return characterise.control_block(points, names=("ramp", "width"))
 
 
 def reducer(cases):
@@ -187,14 +190,40 @@ def reducer(cases):
     return reduce
 
 
+def groups(cases, plan):
+    """Cases by their time steps at every slew, the coarsest steps first. plan maps each case's
+    name to its (slew, fast, settle) at each slew of the arc."""
+    found = {}
+    for case in cases:
+        if case.name not in plan:
+            raise CellTreeError(f"no plan for {case.name}")
+        steps = tuple(tree_step(fast) for _, fast, _ in plan[case.name])
+        found.setdefault(steps, []).append(case)
+    return sorted(found.items(), key=lambda item: item[0], reverse=True)
+
+
 def run(setup, cases, paths, plan, run_dir, tmax_divisor=1.0):
-    """Run the arc into every case at each (slew, fast, settle) of the plan in one ngspice session."""
+    """Run the arc into every case at each slew of the plan. Cases whose time steps agree at
+    every slew share one ngspice session; no case takes its step from another."""
     if not cases:
         raise CellTreeError("no tree case to run")
-    points = [make_point(setup, f"slew{index}", slew, fast, settle, tmax_divisor)
-              for index, (slew, fast, settle) in enumerate(plan)]
-    with ngspice.Session(render(setup, cases, paths), run_dir) as session:
-        return session.run_points(control_block(points), points, reducer(cases))
+    slews = {tuple(slew for slew, _, _ in plan.get(case.name, ())) for case in cases}
+    if len(slews) != 1:
+        raise CellTreeError("the cases of one run must share their slews")
+
+    rows = None
+    for index, (steps, members) in enumerate(groups(cases, plan)):
+        points = []
+        for k, (slew, step) in enumerate(zip(next(iter(slews)), steps)):
+            settle = max(plan[case.name][k][2] for case in members)
+            points.append(make_point(setup, f"slew{k}", slew, step, settle, tmax_divisor))
+        with ngspice.Session(render(setup, members, paths), Path(run_dir) / f"group{index}") as session:
+            found = session.run_points(control_block(points), points, reducer(members))
+        rows = found if rows is None else [
+            {"slew": old["slew"], "crossings": {**old["crossings"], **new["crossings"]},
+             "overshoot_pct_vdd": max(old["overshoot_pct_vdd"], new["overshoot_pct_vdd"])}
+            for old, new in zip(rows, found, strict=True)]
+    return rows
 
 
 def convergence(coarse, fine):

@@ -127,11 +127,14 @@ ENABLE_RISES = ("t0+2*edge+2*width", "t0+4*edge+5*width+ramp")
 
 
 def input_lines(setup):
-    """Sources of the related pin and of every side pin, as PWL or DC lines."""
+    """Sources of the related pin and of every side pin, as PWL or DC lines. A pulse starts at
+    the level of the deck parameter initial (0 or 1), so one deck runs an edge from either."""
     lines = []
     if setup.arc.stimulus == "pulse":
-        lines.append("vin in 0 " + pwl([(0, 0), ("'t0'", 0), ("'t0+ramp'", "'vdd'"),
-                                        ("'t0+ramp+width'", "'vdd'"), ("'t0+2*ramp+width'", 0)]))
+        low, high = "'initial*vdd'", "'(1-initial)*vdd'"
+        lines.append(".param initial=0")
+        lines.append("vin in 0 " + pwl([(0, low), ("'t0'", low), ("'t0+ramp'", high),
+                                        ("'t0+ramp+width'", high), ("'t0+2*ramp+width'", low)]))
     else:
         first, second = ENABLE_RISES
         lines.append("vin in 0 " + pwl([
@@ -155,16 +158,22 @@ def supply_saves(cell):
     return " ".join(f"i(v{port.lower()})" for port in cell.supplies)
 
 
-def control_block(points):
+def control_block(points, names=("ramp", "width", "load")):
+    """Each point's deck parameters, the width taken from its quiet time, then one transient a
+    run, each run of a pulse from the input level that the deck parameter initial gives it."""
     lines = []
     for point in points:
-        for name in ("ramp", "width", "load"):
-            lines.append(f"alterparam {name}={spice_number(point.params[name])}")
-        lines.append("reset")
-        lines.append(f"tran {spice_number(point.params['tmax'])} {spice_number(point.stop)} 0 "
-                     f"{spice_number(point.params['tmax'])}")
-        lines.append(f"write {point.name}.raw")
-        lines.append("destroy all")
+        for name in names:
+            value = point.params["quiet" if name == "width" else name]
+            lines.append(f"alterparam {name}={spice_number(value)}")
+        for index, raw_name in enumerate(point.raws):
+            if point.runs > 1:
+                lines.append(f"alterparam initial={index}")
+            lines.append("reset")
+            lines.append(f"tran {spice_number(point.params['tmax'])} {spice_number(point.stop)} 0 "
+                         f"{spice_number(point.params['tmax'])}")
+            lines.append(f"write {raw_name}")
+            lines.append("destroy all")
     return lines
 
 
@@ -215,13 +224,14 @@ class Sessions:
 # ------------------------------------------------------------------------------
 
 def windows(stimulus, ramp, width, first_rising, edge=None):
-    """Measurement windows of one point, each ending where the output must have settled."""
+    """Measurement windows of one point, each ending where the output must have settled. The
+    two edges of a pulse are two runs (runs_of), read as one record with the second run after
+    the first."""
     edge = SET_RAMP if edge is None else edge
     if stimulus == "pulse":
         middle = START_TIME + ramp + width
-        stop = START_TIME + 2.0 * (ramp + width)
         return [Window(START_TIME, middle, True, first_rising),
-                Window(middle, stop, False, not first_rising)]
+                Window(middle + START_TIME, 2.0 * middle, False, not first_rising)]
     if stimulus == "enable":
         first = START_TIME + 2.0 * edge + 2.0 * width
         second = first + ramp + 3.0 * width + 2.0 * edge
@@ -239,10 +249,28 @@ def make_point(setup, name, slew, load, expected, tmax_divisor=1.0):
     tmax = fast / STEPS_PER_EDGE / tmax_divisor
     first_rising = setup.arc.sense == "positive_unate"
     parts = windows(setup.arc.stimulus, ramp, width, first_rising)
-    stop = float(spice_number(parts[-1].stop))
+    runs, stop, quiet = runs_of(setup.arc.stimulus, parts, width)
     return ngspice.Point(name, stop, dict(
-        slew=slew, load=load, ramp=ramp, width=width, tmax=tmax, vdd=setup.corner.vdd,
-        windows=parts, threshold=setup.threshold, supplies=setup.netlist.supplies))
+        slew=slew, load=load, ramp=ramp, width=width, quiet=quiet, tmax=tmax, vdd=setup.corner.vdd,
+        windows=parts, threshold=setup.threshold, supplies=setup.netlist.supplies), runs)
+
+
+def runs_of(stimulus, parts, width):
+    """Transients of a point, the stop time of each and the deck's quiet time.
+
+    A pulse is two runs, one for each input edge, each from the operating point
+    at the input's level before it. A node that only leakage holds otherwise
+    keeps the state that the first edge left: isobufsrc_4 SLEEP to X at ss
+    rose 9 ps early after a falling X. The enable sequence of the latch is one
+    run.
+    """
+    if stimulus != "pulse":
+        return 1, float(spice_number(parts[-1].stop)), width
+
+    # A run stops where the pulse's second ramp would start, and ngspice fails
+    # with a time step too small on a PWL corner that rounding puts just ahead
+    # of the stop, so the deck's quiet time is twice the width.
+    return 2, float(spice_number(parts[0].stop)), 2.0 * width
 
 
 def edge_spans(parts, end):

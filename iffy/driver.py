@@ -189,20 +189,40 @@ def write(path, corner, arcs, generator, sinks):
     return path
 
 
-def load(path):
-    """Read and check a drivers.json; every table must match its axes and hold finite values."""
+def axis(values, name, where):
+    """A table index: at least two finite, positive values, strictly increasing."""
+    try:
+        points = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        points = np.full(1, np.nan)
+    if points.ndim != 1 or points.size < 2 or not np.all(np.isfinite(points)) or np.any(points <= 0.0):
+        raise DriverError(f"{where} {name} {values!r} are not two or more finite positive values")
+    if np.any(np.diff(points) <= 0.0):
+        raise DriverError(f"{where} {name} {values!r} are not strictly increasing")
+    return points
+
+
+def load(path, corner):
+    """Read and check the drivers.json of one corner; every table must match its axes and hold
+    finite values."""
     path = Path(path)
     if not path.is_file():
         raise DriverError(f"{path}: no driver tables")
     try:
         data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise DriverError(f"{path}: not JSON: {error}") from error
+    if not isinstance(data, dict):
+        raise DriverError(f"{path}: not a JSON object")
     for key in ("corner", "levels", "cells", "sinks"):
         if key not in data:
             raise DriverError(f"{path}: no {key!r}")
-    if tuple(data["levels"]) != measure.DRIVER_LEVELS:
+    if data["corner"] != corner:
+        raise DriverError(f"{path}: tables of corner {data['corner']!r}, not {corner!r}")
+    if not isinstance(data["levels"], list) or tuple(data["levels"]) != measure.DRIVER_LEVELS:
         raise DriverError(f"{path}: levels {data['levels']} are not {list(measure.DRIVER_LEVELS)}")
+    if not isinstance(data["sinks"], dict):
+        raise DriverError(f"{path}: sinks are not a table of cells")
     for cell, edges in data["sinks"].items():
         for edge in EDGES:
             pair = edges.get(edge) if isinstance(edges, dict) else None
@@ -210,23 +230,33 @@ def load(path):
                     and all(math.isfinite(v) and v > 0.0 for v in pair) and pair[0] <= pair[1]):
                 raise DriverError(f"{path}: sink {cell} {edge} capacitance {pair!r} is not a bracket of two "
                                   f"positive values, least first")
+    if not isinstance(data["cells"], dict) or \
+            not all(isinstance(arcs, dict) and all(isinstance(tables, dict) for tables in arcs.values())
+                    for arcs in data["cells"].values()):
+        raise DriverError(f"{path}: cells are not a table of cells, arcs and their tables")
+
     for cell, arcs in data["cells"].items():
         for arc, tables in arcs.items():
+            where = f"{path}: {cell} {arc}"
             margin = tables.get("margin")
             if not (isinstance(margin, (int, float)) and math.isfinite(margin) and margin >= 0.0):
-                raise DriverError(f"{path}: {cell} {arc} window margin {margin!r} is not a finite value >= 0")
-            shape = (len(tables.get("slews", [])), len(tables.get("loads", [])))
+                raise DriverError(f"{where} window margin {margin!r} is not a finite value >= 0")
+            shape = (axis(tables.get("slews"), "slews", where).size, axis(tables.get("loads"), "loads", where).size)
             for edge in EDGES:
+                figures = tables.get(edge)
                 for figure in FIGURES:
                     try:
-                        values = np.asarray(tables.get(edge, {}).get(figure, []), dtype=float)
-                    except (TypeError, ValueError):
+                        values = np.asarray(figures.get(figure, []), dtype=float)
+                    except (AttributeError, TypeError, ValueError):
                         values = np.full(1, np.nan)
                     if values.shape != shape or not np.all(np.isfinite(values)):
-                        raise DriverError(f"{path}: {cell} {arc} {edge} {figure} is not a finite "
-                                          f"{shape[0]} by {shape[1]} table")
+                        raise DriverError(f"{where} {edge} {figure} is not a finite {shape[0]} by {shape[1]} table")
                     if figure in ("dt", "r_d") and np.any(values <= 0.0):
-                        raise DriverError(f"{path}: {cell} {arc} {edge} {figure} holds a value that is not positive")
+                        raise DriverError(f"{where} {edge} {figure} holds a value that is not positive")
+
+                    # a residual is the worst miss of a fit, so it is never below zero
+                    if figure == "residual" and np.any(values < 0.0):
+                        raise DriverError(f"{where} {edge} residual holds a negative value")
     return data
 
 
@@ -260,7 +290,7 @@ def worst_points(data):
 
 
 def report(paths, run):
-    """reports/drivers.md from the corners' drivers.json files."""
+    """reports/drivers.md from the corners' drivers.json files, paths mapping each corner to its file."""
     lines = ["# Driver fit residuals", "",
              "This report is written by `python -m iffy drivers` from models/CORNER/drivers.json.",
              f"The tables were fitted in {run}.",
@@ -272,8 +302,8 @@ def report(paths, run):
              "",
              "| corner | cell | arc | edge | worst residual (ps) | slew (ns) | load (fF) |",
              "|--------|------|-----|------|---------------------|-----------|-----------|"]
-    for path in paths:
-        data = load(path)
+    for corner, path in paths.items():
+        data = load(path, corner)
         for row in worst_points(data):
             lines.append(f"| {data['corner']} | {row['cell'].removeprefix('sky130_fd_sc_hd__')} | "
                          f"{row['arc']} | "

@@ -139,16 +139,9 @@ def build_corners(corner_names, cell_names, generator=lambda name: f"python -m i
     results = run_pool(jobs, follow)
     pooled = time.time() - started
 
-    # An arc's margin is its worst fit miss over every corner of the build, which
-    # triples the trees that it is calibrated on.
-    margins = {}
-    for key, (miss, _) in results.items():
-        if key[0] == "margin":
-            margins[key[2:]] = max(margins.get(key[2:], 0.0), miss)
-
     built = []
     for corner in corners:
-        path, report = assemble(corner, cell_names, results, paths, threshold, generator(corner.name), margins)
+        path, report = assemble(corner, cell_names, results, paths, threshold, generator(corner.name))
         report["pool"] = {"corners": [item.name for item in corners], "seconds": round(pooled, 1)}
         report["seconds"] = round(time.time() - started, 1)
         (BUILD / "reports" / f"characterise_{corner.name}.json").write_text(json.dumps(report, indent=2) + "\n")
@@ -156,7 +149,7 @@ def build_corners(corner_names, cell_names, generator=lambda name: f"python -m i
     return built
 
 
-def assemble(corner, cell_names, results, paths, threshold, generator, margins):
+def assemble(corner, cell_names, results, paths, threshold, generator):
     """A corner's library from its pool results, with the latch constraints searched here."""
     run_root = BUILD / "runs" / corner.name
     written, report, drivers = [], {"corner": corner.name, "cells": {}, "left_out": []}, {}
@@ -173,10 +166,9 @@ def assemble(corner, cell_names, results, paths, threshold, generator, margins):
         entry = {"arcs": {result.arc.name: arc_entry(result, seconds) for result, seconds in timed},
                  "leakage_seconds": round(leakage_seconds, 1)}
         for result in arcs:
-            miss, margin_seconds = results[("margin", corner.name, name, result.arc.name)]
-            result.drivers["margin"] = margins[(name, result.arc.name)]
-            entry["arcs"][result.arc.name]["window_fit_miss_ps"] = round(miss * 1e12, 3)
-            entry["arcs"][result.arc.name]["window_margin_ps"] = round(result.drivers["margin"] * 1e12, 3)
+            margin, margin_seconds = results[("margin", corner.name, name, result.arc.name)]
+            result.drivers["margin"] = margin
+            entry["arcs"][result.arc.name]["window_margin_ps"] = round(margin * 1e12, 3)
             entry["arcs"][result.arc.name]["margin_seconds"] = round(margin_seconds, 1)
         for result in arcs:
             worst_step = entry["arcs"][result.arc.name]["tmax_ratio"]

@@ -44,7 +44,10 @@ def corner(name):
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise KitError("PDK_ROOT is not set; set it to the folder that holds sky130A")
+    return Path(root)
 
 
 def library_name(kit="sky130A"):

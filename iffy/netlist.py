@@ -80,12 +80,13 @@ def extract(cell, source=None):
 
 def write(cells, folder, source=None):
     """Write each cell's netlist into folder as CELL.sp and return the paths."""
+    # every cell is read before the folder is made, so a bad kit or cell leaves nothing behind
+    found = [extract(cell, source) for cell in cells]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = {}
-    for cell in cells:
-        found = extract(cell, source)
-        path = folder / f"{found.name}.sp"
-        path.write_text(f"* {found.name} from {source or kit.cell_spice()}\n" + found.text)
-        paths[found.name] = path
+    for extracted in found:
+        path = folder / f"{extracted.name}.sp"
+        path.write_text(f"* {extracted.name} from {source or kit.cell_spice()}\n" + extracted.text)
+        paths[extracted.name] = path
     return paths

@@ -8,6 +8,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -33,9 +34,17 @@ class SimulationError(Exception):
 
 @dataclass
 class Point:
+    """One point of a deck: runs transients of stop seconds each, read as one record."""
     name:   str
     stop:   float | None
     params: dict = field(default_factory=dict)
+    runs:   int = 1
+
+    @property
+    def raws(self):
+        if self.runs == 1:
+            return [f"{self.name}.raw"]
+        return [f"{self.name}_run{index}.raw" for index in range(self.runs)]
 
 
 def workers():
@@ -133,12 +142,21 @@ class Session:
         """Send commands and wait for their mark; the batch's output."""
         self.batches += 1
         mark = f"@@ batch {self.batches} done @@"
-        try:
-            self.process.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise SimulationError(f"{self.deck}: ngspice exited before batch {self.batches}") from None
+        text = "\n".join([*commands, f"echo {mark}"]) + "\n"
+        broken = []
 
+        # ngspice answers while it reads, so a batch longer than the pipe would
+        # block both sides if it were written before the answers are read. The
+        # commands therefore go in from a thread of their own.
+        def send():
+            try:
+                self.process.stdin.write(text)
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                broken.append(True)
+
+        writer = threading.Thread(target=send, daemon=True)
+        writer.start()
         lines = []
         for line in iter(self.process.stdout.readline, ""):
             self.log.write(line)
@@ -147,7 +165,11 @@ class Session:
             lines.append(line)
         else:
             code = self.process.wait()
+            writer.join()
             raise SimulationError(f"{self.deck}: ngspice exited with {code} in batch {self.batches}")
+        writer.join()
+        if broken:
+            raise SimulationError(f"{self.deck}: ngspice exited before batch {self.batches}")
         self.log.flush()
         text = "".join(lines)
         check_log(self.deck, text)
@@ -160,7 +182,7 @@ class Session:
         return collect(self.deck, raws)
 
     def run_points(self, commands, points, reduce, keep=False):
-        paths = self.run(commands, [(point.name + ".raw", point.stop) for point in points])
+        paths = self.run(commands, [(name, point.stop) for point in points for name in point.raws])
         return reduce_points(self.deck, points, paths, reduce, keep)
 
     def close(self):
@@ -220,27 +242,33 @@ def not_finite(value, key=""):
 
 
 def reduce_points(deck, points, paths, reduce, keep):
-    rows = []
-    for point, path in zip(points, paths):
+    """Each point's raw files, joined into one record and reduced to a row."""
+    if len(paths) != sum(point.runs for point in points):
+        raise SimulationError(f"{deck}: {len(paths)} raw files for {sum(point.runs for point in points)} runs")
+    rows, paths = [], list(paths)
+    for point in points:
+        files, paths = paths[:point.runs], paths[point.runs:]
         where = {key: value for key, value in point.params.items() if key in SHOWN}
         try:
-            row = reduce(point, raw.read(path))
+            records = [raw.read(path) for path in files]
+            row = reduce(point, records[0] if len(records) == 1 else raw.join(records))
         except Exception as error:
             raise SimulationError(f"{deck}: point {point.name} {where}: {error}") from error
 
         # no row goes on with a NaN or an infinity in it
-        found = not_finite(row)
-        if found:
-            raise SimulationError(f"{deck}: point {point.name} {where}: {found[0]} is {found[1]}, not finite")
+        bad = not_finite(row)
+        if bad:
+            raise SimulationError(f"{deck}: point {point.name} {where}: {bad[0]} is {bad[1]}, not finite")
         rows.append(row)
         if not keep:
-            path.unlink()
+            for path in files:
+                path.unlink()
     return rows
 
 
 def run_points(deck_text, run_dir, points, reduce, keep=False):
     """Run a many-point deck and reduce each raw file to a row, deleting it."""
-    paths = run(deck_text, run_dir, [(point.name + ".raw", point.stop) for point in points])
+    paths = run(deck_text, run_dir, [(name, point.stop) for point in points for name in point.raws])
     return reduce_points(Path(run_dir) / "deck.sp", points, paths, reduce, keep)
 
 

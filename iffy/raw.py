@@ -40,3 +40,27 @@ def read(path, names=None):
         if time.size < 2 or np.any(np.diff(time) <= 0.0):
             raise RawError(f"{path}: time axis is not strictly increasing")
     return traces
+
+
+def join(records):
+    """Transients of one point read as one record, each placed on the time axis after the one
+    before. Every record must hold the same traces, with time first at zero; the first sample
+    of a later record coincides with the end of the one before and is dropped."""
+    if not records:
+        raise RawError("no record to join")
+    names = set(records[0])
+    if "time" not in names:
+        raise RawError("a record to join has no time axis")
+    for record in records[1:]:
+        if set(record) != names:
+            raise RawError(f"records to join hold different traces: {sorted(names ^ set(record))}")
+        if record["time"][0] != 0.0:
+            raise RawError(f"a record to join starts at {record['time'][0]:.4g} s, not at zero")
+    joined = {name: [np.asarray(records[0][name], dtype=float)] for name in names}
+    offset = float(records[0]["time"][-1])
+    for record in records[1:]:
+        for name in names:
+            trace = np.asarray(record[name], dtype=float)[1:]
+            joined[name].append(trace + offset if name == "time" else trace)
+        offset += float(record["time"][-1])
+    return {name: np.concatenate(parts) for name, parts in joined.items()}

@@ -317,8 +317,14 @@ def main(argv=None):
 
     if args.seed is None:
         parser.error("--set needs --seed")
+    try:
+        if args.seed < 0:
+            raise TreeError(f"seed {args.seed} is negative")
+        text = generate(args.set, args.seed, nodes=args.nodes, sinks=args.sinks)
+    except TreeError as error:
+        parser.exit(1, f"iffy tree: {error}\n")
     path = case_path(args.set, args.seed, args.out)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(generate(args.set, args.seed, nodes=args.nodes, sinks=args.sinks))
+    path.write_text(text)
     print(path)
     return 0

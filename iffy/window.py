@@ -19,17 +19,25 @@ LEVELS          = measure.DRIVER_LEVELS
 SLOPE_STEP      = 0.005
 LIMIT_PCT_VDD   = 0.5
 EDGES           = ("rise", "fall")
-# The bench runs a fixed sample of the unseen set: the 3-node and 40-node
-# trees, unseen_111 (design review W1), unseen_112 (W2), the other 3-node
-# tree and one with an inv_4 sink. `--all` runs the whole set.
-UNSEEN_SAMPLE   = (101, 102, 108, 111, 112, 121)
-STEP_TREES      = (101, 102)
-# The margin is taken on a fixed sample of the fit set: its 3-node and
-# 40-node trees, the one with the most inv_4 sinks, and a 4-node tree.
-FIT_SAMPLE      = (1, 2, 16, 23)
+# The margin is taken on the fit trees that set the worst miss of some arc and
+# corner when the whole fit set was run (reports/window_fit.md): fit_1, the
+# 3-node tree, and fit_7, whose root sees the least of its capacitance. The
+# gates run the first six trees of the gate set. The unseen sample holds the
+# trees that shaped the window (unseen_108, 111 and 112) and stays a design
+# case. `--all` runs a whole set.
+FIT_SAMPLE      = (1, 7)
+SAMPLES         = {
+    "gate":   (301, 302, 303, 304, 305, 306),
+    "unseen": (101, 102, 108, 111, 112, 121),
+    "fit":    FIT_SAMPLE,
+}
 SINK_RAMPS      = (5e-12, 50e-12, 500e-12, 5e-9)
-SINK_WIDTH      = 2e-9
-SINK_STEPS      = 50
+SINK_WIDTH      = 200e-12
+SINK_STEPS      = 800
+# The input current builds up over the first steps after an ideal ramp's corner,
+# as ngspice restarts its integration there. No node of a tree has such a
+# corner, so the first 2 % of each ramp's swing is not read.
+SINK_SKIP_SHARE = 0.02
 
 
 class WindowError(Exception):
@@ -50,7 +58,7 @@ def sink_deck(corner, paths):
         instances.append(f"vsrc{k} a{k} 0 {ramp}")
         instances.append(f"xsink{k} {cell_tree.ports(cell, {'A': f'a{k}', output: f'y{k}'})} {name}")
         instances.append(f"cy{k} y{k} 0 {deck.spice_number(cell_tree.SINK_LOAD)}")
-        saves.append(f"i(vsrc{k})")
+        saves += [f"i(vsrc{k})", f"v(y{k})"]
     return deck.render(
         "sink_pins.sp", cells=" ".join(found), corner=corner.name, models=kit.model_library(),
         process=corner.process,
@@ -61,45 +69,59 @@ def sink_deck(corner, paths):
         instances="\n".join(instances), saves=" ".join(saves), **characterise.SIMULATOR), list(found)
 
 
-def pin_ratios(time, current, start, ramp, vdd, rising):
-    """Q(v) / dV of one input edge at each level: the charge drawn from the edge's start until
-    the ideal ramp reaches the level, over the level's distance from the rail it left."""
-    ratios = []
-    for share in LEVELS:
-        charge = -measure.charge(time, current, start, start + share * ramp)
-        ratios.append(abs(charge) / (share * vdd))
-        if (charge > 0.0) != rising and charge != 0.0:
-            raise WindowError(f"input charge {charge:.4g} C up to {share:.0%} of a "
-                              f"{'rising' if rising else 'falling'} edge has the wrong sign")
-    return ratios
+def incremental_capacitance(time, current, start, ramp, vdd, rising):
+    """dQ/dv of one input edge on an ideal ramp, sample by sample: the current that the pin
+    draws over the ramp's slope, from SINK_SKIP_SHARE of the swing to its end. current is the
+    source's, which flows into it."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    inside = (time >= start + SINK_SKIP_SHARE * ramp) & (time <= start + ramp)
+    if np.count_nonzero(inside) < SINK_STEPS // 2:
+        raise WindowError(f"{np.count_nonzero(inside)} samples on the {'rising' if rising else 'falling'} "
+                          f"ramp of {ramp:.4g} s, under {SINK_STEPS // 2}")
+    drawn = -current[inside] if rising else current[inside]
+    values = drawn * ramp / vdd
+    if not np.all(np.isfinite(values)) or np.any(values <= 0.0):
+        worst = int(np.argmin(np.where(np.isfinite(values), values, -np.inf)))
+        raise WindowError(f"input current on the {'rising' if rising else 'falling'} ramp of {ramp:.4g} s gives "
+                          f"{values[worst]:.4g} F at {time[inside][worst]:.4g} s, not a positive capacitance")
+    return values
 
 
 def sink_capacitance(corner, paths, run_dir):
-    """Smallest and largest Q(v) / dV of each sink inverter's input over the five levels of
-    each edge and every ramp of SINK_RAMPS: {cell: {"rise": [low, high], "fall": [low, high]}}."""
+    """Least and greatest incremental capacitance dQ/dv of each sink inverter's input over the
+    whole swing of each edge, on every ramp of SINK_RAMPS:
+    {cell: {"rise": [low, high], "fall": [low, high]}}."""
     text, names = sink_deck(corner, paths)
-    points = []
+    points, commands = [], []
     for index, ramp in enumerate(SINK_RAMPS):
         stop = characterise.START_TIME + 2.0 * (ramp + SINK_WIDTH)
-        points.append(ngspice.Point(f"ramp{index}", stop, {"ramp": ramp, "tmax": ramp / SINK_STEPS}))
-    commands = []
-    for point in points:
-        commands += [f"alterparam ramp={deck.spice_number(point.params['ramp'])}", "reset",
-                     f"tran {deck.spice_number(point.params['tmax'])} {deck.spice_number(point.stop)} 0 "
-                     f"{deck.spice_number(point.params['tmax'])}",
-                     f"write {point.name}.raw", "destroy all"]
+        tmax = ramp / SINK_STEPS
+        points.append(ngspice.Point(f"ramp{index}", stop, {"ramp": ramp, "tmax": tmax}))
+        commands += [f"alterparam ramp={deck.spice_number(ramp)}", "reset",
+                     f"tran {deck.spice_number(tmax)} {deck.spice_number(stop)} 0 {deck.spice_number(tmax)}",
+                     f"write ramp{index}.raw", "destroy all"]
 
     def reduce_ramp(point, traces):
         ramp, start = point.params["ramp"], characterise.START_TIME
-        fall_start = start + ramp + SINK_WIDTH
-        return {name: {"rise": pin_ratios(traces["time"], traces[f"i(vsrc{k})"], start, ramp, corner.vdd, True),
-                       "fall": pin_ratios(traces["time"], traces[f"i(vsrc{k})"], fall_start, ramp, corner.vdd,
-                                          False)}
-                for k, name in enumerate(names)}
+        time = traces["time"]
+        row = {}
+        for k, name in enumerate(names):
+            # each output must sit at its rail before the next edge
+            for rail, at in ((0.0, start + ramp + SINK_WIDTH), (corner.vdd, point.stop)):
+                ok, value = measure.settled(time, traces[f"v(y{k})"], rail, corner.vdd, at)
+                if not ok:
+                    raise WindowError(f"{name} output at {value:.4g} V at {at:.4g} s, not within 1 % of {rail:.4g} V")
+            current = traces[f"i(vsrc{k})"]
+            row[name] = {edge: incremental_capacitance(time, current, begin, ramp, corner.vdd, rising)
+                         for edge, begin, rising in (("rise", start, True),
+                                                     ("fall", start + ramp + SINK_WIDTH, False))}
+        return {name: {edge: (float(np.min(values)), float(np.max(values))) for edge, values in edges.items()}
+                for name, edges in row.items()}
 
     with ngspice.Session(text, run_dir) as session:
         rows = session.run_points(commands, points, reduce_ramp)
-    return {name: {edge: [min(min(row[name][edge]) for row in rows), max(max(row[name][edge]) for row in rows)]
+    return {name: {edge: [min(row[name][edge][0] for row in rows), max(row[name][edge][1] for row in rows)]
                    for edge in EDGES} for name in names}
 
 
@@ -164,6 +186,24 @@ def bound_times(graph, pins, point, edge, levels):
     return constants.names, earliest, latest
 
 
+def point_bounds(graph, pins, point, edge, levels=LEVELS, name="tree"):
+    """Earliest and latest crossing of every node behind one driver point (t0, dt, R_d), with
+    the smallest sink pins (pins[0]) for the earliest and the largest (pins[1]) for the latest,
+    and the bound's slope at each: names and four arrays, a row a node and a column a level."""
+    levels = np.asarray(levels, dtype=float)
+    count = levels.size
+    # levels are shares of the swing; the bounds take a falling edge's levels as voltages
+    asked = np.concatenate((levels, levels - SLOPE_STEP, levels + SLOPE_STEP))
+    asked = asked if edge == "rise" else 1.0 - asked
+    names, earliest, _ = bound_times(graph, pins[0], point, edge, asked)
+    names_high, _, latest = bound_times(graph, pins[1], point, edge, asked)
+    if names_high != names:
+        raise WindowError(f"{name}: node order differs between the two sink brackets")
+    early_slope = 2.0 * SLOPE_STEP / (earliest[:, 2 * count:] - earliest[:, count:2 * count])
+    late_slope = 2.0 * SLOPE_STEP / (latest[:, 2 * count:] - latest[:, count:2 * count])
+    return names, earliest[:, :count], latest[:, :count], early_slope, late_slope
+
+
 def window(graph, tables, edge, slew_index, sinks, margin, name="tree", levels=LEVELS, loads=None):
     """Window of every node of a tree driven at one grid slew: {node: Bound}.
 
@@ -177,11 +217,6 @@ def window(graph, tables, edge, slew_index, sinks, margin, name="tree", levels=L
         raise WindowError(f"{name}: margin {margin} is not a finite value >= 0")
     slew = tables["slews"][slew_index]
     low, high = sorted(loads or effective_loads(graph, tables, edge, slew, sinks, name))
-    levels = np.asarray(levels, dtype=float)
-    count = levels.size
-    # levels are shares of the swing; the bounds take a falling edge's levels as voltages
-    asked = np.concatenate((levels, levels - SLOPE_STEP, levels + SLOPE_STEP))
-    asked = asked if edge == "rise" else 1.0 - asked
     figures = tables[edge]
     pins = [sink_pins(graph, sinks, edge, side) for side in (0, 1)]
 
@@ -189,14 +224,9 @@ def window(graph, tables, edge, slew_index, sinks, margin, name="tree", levels=L
     for j in neighbours(tables["loads"], low, high):
         point = tuple(figures[key][slew_index][j] for key in ("t0", "dt", "r_d"))
         residual = figures["residual"][slew_index][j]
-        names, earliest, _ = bound_times(graph, pins[0], point, edge, asked)
-        names_high, _, latest = bound_times(graph, pins[1], point, edge, asked)
-        if names_high != names:
-            raise WindowError(f"{name}: node order differs between the two sink brackets")
-        early_slope = 2.0 * SLOPE_STEP / (earliest[:, 2 * count:] - earliest[:, count:2 * count])
-        late_slope = 2.0 * SLOPE_STEP / (latest[:, 2 * count:] - latest[:, count:2 * count])
-        earliest = earliest[:, :count] - residual - margin
-        latest = latest[:, :count] + residual + margin
+        names, earliest, latest, early_slope, late_slope = point_bounds(graph, pins, point, edge, levels, name)
+        earliest = earliest - residual - margin
+        latest = latest + residual + margin
         if best is None:
             best = [names, earliest, latest, early_slope, late_slope]
             continue
@@ -313,16 +343,18 @@ def settle_time(graph, tables, edge, slew_index, sinks, load):
 
 
 def plan(cases, tables, sinks, margin, threshold):
-    """Windows of the saved nodes of every case, edge and slew, and the (slew, fast, settle) of
-    each slew: the quickest 20 to 80 % span of the driver into a tree's smaller effective
-    capacitance, for the time step, and
-    the time after the input ramp's start by which every node has settled, for the simulated
-    window (settle_time)."""
-    windows, schedule = {}, []
+    """Windows of the saved nodes of every case, edge and slew, and each case's own
+    (slew, fast, settle) at each slew: the quickest of the input ramp's 20 to 80 % span and
+    the driver's into the case's smaller effective capacitance on either edge, for its time
+    step, and the time after the input ramp's start by which every node has settled
+    (settle_time), for the simulated window."""
+    windows, schedule = {}, {}
     for index in slew_indices(tables):
         slew = tables["slews"][index]
-        fast, settle = math.inf, 0.0
+        ramp = threshold.full_ramp(slew)
         for case in cases:
+            fast = ramp * (threshold.slew_high_rise - threshold.slew_low_rise)
+            settle = 0.0
             for edge in EDGES:
                 loads = effective_loads(case.graph, tables, edge, slew, sinks, case.name)
                 found = window(case.graph, tables, edge, index, sinks, margin, case.name, loads=loads)
@@ -331,16 +363,17 @@ def plan(cases, tables, sinks, margin, threshold):
                 modelled = driver.model_crossings(*driver.lookup(tables, edge, slew, low), low)
                 fast = min(fast, modelled[3] - modelled[1])
                 settle = max(settle, settle_time(case.graph, tables, edge, index, sinks, low))
-        if not fast > 0.0:
-            raise WindowError(f"slew {slew:.4g} s: the driver gives no 20 to 80 % span")
-        schedule.append((slew, fast, 0.5 * threshold.full_ramp(slew) + settle))
+            if not fast > 0.0:
+                raise WindowError(f"{case.name} at slew {slew:.4g} s: the driver gives no 20 to 80 % span")
+            schedule.setdefault(case.name, []).append((slew, fast, 0.5 * ramp + settle))
     return windows, schedule
 
 
 def run_arc(setup, cases, paths, tables, sinks, margin, run_dir, fine_cases=()):
     """Every crossing of the arc into the cases at three slews against its windows, and the
     repeat of fine_cases at tmax / 4."""
-    windows, schedule = plan(cases, tables, sinks, margin, setup.threshold)
+    planned = list({case.name: case for case in [*cases, *fine_cases]}.values())
+    windows, schedule = plan(planned, tables, sinks, margin, setup.threshold)
     jobs = [(setup, cases, paths, schedule, Path(run_dir) / "tmax")]
     if fine_cases:
         jobs.append((setup, fine_cases, paths, schedule, Path(run_dir) / "tmax4", cell_tree.FINE_DIVISOR))
@@ -375,9 +408,8 @@ def worst_seconds(crossings, windows):
 
 
 def fit_margin(setup, paths, tables, sinks, run_dir, folder=tree.DEFAULT_FOLDER):
-    """The arc's worst miss at one corner over the fit sample at three slews, with no margin, and
-    zero when every crossing lies inside. The build writes the worst over its corners as the
-    arc's margin."""
+    """The arc's margin at one corner: its worst miss over the fit sample at three slews, with
+    no margin, and zero when every crossing lies inside."""
     cases = cell_tree.load_cases("fit", FIT_SAMPLE, folder)
     windows, schedule = plan(cases, tables, sinks, 0.0, setup.threshold)
     rows = cell_tree.run(setup, cases, paths, schedule, run_dir)
@@ -390,6 +422,26 @@ def fit_margin(setup, paths, tables, sinks, run_dir, folder=tree.DEFAULT_FOLDER)
 # ------------------------------------------------------------------------------
 #  Bench
 # ------------------------------------------------------------------------------
+
+def summary(results):
+    """The bench's figures over its arcs: the worst miss, the median sink width (None when no
+    sink delay is positive), the sinks left out of it, the greatest overshoot, and the worst
+    time-step check with where it lies."""
+    if not results:
+        raise WindowError("no arc result to sum up")
+    shares = [share for result in results for share in result["widths"]]
+    return {"worst": worst_of([result["worst"] for result in results]),
+            "width_pct": statistics.median(shares) if shares else None,
+            "negative_delays": sum(result["negative_delays"] for result in results),
+            "overshoot_pct_vdd": max(result["overshoot_pct_vdd"] for result in results),
+            "step": max((result["step"] for result in results), key=lambda item: item[0])}
+
+
+def step_trees(set_name):
+    """The 3-node and the 40-node tree of a set, its first two seeds, which are run again at
+    tmax / 4."""
+    return tuple(tree.SETS[set_name])[:2]
+
 
 def cell_tables(data, cell):
     """The committed driver tables of every arc of a cell, which must all be there."""
@@ -411,7 +463,8 @@ def main(argv=None):
                         help="corner; default $SIGNOFF_CORNER")
     parser.add_argument("--models", default="models", help="folder holding the committed CORNER/drivers.json")
     parser.add_argument("--cases", default=str(tree.DEFAULT_FOLDER), help="tree case folder")
-    parser.add_argument("--all", action="store_true", help="every tree of the unseen set, not the fixed sample")
+    parser.add_argument("--set", default="gate", choices=sorted(SAMPLES), help="tree set; default gate")
+    parser.add_argument("--all", action="store_true", help="every tree of the set, not its fixed sample")
     parser.add_argument("--run-dir", default=None, help="run folder; default $SIGNOFF_DIR/window or build/runs")
     args = parser.parse_args(argv)
     if not args.corner:
@@ -424,12 +477,13 @@ def main(argv=None):
 
     try:
         corner = kit.corner(args.corner)
-        data = driver.load(Path(args.models) / corner.name / "drivers.json")
+        data = driver.load(Path(args.models) / corner.name / "drivers.json", corner.name)
         spec, found = cell_tables(data, name)
         threshold = kit.thresholds(kit.shipped_liberty("tt"))
         paths = netlist.write([name, *tree.SINK_CELLS], run_dir / "netlists")
-        cases = cell_tree.load_cases("unseen", None if args.all else UNSEEN_SAMPLE, args.cases)
-        fine = cell_tree.load_cases("unseen", STEP_TREES, args.cases)
+        seeds = None if args.all else sorted({*SAMPLES[args.set], *step_trees(args.set)})
+        cases = cell_tree.load_cases(args.set, seeds, args.cases)
+        fine = cell_tree.load_cases(args.set, step_trees(args.set), args.cases)
         jobs = []
         for arc in spec.arcs:
             setup = characterise.Setup(spec, arc, corner, netlist.extract(name), paths[name], threshold, run_dir)
@@ -443,14 +497,13 @@ def main(argv=None):
         print(f"window: {error}", file=sys.stderr)
         return 1
 
-    worst = worst_of([result["worst"] for result in results])
-    shares = [share for result in results for share in result["widths"]]
-    negative = sum(result["negative_delays"] for result in results)
-    step, step_where = max((result["step"] for result in results), key=lambda item: item[0])
+    figures = summary(results)
+    worst, negative = figures["worst"], figures["negative_delays"]
+    step, step_where = figures["step"]
     print(f"excursion_pct_vdd = {max(worst.pct_vdd, 0.0):.4f}")
-    if shares:
-        print(f"width_pct = {statistics.median(shares):.4f}")
-    print(f"overshoot_pct_vdd = {max(result['overshoot_pct_vdd'] for result in results):.4f}")
+    if figures["width_pct"] is not None:
+        print(f"width_pct = {figures['width_pct']:.4f}")
+    print(f"overshoot_pct_vdd = {figures['overshoot_pct_vdd']:.4f}")
     print(f"tmax_check_ratio = {step:.4f}")
     cell, arc, slew, case, node, edge, level = worst.where
     side = "outside" if worst.pct_vdd > 0.0 else "inside"

@@ -3,13 +3,15 @@
 # ------------------------------------------------------------------------------
 
 import itertools
+import os
 import re
+import shutil
 import subprocess
 
 import numpy as np
 import pytest
 
-from iffy import cells, characterise, kit, liberty, measure, netlist, ngspice
+from iffy import cells, characterise, kit, liberty, measure, netlist, ngspice, raw
 from iffy.characterise import QUANTITIES, START_TIME
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
@@ -228,10 +230,28 @@ def test_make_point(setup, fast, settle, divisor, tmax):
     assert p["ramp"] == approx(ramp)
     assert p["width"] == approx(width)
     assert p["tmax"] == approx(tmax)
-    assert point.stop == approx(20 * PS + 2 * (ramp + width))
+    assert point.stop == approx(20 * PS + ramp + width)
+    assert point.runs == 2
+    assert point.raws == ["p000_run0.raw", "p000_run1.raw"]
     assert [window.output_high for window in p["windows"]] == [False, True]
     assert [window.input_rising for window in p["windows"]] == [True, False]
+
+    # the second run follows the first on the record's time axis
+    assert [(window.start, window.stop) for window in p["windows"]] == \
+        [(approx(20 * PS), approx(point.stop)), (approx(point.stop + 20 * PS), approx(2 * point.stop))]
+
+    # the deck's quiet time puts the pulse's second ramp a whole width past the stop
+    assert p["quiet"] == approx(2 * width)
     assert p["supplies"] == ("KAPWR", "VGND", "VNB", "VPB", "VPWR")
+
+
+def test_latch_point_keeps_one_run(tmp_path):
+    setup = other_setup(tmp_path, "sky130_fd_sc_hd__lpflow_inputisolatch_1", 1)
+    point = characterise.make_point(setup, "p000", 0.1e-9, 10e-15, (50 * PS, 250 * PS))
+    width = 1.25 * 250 * PS + 20 * PS
+    assert (point.runs, point.raws) == (1, ["p000.raw"])
+    assert point.params["quiet"] == approx(width)
+    assert point.stop == approx(point.params["windows"][-1].stop)
 
 
 def test_enable_windows_follow_the_two_pulses():
@@ -257,11 +277,14 @@ def test_enable_windows_close_and_move_the_data_on_short_ramps():
 
 
 def test_control_block_text():
-    points = [ngspice.Point("p000", 2.42e-9, {"ramp": 2e-10, "width": 1e-9, "load": 1e-14, "tmax": 5e-12}),
-              ngspice.Point("p001", 4.5e-9, {"ramp": 5e-10, "width": 1.5e-9, "load": 2.5e-15, "tmax": 1.25e-12})]
+    points = [ngspice.Point("p000", 1.22e-9, {"ramp": 2e-10, "width": 1e-9, "quiet": 2e-9, "load": 1e-14,
+                                              "tmax": 5e-12}, runs=2),
+              ngspice.Point("p001", 4.5e-9, {"ramp": 5e-10, "width": 1.5e-9, "quiet": 1.5e-9, "load": 2.5e-15,
+                                             "tmax": 1.25e-12})]
     assert characterise.control_block(points) == [
-        "alterparam ramp=2e-10", "alterparam width=1e-09", "alterparam load=1e-14", "reset",
-        "tran 5e-12 2.42e-09 0 5e-12", "write p000.raw", "destroy all",
+        "alterparam ramp=2e-10", "alterparam width=2e-09", "alterparam load=1e-14",
+        "alterparam initial=0", "reset", "tran 5e-12 1.22e-09 0 5e-12", "write p000_run0.raw", "destroy all",
+        "alterparam initial=1", "reset", "tran 5e-12 1.22e-09 0 5e-12", "write p000_run1.raw", "destroy all",
         "alterparam ramp=5e-10", "alterparam width=1.5e-09", "alterparam load=2.5e-15", "reset",
         "tran 1.25e-12 4.5e-09 0 1.25e-12", "write p001.raw", "destroy all",
     ]
@@ -273,7 +296,9 @@ def test_load_deck_ties_every_supply(setup):
     for line in ("vkapwr kapwr 0 'vdd'", "vvpwr vpwr 0 'vdd'", "vvpb vpb 0 'vdd'", "vvgnd vgnd 0 0", "vvnb vnb 0 0"):
         assert line in text
     assert ".param vdd=1.8 " in text
-    assert "vin in 0 pwl(0 0 't0' 0 't0+ramp' 'vdd' 't0+ramp+width' 'vdd' 't0+2*ramp+width' 0)" in text
+    assert ".param initial=0\n" in text
+    assert ("vin in 0 pwl(0 'initial*vdd' 't0' 'initial*vdd' 't0+ramp' '(1-initial)*vdd' "
+            "'t0+ramp+width' '(1-initial)*vdd' 't0+2*ramp+width' 'initial*vdd')") in text
 
 
 def other_setup(folder, name, arc_index):
@@ -362,8 +387,10 @@ def test_leakage_states_of_a_latch_hold_either_level_only_when_closed():
 #  Reduction of one synthetic pulse
 # ------------------------------------------------------------------------------
 
-# input 0 to 1.8 V over 20..120 ps, back to 0 over 1120..1220 ps; stop at 2220 ps
-RAMP, WIDTH, STOP = 100 * PS, 1000 * PS, 2220 * PS
+# A point is two runs of 1120 ps, read as one record. The input rises over
+# 20..120 ps of the first and falls over 20..120 ps of the second, which are
+# 1140..1240 ps of the record.
+RAMP, WIDTH, STOP = 100 * PS, 1000 * PS, 1120 * PS
 LOAD = 10e-15
 
 # Rise and fall thresholds differ, so a rise measured with fall thresholds,
@@ -377,13 +404,26 @@ def waveform(corners, time):
     return np.interp(time, np.array(times) * PS, values)
 
 
+def split(traces):
+    """A pulse drawn on one axis as the two runs of a point: the pulse up to 1120 ps, and the
+    pulse from 1100 ps on, moved to start at zero, so its input edge lies 20 ps in."""
+    time = traces["time"]
+    first = {name: trace[time <= 1120.5 * PS] for name, trace in traces.items()}
+    later = time >= 1099.5 * PS
+    second = {name: trace[later] for name, trace in traces.items()}
+    second["time"] = time[later] - 1100 * PS
+    return [first, second]
+
+
 def pulse(settle=0.0, glitch=False):
+    """A point's record, drawn as one pulse whose input falls over 1120..1220 ps and output
+    rises over 1180..1300 ps, then split into the two runs. Times below are the drawing's."""
     time = np.arange(0.0, 2220.5, 1.0) * PS
     low, high = settle * VDD, VDD - settle * VDD
     output = [(0, VDD), (50, VDD), (250, low), (1180, low), (1300, high), (2220, high)]
     if glitch:
         output[3:3] = [(400, low), (410, 1.2), (420, low)]
-    return {
+    return raw.join(split({
         "time":     time,
         "v(in)":    waveform([(0, 0), (20, 0), (120, VDD), (1120, VDD), (1220, 0), (2220, 0)], time),
         "v(out)":   waveform(output, time),
@@ -394,16 +434,26 @@ def pulse(settle=0.0, glitch=False):
         "i(vvpb)":  np.zeros(time.size),
         "i(vvgnd)": np.full(time.size, 5e-4),
         "i(vvnb)":  np.zeros(time.size),
-    }
+    }))
 
 
 def pulse_point(threshold=None):
-    params = dict(slew=0.6 * RAMP, load=LOAD, ramp=RAMP, width=WIDTH, tmax=1 * PS, vdd=VDD,
+    params = dict(slew=0.6 * RAMP, load=LOAD, ramp=RAMP, width=WIDTH, quiet=2 * WIDTH, tmax=1 * PS, vdd=VDD,
                   windows=characterise.windows("pulse", RAMP, WIDTH, False),
                   threshold=threshold or kit.thresholds(kit.shipped_liberty("tt")),
                   supplies=("KAPWR", "VGND", "VNB", "VPB", "VPWR"))
-    assert START_TIME + 2 * (RAMP + WIDTH) == approx(STOP)
-    return ngspice.Point("p000", STOP, params)
+    assert START_TIME + RAMP + WIDTH == approx(STOP)
+    return ngspice.Point("p000", STOP, params, runs=2)
+
+
+def test_second_run_follows_the_first():
+    record = pulse()
+    assert record["time"][-1] == approx(2 * STOP)
+    assert np.all(np.diff(record["time"]) > 0.0)
+    rising, falling = (measure.crossing(record["time"], record["v(in)"], 0.5 * VDD, way, start, stop)
+                       for way, start, stop in ((True, 0.0, STOP), (False, STOP, 2 * STOP)))
+    assert (rising, falling) == (approx(70 * PS), approx(1190 * PS))
+    assert [window.start for window in pulse_point().params["windows"]] == [approx(20 * PS), approx(1140 * PS)]
 
 
 def test_reduce_point_delays_and_slews():
@@ -706,6 +756,103 @@ def test_flow_delay_matches_ngspice_meas(setup, tmp_path):
         assert abs(value - reference) <= measure.convergence_limit(reference), meas
         if abs(reference - swapped) > 2 * measure.convergence_limit(reference):
             assert abs(value - reference) < abs(value - swapped), meas
+
+
+# ------------------------------------------------------------------------------
+#  isobufsrc_4 SLEEP to X grid points at ss against a .meas deck
+# ------------------------------------------------------------------------------
+
+ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
+
+ISOBUF_DECK = """\
+* isobufsrc_4 SLEEP to X at ss, every edge from its operating point
+.lib "{models}" ss
+.include "{netlist}"
+.temp 100
+
+vvpwr vpwr 0 1.6
+vvpb vpb 0 1.6
+vvgnd vgnd 0 0
+vvnb vnb 0 0
+va a 0 1.6
+{instances}
+
+.tran 0.5p {stop} 0 0.5p
+{measures}
+.end
+"""
+
+# slew (s) and load (F) of table grid points, the first the one of the issue
+ISOBUF_POINTS = [(1.452353e-9, 1.354038e-15), (2.057799e-9, 1.354038e-15), (0.1434503e-9, 9.930081e-15)]
+
+
+def isobuf_meas(folder):
+    """Delays and 20 to 80 % slews of X by .meas, from the kit's own netlist, models and spinit.
+
+    Each point and edge has its own instance and SLEEP source, a straight rail
+    to rail ramp of slew / 0.6 from 100 ps, so every edge starts from the
+    operating point at the level SLEEP holds before it.
+    """
+    root = os.environ["PDK_ROOT"]
+    spice = f"{root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    header = re.search(rf"^\.subckt {ISOBUF} (.*)$", open(spice).read(), re.M | re.I)
+    assert header and header.group(1).split() == ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"]
+
+    instances, measures = [], []
+    for index, (slew, load) in enumerate(ISOBUF_POINTS):
+        end = 100e-12 + slew / 0.6
+        for edge, before, after, into, out in (("rise", 1.6, 0, "FALL", "RISE"), ("fall", 0, 1.6, "RISE", "FALL")):
+            name = f"{edge}{index}"
+            instances += [f"vs{name} s{name} 0 pwl(0 {before} 100p {before} {end:.6e} {after})",
+                          f"x{name} a s{name} vgnd vnb vpb vpwr x{name} {ISOBUF}",
+                          f"c{name} x{name} 0 {load:.6e}"]
+            first, last = (0.32, 1.28) if edge == "rise" else (1.28, 0.32)
+            measures += [f".meas tran delay_{name} TRIG v(s{name}) VAL=0.8 {into}=1 TARG v(x{name}) VAL=0.8 {out}=1",
+                         f".meas tran slew_{name} TRIG v(x{name}) VAL={first} {out}=1 "
+                         f"TARG v(x{name}) VAL={last} {out}=1"]
+    stop = 100e-12 + max(slew for slew, _ in ISOBUF_POINTS) / 0.6 + 6e-9
+
+    folder.mkdir()
+    shutil.copy(f"{root}/sky130A/libs.tech/combined/spinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(ISOBUF_DECK.format(
+        models=f"{root}/sky130A/libs.tech/combined/sky130.lib.spice", netlist=spice,
+        instances="\n".join(instances), measures="\n".join(measures), stop=f"{stop:.6e}"))
+    log = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL).stdout
+    found = {name: float(value) for name, value in re.findall(r"^((?:delay|slew)_\w+)\s*=\s*(\S+)", log, re.M)}
+    assert len(found) == 4 * len(ISOBUF_POINTS), log[-2000:]
+    return found
+
+
+# The allowance is the project's own for a time-step change, 0.25 % or 0.25 ps,
+# plus 0.05 ps for the step error of the deck, which runs at 0.5 ps. The same
+# deck at 1 ps and at 0.25 ps differed at the first point by 0.004 ps in the
+# delay and 0.018 ps in the slew.
+def test_isobufsrc_sleep_grid_points_match_ngspice_meas(tmp_path):
+    corner = kit.corner("ss")
+    assert (corner.process, corner.vdd, corner.temp) == ("ss", 1.6, 100)
+    spec = cells.spec(ISOBUF)
+    arc = spec.arcs[1]
+    assert (arc.related, arc.output, arc.side) == ("SLEEP", "X", (("A", 1),))
+    path = netlist.write([ISOBUF], tmp_path / "netlists")[ISOBUF]
+    setup = characterise.Setup(spec, arc, corner, netlist.extract(ISOBUF), path,
+                               kit.thresholds(kit.shipped_liberty("ss")), tmp_path / "runs", state=arc.side)
+    assert setup.threshold == kit.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+
+    # close to the build's estimate at the first point, 103.6 ps and 0.90 ns
+    specs = [(slew, load, 1.0) for slew, load in ISOBUF_POINTS]
+    rows = characterise.simulate(setup, specs, lambda slew, load: (100 * PS, 0.9e-9), "grid")
+    meas = isobuf_meas(tmp_path / "meas")
+
+    misses = []
+    for index, spec in enumerate(specs):
+        for quantity, name in (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
+                               ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall")):
+            value, reference = rows[spec][quantity], meas[f"{name}{index}"]
+            if abs(value - reference) > measure.convergence_limit(reference) + 0.05 * PS:
+                misses.append(f"{quantity} at {spec[0]:.4g} s, {spec[1]:.4g} F: "
+                              f"{value / PS:.3f} ps against {reference / PS:.3f} ps")
+    assert not misses, misses
 
 
 # ------------------------------------------------------------------------------

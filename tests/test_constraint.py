@@ -955,3 +955,13 @@ def test_setup_value_against_ngspice_meas(bench, tmp_path, monkeypatch):
     captured = float(found["final2"]) > 0.99 * VDD and short_delay is not None \
         and abs(short_delay - far_delay) <= 0.1 * far_delay
     assert not captured, found
+
+
+@pytest.mark.parametrize("low_margin, high_margin, boundary", [(1.0, -0.01, 1.05 * PS), (0.01, -1.0, 0.95 * PS)])
+def test_bracket_of_exactly_two_tolerances_closes_at_its_midpoint(low_margin, high_margin, boundary):
+    # the margins place the estimate near one end, on the far side of the boundary
+    found = bracket(0.0, 2 * PS, low_margin, high_margin)
+    assert found.high - found.low == 2 * found.tolerance
+    assert step(found, boundary) == [exactly(1 * PS)]
+    assert found.step == "bisect"
+    assert found.done and found.high - found.low <= found.tolerance

@@ -4,6 +4,7 @@
 
 import json
 import math
+import re
 
 import numpy as np
 import pytest
@@ -76,6 +77,20 @@ def test_residual_is_the_worst_crossing_miss():
     assert 0.5 * PS < found["residual"] < 3 * PS
 
 
+def test_fit_stops_once_both_durations_have_settled(monkeypatch):
+    # Crossings close to a straight ramp set tau only weakly, so dt settles many
+    # steps before tau does. Stopping on dt alone leaves r_d 2.5 % short.
+    crossings = [2.2 * PS, 3.8 * PS, 10.2 * PS, 16.0 * PS, 17.8 * PS]
+    found = driver.fit(crossings, 10 * FF)
+
+    # the same fit run on until no step lowers the cost at all
+    monkeypatch.setattr(driver, "FIT_TOLERANCE", 0.0)
+    settled = driver.fit(crossings, 10 * FF)
+    for figure in driver.FIGURES:
+        assert found[figure] == pytest.approx(settled[figure], rel=1e-6, abs=0), figure
+    assert found["r_d"] * 10 * FF < 0.01 * found["dt"]
+
+
 @pytest.mark.parametrize("crossings, message", [
     ([1, 2, 2, 4, 5], "not in order"),
     ([1, 3, 2, 4, 5], "not in order"),
@@ -126,7 +141,7 @@ def written(tmp_path):
 
 
 def test_tables_round_trip(tmp_path):
-    data = driver.load(written(tmp_path))
+    data = driver.load(written(tmp_path), "tt")
     tables = data["cells"]["sky130_fd_sc_hd__inv_1"]["A_Y"]
     assert tables["rise"]["r_d"][1][2] == pytest.approx(2002.0, rel=1e-6)
     assert tables["fall"]["dt"][1][0] == pytest.approx(60 * PS, rel=1e-6, abs=0)
@@ -137,7 +152,7 @@ def test_tables_round_trip(tmp_path):
 
 def test_missing_driver_tables_fail(tmp_path):
     with pytest.raises(driver.DriverError, match="no driver tables"):
-        driver.load(tmp_path / "ss" / "drivers.json")
+        driver.load(tmp_path / "ss" / "drivers.json", "ss")
 
 
 @pytest.mark.parametrize("garble, message", [
@@ -151,7 +166,7 @@ def test_garbled_driver_tables_fail(tmp_path, garble, message):
     path = written(tmp_path)
     path.write_text(garble(path.read_text()))
     with pytest.raises(driver.DriverError, match=message):
-        driver.load(path)
+        driver.load(path, "tt")
 
 
 def test_negative_resistance_fails(tmp_path):
@@ -160,7 +175,105 @@ def test_negative_resistance_fails(tmp_path):
     data["cells"]["sky130_fd_sc_hd__inv_1"]["A_Y"]["rise"]["r_d"][0][0] = -5.0
     path.write_text(json.dumps(data))
     with pytest.raises(driver.DriverError, match="r_d holds a value that is not positive"):
-        driver.load(path)
+        driver.load(path, "tt")
+
+
+def garbled(tmp_path, change):
+    """The written tables with one change made to the parsed JSON."""
+    path = written(tmp_path)
+    data = json.loads(path.read_text())
+    change(data["cells"]["sky130_fd_sc_hd__inv_1"]["A_Y"])
+    path.write_text(json.dumps(data))
+    return path
+
+
+def set_residual(value):
+    def change(tables):
+        tables["fall"]["residual"][1][2] = value
+    return change
+
+
+def set_axis(name, values):
+    def change(tables):
+        tables[name] = values
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (set_residual(-1e-30),                          "inv_1 A_Y fall residual holds a negative value"),
+    (set_residual(-2 * PS),                         "inv_1 A_Y fall residual holds a negative value"),
+    (set_residual(float("nan")),                    "inv_1 A_Y fall residual is not a finite 2 by 3 table"),
+    (set_residual(float("inf")),                    "inv_1 A_Y fall residual is not a finite 2 by 3 table"),
+    (set_axis("slews", [100e-12, 10e-12]),          r"inv_1 A_Y slews \[1e-10, 1e-11\] are not strictly increasing"),
+    (set_axis("slews", [10e-12, 10e-12]),           r"inv_1 A_Y slews .* are not strictly increasing"),
+    (set_axis("loads", [1e-15, 100e-15, 10e-15]),   r"inv_1 A_Y loads .* are not strictly increasing"),
+    (set_axis("loads", [1e-15, 10e-15, 10e-15]),    r"inv_1 A_Y loads .* are not strictly increasing"),
+    (set_axis("loads", [0.0, 10e-15, 100e-15]),     r"inv_1 A_Y loads .* are not two or more finite positive values"),
+    (set_axis("slews", [float("nan"), 100e-12]),    r"inv_1 A_Y slews .* are not two or more finite positive values"),
+    (set_axis("slews", [10e-12]),                   r"inv_1 A_Y slews .* are not two or more finite positive values"),
+    (set_axis("loads", "1f 10f 100f"),              r"inv_1 A_Y loads .* are not two or more finite positive values"),
+], ids=["residual just below zero", "negative residual", "nan residual", "infinite residual",
+        "slews falling", "slews equal", "loads out of order", "loads equal", "zero load", "nan slew", "one slew",
+        "loads as text"])
+def test_garbled_driver_values_fail(tmp_path, change, message):
+    path = garbled(tmp_path, change)
+    with pytest.raises(driver.DriverError, match=message) as caught:
+        driver.load(path, "tt")
+    assert "\n" not in str(caught.value)
+    assert str(caught.value).startswith(f"{path}: ")
+
+
+@pytest.mark.parametrize("residual", [0.0, 5e-324, 1e-30])
+def test_zero_and_tiny_residuals_pass(tmp_path, residual):
+    data = driver.load(garbled(tmp_path, set_residual(residual)), "tt")
+    assert data["cells"]["sky130_fd_sc_hd__inv_1"]["A_Y"]["fall"]["residual"][1][2] == residual
+
+
+def test_file_of_another_corner_fails(tmp_path):
+    tables = {**driver.arc_tables(fake_result(), "inv_1 A_Y at ff"), "margin": 0.5 * PS}
+    ff = driver.write(tmp_path / "ff" / "drivers.json", "ff", {"sky130_fd_sc_hd__inv_1": {"A_Y": tables}}, "pytest",
+                      SINKS)
+    assert driver.load(ff, "ff")["corner"] == "ff"
+
+    ss = tmp_path / "ss" / "drivers.json"
+    ss.parent.mkdir()
+    ss.write_text(ff.read_text())
+    with pytest.raises(driver.DriverError, match=f"^{re.escape(str(ss))}: tables of corner 'ff', not 'ss'$"):
+        driver.load(ss, "ss")
+
+
+def test_negated_residuals_of_the_committed_tables_fail(tmp_path):
+    from pathlib import Path
+
+    # every residual of clkinvkapwr_1 times -0.2, as in the narrowed window of unseen_101
+    committed = Path(__file__).parent.parent / "models" / "tt" / "drivers.json"
+    data = json.loads(committed.read_text())
+    for tables in data["cells"]["sky130_fd_sc_hd__lpflow_clkinvkapwr_1"].values():
+        for edge in driver.EDGES:
+            tables[edge]["residual"] = [[-0.2 * value for value in row] for row in tables[edge]["residual"]]
+    path = tmp_path / "tt" / "drivers.json"
+    path.parent.mkdir()
+    path.write_text(json.dumps(data))
+    with pytest.raises(driver.DriverError, match="lpflow_clkinvkapwr_1 A_Y rise residual holds a negative value"):
+        driver.load(path, "tt")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[1, 2, 3]\n",                                     "not a JSON object"),
+    ('{"corner": "tt", "levels": [0.1, 0.2, 0.5, 0.8, 0.9], "sinks": {}, "cells": []}\n',
+     "cells are not a table of cells"),
+    ('{"corner": "tt", "levels": [0.1, 0.2, 0.5, 0.8, 0.9], "sinks": {}, "cells": {"inv_1": {"A_Y": 3}}}\n',
+     "cells are not a table of cells"),
+    ('{"corner": "tt", "levels": 5, "sinks": {}, "cells": {}}\n', "levels 5 are not"),
+    ('{"corner": "tt", "levels": [0.1, 0.2, 0.5, 0.8, 0.9], "sinks": [], "cells": {}}\n',
+     "sinks are not a table of cells"),
+], ids=["list", "cells a list", "tables a number", "levels a number", "sinks a list"])
+def test_driver_file_of_the_wrong_shape_fails(tmp_path, text, message):
+    path = tmp_path / "tt" / "drivers.json"
+    path.parent.mkdir()
+    path.write_text(text)
+    with pytest.raises(driver.DriverError, match=message):
+        driver.load(path, "tt")
 
 
 def test_report_names_the_worst_point(tmp_path):
@@ -168,7 +281,7 @@ def test_report_names_the_worst_point(tmp_path):
     data = json.loads(path.read_text())
     data["cells"]["sky130_fd_sc_hd__inv_1"]["A_Y"]["fall"]["residual"][1][1] = 2.5e-12
     path.write_text(json.dumps(data))
-    text = driver.report([path], "the test's own build")
+    text = driver.report({"tt": path}, "the test's own build")
     assert "| tt | inv_1 | A_Y | fall | 2.500 | 0.1 | 10 |" in text
     assert "the test's own build" in text
 
@@ -274,7 +387,7 @@ def test_effective_capacitance_converges_on_every_tree_case():
     from iffy import reduce, tree
 
     root = Path(__file__).parent.parent
-    tables = driver.load(root / "models" / "tt" / "drivers.json")["cells"][
+    tables = driver.load(root / "models" / "tt" / "drivers.json", "tt")["cells"][
         "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"]["A_Y"]
     cases = sorted((root / "tests" / "cases" / "trees").glob("fit_*.sp")) + \
         sorted((root / "tests" / "cases" / "trees").glob("unseen_*.sp"))

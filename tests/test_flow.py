@@ -156,7 +156,7 @@ def test_pin_capacitance_is_charge_over_swing_at_the_centre(project, monkeypatch
 
 def test_build_writes_the_driver_tables_of_kept_arcs(project, monkeypatch):
     build(monkeypatch, names=(CLKINV, INV))
-    data = driver.load(project / "build" / "models" / "tt" / "drivers.json")
+    data = driver.load(project / "build" / "models" / "tt" / "drivers.json", "tt")
     assert data["corner"] == "tt"
     assert set(data["cells"]) == {CLKINV, INV}
     tables = data["cells"][CLKINV]["A_Y"]
@@ -166,7 +166,7 @@ def test_build_writes_the_driver_tables_of_kept_arcs(project, monkeypatch):
 
 def test_left_out_arc_has_no_driver_table(project, monkeypatch):
     build(monkeypatch, midpoint=characterise.ARC_LIMIT_RATIO * 1.01, names=(CLKINV, INV))
-    data = driver.load(project / "build" / "models" / "tt" / "drivers.json")
+    data = driver.load(project / "build" / "models" / "tt" / "drivers.json", "tt")
     assert data["cells"] == {}
 
 
@@ -178,24 +178,24 @@ def test_margins_and_sink_pins_go_with_the_driver_tables(project, monkeypatch):
     arcs = {CLKINV: fake_arc(), INV: fake_arc()}
     monkeypatch.setattr(characterise, "characterise_arc", lambda setup: arcs[setup.cell.name](setup))
     path, report = flow.build("tt", [CLKINV, INV], "pytest")
-    data = driver.load(project / "build" / "models" / "tt" / "drivers.json")
+    data = driver.load(project / "build" / "models" / "tt" / "drivers.json", "tt")
     assert data["cells"][CLKINV]["A_Y"]["margin"] == pytest.approx(0.7 * PS, rel=1e-6, abs=0)
     assert data["cells"][INV]["A_Y"]["margin"] == pytest.approx(0.2 * PS, rel=1e-6, abs=0)
     assert data["sinks"] == SINKS
     assert report["cells"][CLKINV]["arcs"]["A_Y"]["window_margin_ps"] == 0.7
 
 
-@pytest.mark.parametrize("misses", [(0.4, 0.9), (0.9, 0.4)], ids=["worst at ss", "worst at tt"])
-def test_margin_is_the_worst_fit_miss_over_the_corners(project, monkeypatch, misses):
+@pytest.mark.parametrize("misses", [(0.4, 0.9), (0.9, 0.4)], ids=["greater at ss", "greater at tt"])
+def test_margin_is_the_fit_miss_of_its_own_corner(project, monkeypatch, misses):
     by_corner = dict(zip(("tt", "ss"), misses))
     monkeypatch.setattr(characterise, "characterise_arc", fake_arc())
     monkeypatch.setattr(window, "fit_margin",
                         lambda setup, paths, tables, sinks, run_dir: by_corner[setup.corner.name] * PS)
     built = flow.build_corners(["tt", "ss"], [CLKINV])
     for corner, (path, report) in zip(("tt", "ss"), built):
-        data = driver.load(project / "build" / "models" / corner / "drivers.json")
-        assert data["cells"][CLKINV]["A_Y"]["margin"] == pytest.approx(0.9 * PS, rel=1e-6, abs=0)
-        assert report["cells"][CLKINV]["arcs"]["A_Y"]["window_fit_miss_ps"] == by_corner[corner]
+        data = driver.load(project / "build" / "models" / corner / "drivers.json", corner)
+        assert data["cells"][CLKINV]["A_Y"]["margin"] == pytest.approx(by_corner[corner] * PS, rel=1e-6, abs=0)
+        assert report["cells"][CLKINV]["arcs"]["A_Y"]["window_margin_ps"] == by_corner[corner]
 
 
 def test_failed_margin_stops_the_build(project, monkeypatch):

@@ -4,6 +4,7 @@
 
 import re
 import shutil
+import threading
 from dataclasses import dataclass
 
 import numpy as np
@@ -241,6 +242,45 @@ def test_run_points_stops_on_a_nan_in_a_supply_current(tmp_path):
         ngspice.run_points(deck("rc ladder"), tmp_path / "run", points, supply_charge)
 
 
+def test_point_of_two_runs_reads_them_as_one_record(tmp_path):
+    # the second run charges through 3 kohm, and its time axis follows the first
+    with ngspice.Session(SESSION_DECK, tmp_path / "run") as session:
+        point = ngspice.Point("rc", 5e-9, {"load": 1e-12}, runs=2)
+        assert point.raws == ["rc_run0.raw", "rc_run1.raw"]
+        commands = point_commands("rc_run0", "1k") + point_commands("rc_run1", "3k")
+        (record,) = session.run_points(commands, [point], lambda point, traces: traces)
+        (first,) = session.run_points(point_commands("alone", "1k"),
+                                      [ngspice.Point("alone", 5e-9)], lambda point, traces: traces)
+    assert record["time"][-1] == pytest.approx(10e-9, rel=1e-9)
+    assert np.all(np.diff(record["time"]) > 0.0)
+    assert record["time"].size == 2 * first["time"].size - 1
+    head = record["time"] <= 5e-9
+    assert np.array_equal(record["v(out)"][head], first["v(out)"])
+    assert record["v(out)"][-1] < first["v(out)"][-1]
+
+
+def test_join_refuses_records_that_differ():
+    first = {"time": np.array([0.0, 1.0, 2.0]), "v(out)": np.array([0.0, 0.5, 1.0])}
+    joined = raw.join([first, {"time": np.array([0.0, 0.5, 1.0]), "v(out)": np.array([1.0, 0.7, 0.2])}])
+    assert joined["time"].tolist() == [0.0, 1.0, 2.0, 2.5, 3.0]
+    assert joined["v(out)"].tolist() == [0.0, 0.5, 1.0, 0.7, 0.2]
+
+    with pytest.raises(raw.RawError, match="no record to join"):
+        raw.join([])
+    with pytest.raises(raw.RawError, match="has no time axis"):
+        raw.join([{"v(out)": first["v(out)"]}, {"v(out)": first["v(out)"]}])
+    with pytest.raises(raw.RawError, match=r"hold different traces: \['v\(in\)'\]"):
+        raw.join([first, {**first, "v(in)": first["v(out)"]}])
+    with pytest.raises(raw.RawError, match="starts at 1e-12 s, not at zero"):
+        raw.join([first, {"time": np.array([1e-12, 1.0]), "v(out)": np.array([1.0, 0.0])}])
+
+
+def test_run_points_needs_every_run_of_a_point():
+    points = [ngspice.Point("rc", 5e-9, {}, runs=2)]
+    with pytest.raises(ngspice.SimulationError, match="deck.sp: 1 raw files for 2 runs"):
+        ngspice.reduce_points("deck.sp", points, ["rc_run0.raw"], final_output, keep=True)
+
+
 def test_pool_keeps_job_order():
     assert ngspice.pool_map(abs, [(-3,), (1,), (-2,)], count=2) == [3, 1, 2]
     assert ngspice.pool_map(abs, [(-3,), (1,)], count=1) == [3, 1]
@@ -267,6 +307,24 @@ def test_session_keeps_its_circuit_between_batches(tmp_path):
     assert again == fast
     log = (tmp_path / "run" / "ngspice.log").read_text()
     assert log.count("\n@@ batch") == 4
+
+
+def test_session_takes_a_batch_longer_than_the_pipe(tmp_path):
+    # 20,000 commands of about 40 characters, each answered by a line, pass the 64 kB pipe both ways
+    commands = [f"echo answer {index:06d} of a long batch" for index in range(20000)]
+    found = []
+    session = ngspice.Session(SESSION_DECK, tmp_path / "run")
+    worker = threading.Thread(target=lambda: found.append(session.batch(commands)), daemon=True)
+    worker.start()
+    worker.join(timeout=120)
+    blocked = worker.is_alive()
+    if blocked:
+        session.process.kill()
+    session.close()
+    assert not blocked, "the session blocked on a batch longer than the pipe"
+    answers = [line for line in found[0].splitlines() if line.startswith("answer ")]
+    assert answers[0] == "answer 000000 of a long batch"
+    assert len(answers) == 20000
 
 
 def test_session_matches_a_batch_run(tmp_path):

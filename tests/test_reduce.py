@@ -364,3 +364,32 @@ def test_step_into_a_bare_far_capacitor_fails():
     with pytest.raises(reduce.ReduceError, match="past 50 %"):
         reduce.effective_capacitance(load, 0.0, 0.0, 200.0)
     assert reduce.effective_capacitance(load, 0.0, RAMP, 200.0) > 0.0
+
+
+def test_load_too_small_to_bisect_fails():
+    # At 1e-323 F the Ceff bisection halves down to a capacitance of zero.
+    # The 1e300 ohm driver keeps the load's time constant a normal number, so
+    # the run gets that far.
+    load = reduce.Pi(0.0, 1e-3, 1e-323)
+    with pytest.raises(reduce.ReduceError, match="effective capacitance 0.0 is not a positive value"):
+        reduce.effective_capacitance(load, 0.0, RAMP, 1e300)
+
+
+# ------------------------------------------------------------------------------
+#  Bisection span
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("root", [5 * F, 7.3 * F, 37 * F], ids=lambda root: f"{root / F:g}fF")
+def test_bisection_closes_to_its_span(root):
+    tried = []
+
+    def above(value):
+        tried.append(value)
+        return value - root
+
+    value = reduce._bisect(above, 0.0, 10 * F, "root", "span")
+    low = max([0.0] + [x for x in tried if x < root])
+    high = min(x for x in tried if x >= root)
+    assert high - low <= reduce.BISECTION_SPAN * high
+    assert low <= value <= high
+    assert len(tried) < reduce.BISECTION_STEPS

@@ -245,3 +245,19 @@ def test_bench_runs_in_ngspice(tmp_path, capsys, monkeypatch):
     assert figures["excursion_pct_vdd"] >= max(errors.values()) - 0.00005
     assert figures["excursion_pct_vdd"] < 0.5
     assert figures["tmax_check_ps"] >= abs(halves["coarse"] - halves["fine"]) * 1e12 - 0.00005
+
+
+@pytest.mark.parametrize("final", [1.1979, 1.2221])
+def test_node_exactly_one_percent_off_its_rail_is_settled(cases, final):
+    # No double lies exactly 1 % off a 1.8 V rail, so the case runs at 1.21 V,
+    # where 1.1979 V and 1.2221 V do.
+    vdd = 1.21
+    assert abs(final - vdd) == steps.SETTLED_PCT_VDD / 100.0 * vdd
+    traces = {name: np.array([0.0, vdd]) for case in cases for name in case.vectors.values()}
+    name = cases[1].vectors["n3"]
+    traces[name][-1] = final
+    steps.settled(traces, cases, vdd)
+
+    traces[name][-1] = math.nextafter(final, final + (final - vdd))
+    with pytest.raises(steps.StepsError, match="n3 ends at"):
+        steps.settled(traces, cases, vdd)

@@ -42,7 +42,7 @@ def beyond(bound, k, side, pct):
 
 def committed():
     """The committed tables of the cell's arc and the committed sink brackets."""
-    data = driver.load(DRIVERS)
+    data = driver.load(DRIVERS, "tt")
     return data["cells"][CELL]["A_Y"], data["sinks"]
 
 
@@ -119,10 +119,66 @@ def test_margin_is_the_greatest_time_outside(order):
     assert window.worst_seconds(crossings, windows) == pytest.approx(3 * PS, rel=1e-9, abs=0)
 
 
+class Stop(Exception):
+    pass
+
+
+def test_the_margin_reads_fit_trees_alone(monkeypatch):
+    tables, sinks = committed()
+    read, run = [], []
+    real_read = tree.read
+
+    def recording_read(path):
+        read.append(Path(path).name)
+        return real_read(path)
+
+    def stopping_run(setup, cases, paths, plan, run_dir, tmax_divisor=1.0):
+        run.extend(case.name for case in cases)
+        raise Stop
+
+    monkeypatch.setattr(tree, "read", recording_read)
+    monkeypatch.setattr(cell_tree, "run", stopping_run)
+    spec = cells.spec(CELL)
+    setup = characterise.Setup(spec, spec.arcs[0], kit.corner("tt"), None, None, THRESHOLDS, Path("unused"))
+    with pytest.raises(Stop):
+        window.fit_margin(setup, {}, tables, sinks, Path("unused"))
+    assert sorted(read) == sorted(f"fit_{seed}.sp" for seed in window.FIT_SAMPLE)
+    assert sorted(run) == sorted(f"fit_{seed}" for seed in window.FIT_SAMPLE)
+
+
 def test_margin_is_negative_when_every_crossing_lies_inside():
     crossings = {("case_a", "root", "rise"): inside(BOUND)}
     found = window.worst_seconds(crossings, {("case_a", "rise"): {"root": BOUND}})
     assert found == pytest.approx(-min(0.5 * (BOUND.latest - BOUND.earliest)), rel=1e-9, abs=0)
+
+
+# ------------------------------------------------------------------------------
+#  Bench figures over the arcs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_summary_takes_the_greatest_figure_of_any_arc(order):
+    first = {"worst": window.Miss(2 * PS, 0.3, ("cell", "A_X", 10 * PS, "gate_301", "n2", "rise", 0.5)),
+             "widths": [40.0, 50.0], "negative_delays": 1, "overshoot_pct_vdd": 21.5,
+             "step": (0.9, ("gate_302", "n7"))}
+    second = {"worst": window.Miss(5 * PS, -0.2, ("cell", "SLEEP_X", 10 * PS, "gate_302", "n7", "fall", 0.1)),
+              "widths": [60.0], "negative_delays": 0, "overshoot_pct_vdd": 3.0,
+              "step": (0.4, ("gate_301", "n2"))}
+    results = [first, second] if order == "worst first" else [second, first]
+    figures = window.summary(results)
+    assert figures["worst"] is first["worst"]
+    assert figures["width_pct"] == 50.0
+    assert figures["negative_delays"] == 1
+    assert figures["overshoot_pct_vdd"] == 21.5
+    assert figures["step"] == (0.9, ("gate_302", "n7"))
+
+
+def test_summary_needs_a_result_and_leaves_out_an_empty_width():
+    with pytest.raises(window.WindowError, match="no arc result"):
+        window.summary([])
+    alone = {"worst": window.Miss(0.0, -1.0, ()), "widths": [], "negative_delays": 3, "overshoot_pct_vdd": 0.0,
+             "step": (0.1, ())}
+    assert window.summary([alone])["width_pct"] is None
 
 
 # ------------------------------------------------------------------------------
@@ -154,11 +210,13 @@ def test_judge_fails_on_missing_or_garbled_crossings():
 
 
 def pulse_point():
-    """An inverter's point: input rises at 20 ps and falls at 1.12 ns, over 100 ps each."""
+    """An inverter's point of two runs of 1.12 ns: the input rises 20 ps into the first and
+    falls 20 ps into the second, over 100 ps each, at 1.14 ns of the record."""
     ramp, width = 100 * PS, 1e-9
     parts = characterise.windows("pulse", ramp, width, False)
-    params = dict(slew=60 * PS, ramp=ramp, width=width, vdd=VDD, threshold=THRESHOLDS, windows=parts)
-    return ngspice.Point("slew0", parts[-1].stop, params)
+    params = dict(slew=60 * PS, ramp=ramp, width=width, quiet=2 * width, vdd=VDD, threshold=THRESHOLDS,
+                  windows=parts)
+    return ngspice.Point("slew0", parts[0].stop, params, runs=2)
 
 
 def test_reducer_fails_on_a_sink_that_never_crosses():
@@ -166,16 +224,16 @@ def test_reducer_fails_on_a_sink_that_never_crosses():
     graph.graph["sinks"] = [("n1", "sky130_fd_sc_hd__inv_1")]
     case = cell_tree.Case("tiny", Path("tiny.sp"), graph)
     point = pulse_point()
-    time = np.linspace(0.0, point.stop, 2221)
+    time = np.arange(0.0, 2240.5, 1.0) * PS
 
-    # corners of each trace in ps; the output falls 50 to 250 ps and rises 1150 to 1350 ps
+    # corners of each trace in ps; the output falls 50 to 250 ps and rises 1170 to 1370 ps
     def trace(corners):
         at, value = zip(*corners)
         return np.interp(time, np.array(at) * PS, value)
 
     traces = {"time": time,
-              "v(in)": trace([(0, 0), (20, 0), (120, VDD), (1120, VDD), (1220, 0), (2220, 0)]),
-              "v(tiny_root)": trace([(0, VDD), (50, VDD), (250, 0), (1150, 0), (1350, VDD), (2220, VDD)])}
+              "v(in)": trace([(0, 0), (20, 0), (120, VDD), (1140, VDD), (1240, 0), (2240, 0)]),
+              "v(tiny_root)": trace([(0, VDD), (50, VDD), (250, 0), (1170, 0), (1370, VDD), (2240, VDD)])}
     reduce = cell_tree.reducer([case])
 
     # a sink that follows the root
@@ -188,12 +246,12 @@ def test_reducer_fails_on_a_sink_that_never_crosses():
     # the root lifted 0.1 V past VDD before it falls gives 0.1 / 1.8 of VDD
     assert row["overshoot_pct_vdd"] == pytest.approx(0.0, abs=1e-9)
     lifted = dict(traces)
-    lifted["v(tiny_root)"] = trace([(0, VDD), (30, VDD + 0.1), (50, VDD), (250, 0), (1150, 0), (1350, VDD),
-                                    (2220, VDD)])
+    lifted["v(tiny_root)"] = trace([(0, VDD), (30, VDD + 0.1), (50, VDD), (250, 0), (1170, 0), (1370, VDD),
+                                    (2240, VDD)])
     assert reduce(point, lifted)["overshoot_pct_vdd"] == pytest.approx(100.0 * 0.1 / VDD, rel=1e-9)
 
     # a sink already low when the output's falling edge begins
-    traces["v(tiny_n1)"] = trace([(0, 0), (1150, 0), (1350, VDD), (2220, VDD)])
+    traces["v(tiny_n1)"] = trace([(0, 0), (1170, 0), (1370, VDD), (2240, VDD)])
     with pytest.raises(cell_tree.CellTreeError, match="tiny node n1 fall: 0 crossings"):
         reduce(point, traces)
 
@@ -233,14 +291,14 @@ def drop_margin(data):
 def test_garbled_driver_file_fails(tmp_path, garble, message):
     path = driver.write(tmp_path / "tt" / "drivers.json", "tt", {CELL: {"A_Y": small_tables()}}, "pytest",
                         {"sky130_fd_sc_hd__inv_1": {"rise": [1 * FF, 2 * FF], "fall": [1 * FF, 2 * FF]}})
-    loaded = driver.load(path)
+    loaded = driver.load(path, "tt")
     assert loaded["cells"][CELL]["A_Y"]["margin"] == pytest.approx(1 * PS, rel=1e-6, abs=0)
 
     data = json.loads(path.read_text())
     garble(data)
     path.write_text(json.dumps(data))
     with pytest.raises(driver.DriverError, match=message):
-        driver.load(path)
+        driver.load(path, "tt")
 
 
 # ------------------------------------------------------------------------------
@@ -297,6 +355,136 @@ def test_widths_leave_out_non_positive_delays():
 
 
 # ------------------------------------------------------------------------------
+#  Time step of a tree
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("fast, step", [
+    (1e-9,      10.0 * PS),
+    (250 * PS,  10.0 * PS),
+    (249 * PS,  5.0 * PS),
+    (125 * PS,  5.0 * PS),
+    (124 * PS,  2.5 * PS),
+    (20 * PS,   0.625 * PS),
+])
+def test_tree_step_is_a_share_of_the_edge_capped_and_rounded_down(fast, step):
+    found = cell_tree.tree_step(fast)
+    assert found == pytest.approx(step, rel=1e-12, abs=0)
+    assert found <= fast / cell_tree.STEPS_PER_EDGE * (1.0 + 1e-12)
+    assert found <= cell_tree.TMAX_CAP
+
+
+@pytest.mark.parametrize("fast", [0.0, -1 * PS, math.nan, math.inf])
+def test_tree_step_refuses_a_garbled_edge(fast):
+    with pytest.raises(cell_tree.CellTreeError, match="is not a positive time"):
+        cell_tree.tree_step(fast)
+
+
+def fake_case(name):
+    graph = nx.DiGraph(name=name)
+    graph.graph["sinks"] = []
+    return cell_tree.Case(name, Path(f"{name}.sp"), graph)
+
+
+@pytest.mark.parametrize("order", ["light first", "heavy first"])
+def test_groups_share_a_session_only_on_equal_steps(order):
+    # light and other_light take 0.625 ps at the smallest slew, heavy 5 ps
+    plan = {"light": [(10 * PS, 20 * PS, 1e-9), (1e-9, 600 * PS, 2e-9)],
+            "other_light": [(10 * PS, 22 * PS, 3e-9), (1e-9, 700 * PS, 4e-9)],
+            "heavy": [(10 * PS, 200 * PS, 5e-9), (1e-9, 900 * PS, 6e-9)]}
+    cases = [fake_case(name) for name in (plan if order == "light first" else reversed(plan))]
+    found = cell_tree.groups(cases, plan)
+    assert [steps for steps, _ in found] == [(5 * PS, 10 * PS), (0.625 * PS, 10 * PS)]
+    assert [case.name for case in found[0][1]] == ["heavy"]
+    assert {case.name for case in found[1][1]} == {"light", "other_light"}
+
+    with pytest.raises(cell_tree.CellTreeError, match="no plan for unknown"):
+        cell_tree.groups([*cases, fake_case("unknown")], plan)
+
+
+def test_plan_steps_each_tree_from_its_own_edges_and_the_input_ramp():
+    tables, sinks = committed()
+    light, heavy = cell_tree.load_cases("unseen", (101, 102))
+    _, alone = window.plan([light], tables, sinks, 0.0, THRESHOLDS)
+    _, together = window.plan([light, heavy], tables, sinks, 0.0, THRESHOLDS)
+    assert together[light.name] == alone[light.name]
+
+    # the smallest slew's input ramp is quicker than the 40-node tree's driver edge
+    for (slew, fast, _), index in zip(together[heavy.name], window.slew_indices(tables)):
+        assert slew == tables["slews"][index]
+        assert fast <= slew * (1.0 + 1e-12)
+    assert together[heavy.name][0][1] == pytest.approx(tables["slews"][0], rel=1e-12)
+    assert together[heavy.name][-1][1] < tables["slews"][-1]
+
+
+# ------------------------------------------------------------------------------
+#  Incremental capacitance of a sink pin
+# ------------------------------------------------------------------------------
+
+def ramp_current(capacitance, rising, ramp=100 * PS, start=20 * PS, samples=2001):
+    """The current into an ideal source whose ramp charges a pin of capacitance C(v)."""
+    time = np.linspace(0.0, start + 2 * ramp, samples)
+    share = np.clip((time - start) / ramp, 0.0, 1.0)
+    moving = (time > start) & (time < start + ramp)
+    slope = VDD / ramp
+    voltage = share * VDD if rising else (1.0 - share) * VDD
+    drawn = np.where(moving, capacitance(voltage) * slope, 0.0)
+    return time, (-drawn if rising else drawn)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_incremental_capacitance_reads_the_peak_a_secant_misses(rising):
+    # 2 fF with a 6 fF bump between 45 and 55 % of VDD, as at a Miller peak
+    def capacitance(voltage):
+        return np.where(np.abs(voltage / VDD - 0.5) < 0.05, 8 * FF, 2 * FF)
+
+    time, current = ramp_current(capacitance, rising)
+    values = window.incremental_capacitance(time, current, 20 * PS, 100 * PS, VDD, rising)
+    assert values.min() == pytest.approx(2 * FF, rel=1e-9)
+    assert values.max() == pytest.approx(8 * FF, rel=1e-9)
+
+    # the secant up to any level of 10 to 100 % reaches 3 fF at most
+    share = np.linspace(0.1, 1.0, 10)
+    secant = 2 * FF + 6 * FF * np.clip(share - 0.45, 0.0, 0.1) / share
+    assert secant.max() == pytest.approx(3 * FF, rel=1e-9)
+
+
+def test_incremental_capacitance_leaves_out_the_ramp_corner():
+    # the first 2 % of the swing reads half the current, as after ngspice restarts at the corner
+    def capacitance(voltage):
+        return np.where(voltage / VDD < 0.019, 1 * FF, 2 * FF)
+
+    time, current = ramp_current(capacitance, True)
+    values = window.incremental_capacitance(time, current, 20 * PS, 100 * PS, VDD, True)
+    assert values.min() == pytest.approx(2 * FF, rel=1e-9)
+
+    def wider(voltage):
+        return np.where(voltage / VDD < 0.021, 1 * FF, 2 * FF)
+
+    time, current = ramp_current(wider, True)
+    assert window.incremental_capacitance(time, current, 20 * PS, 100 * PS, VDD, True).min() == \
+        pytest.approx(1 * FF, rel=1e-9)
+
+
+def test_incremental_capacitance_refuses_a_garbled_trace():
+    time, current = ramp_current(lambda voltage: np.full_like(voltage, 2 * FF), True)
+
+    # the edge of the wrong way draws a negative capacitance
+    with pytest.raises(window.WindowError, match="not a positive capacitance"):
+        window.incremental_capacitance(time, current, 20 * PS, 100 * PS, VDD, False)
+
+    # a sample that is not finite
+    broken = current.copy()
+    broken[len(broken) // 4] = math.nan
+    with pytest.raises(window.WindowError, match="not a positive capacitance"):
+        window.incremental_capacitance(time, broken, 20 * PS, 100 * PS, VDD, True)
+
+    # too few samples on the ramp
+    coarse = slice(None, None, 40)
+    with pytest.raises(window.WindowError, match="samples on the rising ramp"):
+        window.incremental_capacitance(time[coarse], current[coarse], 20 * PS, 100 * PS, VDD, True)
+
+
+# ------------------------------------------------------------------------------
 #  The one edge reader
 # ------------------------------------------------------------------------------
 
@@ -339,7 +527,7 @@ MEAS_DECK = """* {cell} into {case}: one sink delay by .meas
 .lib "{models}" {process}
 {includes}
 .temp {temp}
-.param vdd={vdd} t0={t0} ramp={ramp} width={width}
+.param vdd={vdd} t0={t0} ramp={ramp} width={width} initial=1
 .options method=gear reltol=1e-4
 
 {sources}
@@ -376,15 +564,16 @@ def test_sink_delay_against_a_meas_deck(bench):
     (case,) = cell_tree.load_cases("unseen", (111,))
     slew, fast, settle = 1e-11, 20e-12, 2e-9
     run_dir = folder / "tree"
-    (row,) = cell_tree.run(setup, [case], paths, [(slew, fast, settle)], run_dir)
+    (row,) = cell_tree.run(setup, [case], paths, {case.name: [(slew, fast, settle)]}, run_dir)
     sink = "n13"
     bench_delay = row["crossings"][(case.name, sink, "rise")][2]
 
-    # the input and supply sources exactly as rendered, at this point's ramp and width
-    rendered = (run_dir / "deck.sp").read_text().splitlines()
+    # the input and supply sources exactly as rendered, at this point's ramp and quiet time,
+    # with the input falling from its operating point as in the bench's second run
+    rendered = (run_dir / "group0" / "deck.sp").read_text().splitlines()
     sources = [line for line in rendered if line.startswith("v")]
     assert any(line.startswith("vin in 0 pwl(") for line in sources)
-    point = cell_tree.make_point(setup, "slew0", slew, fast, settle)
+    point = cell_tree.make_point(setup, "slew0", slew, cell_tree.tree_step(fast), settle)
 
     # the cell, the tree and its sinks
     lines = [instance("xdut", CELL, {"A": "in", "Y": case.net(tree.ROOT)}),
@@ -399,7 +588,7 @@ def test_sink_delay_against_a_meas_deck(bench):
     text = MEAS_DECK.format(cell=CELL, case=case.name, models=kit.model_library(), process=setup.corner.process,
                             includes="\n".join(includes), temp=setup.corner.temp, vdd=setup.corner.vdd,
                             t0=characterise.START_TIME, ramp=f"{point.params['ramp']:.9g}",
-                            width=f"{point.params['width']:.9g}", sources="\n".join(sources),
+                            width=f"{point.params['quiet']:.9g}", sources="\n".join(sources),
                             instances="\n".join(lines), tmax=f"{point.params['tmax']:.9g}",
                             stop=f"{point.stop:.9g}", half=0.5 * setup.corner.vdd, sink=case.net(sink))
     values = run_meas(folder / "meas", text, ["delay"])
@@ -430,7 +619,7 @@ def test_w1_root_fall_inside_its_window(bench):
 #  Sink pins against .meas
 # ------------------------------------------------------------------------------
 
-PINS_DECK = """* inv_1 input charge by .meas
+PINS_DECK = """* inv_1 input current by .meas
 .lib "{models}" {process}
 .include "{netlist}"
 .temp {temp}
@@ -450,20 +639,20 @@ cy y 0 2f
 
 def test_sink_pins_against_a_meas_deck(bench, monkeypatch):
     setup, paths, folder = bench
-    ramp = 50 * PS
+    ramp = 500 * PS
     monkeypatch.setattr(window, "SINK_RAMPS", (ramp,))
     found = window.sink_capacitance(setup.corner, paths, folder / "pins")["sky130_fd_sc_hd__inv_1"]
 
-    # The charge up to each level of both edges, integrated by ngspice itself
-    # at a tenth of the product's time step. At the product's own step, .meas
-    # put the 10 % level of the fall, 5 ps into the ramp, 1.7 % below the finer
-    # run, where the product's reading lies 0.3 % from it.
+    # The least and greatest input current on each ramp past its first 2 %, by
+    # ngspice itself at a tenth of the product's time step. The rising edge's
+    # bracket lies about 5 % from the falling edge's, so a swapped edge fails.
     vdd, t0, width = setup.corner.vdd, characterise.START_TIME, window.SINK_WIDTH
     fall = t0 + ramp + width
     meas = []
-    for k, share in enumerate(LEVELS):
-        meas.append(f".meas tran qr{k} integ i(vsrc) from={t0:.9g} to={t0 + share * ramp:.9g}")
-        meas.append(f".meas tran qf{k} integ i(vsrc) from={fall:.9g} to={fall + share * ramp:.9g}")
+    for name, begin in (("r", t0), ("f", fall)):
+        window_text = f"from={begin + window.SINK_SKIP_SHARE * ramp:.9g} to={begin + ramp:.9g}"
+        meas.append(f".meas tran {name}low min i(vsrc) {window_text}")
+        meas.append(f".meas tran {name}high max i(vsrc) {window_text}")
     ports = " ".join({"A": "a", "Y": "y"}.get(port, port.lower()) for port in netlist.extract(
         "sky130_fd_sc_hd__inv_1").ports)
     text = PINS_DECK.format(models=kit.model_library(), process=setup.corner.process,
@@ -471,12 +660,121 @@ def test_sink_pins_against_a_meas_deck(bench, monkeypatch):
                             t0=f"{t0:.9g}", top=f"{t0 + ramp:.9g}", fall=f"{fall:.9g}",
                             bottom=f"{fall + ramp:.9g}", ports=ports, tmax=f"{ramp / window.SINK_STEPS / 10:.9g}",
                             stop=f"{t0 + 2 * (ramp + width):.9g}", meas="\n".join(meas))
-    values = run_meas(folder / "pins_meas", text,
-                      [f"q{edge}{k}" for edge in "rf" for k in range(len(LEVELS))])
+    values = run_meas(folder / "pins_meas", text, ["rlow", "rhigh", "flow", "fhigh"])
 
-    # the source's current flows into it, so the pin draws minus its integral
-    rise = [-values[f"qr{k}"] / (share * vdd) for k, share in enumerate(LEVELS)]
-    fall = [values[f"qf{k}"] / (share * vdd) for k, share in enumerate(LEVELS)]
-    assert found["rise"] == pytest.approx([min(rise), max(rise)], rel=0.01, abs=0)
-    assert found["fall"] == pytest.approx([min(fall), max(fall)], rel=0.01, abs=0)
+    # the source's current flows into it, so a rising edge draws minus that current
+    slope = vdd / ramp
+    rise = [-values["rhigh"] / slope, -values["rlow"] / slope]
+    fall_bracket = [values["flow"] / slope, values["fhigh"] / slope]
+    assert found["rise"] == pytest.approx(rise, rel=0.01, abs=0)
+    assert found["fall"] == pytest.approx(fall_bracket, rel=0.01, abs=0)
+    assert abs(found["rise"][1] - fall_bracket[1]) > 0.02 * fall_bracket[1]
 
+
+# ------------------------------------------------------------------------------
+#  A single line into inv_4 (design review W6)
+# ------------------------------------------------------------------------------
+
+LINE_RAMP    = 1.5e-9
+LINE_START   = 100 * PS
+LINE_OHMS    = (2e3, 10e3, 30e3)
+# the secant Q(v) / dV bracket of inv_4's rising input that the window used
+# before, from models/tt/drivers.json of commit 78b9c3c
+SECANT_INV_4 = (5.15 * FF, 9.81 * FF)
+LINE_DECK = """* inv_4 behind a resistor on an ideal ramp
+.lib "{models}" tt
+.include "{netlist}"
+.temp 25
+.options method=gear reltol=1e-4
+vpwr vpwr 0 {vdd}
+vpb vpb 0 {vdd}
+vgnd vgnd 0 0
+vnb vnb 0 0
+vsrc src 0 pwl(0 0 {start:.9g} 0 {top:.9g} {vdd})
+{lines}
+.tran 0.5p 4n 0 0.5p
+{meas}
+.end
+"""
+
+
+def line_graph(resistance):
+    """The single line: one node behind the resistance, with no wire capacitance, and inv_4 at it."""
+    graph = nx.DiGraph(name="line")
+    graph.add_edge(tree.ROOT, "n1", resistance=resistance)
+    graph.nodes["n1"]["capacitance"] = 0.0
+    graph.graph["sinks"] = [("n1", "sky130_fd_sc_hd__inv_4")]
+    return graph
+
+
+def line_bounds(resistance, bracket):
+    """Earliest and latest crossings of the line's node from the input's 50 % crossing."""
+    pins = [{"n1": bracket[0]}, {"n1": bracket[1]}]
+    names, earliest, latest, early_slope, late_slope = window.point_bounds(
+        line_graph(resistance), pins, (-0.5 * LINE_RAMP, LINE_RAMP, 0.0), "rise")
+    k = names.index("n1")
+    return window.Bound(earliest[k], latest[k], early_slope[k], late_slope[k])
+
+
+@pytest.fixture(scope="module")
+def line_crossings(bench):
+    """Crossings of each line's node at the five levels, from the input's 50 % crossing."""
+    setup, paths, folder = bench
+    vdd = setup.corner.vdd
+    lines, meas = [], []
+    for k, resistance in enumerate(LINE_OHMS):
+        ports = " ".join({"A": f"a{k}", "Y": f"y{k}"}.get(port, port.lower())
+                         for port in netlist.extract("sky130_fd_sc_hd__inv_4").ports)
+        lines += [f"r{k} src a{k} {resistance:.9g}", f"x{k} {ports} sky130_fd_sc_hd__inv_4", f"cy{k} y{k} 0 2f"]
+        meas += [f".meas tran t{k}_{j} when v(a{k})={share * vdd:.9g} rise=1" for j, share in enumerate(LEVELS)]
+    text = LINE_DECK.format(models=kit.model_library(), netlist=Path(paths["sky130_fd_sc_hd__inv_4"]).resolve(),
+                            vdd=vdd, start=LINE_START, top=LINE_START + LINE_RAMP, lines="\n".join(lines),
+                            meas="\n".join(meas))
+    names = [f"t{k}_{j}" for k in range(len(LINE_OHMS)) for j in range(len(LEVELS))]
+    values = run_meas(folder / "line", text, names)
+    middle = LINE_START + 0.5 * LINE_RAMP
+    return {resistance: [values[f"t{k}_{j}"] - middle for j in range(len(LEVELS))]
+            for k, resistance in enumerate(LINE_OHMS)}
+
+
+@pytest.mark.parametrize("resistance", LINE_OHMS)
+def test_single_line_into_inv_4_lies_in_its_window(line_crossings, resistance):
+    _, sinks = committed()
+    bound = line_bounds(resistance, sinks["sky130_fd_sc_hd__inv_4"]["rise"])
+    for k, time in enumerate(line_crossings[resistance]):
+        assert bound.earliest[k] <= time <= bound.latest[k], (resistance, LEVELS[k], time, bound)
+
+
+def test_secant_bracket_misses_the_single_line(line_crossings):
+    # at 10 kohm the node crosses 50 % about 45 ps after the secant window's latest
+    bound = line_bounds(10e3, SECANT_INV_4)
+    middle = LEVELS.index(0.5)
+    seconds, pct = window.miss(line_crossings[10e3][middle], bound, middle)
+    assert seconds > 30 * PS
+    assert pct > window.LIMIT_PCT_VDD
+
+
+# ------------------------------------------------------------------------------
+#  A tree alone and beside others (design review W8)
+# ------------------------------------------------------------------------------
+
+def test_tree_gives_the_same_crossings_alone_as_beside_others(bench):
+    setup, paths, folder = bench
+    tables, sinks = committed()
+    cases = cell_tree.load_cases("unseen", (101, 102, 108))
+    heavy = next(case for case in cases if case.name == "unseen_102")
+
+    # the largest slew, where the light trees take a finer step than the 40-node tree
+    _, schedule = window.plan(cases, tables, sinks, 0.0, setup.threshold)
+    last = {name: entries[-1:] for name, entries in schedule.items()}
+    steps = {name: cell_tree.tree_step(entries[0][1]) for name, entries in last.items()}
+    assert steps["unseen_102"] > min(steps["unseen_101"], steps["unseen_108"])
+
+    (alone,) = cell_tree.run(setup, [heavy], paths, last, folder / "alone")
+    (beside,) = cell_tree.run(setup, cases, paths, last, folder / "beside")
+    compared = 0
+    for key, times in alone["crossings"].items():
+        for a, b in zip(times, beside["crossings"][key], strict=True):
+            assert abs(a - b) <= measure.convergence_limit(b), (key, a, b)
+            compared += 1
+    assert compared == 2 * len(heavy.nodes) * len(LEVELS)

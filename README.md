@@ -22,7 +22,7 @@ the written Liberty and the bench figures.
 | `iffy.netlist`      | copies each cell's netlist out of the kit SPICE into build/netlists   |
 | `iffy.deck`         | fills the SPICE templates in iffy/decks                               |
 | `iffy.ngspice`      | batch runs and pipe-mode sessions, one thread a run, failure lines    |
-| `iffy.raw`          | reads ngspice binary raw files with spicelib                          |
+| `iffy.raw`          | reads ngspice binary raw files with spicelib, joins a point's runs    |
 | `iffy.measure`      | threshold crossings, slews, charge and the two-tmax rule in numpy     |
 | `iffy.characterise` | NLDM grid with midpoint refinement, energy, leakage by state          |
 | `iffy.constraint`   | latch setup, hold and pulse width by lockstep search, and checks      |
@@ -30,7 +30,7 @@ the written Liberty and the bench figures.
 | `iffy.liberty`      | writes the NLDM Liberty of one corner                                 |
 | `iffy.driver`       | Thevenin ramp driver fitted to every grid point, models/CORNER        |
 | `iffy.reduce`       | Elmore delays, pi load from three moments, effective capacitance      |
-| `iffy.cell_tree`    | one arc of a cell into RC trees with the kit's inverters at the sinks |
+| `iffy.cell_tree`    | one arc of a cell into RC trees, a session for each tree time step    |
 | `iffy.window`       | window bench: tree crossings against the driver tables' bounds        |
 | `iffy.pending`      | prints the open list and holds its accuracy-gate rule                 |
 
@@ -62,8 +62,10 @@ included, in tests/test_yosys.py.
 ## 2. Setting up
 
 The machine must have ngspice, OpenSTA (`sta`), Yosys with `yosys-abc`, the
-sky130A kit in `$PDK_ROOT` and the sign-off command `signoff`. Two commands
-are needed.
+sky130A kit in `$PDK_ROOT` and the sign-off command `signoff`. `PDK_ROOT` must
+be set to the folder that holds sky130A (/opt/pdk on this machine). No default
+is assumed, and every command that reads the kit stops with an error when the
+variable is unset or empty. Two commands are needed.
 
     make lib      # venv, characterisation, build/lib/CORNER/iffy_lpflow_CORNER.lib
     make check    # the same build, then pytest beside signoff run signoff/lpflow.toml
