@@ -18,6 +18,7 @@ SETS = {
     "fit":    range(1, 25),
     "unseen": range(101, 125),
     "step":   range(201, 213),
+    "gate":   range(301, 325),
 }
 
 SINK_CELLS = (

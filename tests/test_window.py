@@ -307,8 +307,8 @@ def test_garbled_driver_file_fails(tmp_path, garble, message):
 
 def test_window_order_on_every_tree_case():
     tables, sinks = committed()
-    paths = tree.set_files("fit") + tree.set_files("unseen")
-    assert len(paths) == 48
+    paths = tree.set_files("fit") + tree.set_files("unseen") + tree.set_files("gate")
+    assert len(paths) == 72
     for path in paths:
         graph = tree.read(path)
         for edge in window.EDGES:
