@@ -203,10 +203,12 @@ W7   The margin rule was chosen on its gate sample:   serious  The margin of an 
      margins pooled over the corners were adopted              the fit sample at that corner, a rule fixed on the fit    the check of the rule on all 24 fit trees (``doc/window.rst``
      after an unseen miss of clkbufkapwr_8 at ss               set, and the window rows judge the gate set (gate_301     section 5); the window_CELL rows on the gate sample;
      (1.01 % of VDD)                                           to gate_324), written after the rule was fixed.           ``iffy:part:window_fit_set``
-W8   A tree session took its step from the lightest   serious  Each tree's step follows from its own edges and the       ``test_window.py``: ``test_tree_gives_the_same_crossings_alone_as_beside_others``,
-     tree in it, so inputiso1p_1 at ss passed its              input ramp, rounded down to 10 ps over a power of two,    ``test_plan_steps_each_tree_from_its_own_edges_and_the_input_ramp``,
-     tmax / 4 check at 0.75 beside unseen_108 and              and trees of equal steps share a session.                 ``test_tree_step_*``, ``test_groups_share_a_session_only_on_equal_steps``;
-     failed at 1.23 without it                                                                                           ``tmax_check_ratio`` of every window bench
+W8   A tree session took its step from the lightest   serious  Each tree's step follows from its own driver edges,       ``test_window.py``: ``test_tree_gives_the_same_crossings_alone_as_beside_others``,
+     tree in it, so inputiso1p_1 at ss passed its              rounded down to 10 ps over a power of two, and trees of   ``test_plan_steps_each_tree_from_its_own_edges``,
+     tmax / 4 check at 0.75 beside unseen_108 and              equal steps share a session; PWL ticks cut the input      ``test_tree_step_*``, ``test_groups_share_a_session_only_on_equal_steps``,
+     failed at 1.23 without it                                 ramp and the cell's switching (``doc/window.rst``         ``test_ticks_*``, ``test_tick_count_*``, ``test_cell_switching_*``,
+                                                               section 2.2).                                             ``test_the_cell_moves_on_the_ticks_step_and_the_rest_on_the_trees``;
+                                                                                                                         ``tmax_check_ratio`` of every window bench
 W9   The resistor ordering fails at transistor level: serious  The element ordering is judged on linear trees behind     ``iffy:part:ordering``
      behind clkinvkapwr_1 a 10 % raise of a side-              the fitted driver; the transistor-level raises are
      branch resistor lowered a sink's integrated               reported.

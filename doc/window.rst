@@ -75,16 +75,37 @@ the largest of the arc's grid.
 
 Each tree takes a time step from its own edges, so a tree gives the same
 crossings alone as beside other trees (design review finding W8). At each
-slew the step is a 25th of the quickest of two spans, the input ramp's 20 to
-80 % span and the driver's 20 to 80 % span into the tree's smaller effective
-capacitance on either edge, at most 10 ps, and rounded down to 10 ps over a
-power of two. Trees whose steps agree at every slew share a session. The input
-ramp's span holds the step of a heavy tree to the cell's own switching: with
-the driver's span alone, fit_2 (40 nodes) behind clkinvkapwr_1 at tt and 10 ps
-took its step from its own slow edge, and its sinks' 10 % crossings moved by
-2.68 times the allowance below at tmax / 4. The cap of 10 ps holds the slow slews, where the
-10 % crossing of a 3-node tree comes within a few picoseconds of the input's
-50 % crossing and the allowance is 0.25 ps.
+slew the step is a 25th of the driver's quicker 20 to 80 % span into the
+tree's smaller effective capacitance, on either edge, at most 10 ps, and
+rounded down to 10 ps over a power of two. Trees whose steps agree at every
+slew share a session. The cap of 10 ps holds the slow slews, where the 10 %
+crossing of a 3-node tree comes within a few picoseconds of the input's 50 %
+crossing and the allowance is 0.25 ps.
+
+The cell itself takes its own step where it moves. Two sources on nodes of
+their own, ``vtick_ramp`` and ``vtick_cell``, put PWL corners into the run,
+and ngspice ends a time step on every corner. The first cuts each ramp of the
+related input into 42 equal parts, a 25th of the ramp's 20 to 80 % span or
+less. The second puts corners a 25th of the cell's quicker 20 to 80 % span
+into the smallest load of its grid apart, over the span where the cell
+switches: from two 10 to 90 % spans ahead of the input's 50 % crossing (or of
+the earlier 10 % crossing into that load, when it comes first), but not
+before the ramp's start, to one such span after the later 90 % crossing. Both
+come from the arc's driver tables and not from the tree, so trees of one arc
+share them. The repeat at tmax / 4 puts four times as many corners into the
+same spans.
+
+Two rules were tried on the fit set first. With the driver's span into the
+tree alone, fit_2 (40 nodes) behind clkinvkapwr_1 at tt and 10 ps took its
+step from its own slow edge, and its sinks' 10 % crossings moved by 2.68
+times the allowance below at tmax / 4. Holding the whole run to the quicker
+of that span and the input ramp's passed the fit set, but made the latch's
+SLEEP_B to Q bench at ss take steps of 0.078 ps at tmax / 4 over 93 ns of
+settling, about 1.2 million of them, and pass the bench's 20 minutes in the
+signoff run of 2026-12-20 on commit 6b54e28. With the input ramp's ticks and
+no ticks over the cell's switching, fit_2 behind the latch at tt moved by
+1.27 times the allowance: the latch's output into its smallest load switches
+in about 20 ps at tt, while fit_2's step is 10 ps.
 
 The quiet time after each input edge is 1.5 times the single-pole estimate
 t0 + dt + ln(100) T_D of the slowest node, taken behind every load point from
@@ -97,10 +118,12 @@ The 3-node and the 40-node trees of the set that the bench runs (gate_301 and
 gate_302) are run again at a quarter of their own time steps, for every arc
 and corner and at all three slews. Every sink crossing at all five levels
 must agree with the first run within 0.25 % or 0.25 ps, whichever is larger,
-or the bench fails. The rule above was fixed on fit trees. With the driver
-tables of commit 78b9c3c, the window bench on the fit set repeated fit_1 and
-fit_2 within 0.90 of the allowance at every arc and corner, the most at
-isobufsrc_4 at ss.
+or the bench fails. The rule above was fixed on fit trees: with the driver
+tables committed in commit 6b54e28, the window bench on the fit set (``iffy
+window --set fit``, every cell and corner) repeated fit_1 and fit_2 within
+0.27 of the allowance at every arc and corner, the most at inputisolatch_1 at
+ss. Before the ticks over the cell's switching the same run gave 1.27 at the
+latch at tt.
 
 2.3 Crossings
 -------------
@@ -199,7 +222,10 @@ fit_7, whose root sees the least of its capacitance (0.29 fF near the root and
 and fit_23) held none of the trees whose root is so shielded, and in that run
 fit_7 lay 4.6 ps beyond its margin on inv_2 at ff and 2.9 ps on inv_4 at ss.
 The whole fit set takes about 12 CPU hours, so the build runs the sample
-alone, and the run is repeated whenever the driver model changes.
+alone, and the run is repeated whenever the driver model changes. That run
+took the time steps of commit b77cb86, before the ticks over the cell's
+switching (section 2.2); the build's margins now come from runs with the
+ticks, and the whole fit set has not been run again with them.
 
 A crossing outside its window is measured in time and turned into a share of
 VDD along the slope of the bound that it passed, taken from the bound's

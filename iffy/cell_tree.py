@@ -14,6 +14,7 @@ from iffy.deck import spice_number
 TEMPLATE        = "cell_tree.sp"
 SINK_LOAD       = 2e-15
 STEPS_PER_EDGE  = 25
+RAMP_TICKS      = 42    # parts of an input ramp, a 25th of its 20 to 80 % span or less
 TMAX_CAP        = 10e-12
 SETTLE_LEVEL    = 0.99
 SETTLE_MARGIN   = 1.5
@@ -73,8 +74,36 @@ def ports(cell, nodes):
     return " ".join(out)
 
 
-def render(setup, cases, paths):
-    """The arc's tree deck: every case behind its own cell instance, on the arc's stimulus."""
+def ramp_starts(stimulus):
+    """Where each ramp of the related input starts, as deck expressions."""
+    if stimulus == "pulse":
+        return ("t0", "t0+ramp+width")
+    if stimulus == "enable":
+        return characterise.ENABLE_RISES
+    raise CellTreeError(f"unknown stimulus {stimulus!r}")
+
+
+def ticks(setup, count, divisor=1):
+    """Two sources on nodes of their own whose PWL corners cut the run where the cell moves:
+    RAMP_TICKS times divisor equal parts of each ramp of the related input, and count + 1
+    corners the deck parameter tick apart from the deck parameter lead after each ramp's
+    start, over the cell's own switching. ngspice ends a time step on every corner, so the
+    input ramp and the cell's switching take the steps their quickest edges need while the
+    rest of the run takes the tree's (Schedule)."""
+    for name, value in (("tick count", count), ("divisor", divisor)):
+        if not (isinstance(value, int) and value >= 1):
+            raise CellTreeError(f"{name} {value!r} is not a whole number of at least 1")
+    parts = RAMP_TICKS * divisor
+    starts = ramp_starts(setup.arc.stimulus)
+    ramp = [(0, 0)] + [(f"'{start}+{k}*ramp/{parts}'", 0) for start in starts for k in range(parts + 1)]
+    switch = [(0, 0)] + [(f"'{start}+lead+{k}*tick'", 0) for start in starts for k in range(count + 1)]
+    return "\n".join(["vtick_ramp tick_ramp 0 " + characterise.pwl(ramp),
+                      "vtick_cell tick_cell 0 " + characterise.pwl(switch)])
+
+
+def render(setup, cases, paths, count=1, divisor=1):
+    """The arc's tree deck: every case behind its own cell instance, on the arc's stimulus,
+    with ticks(setup, count, divisor)."""
     sink_names = sorted({cell for case in cases for _, cell in case.sinks})
     sink_cells = {name: netlist.extract(name) for name in sink_names}
     missing = [name for name in [setup.netlist.name, *sink_names] if name not in paths]
@@ -109,8 +138,10 @@ def render(setup, cases, paths):
         temp=spice_number(corner.temp), vdd=spice_number(corner.vdd),
         t0=spice_number(characterise.START_TIME), edge=spice_number(characterise.SET_RAMP),
         ramp=spice_number(placeholder["ramp"]), width=spice_number(placeholder["width"]),
+        lead=0, tick=spice_number(placeholder["ramp"]),
         supplies=characterise.supply_lines(setup.netlist, *sink_cells.values()),
-        inputs=characterise.input_lines(setup), instances="\n".join(instances), saves=" ".join(saves),
+        inputs=characterise.input_lines(setup) + "\n" + ticks(setup, count, divisor), instances="\n".join(instances),
+        saves=" ".join(saves),
         **characterise.SIMULATOR)
 
 
@@ -119,9 +150,8 @@ def render(setup, cases, paths):
 # ------------------------------------------------------------------------------
 
 def tree_step(fast):
-    """Time step of a tree whose quickest edge, of its input ramp and its expected output,
-    takes fast: a STEPS_PER_EDGE-th of it, at most TMAX_CAP, rounded down to TMAX_CAP over a
-    power of two. The rounding puts trees of like weight on one step, so they can share a
+    """Time step of a tree whose quickest expected edge takes fast: a STEPS_PER_EDGE-th of
+    it, at most TMAX_CAP, rounded down to TMAX_CAP over a power of two. The rounding puts trees of like weight on one step, so they can share a
     session."""
     if not (math.isfinite(fast) and fast > 0.0):
         raise CellTreeError(f"expected transition {fast} s is not a positive time")
@@ -129,23 +159,25 @@ def tree_step(fast):
     return TMAX_CAP / 2 ** halvings
 
 
-def make_point(setup, name, slew, step, settle, tmax_divisor=1.0):
-    """One slew of the arc at the time step given; settle is the time after an input ramp's
-    start by which every node has settled."""
-    if not (step > 0.0 and settle > 0.0):
-        raise CellTreeError(f"{name}: time step {step} s and settling time {settle} s must be positive")
+def make_point(setup, name, slew, step, settle, lead, tick, tmax_divisor=1):
+    """One slew of the arc at the time step given, its cell ticks tick apart from lead after
+    each input ramp's start; settle is the time after an input ramp's start by which every
+    node has settled."""
+    if not (step > 0.0 and settle > 0.0 and tick > 0.0 and lead >= 0.0):
+        raise CellTreeError(f"{name}: time step {step} s, tick {tick} s and settling time {settle} s "
+                            f"must be positive and lead {lead} s not negative")
     ramp = setup.threshold.full_ramp(slew)
     width = SETTLE_MARGIN * settle + characterise.START_TIME
     first_rising = setup.arc.sense == "positive_unate"
     parts = characterise.windows(setup.arc.stimulus, ramp, width, first_rising)
     runs, stop, quiet = characterise.runs_of(setup.arc.stimulus, parts, width)
     return ngspice.Point(name, stop, dict(
-        slew=slew, ramp=ramp, width=width, quiet=quiet, tmax=step / tmax_divisor,
-        vdd=setup.corner.vdd, windows=parts, threshold=setup.threshold), runs)
+        slew=slew, ramp=ramp, width=width, quiet=quiet, tmax=step / tmax_divisor, lead=lead,
+        tick=tick / tmax_divisor, vdd=setup.corner.vdd, windows=parts, threshold=setup.threshold), runs)
 
 
 def control_block(points):
-    return characterise.control_block(points, names=("ramp", "width"))
+    return characterise.control_block(points, names=("ramp", "width", "lead", "tick"))
 
 
 def reducer(cases):
@@ -190,34 +222,61 @@ def reducer(cases):
     return reduce
 
 
+@dataclass(frozen=True)
+class Schedule:
+    """One slew of one tree. fast is the tree's quickest expected edge, for its time step, and
+    settle the time after the input ramp's start by which every node has settled. The cell
+    switches from begin to end after the ramp's start, where its quickest edge takes quick,
+    for the ticks."""
+    slew:   float
+    fast:   float
+    settle: float
+    quick:  float
+    begin:  float
+    end:    float
+
+
 def groups(cases, plan):
     """Cases by their time steps at every slew, the coarsest steps first. plan maps each case's
-    name to its (slew, fast, settle) at each slew of the arc."""
+    name to its Schedule at each slew of the arc."""
     found = {}
     for case in cases:
         if case.name not in plan:
             raise CellTreeError(f"no plan for {case.name}")
-        steps = tuple(tree_step(fast) for _, fast, _ in plan[case.name])
+        steps = tuple(tree_step(entry.fast) for entry in plan[case.name])
         found.setdefault(steps, []).append(case)
     return sorted(found.items(), key=lambda item: item[0], reverse=True)
 
 
-def run(setup, cases, paths, plan, run_dir, tmax_divisor=1.0):
+def tick_count(entries, tmax_divisor=1):
+    """Cell ticks a deck needs after each input ramp's start, each a STEPS_PER_EDGE-th of the
+    cell's quickest edge, to cover its switching at every slew of entries."""
+    count = max(math.ceil((entry.end - entry.begin) / (entry.quick / STEPS_PER_EDGE) - 1e-9) for entry in entries)
+    return max(1, count) * tmax_divisor
+
+
+def run(setup, cases, paths, plan, run_dir, tmax_divisor=1):
     """Run the arc into every case at each slew of the plan. Cases whose time steps agree at
     every slew share one ngspice session; no case takes its step from another."""
     if not cases:
         raise CellTreeError("no tree case to run")
-    slews = {tuple(slew for slew, _, _ in plan.get(case.name, ())) for case in cases}
+    slews = {tuple(entry.slew for entry in plan.get(case.name, ())) for case in cases}
     if len(slews) != 1:
         raise CellTreeError("the cases of one run must share their slews")
 
     rows = None
     for index, (steps, members) in enumerate(groups(cases, plan)):
-        points = []
+        points, entries = [], []
         for k, (slew, step) in enumerate(zip(next(iter(slews)), steps)):
-            settle = max(plan[case.name][k][2] for case in members)
-            points.append(make_point(setup, f"slew{k}", slew, step, settle, tmax_divisor))
-        with ngspice.Session(render(setup, members, paths), Path(run_dir) / f"group{index}") as session:
+            at_slew = [plan[case.name][k] for case in members]
+            entry = Schedule(slew, min(item.fast for item in at_slew), max(item.settle for item in at_slew),
+                             min(item.quick for item in at_slew), min(item.begin for item in at_slew),
+                             max(item.end for item in at_slew))
+            entries.append(entry)
+            points.append(make_point(setup, f"slew{k}", slew, step, entry.settle, entry.begin,
+                                     entry.quick / STEPS_PER_EDGE, tmax_divisor))
+        deck_text = render(setup, members, paths, tick_count(entries, tmax_divisor), tmax_divisor)
+        with ngspice.Session(deck_text, Path(run_dir) / f"group{index}") as session:
             found = session.run_points(control_block(points), points, reducer(members))
         rows = found if rows is None else [
             {"slew": old["slew"], "crossings": {**old["crossings"], **new["crossings"]},

@@ -342,19 +342,38 @@ def settle_time(graph, tables, edge, slew_index, sinks, load):
     return found
 
 
+def cell_switching(tables, slew, threshold):
+    """Where the cell itself switches at one slew, from its driver into the smallest load of
+    its grid: its quicker 20 to 80 % span of the two edges, and the span after the input
+    ramp's start from two 10 to 90 % spans ahead of the input's 50 % crossing, or of the
+    earlier 10 % crossing when that comes first, but not before the ramp's start, to one
+    10 to 90 % span after the later 90 % crossing. The 10 to 90 % span is the one from the
+    earlier 10 % crossing to the later 90 % crossing of the two edges."""
+    half = 0.5 * threshold.full_ramp(slew)
+    low = tables["loads"][0]
+    crossings = [driver.model_crossings(*driver.lookup(tables, edge, slew, low), low) for edge in EDGES]
+    quick = min(found[3] - found[1] for found in crossings)
+    first, last = min(found[0] for found in crossings), max(found[-1] for found in crossings)
+    if not (quick > 0.0 and last > first):
+        raise WindowError(f"at slew {slew:.4g} s the driver gives no edge into its smallest load")
+    span = last - first
+    begin = max(0.0, half + min(0.0, first) - 2.0 * span)
+    return quick, begin, half + last + span
+
+
 def plan(cases, tables, sinks, margin, threshold):
     """Windows of the saved nodes of every case, edge and slew, and each case's own
-    (slew, fast, settle) at each slew: the quickest of the input ramp's 20 to 80 % span and
-    the driver's into the case's smaller effective capacitance on either edge, for its time
-    step, and the time after the input ramp's start by which every node has settled
-    (settle_time), for the simulated window."""
+    cell_tree.Schedule at each slew: the quicker 20 to 80 % span of the driver's two edges
+    into the case's smaller effective capacitance, for its time step, the time after the
+    input ramp's start by which every node has settled (settle_time), for the simulated
+    window, and the cell's own switching (cell_switching), for the ticks."""
     windows, schedule = {}, {}
     for index in slew_indices(tables):
         slew = tables["slews"][index]
         ramp = threshold.full_ramp(slew)
+        quick, begin, end = cell_switching(tables, slew, threshold)
         for case in cases:
-            fast = ramp * (threshold.slew_high_rise - threshold.slew_low_rise)
-            settle = 0.0
+            fast, settle = math.inf, 0.0
             for edge in EDGES:
                 loads = effective_loads(case.graph, tables, edge, slew, sinks, case.name)
                 found = window(case.graph, tables, edge, index, sinks, margin, case.name, loads=loads)
@@ -365,7 +384,8 @@ def plan(cases, tables, sinks, margin, threshold):
                 settle = max(settle, settle_time(case.graph, tables, edge, index, sinks, low))
             if not fast > 0.0:
                 raise WindowError(f"{case.name} at slew {slew:.4g} s: the driver gives no 20 to 80 % span")
-            schedule.setdefault(case.name, []).append((slew, fast, 0.5 * ramp + settle))
+            schedule.setdefault(case.name, []).append(
+                cell_tree.Schedule(slew, fast, 0.5 * ramp + settle, quick, begin, end))
     return windows, schedule
 
 

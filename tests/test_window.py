@@ -12,7 +12,7 @@ import networkx as nx
 import numpy as np
 import pytest
 
-from iffy import cell_tree, cells, characterise, driver, kit, measure, netlist, ngspice, tree, window
+from iffy import cell_tree, cells, characterise, driver, kit, measure, netlist, ngspice, raw, tree, window
 
 PS, FF    = 1e-12, 1e-15
 VDD       = 1.8
@@ -132,7 +132,7 @@ def test_the_margin_reads_fit_trees_alone(monkeypatch):
         read.append(Path(path).name)
         return real_read(path)
 
-    def stopping_run(setup, cases, paths, plan, run_dir, tmax_divisor=1.0):
+    def stopping_run(setup, cases, paths, plan, run_dir, tmax_divisor=1):
         run.extend(case.name for case in cases)
         raise Stop
 
@@ -385,12 +385,16 @@ def fake_case(name):
     return cell_tree.Case(name, Path(f"{name}.sp"), graph)
 
 
+def entry(slew, fast, settle):
+    return cell_tree.Schedule(slew, fast, settle, 10 * PS, 0.0, 100 * PS)
+
+
 @pytest.mark.parametrize("order", ["light first", "heavy first"])
 def test_groups_share_a_session_only_on_equal_steps(order):
     # light and other_light take 0.625 ps at the smallest slew, heavy 5 ps
-    plan = {"light": [(10 * PS, 20 * PS, 1e-9), (1e-9, 600 * PS, 2e-9)],
-            "other_light": [(10 * PS, 22 * PS, 3e-9), (1e-9, 700 * PS, 4e-9)],
-            "heavy": [(10 * PS, 200 * PS, 5e-9), (1e-9, 900 * PS, 6e-9)]}
+    plan = {"light": [entry(10 * PS, 20 * PS, 1e-9), entry(1e-9, 600 * PS, 2e-9)],
+            "other_light": [entry(10 * PS, 22 * PS, 3e-9), entry(1e-9, 700 * PS, 4e-9)],
+            "heavy": [entry(10 * PS, 200 * PS, 5e-9), entry(1e-9, 900 * PS, 6e-9)]}
     cases = [fake_case(name) for name in (plan if order == "light first" else reversed(plan))]
     found = cell_tree.groups(cases, plan)
     assert [steps for steps, _ in found] == [(5 * PS, 10 * PS), (0.625 * PS, 10 * PS)]
@@ -401,19 +405,129 @@ def test_groups_share_a_session_only_on_equal_steps(order):
         cell_tree.groups([*cases, fake_case("unknown")], plan)
 
 
-def test_plan_steps_each_tree_from_its_own_edges_and_the_input_ramp():
+def test_plan_steps_each_tree_from_its_own_edges():
     tables, sinks = committed()
     light, heavy = cell_tree.load_cases("unseen", (101, 102))
     _, alone = window.plan([light], tables, sinks, 0.0, THRESHOLDS)
     _, together = window.plan([light, heavy], tables, sinks, 0.0, THRESHOLDS)
     assert together[light.name] == alone[light.name]
 
-    # the smallest slew's input ramp is quicker than the 40-node tree's driver edge
-    for (slew, fast, _), index in zip(together[heavy.name], window.slew_indices(tables)):
-        assert slew == tables["slews"][index]
-        assert fast <= slew * (1.0 + 1e-12)
-    assert together[heavy.name][0][1] == pytest.approx(tables["slews"][0], rel=1e-12)
-    assert together[heavy.name][-1][1] < tables["slews"][-1]
+    # the driver's edge into the 40-node tree is slower than into the 3-node tree at every
+    # slew; the cell's own switching is the same for both
+    for heavy_entry, light_entry, index in zip(together[heavy.name], together[light.name],
+                                               window.slew_indices(tables)):
+        assert heavy_entry.slew == light_entry.slew == tables["slews"][index]
+        assert heavy_entry.fast > light_entry.fast > 0.0
+        assert (heavy_entry.quick, heavy_entry.begin, heavy_entry.end) == \
+            (light_entry.quick, light_entry.begin, light_entry.end) == \
+            window.cell_switching(tables, heavy_entry.slew, THRESHOLDS)
+
+
+# ------------------------------------------------------------------------------
+#  Ticks where the cell moves
+# ------------------------------------------------------------------------------
+
+TICK_PARAMS = {"t0": 20 * PS, "ramp": 100 * PS, "width": 2e-9, "edge": 50 * PS, "lead": 30 * PS, "tick": 2 * PS}
+
+
+def evaluate(expression):
+    for name, value in TICK_PARAMS.items():
+        expression = re.sub(rf"\b{name}\b", repr(value), expression)
+    assert re.fullmatch(r"[0-9.e+\-*/ ]+", expression), expression
+    return eval(expression)
+
+
+def tick_times(line, source):
+    """Times of one tick source's PWL corners at TICK_PARAMS."""
+    body = re.fullmatch(rf"{source} \w+ 0 pwl\((.*)\)", line).group(1)
+    fields = re.findall(r"'[^']*'|\S+", body)
+    assert all(float(level) == 0.0 for level in fields[1::2])
+    return np.array([evaluate(field.strip("'")) for field in fields[0::2]])
+
+
+def arc_setup(cell, arc_name):
+    spec = cells.spec(cell)
+    arc = next(arc for arc in spec.arcs if arc.name == arc_name)
+    return characterise.Setup(spec, arc, kit.corner("ss"), None, None, THRESHOLDS, Path("unused"))
+
+
+@pytest.mark.parametrize("cell, arc_name", [(CELL, "A_Y"), ("sky130_fd_sc_hd__lpflow_inputisolatch_1", "SLEEP_B_Q")])
+@pytest.mark.parametrize("divisor", [1, 4])
+def test_ticks_cut_every_input_ramp_and_the_cells_switching(cell, arc_name, divisor):
+    setup = arc_setup(cell, arc_name)
+    count = 7 * divisor
+    ramp_line, cell_line = cell_tree.ticks(setup, count, divisor).splitlines()
+    on_ramp, on_cell = tick_times(ramp_line, "vtick_ramp"), tick_times(cell_line, "vtick_cell")
+    assert np.all(np.diff(on_ramp) >= 0.0) and np.all(np.diff(on_cell) >= 0.0)
+    span = (THRESHOLDS.slew_high_rise - THRESHOLDS.slew_low_rise) * TICK_PARAMS["ramp"]
+    limit = span / cell_tree.STEPS_PER_EDGE / divisor
+    for start in cell_tree.ramp_starts(setup.arc.stimulus):
+        begin = evaluate(start)
+        inner = on_ramp[(on_ramp >= begin - 1e-18) & (on_ramp <= begin + TICK_PARAMS["ramp"] + 1e-18)]
+        assert inner[0] == pytest.approx(begin, abs=1e-18)
+        assert inner[-1] == pytest.approx(begin + TICK_PARAMS["ramp"], abs=1e-18)
+        assert np.max(np.diff(inner)) <= limit * (1.0 + 1e-9)
+        # not much finer than needed: the whole ramp in under 1.1 times the parts it needs
+        assert len(inner) - 1 <= 1.1 * TICK_PARAMS["ramp"] / limit
+        # count + 1 cell ticks, tick apart, from lead after the ramp's start
+        first = begin + TICK_PARAMS["lead"]
+        found = on_cell[(on_cell >= first - 1e-18) & (on_cell <= first + count * TICK_PARAMS["tick"] + 1e-18)]
+        assert len(found) == count + 1
+        assert np.allclose(np.diff(found), TICK_PARAMS["tick"], rtol=1e-9, atol=0)
+
+
+@pytest.mark.parametrize("count, divisor", [(0, 1), (-1, 1), (1.5, 1), (4.0, 1), (3, 0), (3, 2.0)])
+def test_ticks_refuse_a_count_or_divisor_that_is_not_whole(count, divisor):
+    with pytest.raises(cell_tree.CellTreeError, match="is not a whole number"):
+        cell_tree.ticks(arc_setup(CELL, "A_Y"), count, divisor)
+
+
+def test_ramp_starts_refuse_an_unknown_stimulus():
+    with pytest.raises(cell_tree.CellTreeError, match="unknown stimulus 'nokit'"):
+        cell_tree.ramp_starts("nokit")
+
+
+@pytest.mark.parametrize("order", ["slow first", "quick first"])
+def test_tick_count_covers_the_slew_that_needs_most(order):
+    # 100 ps over 2 ps ticks needs 50 at the first slew, 300 ps over 10 ps ticks 30 at the second
+    entries = [cell_tree.Schedule(10 * PS, 1.0, 1.0, 50 * PS, 20 * PS, 120 * PS),
+               cell_tree.Schedule(1e-9, 1.0, 1.0, 250 * PS, 0.0, 300 * PS)]
+    if order == "quick first":
+        entries.reverse()
+    assert cell_tree.tick_count(entries) == 50
+    assert cell_tree.tick_count(entries, 4) == 200
+    # just past a whole tick
+    entries[0] = cell_tree.Schedule(10 * PS, 1.0, 1.0, 50 * PS, 20 * PS, 120.01 * PS)
+    assert cell_tree.tick_count(entries) == max(51, cell_tree.tick_count(entries[1:]))
+
+
+def test_cell_switching_by_hand():
+    tables, _ = committed()
+    slew = tables["slews"][0]
+    low = tables["loads"][0]
+    rise = driver.model_crossings(*driver.lookup(tables, "rise", slew, low), low)
+    fall = driver.model_crossings(*driver.lookup(tables, "fall", slew, low), low)
+    quick, begin, end = window.cell_switching(tables, slew, THRESHOLDS)
+    assert quick == pytest.approx(min(rise[3] - rise[1], fall[3] - fall[1]), rel=1e-12)
+    half = 0.5 * THRESHOLDS.full_ramp(slew)
+    span = max(rise[-1], fall[-1]) - min(rise[0], fall[0])
+    assert end == pytest.approx(half + max(rise[-1], fall[-1]) + span, rel=1e-12)
+    assert begin == pytest.approx(max(0.0, half + min(0.0, rise[0], fall[0]) - 2.0 * span), abs=1e-18)
+    assert 0.0 <= begin < half < end
+
+    # the same with the edges swapped, and at the largest slew, where the switching starts
+    # well after the ramp's start
+    swapped = {**tables, "rise": tables["fall"], "fall": tables["rise"]}
+    assert window.cell_switching(swapped, slew, THRESHOLDS) == pytest.approx((quick, begin, end), rel=1e-12)
+    quick, begin, end = window.cell_switching(tables, tables["slews"][-1], THRESHOLDS)
+    assert 0.0 < begin < 0.5 * THRESHOLDS.full_ramp(tables["slews"][-1]) < end
+
+
+def test_cell_switching_refuses_a_garbled_driver():
+    tables, _ = committed()
+    garbled = {**tables, "rise": {**tables["rise"], "dt": [[-1.0] * len(row) for row in tables["rise"]["dt"]]}}
+    with pytest.raises((window.WindowError, driver.DriverError, ValueError)):
+        window.cell_switching(garbled, tables["slews"][0], THRESHOLDS)
 
 
 # ------------------------------------------------------------------------------
@@ -527,7 +641,7 @@ MEAS_DECK = """* {cell} into {case}: one sink delay by .meas
 .lib "{models}" {process}
 {includes}
 .temp {temp}
-.param vdd={vdd} t0={t0} ramp={ramp} width={width} initial=1
+.param vdd={vdd} t0={t0} ramp={ramp} width={width} lead={lead} tick={tick} initial=1
 .options method=gear reltol=1e-4
 
 {sources}
@@ -563,8 +677,10 @@ def test_sink_delay_against_a_meas_deck(bench):
     setup, paths, folder = bench
     (case,) = cell_tree.load_cases("unseen", (111,))
     slew, fast, settle = 1e-11, 20e-12, 2e-9
+    tables, _ = committed()
+    entry = cell_tree.Schedule(slew, fast, settle, *window.cell_switching(tables, slew, setup.threshold))
     run_dir = folder / "tree"
-    (row,) = cell_tree.run(setup, [case], paths, {case.name: [(slew, fast, settle)]}, run_dir)
+    (row,) = cell_tree.run(setup, [case], paths, {case.name: [entry]}, run_dir)
     sink = "n13"
     bench_delay = row["crossings"][(case.name, sink, "rise")][2]
 
@@ -573,7 +689,8 @@ def test_sink_delay_against_a_meas_deck(bench):
     rendered = (run_dir / "group0" / "deck.sp").read_text().splitlines()
     sources = [line for line in rendered if line.startswith("v")]
     assert any(line.startswith("vin in 0 pwl(") for line in sources)
-    point = cell_tree.make_point(setup, "slew0", slew, cell_tree.tree_step(fast), settle)
+    point = cell_tree.make_point(setup, "slew0", slew, cell_tree.tree_step(fast), settle, entry.begin,
+                                 entry.quick / cell_tree.STEPS_PER_EDGE)
 
     # the cell, the tree and its sinks
     lines = [instance("xdut", CELL, {"A": "in", "Y": case.net(tree.ROOT)}),
@@ -588,7 +705,8 @@ def test_sink_delay_against_a_meas_deck(bench):
     text = MEAS_DECK.format(cell=CELL, case=case.name, models=kit.model_library(), process=setup.corner.process,
                             includes="\n".join(includes), temp=setup.corner.temp, vdd=setup.corner.vdd,
                             t0=characterise.START_TIME, ramp=f"{point.params['ramp']:.9g}",
-                            width=f"{point.params['quiet']:.9g}", sources="\n".join(sources),
+                            width=f"{point.params['quiet']:.9g}", lead=f"{point.params['lead']:.9g}",
+                            tick=f"{point.params['tick']:.9g}", sources="\n".join(sources),
                             instances="\n".join(lines), tmax=f"{point.params['tmax']:.9g}",
                             stop=f"{point.stop:.9g}", half=0.5 * setup.corner.vdd, sink=case.net(sink))
     values = run_meas(folder / "meas", text, ["delay"])
@@ -758,6 +876,44 @@ def test_secant_bracket_misses_the_single_line(line_crossings):
 #  A tree alone and beside others (design review W8)
 # ------------------------------------------------------------------------------
 
+def test_the_cell_moves_on_the_ticks_step_and_the_rest_on_the_trees(bench, monkeypatch):
+    setup, paths, folder = bench
+    (case,) = cell_tree.load_cases("unseen", (111,))
+    tables, _ = committed()
+    slew, fast, settle = tables["slews"][-1], 1e-9, 4e-9
+    entry = cell_tree.Schedule(slew, fast, settle, *window.cell_switching(tables, slew, setup.threshold))
+    seen = []
+    real_reducer = cell_tree.reducer
+
+    def recording_reducer(cases):
+        reduce = real_reducer(cases)
+
+        def recorded(point, traces):
+            seen.append((point, traces["time"]))
+            return reduce(point, traces)
+        return recorded
+
+    monkeypatch.setattr(cell_tree, "reducer", recording_reducer)
+    cell_tree.run(setup, [case], paths, {case.name: [entry]}, folder / "ticks")
+    ((point, time),) = seen
+    step, tick = cell_tree.tree_step(fast), entry.quick / cell_tree.STEPS_PER_EDGE
+    assert entry.begin > 10 * step and tick < step
+    ramp = setup.threshold.full_ramp(slew)
+    part = ramp / cell_tree.RAMP_TICKS
+    # the pulse's two runs, read as one record: each input ramp starts START_TIME into its run
+    for window_of_run in point.params["windows"]:
+        start = window_of_run.start
+        gaps = np.diff(time[(time >= start) & (time <= start + ramp)])
+        assert np.max(gaps) <= min(part, step) * (1.0 + 1e-6)
+        cell = time[(time >= start + entry.begin) & (time <= start + entry.end)]
+        assert np.max(np.diff(cell)) <= tick * (1.0 + 1e-6)
+        # before the cell switches and long after, the tree's own step is reached
+        before = time[(time > start) & (time < start + entry.begin)]
+        assert np.max(np.diff(before)) == pytest.approx(step, rel=1e-6)
+        later = time[(time > start + ramp + entry.end) & (time < window_of_run.stop)]
+        assert np.max(np.diff(later)) == pytest.approx(step, rel=1e-6)
+
+
 def test_tree_gives_the_same_crossings_alone_as_beside_others(bench):
     setup, paths, folder = bench
     tables, sinks = committed()
@@ -767,7 +923,7 @@ def test_tree_gives_the_same_crossings_alone_as_beside_others(bench):
     # the largest slew, where the light trees take a finer step than the 40-node tree
     _, schedule = window.plan(cases, tables, sinks, 0.0, setup.threshold)
     last = {name: entries[-1:] for name, entries in schedule.items()}
-    steps = {name: cell_tree.tree_step(entries[0][1]) for name, entries in last.items()}
+    steps = {name: cell_tree.tree_step(entries[0].fast) for name, entries in last.items()}
     assert steps["unseen_102"] > min(steps["unseen_101"], steps["unseen_108"])
 
     (alone,) = cell_tree.run(setup, [heavy], paths, last, folder / "alone")

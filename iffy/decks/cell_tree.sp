@@ -9,7 +9,7 @@
 {trees}
 .temp {temp}
 
-.param vdd={vdd} t0={t0} edge={edge} ramp={ramp} width={width}
+.param vdd={vdd} t0={t0} edge={edge} ramp={ramp} width={width} lead={lead} tick={tick}
 .options method={method} reltol={reltol} {options}
 
 * supplies

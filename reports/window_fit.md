@@ -1,7 +1,7 @@
 # Window misses on the fit set
 
 This report is written by `python scripts/window_fit.py`. The driver tables are those
-of the three-corner build committed beside this report in models/CORNER/drivers.json. Every arc drives all 24 fit trees at its three slews at every corner, and
+of the three-corner build of commit b77cb86, whose t0, dt and r_d tables are the ones committed in models/CORNER/drivers.json; its runs took the time steps of that commit, before the ticks over the cell's switching (doc/window.rst section 2.2), and the margins listed are that build's. Every arc drives all 24 fit trees at its three slews at every corner, and
 each crossing is judged against its window with no margin. A tree's miss is its worst time
 outside a window over the slews, negative when every crossing lies inside. The margin
 is the worst miss of the fit sample (fit_1, fit_7), and zero when that is
