@@ -105,19 +105,20 @@ a corner that has no lib once a `[[spec]]` row is configured.
 ## 4. Figures
 
 The figures below come from one `signoff run signoff/lpflow.toml` on
-2026-12-20 on the libraries built by
-`python -m iffy lib --corner tt --corner ss --corner ff` from the tree of
-commit 292af9f, the same libraries that are committed in
-lib/CORNER/iffy_lpflow_CORNER.lib and that `[[rebuilt]]` holds every later
-build to. The run's verdict was SIGNOFF PASS.
+2026-12-20 on the 8-core machine, on the tree of commit bdccb3f and the
+libraries and driver tables built from it by
+`python -m iffy lib --corner tt --corner ss --corner ff`, the same ones that
+are committed in lib/CORNER/iffy_lpflow_CORNER.lib and
+models/CORNER/drivers.json and that `[[rebuilt]]` holds every later build to.
+The run's verdict was SIGNOFF PASS, in 16 min 46 s of wall time.
 
 | figure                                          | value     | limit   | item                      |
 |-------------------------------------------------|-----------|---------|---------------------------|
 | step bench, worst sample outside the bounds     | 0.0023 %  | 0.5 %   | spec row step_bounds      |
 | step bench, two-tmax change of a sink crossing  | 0.0010 ps | 0.25 ps | the steps bench's output  |
 | kit median error of delays and slews, tt, plain | 10.81 %   | 25 %    | reference item tt/plain   |
-| kit median error of delays and slews, ss, plain | 18.95 %   | 25 %    | reference item ss/plain   |
-| kit median error of delays and slews, ff, plain | 10.42 %   | 25 %    | reference item ff/plain   |
+| kit median error of delays and slews, ss, plain | 18.92 %   | 25 %    | reference item ss/plain   |
+| kit median error of delays and slews, ff, plain | 10.40 %   | 25 %    | reference item ff/plain   |
 | kit median error of the latch constraints, tt   | 33.6 %    | none    | reported, not judged      |
 | kit median error of the latch constraints, ss   | 41.7 %    | none    | reported, not judged      |
 | kit median error of the latch constraints, ff   | 26.0 %    | none    | reported, not judged      |
@@ -133,39 +134,41 @@ below with the number of entries compared at tt, ss and ff.
 | inv_2                  | 832, 1600, 1064      | 5.72 %  | 12.29 % | 13.39 % |
 | inv_4                  | 1008, 1520, 936      | 5.58 %  | 14.72 % | 9.97 %  |
 | lpflow_clkinvkapwr_1   | 840, 784, 780        | 11.35 % | 14.93 % | 11.00 % |
-| lpflow_clkbufkapwr_8   | 324, 528, 400        | 16.91 % | 23.48 % | 8.54 %  |
-| lpflow_isobufsrc_4     | 1016, 1140, 1260     | 10.66 % | 20.55 % | 6.28 %  |
-| lpflow_inputiso1p_1    | 672, 748, 1052       | 13.34 % | 24.34 % | 10.23 % |
-| lpflow_inputisolatch_1 | 512, 760, 684        | 16.16 % | 29.19 % | 11.41 % |
+| lpflow_clkbufkapwr_8   | 324, 528, 400        | 16.91 % | 23.48 % | 8.53 %  |
+| lpflow_isobufsrc_4     | 1016, 1140, 1260     | 10.69 % | 20.51 % | 6.18 %  |
+| lpflow_inputiso1p_1    | 672, 748, 1052       | 13.24 % | 24.21 % | 10.22 % |
+| lpflow_inputisolatch_1 | 512, 760, 684        | 16.02 % | 29.19 % | 11.42 % |
 
 At ss the bench lies further from the kit than at tt and ff, and the latch's
 median there is past 25 % on its own. The limit holds for the whole library,
-where the median is 18.95 %. Every cell is characterised at all three
+where the median is 18.92 %. Every cell is characterised at all three
 corners.
 
-The window figures below come from the window benches of a
-`signoff run signoff/lpflow.toml` on 2026-12-20 (verdict SIGNOFF PASS) on the
-tree of commit c688355, whose driver tables and margins are the committed
-models/CORNER/drivers.json. The CI run of that commit printed the same
-figures. Each bench ran every arc
-of its cell at three slews into the unseen sample (unseen_101, 102, 108, 111,
-112 and 121). The excursion is the worst crossing beyond its window, 0 when
-all lie inside, and its limit is 0.5 % of VDD at every corner. The closest
-crossing is the worst signed figure, negative inside the window. The median
-width is that of the sinks' 50 % windows over their sink delays.
+The window figures come from the window benches of the same run. Each bench
+ran every arc of its cell at three slews into the gate sample (gate_301 to
+gate_306, a 3-node and a 40-node tree among them), which was written after
+the margin rule and the time-step rule were fixed on the fit set
+(doc/window.rst sections 2.2 and 5). The excursion is the worst crossing
+beyond its window, 0 when all lie inside, and its limit is 0.5 % of VDD at
+every corner. The closest crossing is the worst signed figure, negative
+inside the window. The median width is that of the sinks' 50 % windows over
+their sink delays. The sink pins are bracketed by incremental capacitance
+(doc/window.rst section 4), which widens the windows of the inverter sinks
+over the secant bracket of commit c688355, whose median widths on the unseen
+sample were 21 to 62 %.
 
 | cell                   | excursion (tt, ss, ff) | closest crossing (tt, ss, ff) | median width (tt, ss, ff) |
 |------------------------|------------------------|-------------------------------|---------------------------|
-| inv_1                  | 0, 0, 0 %              | -1.05, -0.78, -0.56 %         | 44.3, 40.4, 39.0 %        |
-| inv_2                  | 0, 0, 0 %              | -0.89, -0.77, -0.50 %         | 44.8, 36.7, 54.9 %        |
-| inv_4                  | 0, 0, 0 %              | -1.26, -0.84, -1.17 %         | 52.3, 40.9, 61.5 %        |
-| lpflow_clkinvkapwr_1   | 0, 0, 0 %              | -0.92, -0.90, -0.49 %         | 46.1, 37.6, 47.2 %        |
-| lpflow_clkbufkapwr_8   | 0, 0, 0 %              | -2.38, -1.63, -2.71 %         | 29.5, 21.4, 34.4 %        |
-| lpflow_isobufsrc_4     | 0, 0, 0 %              | -1.06, -0.38, -0.20 %         | 42.7, 32.5, 45.7 %        |
-| lpflow_inputiso1p_1    | 0, 0, 0 %              | -0.76, -0.63, -0.37 %         | 46.6, 43.8, 44.3 %        |
-| lpflow_inputisolatch_1 | 0, 0, 0 %              | -0.57, -0.87, -1.30 %         | 40.7, 36.1, 39.7 %        |
+| inv_1                  | 0, 0, 0 %              | -1.66, -1.67, -1.41 %         | 77.5, 64.4, 77.5 %        |
+| inv_2                  | 0, 0, 0 %              | -2.04, -1.55, -2.46 %         | 82.2, 58.1, 88.8 %        |
+| inv_4                  | 0, 0, 0 %              | -1.94, -2.15, -1.32 %         | 87.0, 69.6, 86.9 %        |
+| lpflow_clkinvkapwr_1   | 0, 0, 0 %              | -2.05, -1.44, -1.86 %         | 82.0, 77.4, 77.7 %        |
+| lpflow_clkbufkapwr_8   | 0, 0, 0 %              | -3.01, -1.55, -3.68 %         | 44.1, 25.4, 42.4 %        |
+| lpflow_isobufsrc_4     | 0, 0, 0 %              | -1.84, -1.29, -1.53 %         | 76.1, 58.2, 77.3 %        |
+| lpflow_inputiso1p_1    | 0, 0, 0 %              | -1.31, -2.13, -1.57 %         | 73.1, 75.9, 84.0 %        |
+| lpflow_inputisolatch_1 | 0, 0, 0 %              | -1.54, -1.95, -2.03 %         | 65.0, 63.9, 76.8 %        |
 
-The greatest feedthrough beyond a rail, reported and not judged, is 21.5 %
-of VDD (inv_4), and the worst two-tmax check is 0.75 of its allowance
-(inputiso1p_1). The whole unseen set (`--all`) was not run. The parts not
-built yet are rows of signoff/pending.
+The greatest feedthrough beyond a rail, reported and not judged, is 10.8 %
+of VDD (inv_4 at ss), and the worst two-tmax check is 0.27 of its allowance
+(inv_1 at ss). The rest of the gate set (gate_307 to gate_324, `--all`) was
+not run. The parts not built yet are rows of signoff/pending.
