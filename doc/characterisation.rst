@@ -152,6 +152,16 @@ is therefore simulated again with its settling time doubled, at most three
 times, and fails after that. The build report counts such points for every
 arc (``stretched`` in build/reports/characterise_CORNER.json).
 
+Both runs of a pulse take the faster edge's step and the slower edge's
+window. A build of 2026-12-20 on a branch gave each run its own edge's step
+alone. The delays and slews stayed within 0.49 % of the committed tables at
+every corner, but internal power moved by up to 8.1 % of an entry at tt,
+17.8 % at ss and 6.3 % at ff (rise_power; fall_power further where an entry
+lies near zero), with 203 to 362 entries a corner past the 1 % that
+``[[rebuilt]]`` allows. The energy of the slower edge is thus not converged at
+its own step, and the tmax / 4 repeat below checks delays and slews only
+(iffy:miss:energy_step).
+
 The first builds sized the allowance as eight slower transitions, and
 counted the supply's settling from the start of the input ramp. At the slow
 end of the grid a 2.5 ns ramp then went into every quiet interval again, and
