@@ -140,8 +140,8 @@ def render(setup, cases, paths, count=1, divisor=1):
         ramp=spice_number(placeholder["ramp"]), width=spice_number(placeholder["width"]),
         lead=0, tick=spice_number(placeholder["ramp"]),
         supplies=characterise.supply_lines(setup.netlist, *sink_cells.values()),
-        inputs=characterise.input_lines(setup) + "\n" + ticks(setup, count, divisor), instances="\n".join(instances),
-        saves=" ".join(saves),
+        inputs=characterise.input_lines(setup) + "\n" + ticks(setup, count, divisor),
+        instances="\n".join(instances), saves=" ".join(saves),
         **characterise.SIMULATOR)
 
 
@@ -151,8 +151,8 @@ def render(setup, cases, paths, count=1, divisor=1):
 
 def tree_step(fast):
     """Time step of a tree whose quickest expected edge takes fast: a STEPS_PER_EDGE-th of
-    it, at most TMAX_CAP, rounded down to TMAX_CAP over a power of two. The rounding puts trees of like weight on one step, so they can share a
-    session."""
+    it, at most TMAX_CAP, rounded down to TMAX_CAP over a power of two. The rounding puts
+    trees of like weight on one step, so they can share a session."""
     if not (math.isfinite(fast) and fast > 0.0):
         raise CellTreeError(f"expected transition {fast} s is not a positive time")
     halvings = max(0, math.ceil(math.log2(TMAX_CAP * STEPS_PER_EDGE / fast) - 1e-9))
@@ -251,7 +251,8 @@ def groups(cases, plan):
 def tick_count(entries, tmax_divisor=1):
     """Cell ticks a deck needs after each input ramp's start, each a STEPS_PER_EDGE-th of the
     cell's quickest edge, to cover its switching at every slew of entries."""
-    count = max(math.ceil((entry.end - entry.begin) / (entry.quick / STEPS_PER_EDGE) - 1e-9) for entry in entries)
+    count = max(math.ceil((entry.end - entry.begin) / (entry.quick / STEPS_PER_EDGE) - 1e-9)
+                for entry in entries)
     return max(1, count) * tmax_divisor
 
 
