@@ -2,7 +2,9 @@
 #  ngspice.py    batch ngspice runs and the worker pool
 # ------------------------------------------------------------------------------
 
+import ctypes.util
 import dataclasses
+import functools
 import numbers
 import os
 import re
@@ -56,8 +58,27 @@ def spiceinit():
     return kit.model_init().read_text() + "set num_threads=1\n"
 
 
+# Loading the combined sky130 library spends most of its time in malloc, and
+# jemalloc halves it: 10.3 s to 5.5 s for one operating point of inv_1 at tt,
+# the load of every session. A one-cell build of inv_1 at tt took 135 s with
+# the C library's malloc and 100 s with jemalloc, and the three-corner build
+# of 2026-12-21 with jemalloc wrote Liberty files and driver tables equal
+# byte for byte to those committed from builds without it.
+ALLOCATOR = "jemalloc"
+
+
+@functools.cache
+def allocator():
+    """The shared library that every ngspice run preloads for its malloc."""
+    found = ctypes.util.find_library(ALLOCATOR)
+    if not found:
+        raise SimulationError(f"lib{ALLOCATOR} not found: install Debian's package libjemalloc2")
+    return found
+
+
 def environment():
-    return dict(os.environ, OMP_NUM_THREADS="1")
+    preload = " ".join(filter(None, [allocator(), os.environ.get("LD_PRELOAD", "")]))
+    return dict(os.environ, OMP_NUM_THREADS="1", LD_PRELOAD=preload)
 
 
 def prepare(deck_text, run_dir):

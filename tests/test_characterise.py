@@ -730,9 +730,11 @@ cload out 0 10f
 """
 
 
-def test_flow_delay_matches_ngspice_meas(setup, tmp_path):
+def test_flow_delay_matches_ngspice_meas(setup, tmp_path, clkinv_rows):
+    # the tt row of tests/conftest.py, the same point that test_corners reads
     slew, load = 0.1e-9, 10e-15
-    flow = characterise.simulate(setup, [(slew, load, 1.0)], lambda slew, load: (0.1e-9, 0.55e-9), "cross")[(slew, load, 1.0)]
+    flow = clkinv_rows["tt"]
+    assert (flow["slew"], flow["load"]) == (slew, load)
 
     # own deck: rail-to-rail ramp of slew / 0.6, 1 ns high, same models and netlist
     assert setup.netlist.ports == ("A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y")
@@ -744,7 +746,7 @@ def test_flow_delay_matches_ngspice_meas(setup, tmp_path):
         models=kit.model_library(), netlist=setup.path.resolve(), rise_end=f"{20e-12 + ramp:.6e}",
         fall_start=f"{20e-12 + ramp + 1e-9:.6e}", fall_end=f"{20e-12 + 2 * ramp + 1e-9:.6e}", stop="2.5n"))
     log = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL).stdout
+                         stdin=subprocess.DEVNULL, env=ngspice.environment()).stdout
     meas = {name: float(value) for name, value in re.findall(r"^(rise_delay|fall_delay)\s*=\s*(\S+)", log, re.M)}
     assert set(meas) == {"rise_delay", "fall_delay"}, log[-2000:]
 
@@ -818,7 +820,7 @@ def isobuf_meas(folder):
         models=f"{root}/sky130A/libs.tech/combined/sky130.lib.spice", netlist=spice,
         instances="\n".join(instances), measures="\n".join(measures), stop=f"{stop:.6e}"))
     log = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL).stdout
+                         stdin=subprocess.DEVNULL, env=ngspice.environment()).stdout
     found = {name: float(value) for name, value in re.findall(r"^((?:delay|slew)_\w+)\s*=\s*(\S+)", log, re.M)}
     assert len(found) == 4 * len(ISOBUF_POINTS), log[-2000:]
     return found

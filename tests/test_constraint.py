@@ -943,7 +943,7 @@ def test_setup_value_against_ngspice_meas(bench, tmp_path, monkeypatch):
     (folder / "deck.sp").write_text(MEAS_DECK.format(models=kit.model_library(), netlist=bench.path.resolve(),
                                                      latches=latches, meas=meas, stop=f"{stop:.6e}"))
     log = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL).stdout
+                         stdin=subprocess.DEVNULL, env=ngspice.environment()).stdout
     found = dict(re.findall(r"^(delay\d|final\d)\s*=\s*(\S+)", log, re.M))
     assert {"delay0", "final0", "delay1", "final1", "final2"} <= set(found), log[-3000:]
     far_delay, delay = float(found["delay0"]), float(found["delay1"])

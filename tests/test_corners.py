@@ -11,19 +11,9 @@ PS = 1e-12
 
 
 @pytest.fixture(scope="module")
-def delays(tmp_path_factory):
-    """Both delays of clkinvkapwr_1 at 0.1 ns and 10 fF, at every corner."""
-    folder = tmp_path_factory.mktemp("corners")
-    spec = cells.spec(CELL)
-    path = netlist.write([CELL], folder / "netlists")[CELL]
-    threshold = kit.thresholds(kit.shipped_liberty("tt"))
-    found = {}
-    for name in ("ss", "tt", "ff"):
-        setup = characterise.Setup(spec, spec.arcs[0], kit.corner(name), netlist.extract(CELL), path, threshold,
-                                   folder / "runs" / name, state=())
-        point = (0.1e-9, 10e-15, 1.0)
-        found[name] = characterise.simulate(setup, [point], lambda slew, load: (0.1e-9, 0.55e-9), "order")[point]
-    return found
+def delays(clkinv_rows):
+    """Both delays of clkinvkapwr_1 at 0.1 ns and 10 fF, at every corner (tests/conftest.py)."""
+    return clkinv_rows
 
 
 @pytest.mark.parametrize("edge", ["cell_rise", "cell_fall", "rise_transition", "fall_transition"])

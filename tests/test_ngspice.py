@@ -172,6 +172,38 @@ def test_missing_simulator(tmp_path, monkeypatch):
         ngspice.run(deck("no simulator"), tmp_path / "run", [("rc.raw", 5e-9)])
 
 
+def test_every_run_preloads_jemalloc(monkeypatch):
+    monkeypatch.delenv("LD_PRELOAD", raising=False)
+    assert ngspice.environment()["LD_PRELOAD"] == "libjemalloc.so.2"
+    assert ngspice.environment()["OMP_NUM_THREADS"] == "1"
+
+    # a library that the caller preloads stays, after jemalloc
+    monkeypatch.setenv("LD_PRELOAD", "libother.so")
+    assert ngspice.environment()["LD_PRELOAD"] == "libjemalloc.so.2 libother.so"
+
+
+def test_ngspice_runs_with_jemalloc_mapped(tmp_path):
+    # the script climbs from its shell to the ngspice process and counts its
+    # mappings of jemalloc
+    script = tmp_path / "maps.sh"
+    script.write_text('p=$PPID\n'
+                      'while [ "$(cat /proc/$p/comm)" != ngspice ]; do p=$(cut -d" " -f4 /proc/$p/stat); done\n'
+                      'grep -c libjemalloc /proc/$p/maps > maps.txt\n')
+    commands = f"tran 10p 5n\nwrite rc.raw\nshell sh {script}"
+    ngspice.run(deck("preload", commands=commands), tmp_path / "run", [("rc.raw", 5e-9)])
+    assert int((tmp_path / "run" / "maps.txt").read_text()) > 0
+
+
+def test_missing_allocator(tmp_path, monkeypatch):
+    ngspice.allocator.cache_clear()
+    monkeypatch.setattr(ngspice.ctypes.util, "find_library", lambda name: None)
+    try:
+        with pytest.raises(ngspice.SimulationError, match="libjemalloc not found: install Debian's package libjemalloc2"):
+            ngspice.run(deck("no allocator"), tmp_path / "run", [("rc.raw", 5e-9)])
+    finally:
+        ngspice.allocator.cache_clear()
+
+
 # ------------------------------------------------------------------------------
 #  Many-point runs
 # ------------------------------------------------------------------------------

@@ -62,7 +62,10 @@ included, in tests/test_yosys.py.
 ## 2. Setting up
 
 The machine must have ngspice, OpenSTA (`sta`), Yosys with `yosys-abc`, the
-sky130A kit in `$PDK_ROOT` and the sign-off command `signoff`. `PDK_ROOT` must
+sky130A kit in `$PDK_ROOT`, the sign-off command `signoff` and jemalloc
+(Debian's libjemalloc2), which every ngspice run of the project preloads
+because it halves the time ngspice takes to load the kit's models
+(iffy/ngspice.py). `PDK_ROOT` must
 be set to the folder that holds sky130A (/opt/pdk on this machine). No default
 is assumed, and every command that reads the kit stops with an error when the
 variable is unset or empty. Two commands are needed.
@@ -74,7 +77,8 @@ variable is unset or empty. Two commands are needed.
 characterises every cell at tt, ss and ff in one run of
 `python -m iffy lib --corner tt --corner ss --corner ff`, whose arcs share one
 pool of workers (`IFFY_WORKERS`, by default every core the process may use).
-CI runs .ci/run, which installs what it uses, prints the open list and calls
+CI runs .ci/run, which installs what it uses (python3-venv and libjemalloc2
+from Debian where they are missing), prints the open list and calls
 `make check`.
 
 ## 3. Sign-off
