@@ -13,7 +13,8 @@ CLKINV_POINT = (0.1e-9, 10e-15, 1.0)
 @pytest.fixture(scope="session")
 def clkinv_rows(tmp_path_factory):
     """clkinvkapwr_1 A to Y at 0.1 ns and 10 fF at every corner, one point each, with the
-    estimate (0.1 ns, 0.55 ns); test_corners reads all three and test_characterise the tt row."""
+    estimate (0.1 ns, 0.55 ns); test_corners reads all three, and test_characterise and test_driver
+    the tt row."""
     folder = tmp_path_factory.mktemp("clkinv_rows")
     spec = cells.spec(CLKINV)
     path = netlist.write([CLKINV], folder / "netlists")[CLKINV]

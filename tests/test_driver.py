@@ -304,16 +304,12 @@ quit
 """
 
 
-def test_fitted_driver_against_ngspice(tmp_path):
-    from iffy import cells, kit, netlist, ngspice, raw
+def test_fitted_driver_against_ngspice(tmp_path, clkinv_rows):
+    from iffy import ngspice, raw
 
-    name = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
-    spec = cells.spec(name)
-    path = netlist.write([name], tmp_path / "netlists")[name]
-    setup = characterise.Setup(spec, spec.arcs[0], kit.corner("tt"), netlist.extract(name), path,
-                               kit.thresholds(kit.shipped_liberty("tt")), tmp_path / "runs", state=())
-    point = (0.1e-9, 10 * FF, 1.0)
-    row = characterise.simulate(setup, [point], lambda slew, load: (0.1e-9, 0.55e-9), "fit")[point]
+    # the tt row of tests/conftest.py: clkinvkapwr_1 at 0.1 ns and 10 fF
+    row = clkinv_rows["tt"]
+    assert (row["slew"], row["load"]) == (0.1e-9, 10 * FF)
 
     # The output falls on the input's rise and rises on its fall; each edge gets its own fit.
     for edge in ("rise", "fall"):
