@@ -647,79 +647,124 @@ def leakage_states(cell_spec):
     return states
 
 
-def leakage(cell_spec, corner, netlist_cell, path, run_root):
-    """Supply power in W for every static state, from an operating point each.
+def leakage(specs, corner, found, paths, run_root):
+    """Supply power in W for every static state of every cell of the corner, from an operating
+    point each, by cell name. specs, found and paths map each cell's name to its CellSpec, its
+    netlist.Cell and its netlist file.
 
-    A closed latch has two operating points. Its states are first reached by a
-    transient (open on the stored level, close, move the data pin), and every
+    Every cell stands in one deck with supplies and inputs of its own, so the
+    corner loads the kit's models once for all its cells, and each operating
+    point holds every cell in one of its states. A closed latch has two
+    operating points. Its states are first reached by a transient in a deck of
+    its own (open on the stored level, close, move the data pin), and every
     node's voltage at the transient's end becomes a nodeset of that state's
     operating point, which then settles in the right one.
     """
-    latch = cell_spec.latch
-    nodes = []
-    for port in netlist_cell.ports:
-        if port in netlist_cell.supplies:
-            nodes.append(port.lower())
-        elif port in cell_spec.inputs:
-            nodes.append(f"{port.lower()}_node")
-        else:
-            nodes.append("out")
-    states = leakage_states(cell_spec)
+    names = list(specs)
+    if not names:
+        raise CharacteriseError(f"no cell for the leakage deck at {corner.name}")
+    states = {name: leakage_states(specs[name]) for name in names}
 
     # gmin sits across every junction, and at its default of 1e-12 S it carries
     # more current than the off devices do, so leakage is taken at 1e-15 S.
     simulator = dict(SIMULATOR, options="gmin=1e-15")
 
-    def render(params, inputs, nodeset, saves, lines):
+    def render(members, params, nodeset, saves, lines, waves=None):
         return deck.render(
-            "cell_leakage.sp", cell=netlist_cell.name, corner=corner.name, models=kit.model_library(),
-            process=corner.process, netlist=path.resolve(), temp=spice_number(corner.temp),
-            vdd=spice_number(corner.vdd), state_params=params, supplies=supply_lines(netlist_cell),
-            inputs=inputs, nodeset=nodeset, ports=" ".join(nodes), saves=saves, points="\n".join(lines),
-            **simulator)
+            "cell_leakage.sp", cells=" ".join(members), corner=corner.name, models=kit.model_library(),
+            process=corner.process, includes="\n".join(f'.include "{paths[name].resolve()}"' for name in members),
+            temp=spice_number(corner.temp), vdd=spice_number(corner.vdd), state_params=params,
+            circuit="\n\n".join(leakage_circuit(k, specs[name], found[name], waves) for k, name in enumerate(names)
+                                 if name in members),
+            nodeset=nodeset, saves=saves, points="\n".join(lines), **simulator)
 
-    nodeset, guesses = "* none", [{} for _ in states]
-    if latch is not None:
-        guesses, nodeset = latch_guesses(latch, states, render, run_root / f"{netlist_cell.name}"
-                                         f".leakage.settle.{corner.name}")
+    guesses, nodesets = {}, []
+    for k, name in enumerate(names):
+        latch = specs[name].latch
+        if latch is None:
+            guesses[name] = [{} for _ in states[name]]
+            continue
+        guesses[name], nodeset = latch_guesses(k, latch, specs[name].inputs, states[name],
+                                               lambda *args, name=name: render([name], *args),
+                                               run_root / f"{name}.leakage.settle.{corner.name}")
+        nodesets.append(nodeset)
 
-    params = " ".join([f"in_{pin.lower()}=0" for pin in cell_spec.inputs] +
-                      [f"guess_{index}=0" for index in range(len(guesses[0]))])
-    inputs = "\n".join(f"vin_{pin.lower()} {pin.lower()}_node 0 'in_{pin.lower()}'" for pin in cell_spec.inputs)
+    params, saves = [], []
+    for k, name in enumerate(names):
+        params += [f"in_{k}_{pin.lower()}=0" for pin in specs[name].inputs]
+        params += [f"guess_{k}_{index}=0" for index in range(len(guesses[name][0]))]
+        saves += [f"i(v{port.lower()}_{k})" for port in found[name].supplies] + [f"v(out_{k})"]
+
+    # Point j holds each cell in its state j, or in its last state once it has
+    # no more; a cell's row is read only from the points of its own states.
     points, lines = [], []
-    for (pairs, stored), guess in zip(states, guesses):
-        name = f"s{len(points):02d}"
-        lines += [f"alterparam in_{pin.lower()}={spice_number(level * corner.vdd)}"
-                  for pin, level in pairs if pin in cell_spec.inputs]
-        lines += [f"alterparam guess_{index}={spice_number(value)}" for index, value in enumerate(guess.values())]
-        lines += ["reset", "op", f"write {name}.raw", "destroy all"]
-        points.append(ngspice.Point(name, None, {"state": pairs, "stored": stored}))
+    for j in range(max(len(listed) for listed in states.values())):
+        name_j = f"s{j:02d}"
+        for k, name in enumerate(names):
+            index = min(j, len(states[name]) - 1)
+            pairs, _ = states[name][index]
+            lines += [f"alterparam in_{k}_{pin.lower()}={spice_number(level * corner.vdd)}"
+                      for pin, level in pairs if pin in specs[name].inputs]
+            lines += [f"alterparam guess_{k}_{i}={spice_number(value)}"
+                      for i, value in enumerate(guesses[name][index].values())]
+        lines += ["reset", "op", f"write {name_j}.raw", "destroy all"]
+        points.append(ngspice.Point(name_j, None, {"state": j}))
 
     def reduce(point, traces):
-        stored, pairs = point.params["stored"], point.params["state"]
-        if stored is not None:
-            output = float(traces["v(out)"][0])
-            if abs(output - stored * corner.vdd) > LATCH_STATE_SHARE * corner.vdd:
-                raise CharacteriseError(f"{netlist_cell.name}: operating point of {pairs} holds the output "
-                                        f"at {output:.4g} V, not at the stored level {stored}")
-        current = sum(-float(traces[f"i(v{port.lower()})"][0])
-                      for port in netlist_cell.supplies if cells.RAILS[port] == "vdd")
-        return pairs, current * corner.vdd
+        j, row = point.params["state"], {}
+        for k, name in enumerate(names):
+            if j >= len(states[name]):
+                continue
+            pairs, stored = states[name][j]
+            if stored is not None:
+                output = float(traces[f"v(out_{k})"][0])
+                if abs(output - stored * corner.vdd) > LATCH_STATE_SHARE * corner.vdd:
+                    raise CharacteriseError(f"{name}: operating point of {pairs} holds the output at "
+                                            f"{output:.4g} V, not at the stored level {stored}")
+            current = sum(-float(traces[f"i(v{port.lower()}_{k})"][0])
+                          for port in found[name].supplies if cells.RAILS[port] == "vdd")
+            row[name] = (pairs, current * corner.vdd)
+        return row
 
-    text = render(params, inputs, nodeset, supply_saves(netlist_cell) + " v(out)", lines)
-    run_dir = run_root / f"{netlist_cell.name}.leakage.{corner.name}"
-    return dict(ngspice.run_points(text, run_dir, points, reduce))
+    text = render(names, " ".join(params), "\n".join(nodesets) or "* none", " ".join(saves), lines)
+    rows = ngspice.run_points(text, run_root / f"leakage.{corner.name}", points, reduce)
+    return {name: dict(row[name] for row in rows if name in row) for name in names}
 
 
-def latch_guesses(latch, states, render, run_dir):
-    """Node voltages at the end of a transient into each latch state, and their nodeset lines."""
+def leakage_circuit(k, cell_spec, netlist_cell, waves=None):
+    """Supplies, input sources and instance of the k-th cell of a leakage deck, every node and
+    source name ending in _k, the instance named xdutk and its output out_k. An input is held at
+    the deck parameter in_k_PIN, or driven by its entry of waves, by lower-case pin name."""
+    nodes, lines = [], []
+    for port in netlist_cell.ports:
+        if port in netlist_cell.supplies:
+            nodes.append(f"{port.lower()}_{k}")
+        elif port in cell_spec.inputs:
+            nodes.append(f"{port.lower()}_node_{k}")
+        else:
+            nodes.append(f"out_{k}")
+    for port in netlist_cell.supplies:
+        rail = "'vdd'" if cells.RAILS[port] == "vdd" else "0"
+        lines.append(f"v{port.lower()}_{k} {port.lower()}_{k} 0 {rail}")
+    waves = waves or {}
+    lines += [f"vin_{k}_{pin.lower()} {pin.lower()}_node_{k} 0 "
+              f"{waves.get(pin.lower(), f'\'in_{k}_{pin.lower()}\'')}" for pin in cell_spec.inputs]
+    lines.append(f"xdut{k} {' '.join(nodes)} {netlist_cell.name}")
+    return "\n".join(lines)
+
+
+def latch_guesses(k, latch, inputs, states, render, run_dir):
+    """Node voltages at the end of a transient into each state of the leakage deck's k-th cell,
+    a latch, and their nodeset lines."""
     data, enable = latch.data.lower(), latch.enable.lower()
-    params = "level_stored=0 level_data=0 level_enable=0"
-    inputs = "\n".join([
-        f"vin_{enable} {enable}_node 0 pwl(0 'vdd' {spice_number(LATCH_SETTLE / 20)} 'vdd' "
-        f"{spice_number(LATCH_SETTLE / 10)} 'level_enable*vdd')",
-        f"vin_{data} {data}_node 0 pwl(0 'level_stored*vdd' {spice_number(LATCH_SETTLE / 5)} 'level_stored*vdd' "
-        f"{spice_number(LATCH_SETTLE / 4)} 'level_data*vdd')"])
+    # the other inputs stay at their deck parameters, which this deck sets to 0
+    params = " ".join(["level_stored=0 level_data=0 level_enable=0"] +
+                      [f"in_{k}_{pin.lower()}=0" for pin in inputs if pin.lower() not in (data, enable)])
+    drives = {
+        enable: f"pwl(0 'vdd' {spice_number(LATCH_SETTLE / 20)} 'vdd' {spice_number(LATCH_SETTLE / 10)} "
+                f"'level_enable*vdd')",
+        data: f"pwl(0 'level_stored*vdd' {spice_number(LATCH_SETTLE / 5)} 'level_stored*vdd' "
+              f"{spice_number(LATCH_SETTLE / 4)} 'level_data*vdd')"}
     points, lines = [], []
     for pairs, stored in states:
         levels = dict(pairs)
@@ -732,12 +777,12 @@ def latch_guesses(latch, states, render, run_dir):
 
     def reduce(point, traces):
         return {name: float(trace[-1]) for name, trace in traces.items()
-                if name.startswith("v(xdut.") or name == "v(out)"}
+                if name.startswith(f"v(xdut{k}.") or name == f"v(out_{k})"}
 
-    guesses = ngspice.run_points(render(params, inputs, "* none", "all", lines), run_dir, points, reduce)
-    if not guesses or not any(name.startswith("v(xdut.") for name in guesses[0]):
+    guesses = ngspice.run_points(render(params, "* none", "all", lines, drives), run_dir, points, reduce)
+    if not guesses or not any(name.startswith(f"v(xdut{k}.") for name in guesses[0]):
         raise CharacteriseError(f"{run_dir}: the settling transient saved no internal node")
     if any(guess.keys() != guesses[0].keys() for guess in guesses):
         raise CharacteriseError(f"{run_dir}: the settling transients saved different nodes")
-    nodeset = ".nodeset " + " ".join(f"{name}='guess_{index}'" for index, name in enumerate(guesses[0]))
+    nodeset = ".nodeset " + " ".join(f"{name}='guess_{k}_{index}'" for index, name in enumerate(guesses[0]))
     return guesses, nodeset

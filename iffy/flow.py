@@ -108,20 +108,24 @@ def build_corners(corner_names, cell_names, generator=lambda name: f"python -m i
     paths = netlist.write(list(dict.fromkeys([*cell_names, *tree.SINK_CELLS])), BUILD / "netlists")
     started = time.time()
 
-    # Every arc, leakage deck and sink-pin deck is one job of the pool. An arc's
-    # window margin follows once the arc and its corner's sink pins are done.
+    # Every arc, leakage deck and sink-pin deck is one job of the pool, with one
+    # leakage deck a corner for all its cells. An arc's window margin follows
+    # once the arc and its corner's sink pins are done.
     jobs = {}
+    specs = {name: cells.spec(name) for name in cell_names}
+    extracted = {name: netlist.extract(name) for name in cell_names}
     for corner in corners:
         run_root = BUILD / "runs" / corner.name
         jobs[("sinks", corner.name)] = ("sinks", corner, paths, run_root / "sinks")
+        jobs[("leakage", corner.name)] = ("leakage", specs, corner, extracted,
+                                          {name: paths[name] for name in cell_names}, run_root)
     for corner in corners:
         run_root = BUILD / "runs" / corner.name
         for name in cell_names:
-            spec, found = cells.spec(name), netlist.extract(name)
-            for arc in spec.arcs:
-                setup = characterise.Setup(spec, arc, corner, found, paths[name], threshold, run_root)
+            for arc in specs[name].arcs:
+                setup = characterise.Setup(specs[name], arc, corner, extracted[name], paths[name], threshold,
+                                           run_root)
                 jobs[("arc", corner.name, name, arc.name)] = ("arc", setup)
-            jobs[("leakage", corner.name, name)] = ("leakage", spec, corner, found, paths[name], run_root)
 
     def follow(key, results):
         ready = []
@@ -154,6 +158,8 @@ def assemble(corner, cell_names, results, paths, threshold, generator):
     run_root = BUILD / "runs" / corner.name
     written, report, drivers = [], {"corner": corner.name, "cells": {}, "left_out": []}, {}
     sinks, sinks_seconds = results[("sinks", corner.name)]
+    leakages, leakage_seconds = results[("leakage", corner.name)]
+    report["leakage_seconds"] = round(leakage_seconds, 1)
     report["sinks"] = {"capacitance_fF": {cell: {edge: [round(value * 1e15, 4) for value in pair]
                                                  for edge, pair in edges.items()}
                                           for cell, edges in sinks.items()},
@@ -162,9 +168,8 @@ def assemble(corner, cell_names, results, paths, threshold, generator):
         spec, found = cells.spec(name), netlist.extract(name)
         timed = [results[("arc", corner.name, name, arc.name)] for arc in spec.arcs]
         arcs = [result for result, _ in timed]
-        leakage, leakage_seconds = results[("leakage", corner.name, name)]
-        entry = {"arcs": {result.arc.name: arc_entry(result, seconds) for result, seconds in timed},
-                 "leakage_seconds": round(leakage_seconds, 1)}
+        leakage = leakages[name]
+        entry = {"arcs": {result.arc.name: arc_entry(result, seconds) for result, seconds in timed}}
         for result in arcs:
             margin, margin_seconds = results[("margin", corner.name, name, result.arc.name)]
             result.drivers["margin"] = margin

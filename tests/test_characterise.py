@@ -877,10 +877,25 @@ def test_inv_4_falls_before_its_slow_input(tmp_path):
 #  Leakage of a closed latch at transistor level
 # ------------------------------------------------------------------------------
 
-def test_latch_leakage_holds_each_stored_level(tmp_path):
-    name = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
-    path = netlist.write([name], tmp_path / "netlists")[name]
-    found = characterise.leakage(cells.spec(name), kit.corner("tt"), netlist.extract(name), path, tmp_path / "runs")
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+ISOBUF = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
+
+
+def leakage_of(names, folder):
+    paths = netlist.write(names, folder / "netlists")
+    return characterise.leakage({name: cells.spec(name) for name in names}, kit.corner("tt"),
+                                {name: netlist.extract(name) for name in names}, paths, folder / "runs")
+
+
+@pytest.fixture(scope="module")
+def latch_leakage(tmp_path_factory):
+    """The latch alone, and beside isobufsrc_4 (listed first) in one leakage deck, at tt."""
+    return (leakage_of([LATCH], tmp_path_factory.mktemp("alone")),
+            leakage_of([ISOBUF, LATCH], tmp_path_factory.mktemp("beside")))
+
+
+def test_latch_leakage_holds_each_stored_level(latch_leakage):
+    found = latch_leakage[0][LATCH]
 
     # every state was reached with Q at its stored level, or leakage() raises;
     # the two closed states with D low differ only in what the latch holds
@@ -889,6 +904,26 @@ def test_latch_leakage_holds_each_stored_level(tmp_path):
     held = {liberty.when(pairs): watts for pairs, watts in found.items()}
     assert held["!D&!SLEEP_B&Q"] != held["!D&!SLEEP_B&!Q"]
     assert all(0 < watts < 1e-9 for watts in found.values())
+
+
+def test_leakage_of_a_cell_beside_another_is_its_own(latch_leakage):
+    alone, beside = latch_leakage
+
+    # the latch, second in its deck with six states against isobufsrc_4's four,
+    # keeps its own figures within ngspice's tolerance
+    assert beside[LATCH].keys() == alone[LATCH].keys()
+    for pairs, watts in alone[LATCH].items():
+        assert beside[LATCH][pairs] == approx(watts, rel=1e-3)
+
+    # isobufsrc_4, whose last state fills the latch's last two points, has its
+    # four states, each with a figure of its own
+    assert {liberty.when(pairs) for pairs in beside[ISOBUF]} == {"!A&!SLEEP", "!A&SLEEP", "A&!SLEEP", "A&SLEEP"}
+    assert len(set(beside[ISOBUF].values())) == 4
+
+
+def test_leakage_of_no_cell_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="no cell for the leakage deck at tt"):
+        characterise.leakage({}, kit.corner("tt"), {}, {}, tmp_path / "runs")
 
 
 # ------------------------------------------------------------------------------

@@ -42,8 +42,10 @@ def fake_arc(midpoint=0.5, tmax_ratio=0.3):
     return characterise_arc
 
 
-def fake_leakage(spec, corner, found, path, run_root):
-    return {pairs: 1e-12 * (index + 1) for index, (pairs, _) in enumerate(characterise.leakage_states(spec))}
+def fake_leakage(specs, corner, found, paths, run_root):
+    assert specs.keys() == found.keys() == paths.keys()
+    return {name: {pairs: 1e-12 * (index + 1) for index, (pairs, _) in enumerate(characterise.leakage_states(spec))}
+            for name, spec in specs.items()}
 
 
 SINKS = {cell: {"rise": [1.0e-15, 2.0e-15], "fall": [1.1e-15, 1.9e-15]} for cell in tree.SINK_CELLS}

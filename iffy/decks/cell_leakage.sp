@@ -1,22 +1,18 @@
-* cell_leakage {cell} at {corner}
+* cell_leakage {cells} at {corner}
 * ------------------------------------------------------------------------------
-*  cell_leakage.sp    supply currents in each static input state
+*  cell_leakage.sp    supply currents of every cell in each static input state
 * ------------------------------------------------------------------------------
 
 .lib "{models}" {process}
-.include "{netlist}"
+{includes}
 .temp {temp}
 
 .param vdd={vdd} {state_params}
 .options method={method} reltol={reltol} {options}
 
-* supplies
-{supplies}
+* each cell with its own supplies and input sources
+{circuit}
 
-* inputs
-{inputs}
-
-xdut {ports} {cell}
 {nodeset}
 
 .save {saves}
