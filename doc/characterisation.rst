@@ -195,6 +195,19 @@ A nodeset on Q alone, or nodesets taken from the open latch, let the operating
 point fall into the other state. The run fails when Q does not sit within
 10 % of VDD of the level it should hold.
 
+Every cell of a corner stands in one leakage deck (iffy/decks/cell_leakage.sp),
+each with supplies and input sources of its own, so the corner loads the kit's
+models once rather than once a cell; the latch's settling transients run in a
+deck of their own before it. Each operating point holds every cell in one of
+its states, and a cell with fewer states than the latch stays in its last one
+for the points after them. The latch beside isobufsrc_4 keeps its figures
+alone within 0.1 % (``test_leakage_of_a_cell_beside_another_is_its_own``).
+The Liberty files of the three-corner build of commit 1582476 (2026-12-21),
+the first with one deck a corner, differ from the files committed before it in
+leakage_power and cell_leakage_power alone, by at most 0.14 % (2.944481e-05
+to 2.940252e-05 nW at ff), and are committed from that build; its driver
+tables are equal byte for byte.
+
 4. Latch constraints
 ====================
 
