@@ -746,9 +746,9 @@ def leakage_circuit(k, cell_spec, netlist_cell, waves=None):
     for port in netlist_cell.supplies:
         rail = "'vdd'" if cells.RAILS[port] == "vdd" else "0"
         lines.append(f"v{port.lower()}_{k} {port.lower()}_{k} 0 {rail}")
-    waves = waves or {}
-    lines += [f"vin_{k}_{pin.lower()} {pin.lower()}_node_{k} 0 "
-              f"{waves.get(pin.lower(), f'\'in_{k}_{pin.lower()}\'')}" for pin in cell_spec.inputs]
+    for pin in (pin.lower() for pin in cell_spec.inputs):
+        held = f"'in_{k}_{pin}'"
+        lines.append(f"vin_{k}_{pin} {pin}_node_{k} 0 {(waves or {}).get(pin, held)}")
     lines.append(f"xdut{k} {' '.join(nodes)} {netlist_cell.name}")
     return "\n".join(lines)
 
