@@ -131,7 +131,7 @@ def render(setup, cases, paths, count=1, divisor=1):
     return deck.render(
         TEMPLATE,
         cell=setup.netlist.name, related=setup.arc.related, output=setup.arc.output, corner=corner.name,
-        models=kit.model_library(), process=corner.process,
+        models=kit.model_section(corner.process),
         netlists="\n".join(f'.include "{Path(paths[name]).resolve()}"'
                            for name in dict.fromkeys([setup.netlist.name, *sink_names])),
         trees="\n".join(f'.include "{case.path}"' for case in cases),

@@ -182,7 +182,7 @@ def load_deck(setup):
     return deck.render(
         "cell_load.sp",
         cell=setup.netlist.name, related=setup.arc.related, output=setup.arc.output,
-        corner=setup.corner.name, models=kit.model_library(), process=setup.corner.process,
+        corner=setup.corner.name, models=kit.model_section(setup.corner.process),
         netlist=setup.path.resolve(), temp=spice_number(setup.corner.temp),
         vdd=spice_number(setup.corner.vdd), t0=spice_number(START_TIME), edge=spice_number(SET_RAMP),
         ramp=spice_number(PLACEHOLDER["ramp"]), width=spice_number(PLACEHOLDER["width"]),
@@ -671,8 +671,8 @@ def leakage(specs, corner, found, paths, run_root):
 
     def render(members, params, nodeset, saves, lines, waves=None):
         return deck.render(
-            "cell_leakage.sp", cells=" ".join(members), corner=corner.name, models=kit.model_library(),
-            process=corner.process, includes="\n".join(f'.include "{paths[name].resolve()}"' for name in members),
+            "cell_leakage.sp", cells=" ".join(members), corner=corner.name, models=kit.model_section(corner.process),
+            includes="\n".join(f'.include "{paths[name].resolve()}"' for name in members),
             temp=spice_number(corner.temp), vdd=spice_number(corner.vdd), state_params=params,
             circuit="\n\n".join(leakage_circuit(k, specs[name], found[name], waves) for k, name in enumerate(names)
                                  if name in members),

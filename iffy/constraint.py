@@ -372,7 +372,7 @@ def trial_deck(bench, points):
     return deck.render(
         "constraint.sp",
         cell=bench.cell.name, data=bench.data, enable=bench.enable, output=bench.output,
-        corner=bench.corner.name, models=kit.model_library(), process=bench.corner.process,
+        corner=bench.corner.name, models=kit.model_section(bench.corner.process),
         netlist=Path(bench.path).resolve(), temp=spice_number(bench.corner.temp),
         vdd=spice_number(bench.corner.vdd), load=spice_number(bench.load),
         breakpoints=" ".join(f"{name}={spice_number(value)}" for name, value in first.items()),

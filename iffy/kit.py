@@ -68,6 +68,48 @@ def model_library(kit="sky130A"):
     return _existing(kit_dir(kit) / "libs.tech" / "combined" / "sky130.lib.spice")
 
 
+# The kit's library file holds 19 sections, every one of which includes the
+# whole model set, and ngspice reads the files of every section before it
+# keeps the one named: 5.05 s for one operating point of inv_1 at tt, against
+# 1.24 s for the tt section alone (2026-12-21, jemalloc preloaded). The decks
+# therefore hold the named section's own lines, each include made absolute.
+SECTION_LINE = re.compile(r"^\.(param|include|inc)\b", re.IGNORECASE)
+
+
+def model_section(process, kit="sky130A"):
+    """The lines of one section of the kit's model library, for a deck in place of its .lib
+    line: every .param line as it stands and every .include with its path made absolute."""
+    path = model_library(kit)
+    lines, inside, found = [], False, False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not inside:
+            if len(words) == 2 and words[0].lower() == ".lib" and words[1] == process:
+                inside = found = True
+            continue
+        if len(words) == 2 and words[0].lower() == ".endl" and words[1] == process:
+            inside = False
+            break
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if not SECTION_LINE.match(stripped):
+            raise KitError(f"{path}:{number}: section {process} holds {stripped!r}, neither .param nor .include")
+        if stripped.lower().startswith(".inc"):
+            target = stripped.split(None, 1)[1].strip().strip("'\"")
+            included = Path(os.path.normpath(path.parent / target))
+            if not included.is_file():
+                raise KitError(f"{path}:{number}: section {process} includes {included}, which is not a file")
+            lines.append(f'.include "{included}"')
+        else:
+            lines.append(stripped)
+    if not found:
+        raise KitError(f"{path} has no section {process!r}")
+    if inside:
+        raise KitError(f"{path}: section {process} has no .endl")
+    return "\n".join([f"* section {process} of {path}", *lines])
+
+
 def model_init(kit="sky130A"):
     return _existing(kit_dir(kit) / "libs.tech" / "combined" / "spinit")
 

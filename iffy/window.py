@@ -60,8 +60,7 @@ def sink_deck(corner, paths):
         instances.append(f"cy{k} y{k} 0 {deck.spice_number(cell_tree.SINK_LOAD)}")
         saves += [f"i(vsrc{k})", f"v(y{k})"]
     return deck.render(
-        "sink_pins.sp", cells=" ".join(found), corner=corner.name, models=kit.model_library(),
-        process=corner.process,
+        "sink_pins.sp", cells=" ".join(found), corner=corner.name, models=kit.model_section(corner.process),
         netlists="\n".join(f'.include "{Path(paths[name]).resolve()}"' for name in found),
         temp=deck.spice_number(corner.temp), vdd=deck.spice_number(corner.vdd),
         t0=deck.spice_number(characterise.START_TIME), ramp=deck.spice_number(SINK_RAMPS[0]),

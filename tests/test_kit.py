@@ -88,6 +88,79 @@ def test_installed_kit_files():
 
 
 # ------------------------------------------------------------------------------
+#  Model section
+# ------------------------------------------------------------------------------
+
+def test_model_section_holds_the_named_section_alone():
+    text = kit.model_section("ss")
+    lines = text.splitlines()
+    assert lines[0] == f"* section ss of {kit.model_library()}"
+    includes = [line for line in lines if line.startswith(".include")]
+    folder = kit.model_library().parent
+    assert f'.include "{folder / "continuous" / "parameters_fet_ss.spice"}"' in includes
+    assert f'.include "{folder / "corners" / "ss.spice"}"' in includes
+    assert not any("_tt" in line or "/tt" in line for line in includes)
+    assert ".param mismatch_factor=1" in lines
+    assert all(line.startswith((".param", ".include", "*")) for line in lines)
+
+
+def test_model_section_simulates_as_the_lib_line(tmp_path):
+    from iffy import netlist, ngspice, raw
+
+    name = "sky130_fd_sc_hd__inv_1"
+    path = netlist.write([name], tmp_path / "netlists")[name]
+    ports = " ".join({"A": "a", "Y": "y"}.get(port, port.lower()) for port in netlist.extract(name).ports)
+    circuit = (f'.include "{path.resolve()}"\n.temp -40\nvpwr vpwr 0 1.6\nvpb vpb 0 1.6\nvgnd vgnd 0 0\n'
+               f"vnb vnb 0 0\nva a 0 0.65\nxinv {ports} {name}\n.options gmin=1e-15\n.control\nop\n"
+               f"write op.raw\nquit\n.endc\n.end\n")
+    found = {}
+    for form, models in (("lib", f'.lib "{kit.model_library()}" ss'), ("section", kit.model_section("ss"))):
+        traces = raw.read(ngspice.run(f"* inv_1 at ss, models by {form}\n{models}\n{circuit}",
+                                      tmp_path / form, [("op.raw", None)])[0])
+        found[form] = (float(traces["i(vpwr)"][0]), float(traces["v(y)"][0]))
+    # the same model cards give the same operating point to the last bit, mid-rail
+    # where the current depends on every device
+    assert found["section"] == found["lib"]
+    assert 0.5 < found["lib"][1] < 1.5 and found["lib"][0] < -1e-8
+
+
+def section_library(tmp_path, monkeypatch, body):
+    """A kit whose model library holds sections a and b, a with the given body."""
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined"
+    folder.mkdir(parents=True)
+    (folder / "models.spice").write_text("* models\n")
+    (folder / "sky130.lib.spice").write_text(f".lib a\n{body}\n.endl a\n\n.lib b\n.param b=1\n.endl b\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return folder
+
+
+def test_model_section_makes_each_include_absolute(tmp_path, monkeypatch):
+    folder = section_library(tmp_path, monkeypatch, "* a comment\n.param a=2\n.include 'models.spice'")
+    assert kit.model_section("a").splitlines()[1:] == [".param a=2", f'.include "{folder / "models.spice"}"']
+    assert kit.model_section("b").splitlines()[1:] == [".param b=1"]
+
+
+@pytest.mark.parametrize("body, message", [
+    (".lib 'other.spice' x", "neither .param nor .include"),
+    ("+ a=3", "neither .param nor .include"),
+    (".include missing.spice", "which is not a file"),
+])
+def test_model_section_refuses_what_it_cannot_place(tmp_path, monkeypatch, body, message):
+    section_library(tmp_path, monkeypatch, body)
+    with pytest.raises(kit.KitError, match=message):
+        kit.model_section("a")
+
+
+def test_model_section_missing_or_open(tmp_path, monkeypatch):
+    folder = section_library(tmp_path, monkeypatch, ".param a=2")
+    with pytest.raises(kit.KitError, match="has no section 'nokit'"):
+        kit.model_section("nokit")
+    (folder / "sky130.lib.spice").write_text(".lib a\n.param a=2\n")
+    with pytest.raises(kit.KitError, match="section a has no .endl"):
+        kit.model_section("a")
+
+
+# ------------------------------------------------------------------------------
 #  Liberty header
 # ------------------------------------------------------------------------------
 

@@ -3,7 +3,7 @@
 *  cell_leakage.sp    supply currents of every cell in each static input state
 * ------------------------------------------------------------------------------
 
-.lib "{models}" {process}
+{models}
 {includes}
 .temp {temp}
 

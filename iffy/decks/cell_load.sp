@@ -3,7 +3,7 @@
 *  cell_load.sp    one arc into a lumped load, many points
 * ------------------------------------------------------------------------------
 
-.lib "{models}" {process}
+{models}
 .include "{netlist}"
 .temp {temp}
 

@@ -4,7 +4,7 @@
 *                  own cell instance, with the kit's inverters at the sinks
 * ------------------------------------------------------------------------------
 
-.lib "{models}" {process}
+{models}
 {netlists}
 {trees}
 .temp {temp}

@@ -3,7 +3,7 @@
 *  constraint.sp    latch setup, hold and pulse-width trials
 * ------------------------------------------------------------------------------
 
-.lib "{models}" {process}
+{models}
 .include "{netlist}"
 .temp {temp}
 

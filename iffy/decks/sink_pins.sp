@@ -4,7 +4,7 @@
 *                  ideal source, each output carrying the trees' sink load
 * ------------------------------------------------------------------------------
 
-.lib "{models}" {process}
+{models}
 {netlists}
 .temp {temp}
 
