@@ -15,8 +15,8 @@ delays, slews, internal energies and input charge. ``iffy.constraint`` finds
 the setup, hold and pulse-width tables of the latch, and ``iffy.flow`` puts
 both, with leakage and pin capacitance, into one Liberty file a corner
 (``iffy.liberty``). Every figure comes from ngspice runs on the project's own
-copy of the kit's transistor netlist (build/netlists), with
-libs.tech/combined/sky130.lib.spice.
+copy of the kit's transistor netlist (build/netlists), with the corner's
+section of libs.tech/combined/sky130.lib.spice.
 
 The cells and their arcs are listed below. Each arc holds its side pins at
 the only state that lets the related pin through, and that state is written
@@ -174,8 +174,18 @@ whichever is larger, or the build stops.
 2.5 Sessions
 ------------
 
-Loading the combined sky130 model library takes several seconds of every
-ngspice process. Each arc therefore runs in one ngspice session in pipe mode
+Loading the combined sky130 model library takes time in every ngspice
+process. The kit's library file holds 19 sections (tt, ss, ff, the skewed
+corners and their mismatch forms, mc), each including the whole model set,
+and ngspice reads the files of every section before it keeps the one that a
+``.lib`` line names: 5.05 s for one operating point of inv_1 at tt. The decks
+therefore hold the lines of the corner's section alone, each ``.include``
+made absolute (``iffy.kit.model_section``), which takes 0.45 s. Every run
+also preloads jemalloc, whose malloc is quicker than the C library's: the arc
+of inv_1 at tt took 55.4 s with it and 60.5 s without (both 2026-12-21). An operating point of inv_1 at ss through either form is equal
+to the last bit (``test_model_section_simulates_as_the_lib_line``), and the
+one-cell build of inv_1 at tt wrote the same Liberty file and driver tables,
+byte for byte. Each arc runs in one ngspice session in pipe mode
 (``ngspice -p``), which loads the deck once and takes every round's points as
 a batch of ``alterparam``, ``reset``, ``tran`` and ``write`` commands on its
 input. A batch ends with an echoed mark, and the output up to the mark is

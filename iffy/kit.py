@@ -71,8 +71,9 @@ def model_library(kit="sky130A"):
 # The kit's library file holds 19 sections, every one of which includes the
 # whole model set, and ngspice reads the files of every section before it
 # keeps the one named: 5.05 s for one operating point of inv_1 at tt, against
-# 1.24 s for the tt section alone (2026-12-21, jemalloc preloaded). The decks
-# therefore hold the named section's own lines, each include made absolute.
+# 0.45 s with the tt section's own lines in the deck (2026-12-21, jemalloc
+# preloaded). The decks therefore hold the named section's lines, each
+# include made absolute.
 SECTION_LINE = re.compile(r"^\.(param|include|inc)\b", re.IGNORECASE)
 
 

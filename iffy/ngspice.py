@@ -58,12 +58,12 @@ def spiceinit():
     return kit.model_init().read_text() + "set num_threads=1\n"
 
 
-# Loading the combined sky130 library spends most of its time in malloc, and
-# jemalloc halves it: 10.3 s to 5.5 s for one operating point of inv_1 at tt,
-# the load of every session. A one-cell build of inv_1 at tt took 135 s with
-# the C library's malloc and 100 s with jemalloc, and the three-corner build
-# of 2026-12-21 with jemalloc wrote Liberty files and driver tables equal
-# byte for byte to those committed from builds without it.
+# ngspice spends much of its time in malloc, and jemalloc's is quicker: the
+# arc of inv_1 at tt took 55.4 s with it and 60.5 s without, one worker each
+# with the corner's model section inline (iffy.kit.model_section), and a load
+# through the kit's .lib line took 5.5 s with it and 10.3 s without
+# (2026-12-21). The three-corner build with jemalloc wrote Liberty files and
+# driver tables equal byte for byte to those committed from builds without it.
 ALLOCATOR = "jemalloc"
 
 

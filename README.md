@@ -42,7 +42,9 @@ in doc/window.rst, and the findings against the plan with the test or run that
 covers each in doc/design_review.rst.
 
 Every number comes from the project's own ngspice runs on the kit's transistor
-netlists with libs.tech/combined/sky130.lib.spice. Of the shipped Liberty
+netlists with the corner's section of libs.tech/combined/sky130.lib.spice,
+whose lines every deck holds in place of a `.lib` line (doc/characterisation.rst
+section 2.5). Of the shipped Liberty
 only the tt header (delay and slew thresholds, units) and the index ranges of
 the kit's tables (where each grid starts and ends, and the latch's least Q
 load) are read. The Yosys test also reads the kit's cell functions, as a
