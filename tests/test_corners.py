@@ -45,7 +45,9 @@ def test_corner_decks_name_their_process_and_temperature(tmp_path):
         setup = characterise.Setup(spec, spec.arcs[0], kit.corner(name), netlist.extract(CELL), path, threshold,
                                    tmp_path / "runs", state=())
         text = characterise.load_deck(setup)
-        assert f'sky130.lib.spice" {process}\n' in text
+        assert f"* section {process} of {kit.model_library()}\n" in text
+        assert f'continuous/parameters_fet_{process}.spice"\n' in text
+        assert ".lib " not in text
         assert f".temp {temp}\n" in text
         assert f".param vdd={vdd} " in text
 

@@ -309,7 +309,7 @@ def test_fitted_driver_against_ngspice(tmp_path, clkinv_rows):
 
     # the tt row of tests/conftest.py: clkinvkapwr_1 at 0.1 ns and 10 fF
     row = clkinv_rows["tt"]
-    assert (row["slew"], row["load"]) == (0.1e-9, 10 * FF)
+    assert (row["slew"], row["load"]) == (0.1e-9, pytest.approx(10 * FF))
 
     # The output falls on the input's rise and rises on its fall; each edge gets its own fit.
     for edge in ("rise", "fall"):
