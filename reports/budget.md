@@ -136,3 +136,139 @@ of its own: the light trees then take a coarser window and the 40-node tree
 a coarser time step. Counted from the benches' plans at every corner, the
 time steps times the sinks of each deck would fall by about half, for two
 more model loads an arc.
+
+## 4. CI time after the savings of issue 16
+
+### 4.1 Runs
+
+Two CI runs were measured on 2026-12-21, each `.ci/run` on a fresh clone with
+an empty HOME on two cores of the 8-core machine (`taskset -c 0,1` for the
+first, `taskset -c 2,3` for the second, which ran beside it; the machine's
+cores are alike, and eight single-core ngspice runs side by side took as long
+as one alone). CPU time is user plus system time of the whole run.
+
+| run | commit | what it has | wall | CPU | verdict |
+|-----|--------|-------------|------|-----|---------|
+| A | 7979403 | jemalloc preloaded by every ngspice run; one clkinvkapwr_1 point shared by three tests | 6758 s (113 min) | 13268 s (221 min) | SIGNOFF PASS, pytest 1082 passed, 1 expected failure |
+| D | 3fc7253 | A, one leakage deck a corner, and the model section inline in every deck | 6033 s (101 min) | 11830 s (197 min) | SIGNOFF PASS, pytest 1091 passed, 1 expected failure |
+
+Neither is inside the 42 minutes of issue 16, nor inside the 60 of CI. The CI
+of commit aa27389, on the machine that CI runs on, passed in 2061 s; these
+runs on two cores of this machine are the measure that issue 16 names.
+`signoff run` runs its checks side by side and each check's seconds run from
+its start to its end, so they overlap.
+
+| part (wall s) | A | D |
+|---------------|---|---|
+| `python -m iffy lib --corner tt --corner ss --corner ff` | 2711 | 2557 |
+| of which the pool of arcs, leakage, sink-pin and margin jobs | 2098 | 1972 |
+| of which the latch constraints of three corners | 612 | 584 |
+| `signoff run` logic, arcs, spec, faults | 1962, 3501, 3519, 466 | 1634, 3105, 3104, 299 |
+| pytest, beside `signoff run` | 1965 | 1292 |
+
+### 4.2 CPU by part
+
+The build's parts are the seconds of its single-threaded jobs in
+build/reports/characterise_CORNER.json of run D. The window benches were
+timed apart, each `python -m iffy window --cell CELL --corner CORNER` on one
+core of its own with `IFFY_WORKERS=1`, four at a time, on the tree of commit
+3c4f63c (the code of D and a probe script). `signoff run --only logic,arcs`
+on D's libraries, on two cores, took 38 s of wall time and 70 CPU seconds:
+signoff's own checks cost almost nothing, and their long spans in the table
+above are time spent waiting beside the window benches.
+
+| part | CPU minutes | from |
+|------|-------------|------|
+| build: delay arcs (grids, centres, calibration, tmax / 4 repeats) | 56.8 | D, 3405 s |
+| build: window margins on the fit sample | 8.1 | D, 488 s |
+| build: leakage, 3 decks | 0.2 | D, 13 s |
+| build: sink pins, 3 decks | 0.5 | D, 32 s |
+| build: latch constraints, 3 corners | about 19 | D, 584 s on two workers |
+| window benches, 8 cells at 3 corners | 90.5 | 5430 s, table below |
+| `signoff` logic and arcs | 1.2 | 70 s |
+| planted faults, step bench, pytest | about 20 | D's 197 CPU minutes less the above |
+
+| window bench CPU (s) | tt | ss | ff |
+|----------------------|----|----|----|
+| lpflow_clkinvkapwr_1 | 55 | 54 | 50 |
+| lpflow_clkbufkapwr_8 | 212 | 220 | 257 |
+| lpflow_isobufsrc_4 | 323 | 350 | 392 |
+| lpflow_inputiso1p_1 | 359 | 445 | 414 |
+| lpflow_inputisolatch_1 | 459 | 659 | 488 |
+| inv_1 | 69 | 79 | 62 |
+| inv_2 | 69 | 72 | 76 |
+| inv_4 | 85 | 80 | 100 |
+
+### 4.3 What each saving did
+
+- **Model load.** The kit's library file holds 19 sections, each including
+  the whole model set, and ngspice reads every section's files before it keeps
+  the one a `.lib` line names: one operating point of inv_1 at tt took 10.3 s,
+  5.5 s with jemalloc preloaded, and 0.45 s with the corner's section inline
+  (`iffy.kit.model_section`). Every session, leakage deck and test deck of the
+  project now loads in about half a second; a build opens 126 and the window
+  benches 172. jemalloc also shortens the simulation itself: the
+  arc of inv_1 at tt took 55.4 s with it and 60.5 s without, with the section
+  inline. The three-corner builds of runs C (e3c91d8, a third run stopped
+  after its build) and D wrote Liberty files and driver tables equal byte for
+  byte to the committed ones.
+- **One leakage deck a corner** (item 2): 139 CPU seconds of leakage in A,
+  13 in D. The Liberty files moved by at most 0.14 % in leakage_power and are
+  committed from the build of 1582476 (doc/characterisation.rst section 3).
+- **A window for each output edge** (item 1) in the lumped-load decks was
+  built on the branch lumped-edge-windows and not landed: a one-cell build of
+  isobufsrc_4 at tt gave the same delays and slews, took SLEEP to X from
+  204.5 to 157.1 s, but moved a fall_power entry of X from -0.001795 to
+  -0.001842, which `signoff run --only rebuilt` failed against the committed
+  file, so a figure would move past the Liberty tolerance. The branch
+  edge-windows holds each edge's step and window in the tree decks and the
+  settling classes of item 4; it has not been through the fit set and is not
+  landed. The constraint decks are as they were.
+- **Margin runs in the arc's own session** (item 3) are not built: a second
+  circuit in one ngspice session loads the model library again, and the load
+  that the item was to save is now half a second.
+- **Tests that cost** (item 5): the clkinvkapwr_1 point at 0.1 ns and 10 fF at
+  tt was run by test_corners, test_characterise and test_driver; the three now
+  read one session fixture (tests/conftest.py). Of the other tests that call
+  `characterise.simulate`, `cell_tree.run` or `window.run_arc`, none runs a
+  point that another runs: their cells, trees, slews or estimates differ. The
+  tests that compare with a `.meas` deck run their second simulation on
+  purpose.
+
+### 4.4 Where the time is
+
+The window benches are now the greatest part, about 90 CPU minutes against
+85 for the whole build. In their tree decks, the cell's ticks (doc/window.rst
+section 2.2) are PWL corners, on each of which ngspice ends a step and
+starts the next one short, so each tick costs about five steps and the
+longest step between corners is 0.53 of the tick. `scripts/tick_steps.py` ran
+isobufsrc_4 A to X at tt into gate_302 and inv_1 A to Y at tt into gate_302
+(2026-12-21):
+
+| arc | slew (ps) | tick (ps) | ticks | steps over the ticks | longest step (ps) | steps in the window |
+|-----|-----------|-----------|-------|----------------------|-------------------|---------------------|
+| isobufsrc_4 A to X | 10.0 | 0.776 | 220 | 1206 | 0.413 | 5870 |
+| isobufsrc_4 A to X | 175.2 | 0.782 | 521 | 2550 | 0.416 | 6095 |
+| isobufsrc_4 A to X | 1500.0 | 2.116 | 843 | 3892 | 1.128 | 5576 |
+| inv_1 A to Y | 10.0 | 0.174 | 341 | 1768 | 0.092 | 2944 |
+| inv_1 A to Y | 266.8 | 1.405 | 326 | 1693 | 0.745 | 2970 |
+| inv_1 A to Y | 1500.0 | 4.934 | 396 | 1959 | 2.629 | 3265 |
+
+The ticks take 20 to 70 % of a run's steps, and the tmax / 4 repeat takes
+four times as many. The longest step is 0.53 of the tick at every slew, so
+the steps between corners scale with their spacing, and corners spaced so
+that the longest step meets the tick rather than half of it would take about
+half those steps. That changes the runs, so the rule must be fixed again on
+the fit set before the gate trees run, and the margins rebuilt. After the window benches come the arcs (57 CPU
+minutes), whose pulse points run each edge from its own operating point,
+and the latch constraints (about 19).
+
+### 4.5 Room for the parts still to come
+
+None. The plan of the architecture's section 12 counted 114 CPU minutes for
+the whole CI, 28 for the build's tables, leakage, pins and margins and 20 for
+the tree benches; D spent 66 on the first and 90 on the second. Timed paths
+(4 CPU minutes planned), drift and ordering (5) and the faults still to come
+(5) have no room inside 42 or 60 minutes on two cores until the window
+benches and the arcs cost less. The open list holds the miss as
+iffy:miss:ci_time.
