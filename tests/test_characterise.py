@@ -910,7 +910,7 @@ def test_leakage_of_a_cell_beside_another_is_its_own(latch_leakage):
     alone, beside = latch_leakage
 
     # the latch, second in its deck with six states against isobufsrc_4's four,
-    # keeps its own figures within ngspice's tolerance
+    # keeps its own figures within 0.1 %
     assert beside[LATCH].keys() == alone[LATCH].keys()
     for pairs, watts in alone[LATCH].items():
         assert beside[LATCH][pairs] == approx(watts, rel=1e-3)
