@@ -206,8 +206,8 @@ above are time spent waiting beside the window benches.
   the one a `.lib` line names: one operating point of inv_1 at tt took 10.3 s,
   5.5 s with jemalloc preloaded, and 0.45 s with the corner's section inline
   (`iffy.kit.model_section`). Every session, leakage deck and test deck of the
-  project now loads in about half a second; a build opens 126 and the window
-  benches 172. jemalloc also shortens the simulation itself: the
+  project now loads in about half a second; a build on eight workers opens 126
+  and the window benches 172. jemalloc also shortens the simulation itself: the
   arc of inv_1 at tt took 55.4 s with it and 60.5 s without, with the section
   inline. The three-corner builds of runs C (e3c91d8, a third run stopped
   after its build) and D wrote Liberty files and driver tables equal byte for
@@ -217,8 +217,8 @@ above are time spent waiting beside the window benches.
   committed from the build of 1582476 (doc/characterisation.rst section 3).
 - **A window for each output edge** (item 1) in the lumped-load decks was
   built on the branch lumped-edge-windows and not landed: a one-cell build of
-  isobufsrc_4 at tt gave the same delays and slews, took SLEEP to X from
-  204.5 to 157.1 s, but moved a fall_power entry of X from -0.001795 to
+  isobufsrc_4 at tt gave the same delays and slews, took SLEEP to X 157.1 s
+  against 189.8 s in the three-corner build with jemalloc alone, but moved a fall_power entry of X from -0.001795 to
   -0.001842, which `signoff run --only rebuilt` failed against the committed
   file, so a figure would move past the Liberty tolerance. The branch
   edge-windows holds each edge's step and window in the tree decks and the
@@ -254,14 +254,14 @@ isobufsrc_4 A to X at tt into gate_302 and inv_1 A to Y at tt into gate_302
 | inv_1 A to Y | 266.8 | 1.405 | 326 | 1693 | 0.745 | 2970 |
 | inv_1 A to Y | 1500.0 | 4.934 | 396 | 1959 | 2.629 | 3265 |
 
-The ticks take 20 to 70 % of a run's steps, and the tmax / 4 repeat takes
-four times as many. The longest step is 0.53 of the tick at every slew, so
+The ticks take 20 to 70 % of a run's steps, and the tmax / 4 repeat has four
+times as many ticks. The longest step is 0.53 of the tick at every slew, so
 the steps between corners scale with their spacing, and corners spaced so
 that the longest step meets the tick rather than half of it would take about
 half those steps. That changes the runs, so the rule must be fixed again on
-the fit set before the gate trees run, and the margins rebuilt. After the window benches come the arcs (57 CPU
-minutes), whose pulse points run each edge from its own operating point,
-and the latch constraints (about 19).
+the fit set before the gate trees run, and the margins rebuilt. After the
+window benches come the arcs (57 CPU minutes), whose pulse points run each
+edge from its own operating point, and the latch constraints (about 19).
 
 ### 4.5 Room for the parts still to come
 
