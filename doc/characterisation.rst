@@ -178,14 +178,16 @@ Loading the combined sky130 model library takes time in every ngspice
 process. The kit's library file holds 19 sections (tt, ss, ff, the skewed
 corners and their mismatch forms, mc), each including the whole model set,
 and ngspice reads the files of every section before it keeps the one that a
-``.lib`` line names: 5.05 s for one operating point of inv_1 at tt. The decks
-therefore hold the lines of the corner's section alone, each ``.include``
-made absolute (``iffy.kit.model_section``), which takes 0.45 s. Every run
-also preloads jemalloc, whose malloc is quicker than the C library's: the arc
-of inv_1 at tt took 55.4 s with it and 60.5 s without (both 2026-12-21). An operating point of inv_1 at ss through either form is equal
-to the last bit (``test_model_section_simulates_as_the_lib_line``), and the
-one-cell build of inv_1 at tt wrote the same Liberty file and driver tables,
-byte for byte. Each arc runs in one ngspice session in pipe mode
+``.lib`` line names: 5.05 s for one operating point of inv_1 at tt, with
+jemalloc preloaded. The decks therefore hold the lines of the corner's
+section alone, each ``.include`` made absolute (``iffy.kit.model_section``),
+which takes 0.45 s. Every run preloads jemalloc, whose malloc is quicker than
+the C library's: the arc of inv_1 at tt took 55.4 s with it and 60.5 s
+without (both 2026-12-21). An operating point of inv_1 at ss through either
+form is equal to the last bit (``test_model_section_simulates_as_the_lib_line``),
+and the three-corner builds with the section inline wrote Liberty files and
+driver tables equal byte for byte to those before (reports/budget.md section
+4). Each arc runs in one ngspice session in pipe mode
 (``ngspice -p``), which loads the deck once and takes every round's points as
 a batch of ``alterparam``, ``reset``, ``tran`` and ``write`` commands on its
 input. A batch ends with an echoed mark, and the output up to the mark is

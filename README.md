@@ -43,9 +43,9 @@ covers each in doc/design_review.rst.
 
 Every number comes from the project's own ngspice runs on the kit's transistor
 netlists with the corner's section of libs.tech/combined/sky130.lib.spice,
-whose lines every deck holds in place of a `.lib` line (doc/characterisation.rst
-section 2.5). Of the shipped Liberty
-only the tt header (delay and slew thresholds, units) and the index ranges of
+whose lines every deck holds in place of a `.lib` line
+(doc/characterisation.rst section 2.5). Of the shipped Liberty only the tt
+header (delay and slew thresholds, units) and the index ranges of
 the kit's tables (where each grid starts and ends, and the latch's least Q
 load) are read. The Yosys test also reads the kit's cell functions, as a
 second reference for its equivalence proof. Delay thresholds are
@@ -65,10 +65,9 @@ included, in tests/test_yosys.py.
 
 The machine must have ngspice, OpenSTA (`sta`), Yosys with `yosys-abc`, the
 sky130A kit in `$PDK_ROOT`, the sign-off command `signoff` and jemalloc
-(Debian's libjemalloc2), which every ngspice run of the project preloads
-because it halves the time ngspice takes to load the kit's models
-(iffy/ngspice.py). `PDK_ROOT` must
-be set to the folder that holds sky130A (/opt/pdk on this machine). No default
+(Debian's libjemalloc2), which every ngspice run of the project preloads for
+its quicker malloc (iffy/ngspice.py). `PDK_ROOT` must be set to the folder
+that holds sky130A (/opt/pdk on this machine). No default
 is assumed, and every command that reads the kit stops with an error when the
 variable is unset or empty. Two commands are needed.
 
