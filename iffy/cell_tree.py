@@ -256,9 +256,10 @@ def tick_count(entries, tmax_divisor=1):
     return max(1, count) * tmax_divisor
 
 
-def run(setup, cases, paths, plan, run_dir, tmax_divisor=1):
+def run(setup, cases, paths, plan, run_dir, tmax_divisor=1, times=None):
     """Run the arc into every case at each slew of the plan. Cases whose time steps agree at
-    every slew share one ngspice session; no case takes its step from another."""
+    every slew share one ngspice session; no case takes its step from another. A list given
+    as times takes each point with its time axis, for the checks of the steps taken."""
     if not cases:
         raise CellTreeError("no tree case to run")
     slews = {tuple(entry.slew for entry in plan.get(case.name, ())) for case in cases}
@@ -277,13 +278,26 @@ def run(setup, cases, paths, plan, run_dir, tmax_divisor=1):
             points.append(make_point(setup, f"slew{k}", slew, step, entry.settle, entry.begin,
                                      entry.quick / STEPS_PER_EDGE, tmax_divisor))
         deck_text = render(setup, members, paths, tick_count(entries, tmax_divisor), tmax_divisor)
+        reduce = reducer(members)
+        if times is not None:
+            reduce = timed(reduce, times)
         with ngspice.Session(deck_text, Path(run_dir) / f"group{index}") as session:
-            found = session.run_points(control_block(points), points, reducer(members))
+            found = session.run_points(control_block(points), points, reduce)
         rows = found if rows is None else [
             {"slew": old["slew"], "crossings": {**old["crossings"], **new["crossings"]},
              "overshoot_pct_vdd": max(old["overshoot_pct_vdd"], new["overshoot_pct_vdd"])}
             for old, new in zip(rows, found, strict=True)]
     return rows
+
+
+def timed(reduce, times):
+    """reduce, which also appends each point and its time axis to times."""
+
+    def record(point, traces):
+        times.append((point, traces["time"]))
+        return reduce(point, traces)
+
+    return record
 
 
 def convergence(coarse, fine):

@@ -42,18 +42,7 @@ def main():
     _, schedule = window.plan(cases, tables, data["sinks"], tables["margin"], threshold)
 
     seen = []
-    reducer = cell_tree.reducer
-
-    def recording(members):
-        reduce = reducer(members)
-
-        def recorded(point, traces):
-            seen.append((point, traces["time"]))
-            return reduce(point, traces)
-        return recorded
-
-    cell_tree.reducer = recording
-    cell_tree.run(setup, cases, paths, schedule, run_dir / "run")
+    cell_tree.run(setup, cases, paths, schedule, run_dir / "run", times=seen)
 
     print(f"{name} {arc.name} at {corner.name} into {cases[0].name}")
     print("| slew (ps) | edge run | tick (ps) | ticks | steps over the ticks | longest (ps) | steps in the window |")

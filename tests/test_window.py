@@ -876,25 +876,14 @@ def test_secant_bracket_misses_the_single_line(line_crossings):
 #  A tree alone and beside others (design review W8)
 # ------------------------------------------------------------------------------
 
-def test_the_cell_moves_on_the_ticks_step_and_the_rest_on_the_trees(bench, monkeypatch):
+def test_the_cell_moves_on_the_ticks_step_and_the_rest_on_the_trees(bench):
     setup, paths, folder = bench
     (case,) = cell_tree.load_cases("unseen", (111,))
     tables, _ = committed()
     slew, fast, settle = tables["slews"][-1], 1e-9, 4e-9
     entry = cell_tree.Schedule(slew, fast, settle, *window.cell_switching(tables, slew, setup.threshold))
     seen = []
-    real_reducer = cell_tree.reducer
-
-    def recording_reducer(cases):
-        reduce = real_reducer(cases)
-
-        def recorded(point, traces):
-            seen.append((point, traces["time"]))
-            return reduce(point, traces)
-        return recorded
-
-    monkeypatch.setattr(cell_tree, "reducer", recording_reducer)
-    cell_tree.run(setup, [case], paths, {case.name: [entry]}, folder / "ticks")
+    cell_tree.run(setup, [case], paths, {case.name: [entry]}, folder / "ticks", times=seen)
     ((point, time),) = seen
     step, tick = cell_tree.tree_step(fast), entry.quick / cell_tree.STEPS_PER_EDGE
     assert entry.begin > 10 * step and tick < step
