@@ -14,6 +14,11 @@ from iffy.deck import spice_number
 TEMPLATE        = "cell_tree.sp"
 SINK_LOAD       = 2e-15
 STEPS_PER_EDGE  = 25
+# ngspice ends a time step on every PWL corner and starts the next one at a
+# tenth of the gap, so with corners t apart over the cell's switching the
+# longest step was 0.53 t at every slew (reports/budget.md section 4.4).
+# Corners TICK_SPREAD times the step bound apart keep every step within it.
+TICK_SPREAD     = 1.8
 RAMP_TICKS      = 42    # parts of an input ramp, a 25th of its 20 to 80 % span or less
 TMAX_CAP        = 10e-12
 SETTLE_LEVEL    = 0.99
@@ -248,10 +253,17 @@ def groups(cases, plan):
     return sorted(found.items(), key=lambda item: item[0], reverse=True)
 
 
+def tick_spacing(quick):
+    """Spacing of the cell ticks where the cell's quickest edge takes quick: TICK_SPREAD times
+    the step bound, a STEPS_PER_EDGE-th of that edge."""
+    return TICK_SPREAD * quick / STEPS_PER_EDGE
+
+
 def tick_count(entries, tmax_divisor=1):
-    """Cell ticks a deck needs after each input ramp's start, each a STEPS_PER_EDGE-th of the
-    cell's quickest edge, to cover its switching at every slew of entries."""
-    count = max(math.ceil((entry.end - entry.begin) / (entry.quick / STEPS_PER_EDGE) - 1e-9)
+    """Cell ticks a deck needs after each input ramp's start, each TICK_SPREAD times a
+    STEPS_PER_EDGE-th of the cell's quickest edge apart (tick_spacing), to cover its
+    switching at every slew of entries."""
+    count = max(math.ceil((entry.end - entry.begin) / tick_spacing(entry.quick) - 1e-9)
                 for entry in entries)
     return max(1, count) * tmax_divisor
 
@@ -276,7 +288,7 @@ def run(setup, cases, paths, plan, run_dir, tmax_divisor=1, times=None):
                              max(item.end for item in at_slew))
             entries.append(entry)
             points.append(make_point(setup, f"slew{k}", slew, step, entry.settle, entry.begin,
-                                     entry.quick / STEPS_PER_EDGE, tmax_divisor))
+                                     tick_spacing(entry.quick), tmax_divisor))
         deck_text = render(setup, members, paths, tick_count(entries, tmax_divisor), tmax_divisor)
         reduce = reducer(members)
         if times is not None:

@@ -489,16 +489,21 @@ def test_ramp_starts_refuse_an_unknown_stimulus():
 
 @pytest.mark.parametrize("order", ["slow first", "quick first"])
 def test_tick_count_covers_the_slew_that_needs_most(order):
-    # 100 ps over 2 ps ticks needs 50 at the first slew, 300 ps over 10 ps ticks 30 at the second
+    # ticks 1.8 times a 25th of the quick edge apart: 100 ps over 3.6 ps ticks needs 28 at
+    # the first slew, 300 ps over 18 ps ticks 17 at the second
+    assert cell_tree.tick_spacing(50 * PS) == pytest.approx(3.6 * PS, rel=1e-12)
     entries = [cell_tree.Schedule(10 * PS, 1.0, 1.0, 50 * PS, 20 * PS, 120 * PS),
                cell_tree.Schedule(1e-9, 1.0, 1.0, 250 * PS, 0.0, 300 * PS)]
     if order == "quick first":
         entries.reverse()
-    assert cell_tree.tick_count(entries) == 50
-    assert cell_tree.tick_count(entries, 4) == 200
-    # just past a whole tick
-    entries[0] = cell_tree.Schedule(10 * PS, 1.0, 1.0, 50 * PS, 20 * PS, 120.01 * PS)
-    assert cell_tree.tick_count(entries) == max(51, cell_tree.tick_count(entries[1:]))
+    assert cell_tree.tick_count(entries) == 28
+    assert cell_tree.tick_count(entries, 4) == 112
+    # at a whole number of ticks, and just past it
+    at = 0 if order == "slow first" else 1
+    entries[at] = cell_tree.Schedule(10 * PS, 1.0, 1.0, 50 * PS, 20 * PS, 20 * PS + 28 * 3.6 * PS)
+    assert cell_tree.tick_count(entries) == 28
+    entries[at] = cell_tree.Schedule(10 * PS, 1.0, 1.0, 50 * PS, 20 * PS, 20.01 * PS + 28 * 3.6 * PS)
+    assert cell_tree.tick_count(entries) == 29
 
 
 def test_cell_switching_by_hand():
@@ -690,7 +695,7 @@ def test_sink_delay_against_a_meas_deck(bench):
     sources = [line for line in rendered if line.startswith("v")]
     assert any(line.startswith("vin in 0 pwl(") for line in sources)
     point = cell_tree.make_point(setup, "slew0", slew, cell_tree.tree_step(fast), settle, entry.begin,
-                                 entry.quick / cell_tree.STEPS_PER_EDGE)
+                                 cell_tree.tick_spacing(entry.quick))
 
     # the cell, the tree and its sinks
     lines = [instance("xdut", CELL, {"A": "in", "Y": case.net(tree.ROOT)}),
@@ -885,8 +890,9 @@ def test_the_cell_moves_on_the_ticks_step_and_the_rest_on_the_trees(bench):
     seen = []
     cell_tree.run(setup, [case], paths, {case.name: [entry]}, folder / "ticks", times=seen)
     ((point, time),) = seen
-    step, tick = cell_tree.tree_step(fast), entry.quick / cell_tree.STEPS_PER_EDGE
-    assert entry.begin > 10 * step and tick < step
+    # the ticks lie TICK_SPREAD times the step bound apart, and no step passes the bound
+    step, bound = cell_tree.tree_step(fast), entry.quick / cell_tree.STEPS_PER_EDGE
+    assert entry.begin > 10 * step and cell_tree.tick_spacing(entry.quick) < step
     ramp = setup.threshold.full_ramp(slew)
     part = ramp / cell_tree.RAMP_TICKS
     # the pulse's two runs, read as one record: each input ramp starts START_TIME into its run
@@ -895,7 +901,7 @@ def test_the_cell_moves_on_the_ticks_step_and_the_rest_on_the_trees(bench):
         gaps = np.diff(time[(time >= start) & (time <= start + ramp)])
         assert np.max(gaps) <= min(part, step) * (1.0 + 1e-6)
         cell = time[(time >= start + entry.begin) & (time <= start + entry.end)]
-        assert np.max(np.diff(cell)) <= tick * (1.0 + 1e-6)
+        assert np.max(np.diff(cell)) <= bound * (1.0 + 1e-6)
         # before the cell switches and long after, the tree's own step is reached
         before = time[(time > start) & (time < start + entry.begin)]
         assert np.max(np.diff(before)) == pytest.approx(step, rel=1e-6)
