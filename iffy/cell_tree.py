@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from iffy import characterise, deck, kit, measure, netlist, ngspice, tree
+from iffy import characterise, deck, kit, measure, netlist, ngspice, playback, tree
 from iffy.deck import spice_number
 
 TEMPLATE        = "cell_tree.sp"
@@ -79,6 +79,11 @@ def ports(cell, nodes):
     return " ".join(out)
 
 
+def pi_net(case, edge):
+    """Output net of the cell instance that drives a case's pi load for one edge."""
+    return f"{case.name}_pi_{edge}"
+
+
 def ramp_starts(stimulus):
     """Where each ramp of the related input starts, as deck expressions."""
     if stimulus == "pulse":
@@ -106,9 +111,10 @@ def ticks(setup, count, divisor=1):
                       "vtick_cell tick_cell 0 " + characterise.pwl(switch)])
 
 
-def render(setup, cases, paths, count=1, divisor=1):
+def render(setup, cases, paths, count=1, divisor=1, pi_loads=None):
     """The arc's tree deck: every case behind its own cell instance, on the arc's stimulus,
-    with ticks(setup, count, divisor)."""
+    with ticks(setup, count, divisor). pi_loads maps a case's name to the reduce.Pi of each
+    output edge, which a cell instance of its own drives beside the case."""
     sink_names = sorted({cell for case in cases for _, cell in case.sinks})
     sink_cells = {name: netlist.extract(name) for name in sink_names}
     missing = [name for name in [setup.netlist.name, *sink_names] if name not in paths]
@@ -130,6 +136,12 @@ def render(setup, cases, paths, count=1, divisor=1):
                              f"{ports(sink, {'A': case.net(node), output: case.net(node) + '_y'})} {cell}")
             instances.append(f"cy_{case.name}_{node} {case.net(node)}_y 0 {spice_number(SINK_LOAD)}")
         saves += [f"v({case.net(node)})" for node in case.nodes]
+        for edge, pi in (pi_loads or {}).get(case.name, {}).items():
+            net = pi_net(case, edge)
+            dut = ports(setup.netlist, {**pins, setup.arc.output: net})
+            instances.append(f"xdut_{case.name}_pi_{edge} {dut} {setup.netlist.name}")
+            instances += playback.pi_lines(f"{case.name}_{edge}", net, pi)
+            saves.append(f"v({net})")
 
     corner = setup.corner
     placeholder = characterise.PLACEHOLDER
@@ -185,8 +197,9 @@ def control_block(points):
     return characterise.control_block(points, names=("ramp", "width", "lead", "tick"))
 
 
-def reducer(cases):
-    """Reduce one point's raw file to its crossings, read through the one edge reader."""
+def reducer(cases, pi_loads=None):
+    """Reduce one point's raw file to its crossings, read through the one edge reader, and
+    each pi load's crossings on its own edge."""
 
     def reduce(point, traces):
         p = point.params
@@ -222,7 +235,30 @@ def reducer(cases):
                         raise CellTreeError(f"{case.name} node {node} {EDGES[rising]}: {error}") from None
                     crossings[(case.name, node, EDGES[rising])] = [when - t_in[rising] for when in times]
                 overshoot = max(overshoot, float(np.max(signal)) - vdd, -float(np.min(signal)))
-        return {"slew": p["slew"], "crossings": crossings, "overshoot_pct_vdd": 100.0 * overshoot / vdd}
+
+        pi = {}
+        for case in cases:
+            for edge in (pi_loads or {}).get(case.name, {}):
+                rising = edge == "rise"
+                name = f"v({pi_net(case, edge)})"
+                if name not in traces:
+                    raise CellTreeError(f"no trace {name} for the pi load of {case.name}")
+                signal = traces[name]
+                for window in p["windows"]:
+                    rail = vdd if window.output_high else 0.0
+                    ok, value = measure.settled(time, signal, rail, vdd, min(window.stop, time[-1]))
+                    if not ok:
+                        raise CellTreeError(f"{case.name} pi load {edge} at {value:.4g} V at the end of a window, "
+                                            f"not within 1 % of {rail:.4g} V")
+                try:
+                    times = measure.levels(time, signal, rising, vdd, spans)
+                except measure.MeasureError as error:
+                    raise CellTreeError(f"{case.name} pi load {edge}: {error}") from None
+                pi[(case.name, edge)] = [when - t_in[rising] for when in times]
+        row = {"slew": p["slew"], "crossings": crossings, "overshoot_pct_vdd": 100.0 * overshoot / vdd}
+        if pi_loads:
+            row["pi"] = pi
+        return row
 
     return reduce
 
@@ -268,20 +304,25 @@ def tick_count(entries, tmax_divisor=1):
     return max(1, count) * tmax_divisor
 
 
-def run(setup, cases, paths, plan, run_dir, tmax_divisor=1, times=None):
+def run(setup, cases, paths, plan, run_dir, tmax_divisor=1, times=None, loads=None):
     """Run the arc into every case at each slew of the plan. Cases whose time steps agree at
     every slew share one ngspice session; no case takes its step from another. A list given
-    as times takes each point with its time axis, for the checks of the steps taken."""
+    as times takes each point with its time axis, for the checks of the steps taken.
+
+    loads maps each case's name to its playback.Load of each edge at each slew of the plan.
+    The cell then also drives each case's pi load, one instance an edge, and the session
+    plays the driver back into the same pi loads after the cell's points."""
     if not cases:
         raise CellTreeError("no tree case to run")
     slews = {tuple(entry.slew for entry in plan.get(case.name, ())) for case in cases}
     if len(slews) != 1:
         raise CellTreeError("the cases of one run must share their slews")
+    slews = next(iter(slews))
 
     rows = None
     for index, (steps, members) in enumerate(groups(cases, plan)):
         points, entries = [], []
-        for k, (slew, step) in enumerate(zip(next(iter(slews)), steps)):
+        for k, (slew, step) in enumerate(zip(slews, steps)):
             at_slew = [plan[case.name][k] for case in members]
             entry = Schedule(slew, min(item.fast for item in at_slew), max(item.settle for item in at_slew),
                              min(item.quick for item in at_slew), min(item.begin for item in at_slew),
@@ -289,17 +330,37 @@ def run(setup, cases, paths, plan, run_dir, tmax_divisor=1, times=None):
             entries.append(entry)
             points.append(make_point(setup, f"slew{k}", slew, step, entry.settle, entry.begin,
                                      tick_spacing(entry.quick), tmax_divisor))
-        deck_text = render(setup, members, paths, tick_count(entries, tmax_divisor), tmax_divisor)
-        reduce = reducer(members)
+        pi_loads = None
+        if loads is not None:
+            missing = [case.name for case in members if case.name not in loads]
+            if missing:
+                raise CellTreeError(f"no pi load of {', '.join(missing)}")
+            pi_loads = {case.name: {edge: loads[case.name][0][edge].pi for edge in playback.EDGES}
+                        for case in members}
+        deck_text = render(setup, members, paths, tick_count(entries, tmax_divisor), tmax_divisor, pi_loads)
+        reduce = reducer(members, pi_loads)
         if times is not None:
             reduce = timed(reduce, times)
-        with ngspice.Session(deck_text, Path(run_dir) / f"group{index}") as session:
+        folder = Path(run_dir) / f"group{index}"
+        with ngspice.Session(deck_text, folder) as session:
             found = session.run_points(control_block(points), points, reduce)
-        rows = found if rows is None else [
-            {"slew": old["slew"], "crossings": {**old["crossings"], **new["crossings"]},
-             "overshoot_pct_vdd": max(old["overshoot_pct_vdd"], new["overshoot_pct_vdd"])}
-            for old, new in zip(rows, found, strict=True)]
+            for case in members if loads is not None else ():
+                played = playback.run(session, case.name, setup.corner, list(zip(slews, loads[case.name])),
+                                      folder)
+                for row, edges in zip(found, played, strict=True):
+                    row.setdefault("driver", {}).update({(case.name, edge): value for edge, value in edges.items()})
+        rows = found if rows is None else [merge(old, new) for old, new in zip(rows, found, strict=True)]
     return rows
+
+
+def merge(old, new):
+    """Two groups' rows of one slew as one."""
+    row = {"slew": old["slew"], "crossings": {**old["crossings"], **new["crossings"]},
+           "overshoot_pct_vdd": max(old["overshoot_pct_vdd"], new["overshoot_pct_vdd"])}
+    for key in ("pi", "driver"):
+        if key in old or key in new:
+            row[key] = {**old.get(key, {}), **new.get(key, {})}
+    return row
 
 
 def timed(reduce, times):

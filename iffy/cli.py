@@ -93,7 +93,7 @@ def steps(argv):
     return bench.main(argv)
 
 
-def window(argv):
+def trees(argv):
     from iffy import window as bench
     return bench.main(argv)
 
@@ -103,7 +103,7 @@ def pending(argv):
     return open_list.main(argv)
 
 
-COMMANDS = {"lib": lib, "drivers": drivers, "netlist": netlists, "tree": tree, "steps": steps, "window": window,
+COMMANDS = {"lib": lib, "drivers": drivers, "netlist": netlists, "tree": tree, "steps": steps, "trees": trees,
             "pending": pending}
 
 

@@ -268,6 +268,23 @@ def lookup(tables, edge, slew, load):
                  for figure in ("t0", "dt", "r_d"))
 
 
+def at_load(tables, edge, slew_index, load):
+    """(t0, dt, r_d) of one edge at a grid slew, each interpolated linearly in load between the
+    two grid loads around it. A load off the grid's ends has no neighbours and fails."""
+    if edge not in EDGES:
+        raise DriverError(f"edge must be rise or fall, not {edge!r}")
+    loads = np.asarray(tables["loads"], dtype=float)
+    if not (math.isfinite(load) and loads[0] <= load <= loads[-1]):
+        raise DriverError(f"load {load:.4g} F lies outside the grid's {loads[0]:.4g} to {loads[-1]:.4g} F")
+    j = min(int(np.searchsorted(loads, load, side="right")) - 1, loads.size - 2)
+    share = (load - loads[j]) / (loads[j + 1] - loads[j])
+    found = []
+    for figure in ("t0", "dt", "r_d"):
+        row = tables[edge][figure][slew_index]
+        found.append(float((1.0 - share) * row[j] + share * row[j + 1]))
+    return tuple(found)
+
+
 def source(tables, edge, slew):
     """The driver of one edge at one slew as a function of load, for the effective capacitance."""
     return lambda load: lookup(tables, edge, slew, load)

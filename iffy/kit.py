@@ -2,6 +2,7 @@
 #  kit.py    process kit paths, corner table, Liberty header
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -268,8 +269,13 @@ def cell_area(cell, kit_name="sky130A"):
 
 def cell_group(corner_name, cell, kit_name="sky130A"):
     """The parsed cell group of the shipped Liberty, for its index ranges."""
-    path = shipped_liberty(corner_name, kit_name)
-    text = path.read_text()
+    return liberty_cell(shipped_liberty(corner_name, kit_name), cell)
+
+
+def liberty_cell(path, cell):
+    """The parsed group of one cell of a Liberty file."""
+    path = Path(path)
+    text = _existing(path).read_text()
     start = text.find(f'cell ("{cell}")')
     if start < 0:
         raise KitError(f"{path}: no cell {cell}")
@@ -287,6 +293,26 @@ def cell_group(corner_name, cell, kit_name="sky130A"):
         return parse_liberty("library (kit) {\n" + text[start:index + 1] + "\n}\n").get_groups("cell")[0]
     except Exception as error:
         raise KitError(f"{path}: cell {cell} does not parse: {error}") from error
+
+
+def pin_capacitance(path, cell, pin):
+    """rise_capacitance and fall_capacitance of one input pin of a Liberty cell, in F."""
+    group = liberty_cell(path, cell)
+    _, unit = units(path)
+    for pin_group in group.get_groups("pin"):
+        if pin_group.args[0] != pin:
+            continue
+        found = {}
+        for edge in ("rise", "fall"):
+            value = pin_group[f"{edge}_capacitance"]
+            try:
+                found[edge] = float(value) * unit
+            except (TypeError, ValueError):
+                raise KitError(f"{path}: {cell} pin {pin} has no {edge}_capacitance") from None
+            if not (math.isfinite(found[edge]) and found[edge] > 0.0):
+                raise KitError(f"{path}: {cell} pin {pin} {edge}_capacitance {value} is not a positive value")
+        return found
+    raise KitError(f"{path}: {cell} has no pin {pin}")
 
 
 def index_range(corner_name, cell, pin, related_pin, kit_name="sky130A"):

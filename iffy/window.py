@@ -13,7 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from iffy import bounds, cell_tree, cells, characterise, deck, driver, kit, measure, netlist, ngspice, reduce, tree
+from iffy import (bounds, cell_tree, cells, characterise, deck, driver, kit, measure, netlist, ngspice, playback,
+                  reduce, tree)
 
 LEVELS          = measure.DRIVER_LEVELS
 SLOPE_STEP      = 0.005
@@ -388,12 +389,22 @@ def plan(cases, tables, sinks, margin, threshold):
     return windows, schedule
 
 
-def run_arc(setup, cases, paths, tables, sinks, margin, run_dir, fine_cases=()):
+def playback_loads(cases, tables, capacitance):
+    """Each case's playback.Load of both edges at each slew of slew_indices, with Liberty
+    sink pins: {case: [{edge: Load}]}."""
+    return {case.name: [{edge: playback.load(case.graph, tables, edge, index, capacitance, case.name)
+                         for edge in EDGES} for index in slew_indices(tables)]
+            for case in cases}
+
+
+def run_arc(setup, cases, paths, tables, sinks, margin, run_dir, fine_cases=(), capacitance=None):
     """Every crossing of the arc into the cases at three slews against its windows, and the
-    repeat of fine_cases at tmax / 4."""
+    repeat of fine_cases at tmax / 4. Given the Liberty capacitance of the sink cells, the
+    run of the cases also plays their pi loads and the driver back (playback)."""
     planned = list({case.name: case for case in [*cases, *fine_cases]}.values())
     windows, schedule = plan(planned, tables, sinks, margin, setup.threshold)
-    jobs = [(setup, cases, paths, schedule, Path(run_dir) / "tmax")]
+    loads = playback_loads(cases, tables, capacitance) if capacitance is not None else None
+    jobs = [(setup, cases, paths, schedule, Path(run_dir) / "tmax", 1, None, loads)]
     if fine_cases:
         jobs.append((setup, fine_cases, paths, schedule, Path(run_dir) / "tmax4", cell_tree.FINE_DIVISOR))
     results = ngspice.thread_map(cell_tree.run, jobs)
@@ -410,9 +421,17 @@ def run_arc(setup, cases, paths, tables, sinks, margin, run_dir, fine_cases=()):
     if fine_cases:
         step_check = cell_tree.convergence(cell_tree.sink_rows(rows, fine_cases),
                                            cell_tree.sink_rows(results[1], fine_cases))
-    return {"worst": worst_of(misses), "widths": width, "negative_delays": negative,
-            "overshoot_pct_vdd": overshoot, "step": step_check,
-            "rows": rows, "windows": windows}
+    result = {"worst": worst_of(misses), "widths": width, "negative_delays": negative,
+              "overshoot_pct_vdd": overshoot, "step": step_check,
+              "rows": rows, "windows": windows}
+    if loads is not None:
+        where = (setup.netlist.name, setup.arc.name)
+        result["pi"] = playback.worst_error(playback.compare(rows, "pi", setup.threshold, where))
+        result["driver"] = playback.worst_error(playback.compare(rows, "driver", setup.threshold, where))
+        by_slew = {(index, case, edge): entries[k][edge] for case, entries in loads.items()
+                   for k, index in enumerate(slew_indices(tables)) for edge in EDGES}
+        result["elmore"] = playback.elmore_errors(rows, slew_indices(tables), cases, by_slew, capacitance)
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -449,11 +468,19 @@ def summary(results):
     if not results:
         raise WindowError("no arc result to sum up")
     shares = [share for result in results for share in result["widths"]]
-    return {"worst": worst_of([result["worst"] for result in results]),
-            "width_pct": statistics.median(shares) if shares else None,
-            "negative_delays": sum(result["negative_delays"] for result in results),
-            "overshoot_pct_vdd": max(result["overshoot_pct_vdd"] for result in results),
-            "step": max((result["step"] for result in results), key=lambda item: item[0])}
+    found = {"worst": worst_of([result["worst"] for result in results]),
+             "width_pct": statistics.median(shares) if shares else None,
+             "negative_delays": sum(result["negative_delays"] for result in results),
+             "overshoot_pct_vdd": max(result["overshoot_pct_vdd"] for result in results),
+             "step": max((result["step"] for result in results), key=lambda item: item[0])}
+    if any("pi" in result for result in results):
+        if not all("pi" in result for result in results):
+            raise WindowError("some arcs hold no playback figures")
+        found["pi"] = playback.worst_error(result["pi"] for result in results)
+        found["driver"] = playback.worst_error(result["driver"] for result in results)
+        found["elmore"] = playback.summary([error for result in results for error in result["elmore"][0]])
+        found["elmore_left_out"] = sum(result["elmore"][1] for result in results)
+    return found
 
 
 def step_trees(set_name):
@@ -475,30 +502,34 @@ def cell_tables(data, cell):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="iffy window",
-                                     description="A cell's crossings into RC trees against their bounds windows.")
+    parser = argparse.ArgumentParser(prog="iffy trees",
+                                     description="A cell into RC trees against their bounds windows, pi loads "
+                                                 "and driver playback.")
     parser.add_argument("--cell", required=True, help="cell name, with or without the sky130_fd_sc_hd__ prefix")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
                         help="corner; default $SIGNOFF_CORNER")
     parser.add_argument("--models", default="models", help="folder holding the committed CORNER/drivers.json")
+    parser.add_argument("--lib", default="lib", help="folder holding the committed CORNER/iffy_lpflow_CORNER.lib")
     parser.add_argument("--cases", default=str(tree.DEFAULT_FOLDER), help="tree case folder")
     parser.add_argument("--set", default="gate", choices=sorted(SAMPLES), help="tree set; default gate")
     parser.add_argument("--all", action="store_true", help="every tree of the set, not its fixed sample")
-    parser.add_argument("--run-dir", default=None, help="run folder; default $SIGNOFF_DIR/window or build/runs")
+    parser.add_argument("--run-dir", default=None, help="run folder; default $SIGNOFF_DIR/trees or build/runs")
     args = parser.parse_args(argv)
     if not args.corner:
-        print("window: no corner: give --corner or set SIGNOFF_CORNER", file=sys.stderr)
+        print("trees: no corner: give --corner or set SIGNOFF_CORNER", file=sys.stderr)
         return 2
     name = netlist.full_name(args.cell)
     short = name.removeprefix(netlist.PREFIX)
-    run_dir = Path(args.run_dir or (Path(os.environ["SIGNOFF_DIR"]) / "window" if os.environ.get("SIGNOFF_DIR")
-                                    else Path("build/runs/window") / args.corner / short))
+    run_dir = Path(args.run_dir or (Path(os.environ["SIGNOFF_DIR"]) / "trees" if os.environ.get("SIGNOFF_DIR")
+                                    else Path("build/runs/trees") / args.corner / short))
 
     try:
         corner = kit.corner(args.corner)
         data = driver.load(Path(args.models) / corner.name / "drivers.json", corner.name)
         spec, found = cell_tables(data, name)
         threshold = kit.thresholds(kit.shipped_liberty("tt"))
+        capacitance = playback.sink_capacitance(Path(args.lib) / corner.name / f"iffy_lpflow_{corner.name}.lib",
+                                                tree.SINK_CELLS)
         paths = netlist.write([name, *tree.SINK_CELLS], run_dir / "netlists")
         seeds = None if args.all else sorted({*SAMPLES[args.set], *step_trees(args.set)})
         cases = cell_tree.load_cases(args.set, seeds, args.cases)
@@ -507,16 +538,20 @@ def main(argv=None):
         for arc in spec.arcs:
             setup = characterise.Setup(spec, arc, corner, netlist.extract(name), paths[name], threshold, run_dir)
             jobs.append((setup, cases, paths, found[arc.name], data["sinks"], found[arc.name]["margin"],
-                         run_dir / arc.name, fine))
+                         run_dir / arc.name, fine, capacitance))
         with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), ngspice.workers() // 2))) as executor:
             results = list(executor.map(lambda job: run_arc(*job), jobs))
     except (WindowError, cell_tree.CellTreeError, driver.DriverError, reduce.ReduceError, bounds.BoundsError,
             tree.TreeError, kit.KitError, netlist.NetlistError, deck.DeckError, ngspice.SimulationError,
-            KeyError) as error:
-        print(f"window: {error}", file=sys.stderr)
+            playback.PlaybackError, KeyError) as error:
+        print(f"trees: {error}", file=sys.stderr)
         return 1
 
-    figures = summary(results)
+    try:
+        figures = summary(results)
+    except (WindowError, playback.PlaybackError) as error:
+        print(f"trees: {error}", file=sys.stderr)
+        return 1
     worst, negative = figures["worst"], figures["negative_delays"]
     step, step_where = figures["step"]
     print(f"excursion_pct_vdd = {max(worst.pct_vdd, 0.0):.4f}")
@@ -524,18 +559,32 @@ def main(argv=None):
         print(f"width_pct = {figures['width_pct']:.4f}")
     print(f"overshoot_pct_vdd = {figures['overshoot_pct_vdd']:.4f}")
     print(f"tmax_check_ratio = {step:.4f}")
+    print(f"pi_error_ratio = {figures['pi'].ratio:.4f}")
+    print(f"driver_error_ratio = {figures['driver'].ratio:.4f}")
+    if figures["elmore"] is not None:
+        print(f"elmore_worst_pct = {figures['elmore']['worst_pct']:.4f}")
+        print(f"elmore_median_pct = {figures['elmore']['median_pct']:.4f}")
     cell, arc, slew, case, node, edge, level = worst.where
     side = "outside" if worst.pct_vdd > 0.0 else "inside"
     print(f"worst crossing: {short} {arc} at slew {slew * 1e12:.4g} ps, {case} node {node} {edge} "
           f"{level:.0%} level, {abs(worst.seconds) * 1e12:.4g} ps and {abs(worst.pct_vdd):.4g} % of VDD {side} "
           f"its window")
+    for label in ("pi", "driver"):
+        error = figures[label]
+        _, arc, slew, case, edge, quantity = error.where
+        print(f"worst {label}: {short} {arc} at slew {slew * 1e12:.4g} ps, {case} root {edge} {quantity} "
+              f"{error.found * 1e12:.4g} ps against {error.reference * 1e12:.4g} ps")
     for arc, result in zip(spec.arcs, results):
         print(f"arc {arc.name}: margin {found[arc.name]['margin'] * 1e12:.4g} ps, worst "
-              f"{result['worst'].pct_vdd:.4g} % of VDD, {len(result['widths'])} sink windows")
+              f"{result['worst'].pct_vdd:.4g} % of VDD, {len(result['widths'])} sink windows, "
+              f"pi {result['pi'].ratio:.4g}, driver {result['driver'].ratio:.4g}")
+    if figures["elmore_left_out"]:
+        print(f"elmore: {figures['elmore_left_out']} sink crossings at 50 % came before the input's, and have "
+              f"no share of a delay")
     if negative:
         print(f"width: {negative} sink crossings at 50 % came before the input's, and have no share of a delay")
     if step > 1.0:
-        print(f"window: sink crossing of {step_where} moves by {step:.3g} times its allowance "
+        print(f"trees: sink crossing of {step_where} moves by {step:.3g} times its allowance "
               f"between tmax and tmax / 4", file=sys.stderr)
         return 1
     return 0

@@ -12,7 +12,7 @@ import networkx as nx
 import numpy as np
 import pytest
 
-from iffy import cell_tree, cells, characterise, driver, kit, measure, netlist, ngspice, raw, tree, window
+from iffy import cell_tree, cells, characterise, driver, kit, measure, netlist, ngspice, playback, raw, tree, window
 
 PS, FF    = 1e-12, 1e-15
 VDD       = 1.8
@@ -721,6 +721,43 @@ def test_sink_delay_against_a_meas_deck(bench):
     assert abs(bench_delay - measured) <= 1 * PS
     assert abs(bench_delay - measured) <= 0.02 * measured
     assert abs(row["crossings"][(case.name, sink, "fall")][2] - measured) > 0.02 * measured
+
+
+def test_pi_load_delay_against_a_meas_deck(bench):
+    setup, paths, folder = bench
+    (case,) = cell_tree.load_cases("unseen", (111,))
+    tables, _ = committed()
+    slew, fast, settle = tables["slews"][0], 20e-12, 2e-9
+    entry = cell_tree.Schedule(slew, fast, settle, *window.cell_switching(tables, slew, setup.threshold))
+    capacitance = playback.sink_capacitance(DRIVERS.parent.parent.parent / "lib" / "tt" / "iffy_lpflow_tt.lib",
+                                            tree.SINK_CELLS)
+    loads = {case.name: [{edge: playback.load(case.graph, tables, edge, 0, capacitance, case.name)
+                          for edge in playback.EDGES}]}
+    run_dir = folder / "pi"
+    (row,) = cell_tree.run(setup, [case], paths, {case.name: [entry]}, run_dir, loads=loads)
+    bench_delay = row["pi"][(case.name, "rise")][2]
+
+    # the input and supply sources as rendered, the input falling from its operating point
+    rendered = (run_dir / "group0" / "deck.sp").read_text().splitlines()
+    sources = [line for line in rendered if line.startswith("v")]
+    point = cell_tree.make_point(setup, "slew0", slew, cell_tree.tree_step(fast), settle, entry.begin,
+                                 cell_tree.tick_spacing(entry.quick))
+    pi = loads[case.name][0]["rise"].pi
+    lines = [instance("xdut", CELL, {"A": "in", "Y": "near"}), f"rpi near far {pi.r_pi:.9g}",
+             f"cnear near 0 {pi.c_near:.9g}", f"cfar far 0 {pi.c_far:.9g}"]
+    text = MEAS_DECK.format(cell=CELL, case=case.name, models=kit.model_library(), process=setup.corner.process,
+                            includes=f'.include "{Path(paths[CELL]).resolve()}"', temp=setup.corner.temp,
+                            vdd=setup.corner.vdd, t0=characterise.START_TIME, ramp=f"{point.params['ramp']:.9g}",
+                            width=f"{point.params['quiet']:.9g}", lead=f"{point.params['lead']:.9g}",
+                            tick=f"{point.params['tick']:.9g}", sources="\n".join(sources),
+                            instances="\n".join(lines), tmax=f"{point.params['tmax']:.9g}",
+                            stop=f"{point.stop:.9g}", half=0.5 * setup.corner.vdd, sink="near")
+    measured = run_meas(folder / "pi_meas", text, ["delay"])["delay"]
+
+    # within 0.5 ps and 1 %; the falling edge lies outside that, so a swapped edge fails
+    assert abs(bench_delay - measured) <= 0.5 * PS
+    assert abs(bench_delay - measured) <= 0.01 * measured
+    assert abs(row["pi"][(case.name, "fall")][2] - measured) > 0.02 * measured
 
 
 def test_w1_root_fall_inside_its_window(bench):

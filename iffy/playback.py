@@ -1,0 +1,265 @@
+# ------------------------------------------------------------------------------
+#  playback.py    pi load and Thevenin driver against the full tree
+# ------------------------------------------------------------------------------
+
+import math
+import statistics
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from iffy import characterise, deck, driver, kit, measure, ngspice, reduce, tree
+from iffy.deck import spice_number
+
+TEMPLATE        = "playback.sp"
+EDGES           = ("rise", "fall")
+LEVELS          = measure.DRIVER_LEVELS
+ERROR_PCT       = 5.0
+ERROR_PS        = 2.0
+STEPS_PER_EDGE  = 100
+SETTLE_LEVEL    = 0.99
+SETTLE_MARGIN   = 1.5
+
+
+class PlaybackError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+#  Loads
+# ------------------------------------------------------------------------------
+
+def sink_capacitance(liberty_path, cells):
+    """Liberty input capacitance of pin A of each sink cell: {cell: {"rise": F, "fall": F}}."""
+    return {cell: kit.pin_capacitance(liberty_path, cell, "A") for cell in cells}
+
+
+def liberty_pins(graph, capacitance, edge):
+    """Each sink node's pin capacitance for one output edge."""
+    pins = {}
+    for node, cell in graph.graph["sinks"]:
+        if cell not in capacitance:
+            raise PlaybackError(f"no Liberty capacitance of sink cell {cell}")
+        pins[node] = capacitance[cell][edge]
+    return pins
+
+
+@dataclass(frozen=True)
+class Load:
+    """The pi load of one tree for one edge, its effective capacitance behind the arc's driver
+    at one slew, and the driver point (t0, dt, R_d) there."""
+    pi:    reduce.Pi
+    ceff:  float
+    point: tuple
+
+
+def load(graph, tables, edge, slew_index, capacitance, name="tree"):
+    """The Load of a tree for one edge at one grid slew, with Liberty sink pins."""
+    pins = liberty_pins(graph, capacitance, edge)
+    pi = reduce.pi_load(graph, pins, name)
+    slew = tables["slews"][slew_index]
+    ceff, _ = reduce.solve_ceff(pi, driver.source(tables, edge, slew), name)
+    try:
+        point = driver.at_load(tables, edge, slew_index, ceff)
+    except driver.DriverError as error:
+        raise PlaybackError(f"{name} {edge}: {error}") from None
+    return Load(pi, ceff, point)
+
+
+def pi_lines(label, net, pi):
+    """Elements of a pi load on net. A pi whose near capacitance is zero has none."""
+    lines = [f"rpi_{label} {net} {net}_far {spice_number(pi.r_pi)}",
+             f"cfar_{label} {net}_far 0 {spice_number(pi.c_far)}"]
+    if pi.c_near > 0.0:
+        lines.insert(0, f"cnear_{label} {net} 0 {spice_number(pi.c_near)}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+#  Driver into the pi load
+# ------------------------------------------------------------------------------
+
+def render(case_name, corner, loads):
+    """The playback deck of one tree; loads maps each edge to its reduce.Pi."""
+    return deck.render(
+        TEMPLATE, case=case_name, corner=corner.name, vdd=spice_number(corner.vdd),
+        lead=spice_number(characterise.START_TIME), placeholder=spice_number(characterise.PLACEHOLDER["ramp"]),
+        pi_rise="\n".join(pi_lines("rise", "root_rise", loads["rise"])),
+        pi_fall="\n".join(pi_lines("fall", "root_fall", loads["fall"])),
+        **characterise.SIMULATOR)
+
+
+def settle_time(entry):
+    """Time after the ramp's start by which the far end of the pi load has settled, from the
+    single-pole estimate of its Elmore time constant."""
+    t0, dt, r_d = entry.point
+    pi = entry.pi
+    constant = r_d * pi.total + pi.r_pi * pi.c_far
+    return max(t0, 0.0) + dt - math.log(1.0 - SETTLE_LEVEL) * constant
+
+
+def make_point(name, slew, entries, vdd):
+    """One slew of one tree: both edges' drivers, each into its own pi load, in one transient.
+    The step is a STEPS_PER_EDGE-th of the quicker modelled 20 to 80 % span."""
+    lead = characterise.START_TIME + max(0.0, *(-entries[edge].point[0] for edge in EDGES))
+    spans, settle = [], 0.0
+    for edge in EDGES:
+        entry = entries[edge]
+        found = driver.model_crossings(*entry.point, entry.ceff)
+        spans.append(found[3] - found[1])
+        settle = max(settle, SETTLE_MARGIN * settle_time(entry))
+    quick = min(spans)
+    if not (math.isfinite(quick) and quick > 0.0):
+        raise PlaybackError(f"{name}: the driver gives no 20 to 80 % span")
+    params = {"slew": slew, "lead": lead, "vdd": vdd, "tmax": quick / STEPS_PER_EDGE}
+    for edge in EDGES:
+        params.update({f"t0_{edge}": entries[edge].point[0], f"dt_{edge}": entries[edge].point[1],
+                       f"rd_{edge}": entries[edge].point[2]})
+    return ngspice.Point(name, lead + settle, params)
+
+
+def commands(deck_path, points):
+    """Load the playback circuit into the running session, run every point, and remove it."""
+    lines = [f"source {deck_path}"]
+    for point in points:
+        for key in ("lead", *(f"{figure}_{edge}" for edge in EDGES for figure in ("t0", "dt", "rd"))):
+            lines.append(f"alterparam {key}={spice_number(point.params[key])}")
+        lines += ["reset",
+                  f"tran {spice_number(point.params['tmax'])} {spice_number(point.stop)} 0 "
+                  f"{spice_number(point.params['tmax'])}",
+                  f"write {point.raws[0]}", "destroy all"]
+    lines.append("remcirc")
+    return lines
+
+
+def reduce_point(point, traces):
+    """Both roots' crossings at LEVELS, from the input's 50 % crossing, which the driver
+    point's t0 counts from."""
+    p = point.params
+    time, vdd, lead = traces["time"], p["vdd"], p["lead"]
+    found = {}
+    for edge in EDGES:
+        rising = edge == "rise"
+        signal = traces[f"v(root_{edge})"]
+        ok, value = measure.settled(time, signal, vdd if rising else 0.0, vdd, time[-1])
+        if not ok:
+            raise PlaybackError(f"pi root {edge} at {value:.4g} V at the end of the run, not within 1 % of its rail")
+        try:
+            times = measure.levels(time, signal, rising, vdd, {rising: (0.0, time[-1])})
+        except measure.MeasureError as error:
+            raise PlaybackError(f"pi root {edge}: {error}") from None
+        found[edge] = [when - lead for when in times]
+    return found
+
+
+def run(session, case_name, corner, entries, run_dir):
+    """The driver playback of one tree at every slew, in a running ngspice session; entries
+    holds, at each slew, the slew and each edge's Load. Returns each slew's crossings by edge."""
+    folder = Path(run_dir)
+    path = folder / f"playback_{case_name}.sp"
+    path.write_text(render(case_name, corner, {edge: entries[0][1][edge].pi for edge in EDGES}))
+    points = [make_point(f"{case_name}_playback{k}", slew, loads, corner.vdd)
+              for k, (slew, loads) in enumerate(entries)]
+    return session.run_points(commands(path.resolve(), points), points, reduce_point)
+
+
+# ------------------------------------------------------------------------------
+#  Figures
+# ------------------------------------------------------------------------------
+
+def root_figures(crossings, rising, threshold):
+    """Delay and table slew of an edge from its crossings at LEVELS."""
+    if len(crossings) != len(LEVELS) or not all(math.isfinite(value) for value in crossings):
+        raise PlaybackError(f"crossings {crossings} are not {len(LEVELS)} finite times")
+    index = {share: k for k, share in enumerate(LEVELS)}
+    middle, first, last = measure.threshold_shares(rising, threshold)
+    missing = [share for share in (middle, first, last) if share not in index]
+    if missing:
+        raise PlaybackError(f"no crossing at {missing[0]:.0%} of the swing among {LEVELS}")
+    return crossings[index[middle]], threshold.table_slew(crossings[index[last]] - crossings[index[first]])
+
+
+def error_limit(value):
+    return max(ERROR_PCT / 100.0 * abs(value), ERROR_PS * 1e-12)
+
+
+@dataclass(frozen=True)
+class Error:
+    """The worse of the delay and slew errors of one edge, as a share of its limit."""
+    ratio:  float
+    found:  float
+    reference: float
+    where:  tuple
+
+
+def edge_error(crossings, reference, rising, threshold, where=()):
+    """Error of one edge's delay and slew against the reference edge's, the worse of the two."""
+    worst = None
+    for quantity, found, expected in zip(("delay", "slew"), root_figures(crossings, rising, threshold),
+                                         root_figures(reference, rising, threshold)):
+        ratio = abs(found - expected) / error_limit(expected)
+        if worst is None or ratio > worst.ratio:
+            worst = Error(ratio, found, expected, (*where, quantity))
+    return worst
+
+
+def worst_error(errors):
+    """The greatest error; the first of a tie."""
+    errors = list(errors)
+    if not errors:
+        raise PlaybackError("no playback error to pick the worst from")
+    return max(errors, key=lambda item: item.ratio)
+
+
+def compare(rows, reference_key, threshold, where=()):
+    """Error of every tree and edge of a model's crossings (rows' reference_key entry) at the
+    root against the transistor run into the full tree, at every slew."""
+    errors = []
+    for row in rows:
+        found = row.get(reference_key)
+        if not found:
+            raise PlaybackError(f"no {reference_key} crossings at slew {row['slew']:.4g} s")
+        for (case, edge), crossings in found.items():
+            reference = row["crossings"].get((case, tree.ROOT, edge))
+            if reference is None:
+                raise PlaybackError(f"no crossings of {case} root {edge} to compare the {reference_key} with")
+            errors.append(edge_error(crossings, reference, edge == "rise", threshold,
+                                     (*where, row["slew"], case, edge)))
+    return errors
+
+
+def elmore_delays(graph, entry, capacitance, edge):
+    """Elmore delay of every sink from the input's 50 % crossing: the driver ramp's 50 % time
+    plus ln 2 T_Di behind R_d, with Liberty sink pins."""
+    t0, dt, r_d = entry.point
+    found = reduce.elmore(graph, r_d, liberty_pins(graph, capacitance, edge))
+    sinks = [node for node, _ in graph.graph["sinks"]]
+    return {node: t0 + 0.5 * dt + found.sink_delay[node] for node in sinks}
+
+
+def elmore_errors(rows, indices, cases, loads, capacitance):
+    """Elmore sink delay against the transistor run's 50 % crossing, in % of the latter, for
+    every sink whose delay is positive, and the count of sinks left out. rows are the runs at
+    the grid slews of indices, and loads maps (index, case, edge) to its Load."""
+    middle = LEVELS.index(0.5)
+    found, left_out = [], 0
+    for index, row in zip(indices, rows, strict=True):
+        for case in cases:
+            for edge in EDGES:
+                delays = elmore_delays(case.graph, loads[(index, case.name, edge)], capacitance, edge)
+                for node, delay in delays.items():
+                    measured = row["crossings"][(case.name, node, edge)][middle]
+                    if measured <= 0.0:
+                        left_out += 1
+                        continue
+                    found.append(100.0 * (delay - measured) / measured)
+    return found, left_out
+
+
+def summary(errors):
+    """Worst and median of a list of % errors, by magnitude; None for an empty list."""
+    if not errors:
+        return None
+    values = np.abs(np.asarray(errors, dtype=float))
+    return {"worst_pct": float(np.max(values)), "median_pct": float(statistics.median(values))}

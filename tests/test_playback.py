@@ -1,0 +1,227 @@
+# ------------------------------------------------------------------------------
+#  test_playback.py    pi load and driver playback against the full tree
+# ------------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import networkx as nx
+import numpy as np
+import pytest
+
+from iffy import cell_tree, cells, characterise, driver, kit, measure, netlist, ngspice, playback, reduce, tree, window
+
+PS, FF     = 1e-12, 1e-15
+LEVELS     = measure.DRIVER_LEVELS
+CELL       = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+ROOT       = Path(__file__).parent.parent
+THRESHOLDS = kit.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+CAPACITANCE = {"sky130_fd_sc_hd__inv_1": {"rise": 2.0 * FF, "fall": 2.1 * FF},
+               "sky130_fd_sc_hd__inv_2": {"rise": 4.0 * FF, "fall": 4.2 * FF}}
+
+
+def three_node():
+    """root -100 ohm- n1 (3 fF) with n2 (1 fF, inv_1) behind 200 ohm and n3 (2 fF, inv_2) behind 300 ohm."""
+    graph = nx.DiGraph(name="three", sinks=[("n2", "sky130_fd_sc_hd__inv_1"), ("n3", "sky130_fd_sc_hd__inv_2")])
+    graph.add_node(tree.ROOT, capacitance=0.0)
+    for node, value in (("n1", 3 * FF), ("n2", 1 * FF), ("n3", 2 * FF)):
+        graph.add_node(node, capacitance=value)
+    graph.add_edge(tree.ROOT, "n1", resistance=100.0)
+    graph.add_edge("n1", "n2", resistance=200.0)
+    graph.add_edge("n1", "n3", resistance=300.0)
+    return graph
+
+
+def distinct_tables():
+    """Driver tables of two slews and three loads whose entries all differ."""
+    slews, loads = [10 * PS, 100 * PS], [1 * FF, 10 * FF, 100 * FF]
+    figures = {"t0": [[1 * PS, 3 * PS, 8 * PS], [20 * PS, 23 * PS, 29 * PS]],
+               "dt": [[5 * PS, 9 * PS, 40 * PS], [60 * PS, 66 * PS, 90 * PS]],
+               "r_d": [[1000.0, 1100.0, 1300.0], [1500.0, 1650.0, 1900.0]],
+               "residual": [[0.0] * 3, [0.0] * 3]}
+    return {"slews": slews, "loads": loads, "rise": figures,
+            "fall": {key: [[value * 1.5 for value in row] for row in rows] for key, rows in figures.items()}}
+
+
+# ------------------------------------------------------------------------------
+#  Driver in load
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("edge, scale", [("rise", 1.0), ("fall", 1.5)])
+def test_driver_interpolates_in_load_between_its_two_neighbours(edge, scale):
+    tables = distinct_tables()
+
+    # off the grid in the first interval, at each slew
+    t0, dt, r_d = driver.at_load(tables, edge, 0, 4 * FF)
+    share = 3.0 / 9.0
+    assert t0 == pytest.approx(scale * ((1 - share) * 1 * PS + share * 3 * PS), rel=1e-12)
+    assert dt == pytest.approx(scale * ((1 - share) * 5 * PS + share * 9 * PS), rel=1e-12)
+    assert r_d == pytest.approx(scale * ((1 - share) * 1000.0 + share * 1100.0), rel=1e-12)
+    t0, _, _ = driver.at_load(tables, edge, 1, 4 * FF)
+    assert t0 == pytest.approx(scale * ((1 - share) * 20 * PS + share * 23 * PS), rel=1e-12)
+
+    # in the last interval, and on its end
+    share = 45.0 / 90.0
+    _, dt, r_d = driver.at_load(tables, edge, 1, 55 * FF)
+    assert dt == pytest.approx(scale * ((1 - share) * 66 * PS + share * 90 * PS), rel=1e-12)
+    assert r_d == pytest.approx(scale * ((1 - share) * 1650.0 + share * 1900.0), rel=1e-12)
+    assert driver.at_load(tables, edge, 1, 100 * FF)[2] == pytest.approx(scale * 1900.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("load", [0.99 * FF, 101 * FF, math.nan])
+def test_driver_refuses_a_load_off_the_grid(load):
+    with pytest.raises(driver.DriverError, match="outside the grid"):
+        driver.at_load(distinct_tables(), "rise", 0, load)
+
+
+def test_driver_refuses_an_unknown_edge():
+    with pytest.raises(driver.DriverError, match="rise or fall"):
+        driver.at_load(distinct_tables(), "nokit", 0, 5 * FF)
+
+
+# ------------------------------------------------------------------------------
+#  Loads
+# ------------------------------------------------------------------------------
+
+def test_liberty_pins_take_each_sink_cells_edge():
+    graph = three_node()
+    assert playback.liberty_pins(graph, CAPACITANCE, "rise") == {"n2": 2.0 * FF, "n3": 4.0 * FF}
+    assert playback.liberty_pins(graph, CAPACITANCE, "fall") == {"n2": 2.1 * FF, "n3": 4.2 * FF}
+
+
+def test_liberty_pins_fail_without_a_sink_cell():
+    with pytest.raises(playback.PlaybackError, match="inv_2"):
+        playback.liberty_pins(three_node(), {"sky130_fd_sc_hd__inv_1": CAPACITANCE["sky130_fd_sc_hd__inv_1"]}, "rise")
+
+
+def test_sink_capacitance_reads_the_committed_liberty():
+    path = ROOT / "lib" / "tt" / "iffy_lpflow_tt.lib"
+    found = playback.sink_capacitance(path, tree.SINK_CELLS)
+    assert set(found) == set(tree.SINK_CELLS)
+    # inv_4 has four times the input of inv_1, within a tenth
+    ratio = found["sky130_fd_sc_hd__inv_4"]["rise"] / found["sky130_fd_sc_hd__inv_1"]["rise"]
+    assert 3.6 < ratio < 4.4
+    assert all(1 * FF < value < 20 * FF for edges in found.values() for value in edges.values())
+
+
+def test_sink_capacitance_fails_on_a_missing_cell_or_file(tmp_path):
+    with pytest.raises(kit.KitError, match="no cell"):
+        playback.sink_capacitance(ROOT / "lib" / "tt" / "iffy_lpflow_tt.lib", ["sky130_fd_sc_hd__nokit"])
+    with pytest.raises(kit.KitError, match="missing"):
+        playback.sink_capacitance(tmp_path / "none.lib", tree.SINK_CELLS)
+
+
+def test_pi_lines_leave_out_a_near_capacitance_of_zero():
+    lines = playback.pi_lines("a", "x", reduce.Pi(0.0, 50.0, 3 * FF))
+    assert lines == ["rpi_a x x_far 50", "cfar_a x_far 0 3e-15"]
+    lines = playback.pi_lines("a", "x", reduce.Pi(1 * FF, 50.0, 3 * FF))
+    assert lines[0] == "cnear_a x 0 1e-15"
+
+
+# ------------------------------------------------------------------------------
+#  Figures
+# ------------------------------------------------------------------------------
+
+def crossings(delay, slew):
+    """Five crossings of an edge with the given delay and 20 to 80 % span."""
+    return [delay - slew, delay - slew / 2, delay, delay + slew / 2, delay + slew]
+
+
+def test_root_figures_take_the_delay_and_slew_thresholds():
+    assert playback.root_figures(crossings(100 * PS, 40 * PS), True, THRESHOLDS) == \
+        pytest.approx((100 * PS, 40 * PS), rel=1e-12)
+    with pytest.raises(playback.PlaybackError, match="finite"):
+        playback.root_figures([1 * PS, 2 * PS, math.nan, 4 * PS, 5 * PS], True, THRESHOLDS)
+    with pytest.raises(playback.PlaybackError, match="finite"):
+        playback.root_figures([1 * PS, 2 * PS, 3 * PS], True, THRESHOLDS)
+
+
+@pytest.mark.parametrize("quantity", ["delay", "slew"])
+def test_error_just_inside_and_just_past_the_limit(quantity):
+    reference = crossings(200 * PS, 100 * PS)
+    for share, passes in ((0.99, True), (1.01, False)):
+        # 5 % of 200 ps and of 100 ps
+        moved = crossings(200 * PS + (share * 10 * PS if quantity == "delay" else 0.0),
+                          100 * PS + (share * 5 * PS if quantity == "slew" else 0.0))
+        error = playback.edge_error(moved, reference, True, THRESHOLDS, ("x",))
+        assert error.ratio == pytest.approx(share, rel=1e-6)
+        assert (error.ratio <= 1.0) == passes
+        assert error.where == ("x", quantity)
+
+
+def test_error_floor_is_two_picoseconds():
+    reference = crossings(10 * PS, 10 * PS)
+    for moved, ratio in ((1.98 * PS, 0.99), (2.02 * PS, 1.01)):
+        error = playback.edge_error(crossings(10 * PS + moved, 10 * PS), reference, False, THRESHOLDS)
+        assert error.ratio == pytest.approx(ratio, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", ["worse first", "worse last"])
+def test_worst_error_is_picked_in_either_order(order):
+    errors = [playback.Error(0.7, 1.0, 1.0, ("a",)), playback.Error(1.3, 1.0, 1.0, ("b",))]
+    if order == "worse last":
+        errors.reverse()
+    assert playback.worst_error(errors).where == ("b",)
+    with pytest.raises(playback.PlaybackError, match="no playback error"):
+        playback.worst_error([])
+
+
+def test_compare_fails_on_a_missing_pi_crossing():
+    row = {"slew": 10 * PS, "crossings": {("t", tree.ROOT, "rise"): crossings(50 * PS, 20 * PS)},
+           "pi": {("t", "rise"): crossings(51 * PS, 20 * PS)}}
+    # 1 ps against 5 % of 50 ps
+    (error,) = playback.compare([row], "pi", THRESHOLDS)
+    assert error.ratio == pytest.approx(0.4, rel=1e-6)
+    with pytest.raises(playback.PlaybackError, match="no driver crossings"):
+        playback.compare([row], "driver", THRESHOLDS)
+    row["pi"][("u", "fall")] = crossings(51 * PS, 20 * PS)
+    with pytest.raises(playback.PlaybackError, match="no crossings of u root fall"):
+        playback.compare([row], "pi", THRESHOLDS)
+
+
+def test_elmore_sink_delay_by_hand():
+    graph = three_node()
+    entry = playback.Load(reduce.Pi(0.0, 1.0, 1.0), 1.0, (5 * PS, 30 * PS, 1000.0))
+    found = playback.elmore_delays(graph, entry, CAPACITANCE, "rise")
+
+    # R_d with every capacitance, then each branch's own
+    total = 3 * FF + (1 + 2.0) * FF + (2 + 4.0) * FF
+    n1 = (1000.0 + 100.0) * total
+    n2 = n1 + 200.0 * 3.0 * FF
+    n3 = n1 + 300.0 * 6.0 * FF
+    assert found["n2"] == pytest.approx(5 * PS + 15 * PS + math.log(2.0) * n2, rel=1e-9)
+    assert found["n3"] == pytest.approx(5 * PS + 15 * PS + math.log(2.0) * n3, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+#  Driver playback against the closed form
+# ------------------------------------------------------------------------------
+
+def closed_form_crossing(load, point, share):
+    """Time from the input's 50 % crossing at which the pi root behind the driver ramp reaches a
+    share of the swing, from reduce's two-mode response."""
+    t0, dt, r_d = point
+    response = reduce._PiResponse(load, r_d, dt)
+    low, high = 0.0, 20.0 * (dt + (r_d + load.r_pi) * load.total)
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if response.root(middle) < share else (low, middle)
+    return t0 + 0.5 * (low + high)
+
+
+def test_driver_playback_against_the_closed_form(tmp_path):
+    corner = kit.corner("tt")
+    pis = {"rise": reduce.Pi(2 * FF, 300.0, 10 * FF), "fall": reduce.Pi(0.0, 500.0, 6 * FF)}
+    points = {"rise": (30 * PS, 40 * PS, 2000.0), "fall": (-5 * PS, 80 * PS, 1500.0)}
+    entries = [(50 * PS, {edge: playback.Load(pis[edge], pis[edge].total, points[edge]) for edge in playback.EDGES})]
+    with ngspice.Session("* idle circuit\nr1 a 0 1k\n.end\n", tmp_path / "session") as session:
+        (found,) = playback.run(session, "three", corner, entries, tmp_path / "session")
+
+    for edge in playback.EDGES:
+        for k, share in enumerate(LEVELS):
+            expected = closed_form_crossing(pis[edge], points[edge], share)
+            assert found[edge][k] == pytest.approx(expected, abs=0.05 * PS, rel=1e-3), (edge, share)
+
+    # a factor of 2 in R_d moves the 50 % crossing by far more than that
+    moved = closed_form_crossing(pis["rise"], (30 * PS, 40 * PS, 4000.0), 0.5)
+    assert abs(moved - found["rise"][2]) > 10 * PS
