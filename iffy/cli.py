@@ -98,13 +98,18 @@ def window(argv):
     return bench.main(argv)
 
 
+def spef(argv):
+    from iffy import spef as parasitics
+    return parasitics.main(argv)
+
+
 def pending(argv):
     from iffy import pending as open_list
     return open_list.main(argv)
 
 
 COMMANDS = {"lib": lib, "drivers": drivers, "netlist": netlists, "tree": tree, "steps": steps, "window": window,
-            "pending": pending}
+            "spef": spef, "pending": pending}
 
 
 def main(argv=None):

@@ -132,3 +132,24 @@ def test_tree_at_the_node_limits_writes_one_case(tmp_path):
         result = run(tmp_path, ["tree", "--set", "fit", "--seed", "1", "--nodes", nodes, "--out", "trees"])
         assert result.returncode == 0, result.stderr
         assert (tmp_path / "trees" / "fit_1.sp").read_text().startswith(f"* iffy tree --set fit --seed 1 --nodes {nodes}")
+
+
+# ------------------------------------------------------------------------------
+#  SPEF
+# ------------------------------------------------------------------------------
+
+# Every case fails before the first file is written.
+@pytest.mark.parametrize("arguments, message", [
+    (["--cell", "nokit_cell"], "iffy spef: unknown cell nokit_cell; the cell table holds lpflow_clkinvkapwr_1, "),
+    (["--set", "step"], "iffy spef: set step has no sinks; the sets with sinks are fit, gate, unseen"),
+    (["--set", "fit", "--cases", "trees"], "iffy spef: missing tree files: trees/fit_1.sp"),
+], ids=["unknown cell", "step set", "no case folder"])
+def test_spef_with_a_bad_cell_set_or_case_folder(tmp_path, arguments, message):
+    fails_cleanly(tmp_path, ["spef", *arguments], message)
+
+
+def test_spef_of_one_cell_and_set_prints_both_paths(tmp_path):
+    result = run(tmp_path, ["spef", "--cell", "inv_1", "--set", "fit", "--cases", str(ROOT / "tests/cases/trees"),
+                            "--out", "out"])
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["out/inv_1/fit.spef", "out/inv_1/fit.v"]
