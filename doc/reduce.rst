@@ -165,7 +165,130 @@ driver point           not three numbers, t0 not finite, dt not finite or
                        negative, r_d not finite and positive
 =====================  ==========================================================
 
-7. Verification
+7. SPEF
+=======
+
+7.1 Files
+---------
+
+``python -m iffy spef`` writes the trees as parasitics that a static timing
+tool can read beside a gate netlist. For each cell of the table and each set
+with sinks (fit, gate and unseen) it writes the two files below into
+``build/spef/SHORT``, where SHORT is the cell name without the
+``sky130_fd_sc_hd__`` prefix. ``--cell``, ``--set`` and ``--out`` narrow the
+cells and sets or move the folder, and every path written is printed. The step
+set has no cell and no sinks, so it gets no SPEF.
+
+==========  =====================================================================
+file        contents
+==========  =====================================================================
+SET.v       module ``iffy_SHORT_SET``, with one instance ``dut_CASE`` of the cell
+            a tree, its output on net CASE (``gate_301``), the related pin of its
+            first arc on the input port ``in`` and every other input on a port
+            PIN_CASE of its own, and one inverter ``sink_CASE_NODE`` a sink, with
+            A on net CASE and Y on the output port ``y_CASE_NODE``. Supply pins
+            are left out.
+SET.spef    IEEE 1481-1998 with one ``*D_NET`` a tree, named CASE, holding its
+            total capacitance, ``*CONN``, ``*CAP`` and ``*RES``
+==========  =====================================================================
+
+``iffy.spef`` provides the functions below.
+
+==========================================================  ======================================
+function                                                    result
+==========================================================  ======================================
+``verilog(cell, cases, set_name, related=None)``            text of the Verilog module
+``spef(cell, cases, set_name, related=None)``               text of the SPEF
+``node_names(case, output)``                                SPEF name of every node of a tree
+``read(text_or_path)``                                      ``{net: Net}`` with ``total``,
+                                                            ``capacitance``, ``resistors`` and
+                                                            ``connections``, in F and ohm
+``main(argv)``                                              the command, exit status 0 or 1
+==========================================================  ======================================
+
+7.2 Node names
+--------------
+
+The tree nodes are named as in the table below.
+
+=============  ======================  ==========================
+tree node      SPEF node               ``*CONN`` direction
+=============  ======================  ==========================
+root           ``dut_CASE:OUT``        O, the cell's output pin
+sink nK        ``sink_CASE_nK:A``      I
+other nK       ``CASE:K``
+=============  ======================  ==========================
+
+OpenSTA takes an inner node only in the form NET:INDEX with a whole number
+INDEX. It leaves out a node named any other way, with its warning 1654 ("not a
+pin or net:number"), and the net is then only partly annotated. A node named
+otherwise than nK is numbered after the largest K of its tree.
+
+7.3 Units and values
+--------------------
+
+The header gives the units below, with ``*DIVIDER /``, ``*DELIMITER :`` and
+``*BUS_DELIMITER [ ]``.
+
+========  ======================
+unit      header line
+========  ======================
+time      ``*T_UNIT 1 NS``
+C         ``*C_UNIT 1 FF``
+R         ``*R_UNIT 1 OHM``
+L         ``*L_UNIT 1 HENRY``
+========  ======================
+
+The root carries no capacitance, and the total of a ``*D_NET`` is the sum of
+its ``*CAP`` values. Values are printed to 12 significant digits, so the 6
+digits of a case come back unchanged. The sink pin capacitance is left to the
+Liberty. ``*DATE`` is fixed and ``*PROGRAM`` names ``python -m iffy spef``, so
+the same cases always give the same file.
+
+7.4 Reader
+----------
+
+``read`` takes the files that ``spef`` writes and raises ``SpefError`` on the
+faults below. The message begins with the line number.
+
+===========================  ============================================
+fault                        message names
+===========================  ============================================
+unknown section              the keyword (``*INDUC``)
+line that does not parse     the line and the fields that its section needs
+resistor to an unknown node  the node, found in neither ``*CONN`` nor ``*CAP``
+missing ``*END``             the ``*D_NET``
+wrong total                  the total and the sum of ``*CAP``, in fF
+other units                  the unit line and the one that is taken
+missing file                 the path
+===========================  ============================================
+
+7.5 OpenSTA
+-----------
+
+``tests/test_spef.py`` writes every file of every cell and set and runs OpenSTA
+3.1.0 once a corner (tt, ss and ff), with the committed
+``lib/CORNER/iffy_lpflow_CORNER.lib``. A ``link_design`` replaces the design
+linked before it, so each of the 24 designs is read in turn with
+``read_verilog``, ``link_design`` and ``read_spef`` and then reported with
+``report_parasitic_annotation -report_unannotated``. The test requires the
+conditions below.
+
+==============================  ==============================================
+item                            condition
+==============================  ==============================================
+exit status                     0
+output                          no line holding Warning or Error
+partly annotated drivers        none
+unannotated drivers             exactly ``in``, the other input ports and the
+                                sink outputs, which carry no tree, so every
+                                output of a ``dut`` is annotated
+==============================  ==============================================
+
+The three runs go side by side in about 0.4 s, and the whole test takes about
+2 s, most of it in writing the 48 files.
+
+8. Verification
 ===============
 
 The module is checked by ``tests/test_reduce.py``, with the tests listed below.
