@@ -71,8 +71,9 @@ def pins(cell, related=None):
 
 def node_names(case, output):
     """SPEF name of every tree node: the driver pin at the root, the sink pin at each sink,
-    and NET:INDEX elsewhere. OpenSTA drops a net whose inner nodes are named any other way
-    (its warning 1654). A node nK keeps K, and any other is numbered after the largest K."""
+    and NET:INDEX elsewhere. OpenSTA leaves out an inner node named any other way (its
+    warning 1654) and the net is then partly annotated. A node nK keeps K, and any other
+    is numbered after the largest K."""
     graph = case.graph
     names = {tree.ROOT: f"{dut_name(case)}:{output}"}
     for node, _ in graph.graph["sinks"]:
