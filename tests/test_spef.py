@@ -83,6 +83,14 @@ def test_three_node_tree_names_values_and_total(tmp_path):
         assert math.isclose(value, data["resistance"], rel_tol=1e-12)
 
 
+def test_inner_node_not_named_nK_is_numbered_after_the_largest_K(tmp_path):
+    path = tmp_path / "mid.sp"
+    path.write_text("* sink n2 sky130_fd_sc_hd__inv_1\n.subckt iffy_tree_fit_1 root n2\n"
+                    "R1 root mid 10\nC1 mid 0 1f\nR2 mid n7 10\nC2 n7 0 1f\nR3 n7 n2 10\nC3 n2 0 1f\n.ends\n")
+    case = cell_tree.Case("mid", path, tree.read(path))
+    assert spef.node_names(case, "Y") == {"root": "dut_mid:Y", "mid": "mid:8", "n7": "mid:7", "n2": "sink_mid_n2:A"}
+
+
 def test_verilog_puts_related_pin_on_in_and_side_pin_on_own_port(tmp_path):
     text = spef.verilog("lpflow_isobufsrc_4", [three_nodes(tmp_path)], "fit")
     assert "module iffy_lpflow_isobufsrc_4_fit (" in text
