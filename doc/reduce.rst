@@ -242,7 +242,7 @@ L         ``*L_UNIT 1 HENRY``
 The root carries no capacitance, and the total of a ``*D_NET`` is the sum of
 its ``*CAP`` values. Values are printed to 12 significant digits, so the 6
 digits of a case come back unchanged. The sink pin capacitance is left to the
-Liberty. ``*DATE`` is fixed and ``*PROGRAM`` names ``python -m iffy spef``, so
+Liberty. ``*DATE`` is left empty and ``*PROGRAM`` names ``python -m iffy spef``, so
 the same cases always give the same file.
 
 7.4 Reader

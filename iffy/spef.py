@@ -14,9 +14,9 @@ from iffy import cell_tree, cells, kit, netlist, tree
 SETS            = ("fit", "gate", "unseen")
 DEFAULT_FOLDER  = Path("build/spef")
 PROGRAM         = "python -m iffy spef"
-# The date is fixed, so the same cases always give the same file. The version
-# is that of the file's layout.
-DATE            = "2026-12-21"
+# The date is left empty, so the same cases always give the same file. The
+# version is that of the file's layout.
+DATE            = ""
 VERSION         = "1.0"
 UNITS           = {
     "*T_UNIT": ("1", "NS"),
