@@ -79,9 +79,39 @@ def ports(cell, nodes):
     return " ".join(out)
 
 
-def pi_net(case, edge):
-    """Output net of the cell instance that drives a case's pi load for one edge."""
+def pulse_edges(setup):
+    """Output edge of each run of a pulse: the first rises when the arc is positive unate."""
+    first = "rise" if setup.arc.sense == "positive_unate" else "fall"
+    return (first, "fall" if first == "rise" else "rise")
+
+
+def pi_net(setup, case, edge):
+    """Output net of the cell instance that drives a case's pi load on one edge. A pulse runs
+    each edge alone, so one instance serves both, its load switched with the deck parameter
+    initial. The latch's enable sequence moves both edges in one run, so each has its own."""
+    if setup.arc.stimulus == "pulse":
+        return f"{case.name}_pi"
     return f"{case.name}_pi_{edge}"
+
+
+def pi_elements(setup, case, loads):
+    """Nets and element lines of a case's pi loads, loads holding the reduce.Pi of each edge."""
+    if setup.arc.stimulus != "pulse":
+        return [(pi_net(setup, case, edge), playback.pi_lines(f"{case.name}_{edge}", pi_net(setup, case, edge), pi))
+                for edge, pi in loads.items()]
+    first, second = (loads[edge] for edge in pulse_edges(setup))
+    if (first.c_near > 0.0) != (second.c_near > 0.0):
+        raise CellTreeError(f"{case.name}: the pi loads of the two edges differ in form")
+
+    def value(a, b):
+        return f"'{spice_number(a)}+initial*({spice_number(b)}-{spice_number(a)})'"
+
+    net = pi_net(setup, case, None)
+    lines = [f"rpi_{case.name} {net} {net}_far {value(first.r_pi, second.r_pi)}",
+             f"cfar_{case.name} {net}_far 0 {value(first.c_far, second.c_far)}"]
+    if first.c_near > 0.0:
+        lines.insert(0, f"cnear_{case.name} {net} 0 {value(first.c_near, second.c_near)}")
+    return [(net, lines)]
 
 
 def ramp_starts(stimulus):
@@ -136,12 +166,12 @@ def render(setup, cases, paths, count=1, divisor=1, pi_loads=None):
                              f"{ports(sink, {'A': case.net(node), output: case.net(node) + '_y'})} {cell}")
             instances.append(f"cy_{case.name}_{node} {case.net(node)}_y 0 {spice_number(SINK_LOAD)}")
         saves += [f"v({case.net(node)})" for node in case.nodes]
-        for edge, pi in (pi_loads or {}).get(case.name, {}).items():
-            net = pi_net(case, edge)
-            dut = ports(setup.netlist, {**pins, setup.arc.output: net})
-            instances.append(f"xdut_{case.name}_pi_{edge} {dut} {setup.netlist.name}")
-            instances += playback.pi_lines(f"{case.name}_{edge}", net, pi)
-            saves.append(f"v({net})")
+        if case.name in (pi_loads or {}):
+            for net, lines in pi_elements(setup, case, pi_loads[case.name]):
+                dut = ports(setup.netlist, {**pins, setup.arc.output: net})
+                instances.append(f"xdut_{net} {dut} {setup.netlist.name}")
+                instances += lines
+                saves.append(f"v({net})")
 
     corner = setup.corner
     placeholder = characterise.PLACEHOLDER
@@ -197,9 +227,9 @@ def control_block(points):
     return characterise.control_block(points, names=("ramp", "width", "lead", "tick"))
 
 
-def reducer(cases, pi_loads=None):
+def reducer(cases, pi_nets=None):
     """Reduce one point's raw file to its crossings, read through the one edge reader, and
-    each pi load's crossings on its own edge."""
+    the crossings of each pi load on its own edge; pi_nets maps (case, edge) to the net."""
 
     def reduce(point, traces):
         p = point.params
@@ -237,26 +267,25 @@ def reducer(cases, pi_loads=None):
                 overshoot = max(overshoot, float(np.max(signal)) - vdd, -float(np.min(signal)))
 
         pi = {}
-        for case in cases:
-            for edge in (pi_loads or {}).get(case.name, {}):
-                rising = edge == "rise"
-                name = f"v({pi_net(case, edge)})"
-                if name not in traces:
-                    raise CellTreeError(f"no trace {name} for the pi load of {case.name}")
-                signal = traces[name]
-                for window in p["windows"]:
-                    rail = vdd if window.output_high else 0.0
-                    ok, value = measure.settled(time, signal, rail, vdd, min(window.stop, time[-1]))
-                    if not ok:
-                        raise CellTreeError(f"{case.name} pi load {edge} at {value:.4g} V at the end of a window, "
-                                            f"not within 1 % of {rail:.4g} V")
-                try:
-                    times = measure.levels(time, signal, rising, vdd, spans)
-                except measure.MeasureError as error:
-                    raise CellTreeError(f"{case.name} pi load {edge}: {error}") from None
-                pi[(case.name, edge)] = [when - t_in[rising] for when in times]
+        for (case, edge), net in (pi_nets or {}).items():
+            rising = edge == "rise"
+            name = f"v({net})"
+            if name not in traces:
+                raise CellTreeError(f"no trace {name} for the pi load of {case}")
+            signal = traces[name]
+            for window in p["windows"]:
+                rail = vdd if window.output_high else 0.0
+                ok, value = measure.settled(time, signal, rail, vdd, min(window.stop, time[-1]))
+                if not ok:
+                    raise CellTreeError(f"{case} pi load at {value:.4g} V at the end of a window, "
+                                        f"not within 1 % of {rail:.4g} V")
+            try:
+                times = measure.levels(time, signal, rising, vdd, spans)
+            except measure.MeasureError as error:
+                raise CellTreeError(f"{case} pi load {edge}: {error}") from None
+            pi[(case, edge)] = [when - t_in[rising] for when in times]
         row = {"slew": p["slew"], "crossings": crossings, "overshoot_pct_vdd": 100.0 * overshoot / vdd}
-        if pi_loads:
+        if pi_nets:
             row["pi"] = pi
         return row
 
@@ -338,7 +367,9 @@ def run(setup, cases, paths, plan, run_dir, tmax_divisor=1, times=None, loads=No
             pi_loads = {case.name: {edge: loads[case.name][0][edge].pi for edge in playback.EDGES}
                         for case in members}
         deck_text = render(setup, members, paths, tick_count(entries, tmax_divisor), tmax_divisor, pi_loads)
-        reduce = reducer(members, pi_loads)
+        pi_nets = {(case.name, edge): pi_net(setup, case, edge) for case in members
+                   for edge in playback.EDGES} if pi_loads else None
+        reduce = reducer(members, pi_nets)
         if times is not None:
             reduce = timed(reduce, times)
         folder = Path(run_dir) / f"group{index}"

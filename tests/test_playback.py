@@ -225,3 +225,50 @@ def test_driver_playback_against_the_closed_form(tmp_path):
     # a factor of 2 in R_d moves the 50 % crossing by far more than that
     moved = closed_form_crossing(pis["rise"], (30 * PS, 40 * PS, 4000.0), 0.5)
     assert abs(moved - found["rise"][2]) > 10 * PS
+
+
+# ------------------------------------------------------------------------------
+#  Pi loads in the tree deck
+# ------------------------------------------------------------------------------
+
+def arc_setup(cell, arc_name):
+    spec = cells.spec(cell)
+    arc = next(arc for arc in spec.arcs if arc.name == arc_name)
+    return characterise.Setup(spec, arc, kit.corner("tt"), None, None, THRESHOLDS, Path("unused"))
+
+
+def evaluate(expression, initial):
+    return eval(expression.strip("'"), {"initial": initial})
+
+
+@pytest.mark.parametrize("cell, arc_name, first", [(CELL, "A_Y", "fall"),
+                                                   ("sky130_fd_sc_hd__lpflow_clkbufkapwr_8", "A_X", "rise")])
+def test_a_pulse_switches_its_pi_load_to_each_runs_edge(cell, arc_name, first):
+    setup = arc_setup(cell, arc_name)
+    (case,) = cell_tree.load_cases("gate", (301,))
+    loads = {"rise": reduce.Pi(1 * FF, 100.0, 5 * FF), "fall": reduce.Pi(2 * FF, 300.0, 7 * FF)}
+    ((net, lines),) = cell_tree.pi_elements(setup, case, loads)
+    assert net == "gate_301_pi"
+    values = {line.split()[0]: line.split()[-1] for line in lines}
+    for initial, edge in enumerate(cell_tree.pulse_edges(setup)):
+        assert edge == (first if initial == 0 else {"rise": "fall", "fall": "rise"}[first])
+        assert evaluate(values["cnear_gate_301"], initial) == pytest.approx(loads[edge].c_near, rel=1e-9)
+        assert evaluate(values["rpi_gate_301"], initial) == pytest.approx(loads[edge].r_pi, rel=1e-9)
+        assert evaluate(values["cfar_gate_301"], initial) == pytest.approx(loads[edge].c_far, rel=1e-9)
+
+
+def test_the_latch_drives_a_pi_load_for_each_edge():
+    setup = arc_setup("sky130_fd_sc_hd__lpflow_inputisolatch_1", "SLEEP_B_Q")
+    (case,) = cell_tree.load_cases("gate", (301,))
+    loads = {"rise": reduce.Pi(1 * FF, 100.0, 5 * FF), "fall": reduce.Pi(2 * FF, 300.0, 7 * FF)}
+    found = dict(cell_tree.pi_elements(setup, case, loads))
+    assert set(found) == {"gate_301_pi_rise", "gate_301_pi_fall"}
+    assert "cfar_gate_301_fall gate_301_pi_fall_far 0 7e-15" in found["gate_301_pi_fall"]
+
+
+def test_pi_loads_of_two_forms_fail():
+    setup = arc_setup(CELL, "A_Y")
+    (case,) = cell_tree.load_cases("gate", (301,))
+    loads = {"rise": reduce.Pi(0.0, 100.0, 5 * FF), "fall": reduce.Pi(2 * FF, 300.0, 7 * FF)}
+    with pytest.raises(cell_tree.CellTreeError, match="differ in form"):
+        cell_tree.pi_elements(setup, case, loads)
