@@ -86,9 +86,12 @@ The cell itself takes its own step where it moves. Two sources on nodes of
 their own, ``vtick_ramp`` and ``vtick_cell``, put PWL corners into the run,
 and ngspice ends a time step on every corner. The first cuts each ramp of the
 related input into 42 equal parts, a 25th of the ramp's 20 to 80 % span or
-less. The second puts corners a 25th of the cell's quicker 20 to 80 % span
-into the smallest load of its grid apart, over the span where the cell
-switches: from two 10 to 90 % spans ahead of the input's 50 % crossing (or of
+less. The second bounds the step by a 25th of the cell's quicker 20 to 80 %
+span into the smallest load of its grid. ngspice starts the step after a
+corner at a tenth of the gap and the longest step between corners was 0.53 of
+the gap at every slew (``reports/budget.md`` section 4.4), so the corners are
+placed 1.8 times the bound apart (``TICK_SPREAD``), over the span where the
+cell switches: from two 10 to 90 % spans ahead of the input's 50 % crossing (or of
 the earlier 10 % crossing into that load, when it comes first), but not
 before the ramp's start, to one such span after the later 90 % crossing. Both
 come from the arc's driver tables and not from the tree, so trees of one arc
@@ -123,7 +126,11 @@ tables committed in commit 6b54e28, the window bench on the fit set (``iffy
 window --set fit``, every cell and corner) repeated fit_1 and fit_2 within
 0.27 of the allowance at every arc and corner, the most at inputisolatch_1 at
 ss. Before the ticks over the cell's switching the same run gave 1.27 at the
-latch at tt.
+latch at tt. With the cell's corners 1.8 times the bound apart, the same run
+on commit ae69b2e gave 0.30 at most (isobufsrc_4 at ss) and a worst crossing
+0.0009 % of VDD beyond its window, and took 1453 CPU seconds. The margins were
+then taken again by the three-corner build of the same commit, and moved by
+at most 0.016 ps.
 
 2.3 Crossings
 -------------
