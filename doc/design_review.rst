@@ -20,7 +20,7 @@ part is not built.
 R1   Output crosses 50 % before its input (inv_4,     serious  Crossings are searched from the start of the input ramp   ``test_measure.py`` (output crossing ahead of the input);
      1.5 ns, 0.5 fF at tt), so "first crossing after           and signed delays are kept (``iffy.measure.crossing``).   ``test_characterise.py::test_inv_4_falls_before_its_slow_input``
      the input" finds none                                                                                               (ngspice at that point)
-R2   Gate-drain overlap lifts the output 40 to 50 mV  serious  The cell-driven window is judged on crossing times, and   window_CELL rows at tt, ss and ff (``python -m iffy window``,
+R2   Gate-drain overlap lifts the output 40 to 50 mV  serious  The cell-driven window is judged on crossing times, and   window_CELL rows at tt, ss and ff (``python -m iffy trees``, 
      past the rail, so a per-sample 0.5 % window               the overshoot is its own figure. Every-sample containment clkinvkapwr_1 at its smallest slew into the 3-node gate_301
      fails on clean runs                                       stays for step-driven linear trees.                       among its runs); ``overshoot_pct_vdd`` of every window bench
 R3   Build over 200 CPU minutes, past 60 minutes on   serious  Full pulses, many points a process, one ngspice session   ``reports/budget.md``

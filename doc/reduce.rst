@@ -288,7 +288,124 @@ unannotated drivers             exactly ``in``, the other input ports and the
 The three runs go side by side in about 0.4 s, and the whole test takes about
 2 s, most of it in writing the 48 files.
 
-8. Verification
+8. Playback
+===========
+
+8.1 Design
+----------
+
+Neither OpenSTA nor Yosys reads the pi load or the Thevenin driver, so both
+are played back in ngspice against the transistor netlist inside the tree
+bench (``doc/window.rst`` section 6). The bench's run of the cell into each
+full tree is the reference, and the models are judged at the cell output (the
+tree's root) against it in delay and in table slew, from the input's 50 %
+crossing, by the one edge reader. The three runs are compared as in the table
+below.
+
+=================  ==========================================================  ====================
+run                what drives what                                            where
+=================  ==========================================================  ====================
+reference          the cell into the full tree with transistor-level sinks     the tree deck
+pi load            the cell into the tree's pi load                            the same deck, side
+                                                                               by side
+driver             the driver ramp behind R_d into the same pi load            the same ngspice
+                                                                               session, after the
+                                                                               cell's points
+=================  ==========================================================  ====================
+
+The pi load carries each sink pin as the Liberty input capacitance of its
+inverter for the edge (``rise_capacitance`` or ``fall_capacitance`` of pin A
+in the committed ``lib/CORNER/iffy_lpflow_CORNER.lib``). A pulse runs each
+output edge alone, so one more instance of the cell drives the pi load, whose
+element values follow the deck parameter ``initial`` from the first edge's to
+the second's. The latch's SLEEP_B to Q sequence moves both edges in one run,
+so it takes one instance an edge.
+
+8.2 Driver
+----------
+
+At each slew of the bench, a grid slew, the effective capacitance of the pi
+load is found as in section 5 behind the arc's driver tables. The driver's
+t0, dt and R_d are then each interpolated linearly in load between the two
+grid loads around it (``driver.at_load``), and a load off the grid's ends
+fails. ``iffy/decks/playback.sp`` holds the pi load of one tree for each edge,
+each behind its own saturated ramp and R_d, and is loaded into the tree deck's
+ngspice session with ``source`` once the cell's points are done. Each slew is
+one transient with both edges, its step a 100th of the quicker modelled 20 to
+80 % span, and it runs until 1.5 times the single-pole settling time of the
+pi's far end. Each root must end within 1 % of its rail.
+
+8.3 Figures
+-----------
+
+The bench prints the figures below. An error is the larger of the delay and
+the slew error of one edge of one tree at one slew, over 5 % of the
+reference or 2 ps, whichever is larger, and each figure is the worst over
+every arc, edge, slew and tree of the cell.
+
+=======================  ===================================================================
+figure                   meaning
+=======================  ===================================================================
+``pi_error_ratio``       the cell into the pi load against the cell into the full tree
+``driver_error_ratio``   the driver into the pi load against the cell into the full tree
+``elmore_worst_pct``     worst Elmore sink delay error, t0 + dt / 2 + ln 2 T_Di behind R_d
+                         with Liberty sink pins, against the sink's 50 % crossing, %
+``elmore_median_pct``    median of the same, by magnitude
+=======================  ===================================================================
+
+The specification holds the first two to 1 on trees that the fit never saw,
+and they are not yet ``[[spec]]`` rows: section 8.4 gives the measured
+figures, which miss.
+
+8.4 Results
+-----------
+
+The figures below come from the tree benches of RUN, every cell at tt, ss and
+ff into the gate sample (gate_301 to gate_306) at the smallest, middle and
+largest slew of each arc's grid. The two ratios are the worst of each arc.
+
+=========================  ==========  ==================  ==================
+cell                       arc         pi (tt, ss, ff)     driver (tt, ss, ff)
+=========================  ==========  ==================  ==================
+inv_1                      A_Y         1.59, 1.56, 3.09    2.15, 2.11, 2.39
+inv_2                      A_Y         1.92, 1.57, 4.06    2.16, 1.91, 2.39
+inv_4                      A_Y         3.76, 2.56, 4.01    2.90, 3.29, 2.98
+lpflow_clkinvkapwr_1       A_Y         1.56, 1.51, 1.66    2.19, 2.03, 2.18
+lpflow_clkbufkapwr_8       A_X         0.68, 0.63, 0.74    1.44, 1.58, 1.87
+lpflow_isobufsrc_4         A_X         0.83, 0.75, 0.78    1.73, 1.56, 1.62
+lpflow_isobufsrc_4         SLEEP_X     1.57, 1.23, 2.74    3.83, 3.67, 6.86
+lpflow_inputiso1p_1        A_X         0.89, 0.93, 1.00    2.08, 1.94, 2.20
+lpflow_inputiso1p_1        SLEEP_X     0.89, 0.93, 0.97    2.08, 1.93, 2.20
+lpflow_inputisolatch_1     D_Q         0.89, 0.92, 0.89    1.88, 1.76, 2.04
+lpflow_inputisolatch_1     SLEEP_B_Q   0.89, 0.92, 0.91    1.88, 1.76, 2.05
+=========================  ==========  ==================  ==================
+
+Every driver ratio and 15 of the 33 pi ratios are above 1, so neither model
+meets the specification's 5 % or 2 ps, and the rows stand on the open list
+(``iffy:gate:pi_model``, ``iffy:gate:driver_playback`` and one
+``iffy:playback`` row a cell). Three causes were measured.
+
+* The pi reduction itself is not the cause. In ``tests/test_window.py``,
+  clkinvkapwr_1 at tt and 10 ps rose into the pi load of unseen_111 in
+  286.705 ps, and into unseen_111 with each sink a linear capacitor of its
+  Liberty value in 286.704 ps.
+* The sink inverters draw less charge before their input's 50 % crossing than
+  their Liberty capacitance, which is the charge over the whole swing and
+  holds the Miller charge of the output's move. clkinvkapwr_1 at tt and 10 ps
+  fell into gate_301 in 83.6 ps and into its pi load in 90.1 ps, 7.8 % slow.
+  The miss is largest on gate_301, the 3-node tree whose load is mostly sink
+  pins, and on falling edges.
+* The ramp behind R_d follows the cell's edge into a lumped load only to its
+  fit residual, which for the falling edge of isobufsrc_4 SLEEP to X at 1.5 ns
+  is 24.6 to 37.9 ps over the grid's loads, and 46.5 ps for clkinvkapwr_1 at
+  10 ps into 191 fF. In 18 of the 24 benches the worst driver figure is a
+  slew 7 to 12 % short of the cell's into the full tree, and in the other six
+  (inv_4 and isobufsrc_4) a delay at the largest slew.
+
+The Elmore sink delays lie a median 2.3 to 10.1 % from the sinks' 50 %
+crossings, and 5.6 to 61.4 % at worst.
+
+9. Verification
 ===============
 
 The module is checked by ``tests/test_reduce.py``, with the tests listed below.
@@ -317,3 +434,31 @@ input checks           every condition of section 6
 
 The trapezoidal check uses a pi load of 2 fF, 1 kohm and 10 fF behind 800 ohm
 with a 20 ps ramp, and the two values agreed to 1.1e-8.
+
+The playback is checked by ``tests/test_playback.py`` and by two tests of
+``tests/test_window.py`` that run ngspice, listed below.
+
+=========================  ==========================================================
+test                       what is checked
+=========================  ==========================================================
+driver in load             ``driver.at_load`` off the grid at both slews, in the last
+                           interval and on its end, on tables whose entries all
+                           differ, for both edges, and a load off the grid's ends
+Liberty pins               each sink cell's edge, a missing cell or file
+figures                    a delay or slew error of 0.99 and 1.01 times 5 %, the 2 ps
+                           floor, the worst error picked in either order, and a
+                           missing pi or driver crossing
+Elmore                     the sink delays of a three-node tree by hand
+driver playback            every crossing of both edges within 0.05 ps or 0.1 % of
+                           the two-mode response of section 5, and a factor of 2 in
+                           R_d far outside it
+pi elements                a pulse's element values at ``initial`` 0 and 1 for a
+                           negative and a positive unate arc, the latch's two loads,
+                           and two pi loads of different form
+pi load delay              the cell into the pi load of unseen_111 at 10 ps against
+                           an ngspice ``.meas`` in a deck of its own, within 0.5 ps
+                           and 1 %, with the other edge outside 2 %, and against the
+                           cell into unseen_111 with linear Liberty sink pins, within
+                           0.2 %
+reducer                    each pi edge read from its net, and a missing trace
+=========================  ==========================================================

@@ -57,7 +57,9 @@ bound that. The feedthrough is reported as its own figure.
 of the set is included from tests/cases/trees and driven by its own instance
 of the cell, whose related and side pins share one set of sources. Each sink
 is the input A of the inverter named in the tree file, whose output carries
-2 fF. Only the input, the roots and the sinks are saved. The trees whose time
+2 fF. Beside each tree, one more instance of the cell drives the tree's pi
+load (``doc/reduce.rst`` section 8). Only the input, the roots, the sinks and
+the pi loads' roots are saved. The trees whose time
 steps agree at all three slews share one ngspice session (section 2.2), and
 the three slews are points of that session (``doc/characterisation.rst``
 section 2.5).
@@ -241,7 +243,7 @@ crossings 0.5 % of the swing either side of the level.
 6. Bench
 ========
 
-``python -m iffy window --cell CELL`` runs every arc of one cell at the corner
+``python -m iffy trees --cell CELL`` runs every arc of one cell at the corner
 in SIGNOFF_CORNER (or ``--corner``) on the fixed sample of a tree set,
 ``--set gate`` by default, and ``--all`` runs the whole set. The gate set
 (gate_301 to gate_324) is written once the margin rule is fixed, and only
@@ -251,13 +253,17 @@ judges. The unseen trees stay as design cases, because three of them
 ======== ============================================= ==========================================
 set      sample                                        used for
 ======== ============================================= ==========================================
-gate     gate_301 to gate_306 (3 and 40 nodes first)   the window_CELL rows of ``signoff``
+gate     gate_301 to gate_306 (3 and 40 nodes first)   the window_CELL rows of ``signoff``, and the
+                                                       pi load and driver playback
+                                                       (``doc/reduce.rst`` section 8)
 unseen   unseen_101, 102, 108, 111, 112 and 121        design cases (findings W1, W2 and R2)
 fit      fit_1 and fit_7                               the margin, in the build
 ======== ============================================= ==========================================
 
 The bench prints the figures below for the cell, and ``signoff`` runs it at
-every corner as the bench window_CELL.
+every corner as the bench trees_CELL. The figures of the pi load and of the
+driver playback that the same run gives are listed in ``doc/reduce.rst``
+section 8.
 
 ======================== ===============================================================
 figure                   meaning

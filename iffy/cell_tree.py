@@ -245,19 +245,24 @@ def reducer(cases, pi_nets=None):
             t_in[window.output_high] = measure.crossing(time, vin, level, window.input_rising,
                                                         window.start, min(window.stop, time[-1]))
 
+        def settled_trace(net, what):
+            """The trace of a net, which must lie within 1 % of its rail at the end of every window."""
+            name = f"v({net})"
+            if name not in traces:
+                raise CellTreeError(f"no trace {name} for {what}")
+            signal = traces[name]
+            for window in p["windows"]:
+                rail = vdd if window.output_high else 0.0
+                ok, value = measure.settled(time, signal, rail, vdd, min(window.stop, time[-1]))
+                if not ok:
+                    raise CellTreeError(f"{what} at {value:.4g} V at the end of a window, "
+                                        f"not within 1 % of {rail:.4g} V")
+            return signal
+
         crossings, overshoot = {}, 0.0
         for case in cases:
             for node in case.nodes:
-                name = f"v({case.net(node)})"
-                if name not in traces:
-                    raise CellTreeError(f"no trace {name} for {case.name} node {node}")
-                signal = traces[name]
-                for window in p["windows"]:
-                    rail = vdd if window.output_high else 0.0
-                    ok, value = measure.settled(time, signal, rail, vdd, min(window.stop, time[-1]))
-                    if not ok:
-                        raise CellTreeError(f"{case.name} node {node} at {value:.4g} V at the end of a window, "
-                                            f"not within 1 % of {rail:.4g} V")
+                signal = settled_trace(case.net(node), f"{case.name} node {node}")
                 for rising in spans:
                     try:
                         times = measure.levels(time, signal, rising, vdd, spans)
@@ -269,16 +274,7 @@ def reducer(cases, pi_nets=None):
         pi = {}
         for (case, edge), net in (pi_nets or {}).items():
             rising = edge == "rise"
-            name = f"v({net})"
-            if name not in traces:
-                raise CellTreeError(f"no trace {name} for the pi load of {case}")
-            signal = traces[name]
-            for window in p["windows"]:
-                rail = vdd if window.output_high else 0.0
-                ok, value = measure.settled(time, signal, rail, vdd, min(window.stop, time[-1]))
-                if not ok:
-                    raise CellTreeError(f"{case} pi load at {value:.4g} V at the end of a window, "
-                                        f"not within 1 % of {rail:.4g} V")
+            signal = settled_trace(net, f"the pi load of {case}")
             try:
                 times = measure.levels(time, signal, rising, vdd, spans)
             except measure.MeasureError as error:

@@ -219,18 +219,25 @@ def pulse_point():
     return ngspice.Point("slew0", parts[0].stop, params, runs=2)
 
 
-def test_reducer_fails_on_a_sink_that_never_crosses():
+def tiny_case():
+    """A one-sink case, the time axis of pulse_point in 1 ps steps, and its traces from
+    corners in ps."""
     graph = nx.DiGraph(name="tiny")
     graph.graph["sinks"] = [("n1", "sky130_fd_sc_hd__inv_1")]
-    case = cell_tree.Case("tiny", Path("tiny.sp"), graph)
-    point = pulse_point()
     time = np.arange(0.0, 2240.5, 1.0) * PS
 
-    # corners of each trace in ps; the output falls 50 to 250 ps and rises 1170 to 1370 ps
     def trace(corners):
         at, value = zip(*corners)
         return np.interp(time, np.array(at) * PS, value)
 
+    return cell_tree.Case("tiny", Path("tiny.sp"), graph), time, trace
+
+
+def test_reducer_fails_on_a_sink_that_never_crosses():
+    case, time, trace = tiny_case()
+    point = pulse_point()
+
+    # the output falls 50 to 250 ps and rises 1170 to 1370 ps
     traces = {"time": time,
               "v(in)": trace([(0, 0), (20, 0), (120, VDD), (1140, VDD), (1240, 0), (2240, 0)]),
               "v(tiny_root)": trace([(0, VDD), (50, VDD), (250, 0), (1170, 0), (1370, VDD), (2240, VDD)])}
@@ -253,6 +260,27 @@ def test_reducer_fails_on_a_sink_that_never_crosses():
     # a sink already low when the output's falling edge begins
     traces["v(tiny_n1)"] = trace([(0, 0), (1170, 0), (1370, VDD), (2240, VDD)])
     with pytest.raises(cell_tree.CellTreeError, match="tiny node n1 fall: 0 crossings"):
+        reduce(point, traces)
+
+
+def test_reducer_reads_each_pi_edge_and_fails_without_its_trace():
+    case, time, trace = tiny_case()
+    point = pulse_point()
+
+    # the pi root falls 10 ps after the tree's root and rises 20 ps after it
+    root = trace([(0, VDD), (50, VDD), (250, 0), (1170, 0), (1370, VDD), (2240, VDD)])
+    traces = {"time": time, "v(in)": trace([(0, 0), (20, 0), (120, VDD), (1140, VDD), (1240, 0), (2240, 0)]),
+              "v(tiny_root)": root, "v(tiny_n1)": root,
+              "v(tiny_pi)": trace([(0, VDD), (60, VDD), (260, 0), (1190, 0), (1390, VDD), (2240, VDD)])}
+    reduce = cell_tree.reducer([case], {("tiny", "rise"): "tiny_pi", ("tiny", "fall"): "tiny_pi"})
+    row = reduce(point, traces)
+    assert row["pi"][("tiny", "fall")][2] - row["crossings"][("tiny", "root", "fall")][2] == \
+        pytest.approx(10 * PS, rel=1e-6)
+    assert row["pi"][("tiny", "rise")][2] - row["crossings"][("tiny", "root", "rise")][2] == \
+        pytest.approx(20 * PS, rel=1e-6)
+
+    del traces["v(tiny_pi)"]
+    with pytest.raises(cell_tree.CellTreeError, match="no trace v\\(tiny_pi\\) for the pi load of tiny"):
         reduce(point, traces)
 
 
@@ -758,6 +786,22 @@ def test_pi_load_delay_against_a_meas_deck(bench):
     assert abs(bench_delay - measured) <= 0.5 * PS
     assert abs(bench_delay - measured) <= 0.01 * measured
     assert abs(row["pi"][(case.name, "fall")][2] - measured) > 0.02 * measured
+
+    # the same cell into the full tree with each sink a linear capacitor of its Liberty
+    # value: the pi load stands for the tree to 0.2 %
+    lines = [instance("xdut", CELL, {"A": "in", "Y": case.net(tree.ROOT)}),
+             f"xtree {' '.join(case.net(node) for node in case.nodes)} {case.graph.graph['name']}"]
+    lines += [f"cpin_{node} {case.net(node)} 0 {capacitance[cell]['rise']:.9g}" for node, cell in case.sinks]
+    text = MEAS_DECK.format(cell=CELL, case=case.name, models=kit.model_library(), process=setup.corner.process,
+                            includes=f'.include "{Path(paths[CELL]).resolve()}"\n.include "{case.path}"',
+                            temp=setup.corner.temp, vdd=setup.corner.vdd, t0=characterise.START_TIME,
+                            ramp=f"{point.params['ramp']:.9g}", width=f"{point.params['quiet']:.9g}",
+                            lead=f"{point.params['lead']:.9g}", tick=f"{point.params['tick']:.9g}",
+                            sources="\n".join(sources), instances="\n".join(lines),
+                            tmax=f"{point.params['tmax']:.9g}", stop=f"{point.stop:.9g}",
+                            half=0.5 * setup.corner.vdd, sink=case.net(tree.ROOT))
+    linear = run_meas(folder / "linear_meas", text, ["delay"])["delay"]
+    assert abs(measured - linear) <= 0.002 * linear, (measured, linear)
 
 
 def test_w1_root_fall_inside_its_window(bench):
