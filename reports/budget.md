@@ -272,3 +272,49 @@ the tree benches; D spent 66 on the first and 90 on the second. Timed paths
 (5) have no room inside 42 or 60 minutes on two cores until the window
 benches and the arcs cost less. The open list holds the miss as
 iffy:miss:ci_time.
+
+## 5. Tree benches: the tick spacing and the playback
+
+### 5.1 Runs
+
+Both runs below took every cell at tt, ss and ff into the gate sample, four
+benches at a time with `IFFY_WORKERS=2` each on the 8-core machine, on
+2026-12-21. CPU time is user plus system time of each bench and its ngspice
+runs. The first ran `python -m iffy window` on commit f16f3a3, whose cell
+ticks lie 1.8 times the step bound apart (doc/window.rst section 2.2), and the
+second `python -m iffy trees` on commit 2e9e815, which adds the cell into each
+tree's pi load and the driver played back into it (doc/reduce.rst section 8);
+the benches started after the first ten ran with the reducer of commit
+3d3d2df, which makes the same checks through one function.
+Both gave the same excursions and widths, and tmax / 4 checks within 0.0002
+of each other.
+
+| cell (CPU s, before / after the playback) | tt | ss | ff |
+|-------------------------------------------|----|----|----|
+| inv_1                  | 50 / 54 | 59 / 59 | 48 / 55 |
+| inv_2                  | 49 / 55 | 48 / 53 | 52 / 54 |
+| inv_4                  | 60 / 55 | 56 / 47 | 62 / 63 |
+| lpflow_clkinvkapwr_1   | 38 / 41 | 49 / 50 | 40 / 42 |
+| lpflow_clkbufkapwr_8   | 136 / 141 | 136 / 154 | 153 / 153 |
+| lpflow_isobufsrc_4     | 244 / 276 | 253 / 306 | 277 / 274 |
+| lpflow_inputiso1p_1    | 224 / 242 | 257 / 267 | 247 / 272 |
+| lpflow_inputisolatch_1 | 301 / 395 | 399 / 568 | 307 / 414 |
+
+The benches took 3542 CPU seconds (59 CPU minutes) before the playback and
+4088 (68) with it, 15 % more. A pulse drives each tree's pi load from one
+more instance of the cell, whose values switch with the edge, and the latch's
+enable sequence needs one instance an edge, so its benches grew by 30 to 42 %.
+The driver playback is a linear deck and costs little. Before the tick
+spacing, the benches of commit 3c4f63c took 5430 CPU seconds one core each
+(section 4.2), a figure taken with one worker a bench and not beside the two
+runs above.
+
+### 5.2 Fit set
+
+`python -m iffy window --set fit` on every cell and corner, four at a time
+with two workers each, took 1453 CPU seconds on commit ae69b2e with the
+spaced ticks, and its worst tmax / 4 check was 0.30 of the allowance
+(isobufsrc_4 at ss). The margins that the three-corner build of the same
+commit took on the fit sample moved by at most 0.016 ps, and its Liberty
+files were equal byte for byte to the committed ones. The build took 994 s of
+wall time and 4814 CPU seconds on six workers.
