@@ -97,8 +97,8 @@ def pi_net(setup, case, edge):
 def pi_elements(setup, case, loads):
     """Nets and element lines of a case's pi loads, loads holding the reduce.Pi of each edge."""
     if setup.arc.stimulus != "pulse":
-        return [(pi_net(setup, case, edge), playback.pi_lines(f"{case.name}_{edge}", pi_net(setup, case, edge), pi))
-                for edge, pi in loads.items()]
+        nets = {edge: pi_net(setup, case, edge) for edge in loads}
+        return [(nets[edge], playback.pi_lines(f"{case.name}_{edge}", nets[edge], pi)) for edge, pi in loads.items()]
     first, second = (loads[edge] for edge in pulse_edges(setup))
     if (first.c_near > 0.0) != (second.c_near > 0.0):
         raise CellTreeError(f"{case.name}: the pi loads of the two edges differ in form")
@@ -335,8 +335,8 @@ def run(setup, cases, paths, plan, run_dir, tmax_divisor=1, times=None, loads=No
     as times takes each point with its time axis, for the checks of the steps taken.
 
     loads maps each case's name to its playback.Load of each edge at each slew of the plan.
-    The cell then also drives each case's pi load, one instance an edge, and the session
-    plays the driver back into the same pi loads after the cell's points."""
+    The cell then also drives each case's pi load (pi_elements), and the session plays the
+    driver back into the same pi loads after the cell's points."""
     if not cases:
         raise CellTreeError("no tree case to run")
     slews = {tuple(entry.slew for entry in plan.get(case.name, ())) for case in cases}
