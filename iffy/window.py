@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import json
 import math
 import os
 import statistics
@@ -14,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from iffy import (bounds, cell_tree, cells, characterise, deck, driver, kit, measure, netlist, ngspice, playback,
-                  reduce, tree)
+                  reduce, spef, sta, tree)
 
 LEVELS          = measure.DRIVER_LEVELS
 SLOPE_STEP      = 0.005
@@ -397,10 +398,11 @@ def playback_loads(cases, tables, capacitance):
             for case in cases}
 
 
-def run_arc(setup, cases, paths, tables, sinks, margin, run_dir, fine_cases=(), capacitance=None):
+def run_arc(setup, cases, paths, tables, sinks, margin, run_dir, fine_cases=(), capacitance=None, liberty=None):
     """Every crossing of the arc into the cases at three slews against its windows, and the
     repeat of fine_cases at tmax / 4. Given the Liberty capacitance of the sink cells, the
-    run of the cases also plays their pi loads and the driver back (playback)."""
+    run of the cases also plays their pi loads and the driver back (playback). Given a
+    Liberty file, OpenSTA's sink arrivals of every calculator are set against the same run."""
     planned = list({case.name: case for case in [*cases, *fine_cases]}.values())
     windows, schedule = plan(planned, tables, sinks, margin, setup.threshold)
     loads = playback_loads(cases, tables, capacitance) if capacitance is not None else None
@@ -431,6 +433,15 @@ def run_arc(setup, cases, paths, tables, sinks, margin, run_dir, fine_cases=(), 
         by_slew = {(index, case, edge): entries[k][edge] for case, entries in loads.items()
                    for k, index in enumerate(slew_indices(tables)) for edge in EDGES}
         result["elmore"] = playback.elmore_errors(rows, slew_indices(tables), cases, by_slew, capacitance)
+    if liberty is not None:
+        slews = [tables["slews"][index] for index in slew_indices(tables)]
+        result["sta"] = {}
+        for calculator in sta.CALCULATORS:
+            found = sta.run(setup, cases, liberty, Path(run_dir) / "sta" / calculator, slews, calculator)
+            compared = sta.sinks(found, rows, windows, slew_indices(tables), cases,
+                                 (setup.netlist.name, setup.arc.name))
+            slews_found = sta.sink_slews(found, rows, setup.threshold, cases, (setup.netlist.name, setup.arc.name))
+            result["sta"][calculator] = {"sinks": compared, "slews": slews_found}
     return result
 
 
@@ -480,7 +491,48 @@ def summary(results):
         found["driver"] = playback.worst_error(result["driver"] for result in results)
         found["elmore"] = playback.summary([error for result in results for error in result["elmore"][0]])
         found["elmore_left_out"] = sum(result["elmore"][1] for result in results)
+    if any("sta" in result for result in results):
+        if not all("sta" in result for result in results):
+            raise WindowError("some arcs hold no OpenSTA figures")
+        found["sta"] = {}
+        for calculator in sta.CALCULATORS:
+            compared = [sink for result in results for sink in result["sta"][calculator]["sinks"]]
+            slews = [entry for result in results for entry in result["sta"][calculator]["slews"]]
+            found["sta"][calculator] = {"worst": sta.worst(compared),
+                                        "outside": sum(sink.outside for sink in compared),
+                                        "slew_worst_pct": sta.slew_worst_pct(slews)}
     return found
+
+
+def write_errors(path, cell, corner, arcs, results, threshold):
+    """Every error of the run that the histograms read: OpenSTA's sink delays and slews of
+    every calculator, and the pi load's and the driver's delay and slew at the root."""
+    records = []
+
+    def record(model, calculator, arc, slew, case, node, edge, quantity, found, reference):
+        records.append({"model": model, "calculator": calculator, "arc": arc, "edge": edge, "slew": slew,
+                        "case": case, "node": node, "quantity": quantity, "found": found, "reference": reference})
+
+    for arc, result in zip(arcs, results, strict=True):
+        for calculator, entry in result["sta"].items():
+            for sink in entry["sinks"]:
+                _, _, slew, case, node, edge = sink.where
+                record("sta", calculator, arc.name, slew, case, node, edge, "delay", sink.found, sink.reference)
+            for found, reference, where in entry["slews"]:
+                _, _, slew, case, node, edge = where
+                record("sta", calculator, arc.name, slew, case, node, edge, "slew", found, reference)
+        for row in result["rows"]:
+            for model in ("pi", "driver"):
+                for (case, edge), crossings in row[model].items():
+                    rising = edge == "rise"
+                    found = playback.root_figures(crossings, rising, threshold)
+                    reference = playback.root_figures(row["crossings"][(case, tree.ROOT, edge)], rising, threshold)
+                    for quantity, value, expected in zip(("delay", "slew"), found, reference):
+                        record(model, None, arc.name, row["slew"], case, tree.ROOT, edge, quantity, value, expected)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"generator": "python -m iffy trees", "cell": cell, "corner": corner,
+                                "errors": records}, indent=1) + "\n")
 
 
 def step_trees(set_name):
@@ -528,8 +580,8 @@ def main(argv=None):
         data = driver.load(Path(args.models) / corner.name / "drivers.json", corner.name)
         spec, found = cell_tables(data, name)
         threshold = kit.thresholds(kit.shipped_liberty("tt"))
-        capacitance = playback.sink_capacitance(Path(args.lib) / corner.name / f"iffy_lpflow_{corner.name}.lib",
-                                                tree.SINK_CELLS)
+        liberty = Path(args.lib) / corner.name / f"iffy_lpflow_{corner.name}.lib"
+        capacitance = playback.sink_capacitance(liberty, tree.SINK_CELLS)
         paths = netlist.write([name, *tree.SINK_CELLS], run_dir / "netlists")
         seeds = None if args.all else sorted({*SAMPLES[args.set], *step_trees(args.set)})
         cases = cell_tree.load_cases(args.set, seeds, args.cases)
@@ -538,18 +590,19 @@ def main(argv=None):
         for arc in spec.arcs:
             setup = characterise.Setup(spec, arc, corner, netlist.extract(name), paths[name], threshold, run_dir)
             jobs.append((setup, cases, paths, found[arc.name], data["sinks"], found[arc.name]["margin"],
-                         run_dir / arc.name, fine, capacitance))
+                         run_dir / arc.name, fine, capacitance, liberty))
         with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), ngspice.workers() // 2))) as executor:
             results = list(executor.map(lambda job: run_arc(*job), jobs))
     except (WindowError, cell_tree.CellTreeError, driver.DriverError, reduce.ReduceError, bounds.BoundsError,
             tree.TreeError, kit.KitError, netlist.NetlistError, deck.DeckError, ngspice.SimulationError,
-            playback.PlaybackError, KeyError) as error:
+            playback.PlaybackError, sta.StaError, spef.SpefError, KeyError) as error:
         print(f"trees: {error}", file=sys.stderr)
         return 1
 
     try:
         figures = summary(results)
-    except (WindowError, playback.PlaybackError) as error:
+        write_errors(run_dir / "errors.json", spec.name, corner.name, spec.arcs, results, threshold)
+    except (WindowError, playback.PlaybackError, sta.StaError, OSError) as error:
         print(f"trees: {error}", file=sys.stderr)
         return 1
     worst, negative = figures["worst"], figures["negative_delays"]
@@ -559,6 +612,14 @@ def main(argv=None):
         print(f"width_pct = {figures['width_pct']:.4f}")
     print(f"overshoot_pct_vdd = {figures['overshoot_pct_vdd']:.4f}")
     print(f"tmax_check_ratio = {step:.4f}")
+    gated = figures["sta"][sta.GATED]
+    print(f"sta_error_ratio = {gated['worst'].ratio:.4f}")
+    print(f"sta_outside_window = {gated['outside']}")
+    for calculator in sta.CALCULATORS:
+        if calculator != sta.GATED:
+            print(f"sta_{calculator}_error_ratio = {figures['sta'][calculator]['worst'].ratio:.4f}")
+    for calculator in sta.CALCULATORS:
+        print(f"sta_{calculator}_slew_worst_pct = {figures['sta'][calculator]['slew_worst_pct']:.4f}")
     print(f"pi_error_ratio = {figures['pi'].ratio:.4f}")
     print(f"driver_error_ratio = {figures['driver'].ratio:.4f}")
     if figures["elmore"] is not None:
@@ -569,6 +630,11 @@ def main(argv=None):
     print(f"worst crossing: {short} {arc} at slew {slew * 1e12:.4g} ps, {case} node {node} {edge} "
           f"{level:.0%} level, {abs(worst.seconds) * 1e12:.4g} ps and {abs(worst.pct_vdd):.4g} % of VDD {side} "
           f"its window")
+    sink = gated["worst"]
+    _, arc, slew, case, node, edge = sink.where
+    print(f"worst sta: {short} {arc} at slew {slew * 1e12:.4g} ps, {case} node {node} {edge} "
+          f"{sink.found * 1e12:.4g} ps against {sink.reference * 1e12:.4g} ps, window "
+          f"{sink.earliest * 1e12:.4g} to {sink.latest * 1e12:.4g} ps")
     for label in ("pi", "driver"):
         error = figures[label]
         _, arc, slew, case, edge, quantity = error.where
