@@ -103,13 +103,18 @@ def spef(argv):
     return parasitics.main(argv)
 
 
+def histograms(argv):
+    from iffy import histograms as report
+    return report.main(argv)
+
+
 def pending(argv):
     from iffy import pending as open_list
     return open_list.main(argv)
 
 
 COMMANDS = {"lib": lib, "drivers": drivers, "netlist": netlists, "tree": tree, "steps": steps, "trees": trees,
-            "spef": spef, "pending": pending}
+            "spef": spef, "pending": pending, "histograms": histograms}
 
 
 def main(argv=None):
