@@ -153,3 +153,12 @@ def test_spef_of_one_cell_and_set_prints_both_paths(tmp_path):
                             "--out", "out"])
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["out/inv_1/fit.spef", "out/inv_1/fit.v"]
+
+
+# ------------------------------------------------------------------------------
+#  Histograms
+# ------------------------------------------------------------------------------
+
+def test_histograms_without_a_signoff_run(tmp_path):
+    fails_cleanly(tmp_path, ["histograms", "--run", "pytest"],
+                  "iffy histograms: build/signoff/lpflow/report.json: missing")
