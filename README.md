@@ -83,7 +83,9 @@ characterises every cell at tt, ss and ff in one run of
 pool of workers (`IFFY_WORKERS`, by default every core the process may use).
 CI runs .ci/run, which installs what it uses (python3-venv and libjemalloc2
 from Debian where they are missing), prints the open list and calls
-`make check`.
+`make check`. Once signoff has passed, `make check` also draws the timing
+error histograms of the run into reports/histograms.md and
+reports/histograms.png with `python -m iffy histograms` (doc/histograms.rst).
 
 ## 3. Sign-off
 
