@@ -11,12 +11,12 @@ import statistics
 import sys
 from pathlib import Path
 
-from iffy import cells, kit
+from iffy import cells, kit, sta
 
 GENERATOR      = "python -m iffy histograms"
 TREE_GENERATOR = "python -m iffy trees"
 TREE_FILES     = "spec/trees_*/*/trees/errors.json"
-CALCULATOR     = "dmp_ceff_elmore"
+CALCULATOR     = sta.GATED
 CORNERS        = tuple(kit.CORNERS)
 BAR_WIDTH      = 30
 
@@ -250,8 +250,11 @@ def read_trees(path):
         model = entry["model"]
         if model not in TREE_SOURCES:
             raise HistogramError(f"{where}: model {model!r} is none of {', '.join(TREE_SOURCES)}")
-        if entry["calculator"] != TREE_SOURCES[model]:
-            raise HistogramError(f"{where}: calculator {entry['calculator']!r} with model {model}")
+        # every calculator of OpenSTA is read, and the gated one is binned
+        calculator = entry["calculator"]
+        known = sta.CALCULATORS if model == "sta" else (None,)
+        if calculator not in known:
+            raise HistogramError(f"{where}: calculator {calculator!r} with model {model}")
         if entry["edge"] not in ("rise", "fall"):
             raise HistogramError(f"{where}: edge {entry['edge']!r} is neither rise nor fall")
         if entry["quantity"] not in ("delay", "slew"):
@@ -263,7 +266,8 @@ def read_trees(path):
             kind = arc_class(cell, str(entry["arc"]), entry["quantity"])
         except HistogramError as error:
             raise HistogramError(f"{where}: {error}") from None
-        errors.append((model, kind, corner, percent(found, reference, where)))
+        if calculator == TREE_SOURCES[model]:
+            errors.append((model, kind, corner, percent(found, reference, where)))
     return errors
 
 

@@ -149,6 +149,19 @@ def test_png_is_written_and_is_the_same_twice(signoff, tmp_path):
     assert first == (tmp_path / "second" / "histograms.png").read_bytes()
 
 
+def test_other_calculators_are_read_and_not_binned(signoff):
+    def add(data):
+        other = dict(data["errors"][0], calculator="arnoldi", found=2e-10)
+        data["errors"].append(other)
+    edit_json(signoff / TREES, add)
+    errors, _ = histograms.collect(signoff)
+    assert errors[("sta", "latch D to Q", "tt")] == pytest.approx([3.0])
+
+    edit_json(signoff / TREES, lambda data: data["errors"][-1].update(found=math.nan))
+    with pytest.raises(histograms.HistogramError, match="found"):
+        histograms.collect(signoff)
+
+
 # ------------------------------------------------------------------------------
 #  Faults
 # ------------------------------------------------------------------------------
@@ -252,7 +265,7 @@ def trees_of_another_corner(folder):
 
 
 def trees_with_another_calculator(folder):
-    edit_json(folder / TREES, lambda data: data["errors"][0].update(calculator="arnoldi"))
+    edit_json(folder / TREES, lambda data: data["errors"][0].update(calculator="nokit"))
 
 
 def no_trees(folder):
@@ -281,7 +294,7 @@ def no_trees(folder):
     (trees_of_nokit, "errors.json: unknown cell sky130_fd_sc_hd__nokit_1"),
     (trees_in_nokit_corner, "nokit/trees/errors.json: unknown corner 'nokit'"),
     (trees_of_another_corner, "errors.json: corner 'ss' in the folder of tt"),
-    (trees_with_another_calculator, "errors.json: errors[0]: calculator 'arnoldi' with model sta"),
+    (trees_with_another_calculator, "errors.json: errors[0]: calculator 'nokit' with model sta"),
     (no_trees, "signoff: no tree bench errors; spec/trees_*/*/trees/errors.json matches no file"),
 ], ids=lambda value: value.__name__ if callable(value) else None)
 def test_each_fault_fails_with_its_message(signoff, tmp_path, capsys, fault, message):
