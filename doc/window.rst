@@ -263,7 +263,7 @@ fit      fit_1 and fit_7                               the margin, in the build
 The bench prints the figures below for the cell, and ``signoff`` runs it at
 every corner as the bench trees_CELL. The figures of the pi load and of the
 driver playback that the same run gives are listed in ``doc/reduce.rst``
-section 8.
+section 8, and OpenSTA's in ``doc/sta.rst`` section 3.
 
 ======================== ===============================================================
 figure                   meaning

@@ -34,13 +34,16 @@ the written Liberty and the bench figures.
 | `iffy.window`       | tree bench: crossings against the driver tables' bounds, playback     |
 | `iffy.playback`     | pi load and Thevenin driver against the cell into the full tree       |
 | `iffy.spef`         | SPEF and Verilog of each cell driving the tree cases, and a reader    |
+| `iffy.sta`          | OpenSTA's sink arrivals on the tree cases by sta/dcalc.tcl            |
+| `iffy.histograms`   | error histograms per arc class after a sign-off run                   |
 | `iffy.pending`      | prints the open list and holds its accuracy-gate rule                 |
 
 The derivation of the bounds is in doc/bounds.rst, the characterisation
 method (grid, stimulus, settling, energy, leakage, the latch's constraint
 search and the driver tables) in doc/characterisation.rst, the Elmore and pi
 reduction of the trees, their SPEF and the pi load and driver playback in
-doc/reduce.rst, the windows of a cell driving a tree
+doc/reduce.rst, OpenSTA on the trees in doc/sta.rst, the histograms in
+doc/histograms.rst, the windows of a cell driving a tree
 in doc/window.rst, and the findings against the plan with the test or run that
 covers each in doc/design_review.rst.
 
@@ -97,7 +100,8 @@ reads each written Liberty with OpenSTA and Yosys, simulates the kit's own
 netlists again for logic, delays, slews, constraints, capacitance, leakage and
 energy, compares the tables with the kit's shipped ones, runs the step bench
 for the `step_bounds` row and the tree bench of every cell at every corner
-(`python -m iffy trees --cell CELL`) for its `window_CELL` row, checks that the committed library and driver tables
+(`python -m iffy trees --cell CELL`) for its `window_CELL` and
+`sta_window_CELL` rows, checks that the committed library and driver tables
 equal the ones just built, and plants each `[[fault]]`. Only a run whose last line is
 SIGNOFF PASS is signed off.
 
