@@ -371,7 +371,7 @@ inv_1                      A_Y         1.59, 1.56, 3.09    2.15, 2.11, 2.39
 inv_2                      A_Y         1.92, 1.57, 4.06    2.16, 1.91, 2.39
 inv_4                      A_Y         3.76, 2.56, 4.01    2.90, 3.29, 2.98
 lpflow_clkinvkapwr_1       A_Y         1.56, 1.51, 1.66    2.19, 2.03, 2.18
-lpflow_clkbufkapwr_8       A_X         0.68, 0.63, 0.74    1.44, 1.58, 1.87
+lpflow_clkbufkapwr_8       A_X         0.68, 0.62, 0.74    1.44, 1.58, 1.87
 lpflow_isobufsrc_4         A_X         0.83, 0.75, 0.78    1.73, 1.56, 1.62
 lpflow_isobufsrc_4         SLEEP_X     1.57, 1.23, 2.74    3.83, 3.67, 6.86
 lpflow_inputiso1p_1        A_X         0.89, 0.93, 1.00    2.08, 1.94, 2.20

@@ -152,9 +152,9 @@ median there is past 25 % on its own. The limit holds for the whole library,
 where the median is 18.92 %. Every cell is characterised at all three
 corners.
 
-The window figures come from the window benches of the same run. Each bench
-ran every arc of its cell at three slews into the gate sample (gate_301 to
-gate_306, a 3-node and a 40-node tree among them), which was written after
+The window figures come from the tree benches of CIRUN. Each
+bench ran every arc of its cell at three slews into the gate sample (gate_301
+to gate_306, a 3-node and a 40-node tree among them), which was written after
 the margin rule and the time-step rule were fixed on the fit set
 (doc/window.rst sections 2.2 and 5). The excursion is the worst crossing
 beyond its window, 0 when all lie inside, and its limit is 0.5 % of VDD at
@@ -167,16 +167,37 @@ sample were 21 to 62 %.
 
 | cell                   | excursion (tt, ss, ff) | closest crossing (tt, ss, ff) | median width (tt, ss, ff) |
 |------------------------|------------------------|-------------------------------|---------------------------|
-| inv_1                  | 0, 0, 0 %              | -1.66, -1.67, -1.41 %         | 77.5, 64.4, 77.5 %        |
-| inv_2                  | 0, 0, 0 %              | -2.04, -1.55, -2.46 %         | 82.2, 58.1, 88.8 %        |
-| inv_4                  | 0, 0, 0 %              | -1.94, -2.15, -1.32 %         | 87.0, 69.6, 86.9 %        |
+| inv_1                  | 0, 0, 0 %              | -1.66, -1.67, -1.40 %         | 77.5, 64.4, 77.5 %        |
+| inv_2                  | 0, 0, 0 %              | -2.04, -1.55, -2.45 %         | 82.2, 58.1, 88.8 %        |
+| inv_4                  | 0, 0, 0 %              | -1.94, -2.15, -1.31 %         | 87.0, 69.6, 86.9 %        |
 | lpflow_clkinvkapwr_1   | 0, 0, 0 %              | -2.05, -1.44, -1.86 %         | 82.0, 77.4, 77.7 %        |
-| lpflow_clkbufkapwr_8   | 0, 0, 0 %              | -3.01, -1.55, -3.68 %         | 44.1, 25.4, 42.4 %        |
+| lpflow_clkbufkapwr_8   | 0, 0, 0 %              | -3.01, -1.54, -3.68 %         | 44.0, 25.4, 42.4 %        |
 | lpflow_isobufsrc_4     | 0, 0, 0 %              | -1.84, -1.29, -1.53 %         | 76.1, 58.2, 77.3 %        |
 | lpflow_inputiso1p_1    | 0, 0, 0 %              | -1.31, -2.13, -1.57 %         | 73.1, 75.9, 84.0 %        |
 | lpflow_inputisolatch_1 | 0, 0, 0 %              | -1.54, -1.95, -2.03 %         | 65.0, 63.9, 76.8 %        |
 
 The greatest feedthrough beyond a rail, reported and not judged, is 10.8 %
-of VDD (inv_4 at ss), and the worst two-tmax check is 0.27 of its allowance
-(inv_1 at ss). The rest of the gate set (gate_307 to gate_324, `--all`) was
-not run. The parts not built yet are rows of signoff/pending.
+of VDD (inv_4 at ss), and the worst two-tmax check is 0.26 of its allowance
+(isobufsrc_4 at ss). The rest of the gate set (gate_307 to gate_324, `--all`)
+was not run.
+
+The same runs give the pi load and driver playback figures, each the worst
+error of the cell into the pi load, or of the driver into it, against the
+cell into the full tree, in delay or slew at the cell output, over 5 % or
+2 ps (doc/reduce.rst section 8). The driver figure is above 1 for every
+cell and the pi figure for five of the eight, so neither is a `[[spec]]` row
+yet, and both stand on the open list with the reasons that section gives. The Elmore sink delays are listed as the
+median and the worst error against the sinks' 50 % crossings.
+
+| cell                   | pi (tt, ss, ff)    | driver (tt, ss, ff) | Elmore median (tt, ss, ff) | Elmore worst (tt, ss, ff) |
+|------------------------|--------------------|---------------------|----------------------------|---------------------------|
+| inv_1                  | 1.59, 1.56, 3.09   | 2.15, 2.11, 2.39    | 8.2, 7.7, 10.1 %           | 13.5, 14.5, 29.6 %        |
+| inv_2                  | 1.92, 1.57, 4.06   | 2.16, 1.91, 2.39    | 8.2, 8.2, 10.0 %           | 19.7, 21.4, 20.5 %        |
+| inv_4                  | 3.76, 2.56, 4.01   | 2.90, 3.29, 2.98    | 8.1, 8.2, 9.8 %            | 46.2, 40.5, 61.4 %        |
+| lpflow_clkinvkapwr_1   | 1.56, 1.51, 1.66   | 2.19, 2.03, 2.18    | 7.6, 7.6, 9.7 %            | 12.4, 11.8, 15.1 %        |
+| lpflow_clkbufkapwr_8   | 0.68, 0.62, 0.74   | 1.44, 1.58, 1.87    | 2.8, 2.3, 3.3 %            | 6.8, 5.6, 9.8 %           |
+| lpflow_isobufsrc_4     | 1.57, 1.23, 2.74   | 3.83, 3.67, 6.86    | 6.6, 5.6, 8.1 %            | 36.1, 33.6, 51.1 %        |
+| lpflow_inputiso1p_1    | 0.89, 0.93, 1.00   | 2.08, 1.94, 2.20    | 4.2, 4.1, 5.3 %            | 13.1, 10.1, 15.8 %        |
+| lpflow_inputisolatch_1 | 0.89, 0.92, 0.91   | 1.88, 1.76, 2.05    | 3.7, 3.4, 4.3 %            | 12.2, 9.0, 13.9 %         |
+
+The parts not built yet are rows of signoff/pending.
