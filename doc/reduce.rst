@@ -360,7 +360,8 @@ figures, which miss.
 8.4 Results
 -----------
 
-The figures below come from the tree benches of RUN, every cell at tt, ss and
+The figures below come from the tree benches of the CI run of commit a1b3ee3
+(a fresh clone on six cores, 2026-12-21), every cell at tt, ss and
 ff into the gate sample (gate_301 to gate_306) at the smallest, middle and
 largest slew of each arc's grid. The two ratios are the worst of each arc.
 

@@ -44,8 +44,12 @@ def write_design(setup, cases, folder):
 
 
 def case_analysis(setup, cases):
-    """Each side port of the design at the level that makes the arc's when true."""
-    return [(f"{pin}_{case.name}", level) for case in cases for pin, level in setup.side]
+    """Each side port of the design at the level that makes the arc's when true. A latch's
+    enable is left free: OpenSTA gives D to Q no arrival under a constant enable, and takes
+    the transparent arc as it is."""
+    latch = setup.cell.latch
+    held = [(pin, level) for pin, level in setup.side if not (latch and pin == latch.enable)]
+    return [(f"{pin}_{case.name}", level) for case in cases for pin, level in held]
 
 
 # ------------------------------------------------------------------------------

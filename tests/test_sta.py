@@ -137,3 +137,10 @@ def test_a_missing_sta_fails(tmp_path, monkeypatch):
     with pytest.raises(sta.StaError, match="not on PATH"):
         sta.run(setup_of(CELL, "A_Y"), cell_tree.load_cases("gate", (303,)), LIBERTY, tmp_path, [10 * PS],
                 sta.GATED)
+
+
+def test_case_analysis_holds_side_pins_and_leaves_a_latch_enable_free():
+    cases = cell_tree.load_cases("gate", (301, 302))
+    assert sta.case_analysis(setup_of("sky130_fd_sc_hd__lpflow_isobufsrc_4", "A_X"), cases) == \
+        [("SLEEP_gate_301", 0), ("SLEEP_gate_302", 0)]
+    assert sta.case_analysis(setup_of("sky130_fd_sc_hd__lpflow_inputisolatch_1", "D_Q"), cases) == []

@@ -158,7 +158,9 @@ median there is past 25 % on its own. The limit holds for the whole library,
 where the median is 18.92 %. Every cell is characterised at all three
 corners.
 
-The window figures come from the tree benches of CIRUN. Each
+The window figures come from the tree benches of the CI run of commit a1b3ee3
+(`.ci/run` on a fresh clone with an empty HOME on six cores, 2026-12-21,
+SIGNOFF PASS), on the committed driver tables of commit f16f3a3. Each
 bench ran every arc of its cell at three slews into the gate sample (gate_301
 to gate_306, a 3-node and a 40-node tree among them), which was written after
 the margin rule and the time-step rule were fixed on the fit set
