@@ -41,7 +41,8 @@ IFFY_SPEF           the trees' parasitics
 IFFY_CALCULATOR     the delay calculator
 IFFY_RELATED        the arc's related pin, with IFFY_OUTPUT its output pin
 IFFY_CLOCKED        1 for the latch's SLEEP_B to Q arc, whose enable is a clock
-IFFY_CASE           each side port and the level that makes the arc's ``when`` true
+IFFY_CASE           each side port and the level that makes the arc's ``when`` true,
+                    a latch's enable left free
 IFFY_SLEWS          the bench's three slews in the library's time unit
 ==================  ================================================================
 
@@ -81,7 +82,42 @@ bench's run folder for the histograms.
 4. Results
 ==========
 
-RESULTS
+The figures below come from the tree benches of commit 695e3c2 with its
+latch fix of section 2, run on 2026-12-21 on the 8-core machine, every cell
+at tt, ss and ff into the gate sample at the three slews of each arc. The
+error ratios are the worst over the cell's timed arcs.
+
+=========================  ==================  ===========  ==================  ==================
+cell                       dmp_ceff_elmore     outside      arnoldi             worst sink slew
+                           (tt, ss, ff)        (tt, ss, ff) (tt, ss, ff)        (tt, ss, ff)
+=========================  ==================  ===========  ==================  ==================
+inv_1                      1.54, 1.48, 2.82    0, 0, 0      1.78, 1.50, 2.81    7.7, 7.5, 8.4 %
+inv_2                      1.89, 1.42, 3.88    0, 0, 0      2.34, 1.87, 3.87    7.3, 7.7, 8.4 %
+inv_4                      3.76, 2.49, 4.02    0, 0, 0      3.74, 2.51, 4.06    6.9, 7.3, 7.6 %
+lpflow_clkinvkapwr_1       1.49, 1.44, 1.54    0, 0, 0      1.56, 1.41, 1.67    7.4, 8.3, 8.5 %
+lpflow_clkbufkapwr_8       0.38, 0.44, 0.66    0, 0, 0      1.63, 0.41, 1.79    9.8, 7.4, 9.9 %
+lpflow_isobufsrc_4         1.49, 1.05, 2.50    0, 0, 0      1.70, 0.99, 2.52    55.5, 43.6, 80.3 %
+lpflow_inputiso1p_1        0.84, 0.68, 1.13    0, 0, 0      1.15, 0.93, 1.33    5.9, 5.6, 5.8 %
+lpflow_inputisolatch_1     0.74, 0.59, 1.04    0, 0, 0      0.97, 0.81, 1.20    5.8, 5.2, 5.0 %
+=========================  ==================  ===========  ==================  ==================
+
+Every dmp_ceff_elmore sink arrival lies inside its window, so the rows
+sta_window_CELL pass. The error ratio is above 1 at some corner for every
+cell but lpflow_clkbufkapwr_8, so the rows sta_CELL are not written and stand
+on the open list (``iffy:gate:sta``). In 12 of the 24 benches the worst sink
+is one of gate_301, the 3-node tree whose load is mostly sink pins, on its
+falling edge, where OpenSTA's arrival is 7 to 19 % late (and 8 ps late on a
+sink of inv_2 at ff that the transistor run puts 7 ps before the input), as
+the pi load of ``doc/reduce.rst`` section 8.4 is. OpenSTA's load is the same
+pi with the same Liberty pin capacitance. prima gave the same ratios as
+dmp_ceff_elmore, and dmp_ceff_two_pole the same to within 0.01 but for
+lpflow_clkbufkapwr_8 (0.40, 0.49 and 0.46).
+
+The latch's D to Q arc is not timed. With no clock, OpenSTA gives Q no
+arrival from D and times Q from the enable alone (``report_checks`` starts
+the path at SLEEP_B with a slew of 0), and with a clock on the enable and an
+input delay on D, ``sta`` ended in a segmentation fault. Its transistor run
+still serves the window and the playback.
 
 5. Fault
 ========

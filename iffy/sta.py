@@ -43,6 +43,14 @@ def write_design(setup, cases, folder):
     return verilog, parasitics, spef.module_name(name, "gate")
 
 
+def timed(setup):
+    """Whether OpenSTA times the arc through its trees. A latch's D to Q arc is not: with no
+    clock OpenSTA gives Q no arrival from D and times Q from the enable alone, and a clock on
+    the enable with an input delay on D made it fail."""
+    latch = setup.cell.latch
+    return not (latch and setup.arc.related == latch.data)
+
+
 def case_analysis(setup, cases):
     """Each side port of the design at the level that makes the arc's when true. A latch's
     enable is left free: OpenSTA gives D to Q no arrival under a constant enable, and takes

@@ -433,7 +433,7 @@ def run_arc(setup, cases, paths, tables, sinks, margin, run_dir, fine_cases=(), 
         by_slew = {(index, case, edge): entries[k][edge] for case, entries in loads.items()
                    for k, index in enumerate(slew_indices(tables)) for edge in EDGES}
         result["elmore"] = playback.elmore_errors(rows, slew_indices(tables), cases, by_slew, capacitance)
-    if liberty is not None:
+    if liberty is not None and sta.timed(setup):
         slews = [tables["slews"][index] for index in slew_indices(tables)]
         result["sta"] = {}
         for calculator in sta.CALCULATORS:
@@ -491,13 +491,12 @@ def summary(results):
         found["driver"] = playback.worst_error(result["driver"] for result in results)
         found["elmore"] = playback.summary([error for result in results for error in result["elmore"][0]])
         found["elmore_left_out"] = sum(result["elmore"][1] for result in results)
-    if any("sta" in result for result in results):
-        if not all("sta" in result for result in results):
-            raise WindowError("some arcs hold no OpenSTA figures")
+    timed = [result for result in results if "sta" in result]
+    if timed:
         found["sta"] = {}
         for calculator in sta.CALCULATORS:
-            compared = [sink for result in results for sink in result["sta"][calculator]["sinks"]]
-            slews = [entry for result in results for entry in result["sta"][calculator]["slews"]]
+            compared = [sink for result in timed for sink in result["sta"][calculator]["sinks"]]
+            slews = [entry for result in timed for entry in result["sta"][calculator]["slews"]]
             found["sta"][calculator] = {"worst": sta.worst(compared),
                                         "outside": sum(sink.outside for sink in compared),
                                         "slew_worst_pct": sta.slew_worst_pct(slews)}
@@ -514,7 +513,7 @@ def write_errors(path, cell, corner, arcs, results, threshold):
                         "case": case, "node": node, "quantity": quantity, "found": found, "reference": reference})
 
     for arc, result in zip(arcs, results, strict=True):
-        for calculator, entry in result["sta"].items():
+        for calculator, entry in result.get("sta", {}).items():
             for sink in entry["sinks"]:
                 _, _, slew, case, node, edge = sink.where
                 record("sta", calculator, arc.name, slew, case, node, edge, "delay", sink.found, sink.reference)
@@ -612,6 +611,9 @@ def main(argv=None):
         print(f"width_pct = {figures['width_pct']:.4f}")
     print(f"overshoot_pct_vdd = {figures['overshoot_pct_vdd']:.4f}")
     print(f"tmax_check_ratio = {step:.4f}")
+    if "sta" not in figures:
+        print(f"trees: no arc of {short} is timed by OpenSTA", file=sys.stderr)
+        return 1
     gated = figures["sta"][sta.GATED]
     print(f"sta_error_ratio = {gated['worst'].ratio:.4f}")
     print(f"sta_outside_window = {gated['outside']}")
@@ -641,9 +643,11 @@ def main(argv=None):
         print(f"worst {label}: {short} {arc} at slew {slew * 1e12:.4g} ps, {case} root {edge} {quantity} "
               f"{error.found * 1e12:.4g} ps against {error.reference * 1e12:.4g} ps")
     for arc, result in zip(spec.arcs, results):
+        timing = (f"sta {sta.worst(result['sta'][sta.GATED]['sinks']).ratio:.4g}" if "sta" in result
+                  else "not timed by OpenSTA")
         print(f"arc {arc.name}: margin {found[arc.name]['margin'] * 1e12:.4g} ps, worst "
               f"{result['worst'].pct_vdd:.4g} % of VDD, {len(result['widths'])} sink windows, "
-              f"pi {result['pi'].ratio:.4g}, driver {result['driver'].ratio:.4g}")
+              f"pi {result['pi'].ratio:.4g}, driver {result['driver'].ratio:.4g}, {timing}")
     if figures["elmore_left_out"]:
         print(f"elmore: {figures['elmore_left_out']} sink crossings at 50 % came before the input's, and have "
               f"no share of a delay")

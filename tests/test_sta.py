@@ -144,3 +144,9 @@ def test_case_analysis_holds_side_pins_and_leaves_a_latch_enable_free():
     assert sta.case_analysis(setup_of("sky130_fd_sc_hd__lpflow_isobufsrc_4", "A_X"), cases) == \
         [("SLEEP_gate_301", 0), ("SLEEP_gate_302", 0)]
     assert sta.case_analysis(setup_of("sky130_fd_sc_hd__lpflow_inputisolatch_1", "D_Q"), cases) == []
+
+
+def test_only_the_latch_data_arc_is_left_untimed():
+    assert sta.timed(setup_of(CELL, "A_Y"))
+    assert sta.timed(setup_of("sky130_fd_sc_hd__lpflow_inputisolatch_1", "SLEEP_B_Q"))
+    assert not sta.timed(setup_of("sky130_fd_sc_hd__lpflow_inputisolatch_1", "D_Q"))

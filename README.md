@@ -208,4 +208,23 @@ median and the worst error against the sinks' 50 % crossings.
 | lpflow_inputiso1p_1    | 0.89, 0.93, 1.00   | 2.08, 1.94, 2.20    | 4.2, 4.1, 5.3 %            | 13.1, 10.1, 15.8 %        |
 | lpflow_inputisolatch_1 | 0.89, 0.92, 0.91   | 1.88, 1.76, 2.05    | 3.7, 3.4, 4.3 %            | 12.2, 9.0, 13.9 %         |
 
+OpenSTA's sink arrivals come from the tree benches of commit 695e3c2, run on
+2026-12-21 apart from the CI run above (doc/sta.rst section 4). The error is
+that of each dmp_ceff_elmore sink arrival against the transistor run's 50 %
+crossing over 5 % or 2 ps, and the count is that of arrivals outside their
+windows, which the rows sta_window_CELL hold to 0. The error stands on the
+open list (`iffy:gate:sta`) for the same Liberty pin capacitance as the pi
+load, and the latch's D to Q arc is not timed.
+
+| cell                   | STA error (tt, ss, ff) | outside its window (tt, ss, ff) |
+|------------------------|------------------------|---------------------------------|
+| inv_1                  | 1.54, 1.48, 2.82       | 0, 0, 0                         |
+| inv_2                  | 1.89, 1.42, 3.88       | 0, 0, 0                         |
+| inv_4                  | 3.76, 2.49, 4.02       | 0, 0, 0                         |
+| lpflow_clkinvkapwr_1   | 1.49, 1.44, 1.54       | 0, 0, 0                         |
+| lpflow_clkbufkapwr_8   | 0.38, 0.44, 0.66       | 0, 0, 0                         |
+| lpflow_isobufsrc_4     | 1.49, 1.05, 2.50       | 0, 0, 0                         |
+| lpflow_inputiso1p_1    | 0.84, 0.68, 1.13       | 0, 0, 0                         |
+| lpflow_inputisolatch_1 | 0.74, 0.59, 1.04       | 0, 0, 0                         |
+
 The parts not built yet are rows of signoff/pending.
