@@ -202,19 +202,21 @@ def report_with_zero(folder):
     edit_json(folder / "report.json", lambda data: data["checks"]["arcs"]["items"][1].update(ngspice_ps=[0.0]))
 
 
+def edit_csv(folder, corner, old, new):
+    path = folder / "models" / f"reference.{corner}.csv"
+    path.write_text(path.read_text().replace(old, new))
+
+
 def garbled_csv(folder):
-    path = folder / "models" / "reference.tt.csv"
-    path.write_text(path.read_text().replace("9.5,10.0", "9.5;10.0"))
+    edit_csv(folder, "tt", "9.5,10.0", "9.5;10.0")
 
 
 def csv_with_text(folder):
-    path = folder / "models" / "reference.tt.csv"
-    path.write_text(path.read_text().replace("9.5,10.0", "9.5,ten"))
+    edit_csv(folder, "tt", "9.5,10.0", "9.5,ten")
 
 
 def csv_without_header(folder):
-    path = folder / "models" / "reference.ss.csv"
-    path.write_text(path.read_text().removeprefix(HEADER))
+    edit_csv(folder, "ss", HEADER, "")
 
 
 def csv_missing(folder):
@@ -222,13 +224,11 @@ def csv_missing(folder):
 
 
 def csv_with_zero(folder):
-    path = folder / "models" / "reference.tt.csv"
-    path.write_text(path.read_text().replace("9.5,10.0", "9.5,0"))
+    edit_csv(folder, "tt", "9.5,10.0", "9.5,0")
 
 
 def csv_with_infinity(folder):
-    path = folder / "models" / "reference.tt.csv"
-    path.write_text(path.read_text().replace("9.5,10.0", "inf,10.0"))
+    edit_csv(folder, "tt", "9.5,10.0", "inf,10.0")
 
 
 def trees_by_another_generator(folder):
