@@ -17,8 +17,7 @@ is run by ``make check`` once signoff has passed.
 
 The histograms gate nothing. No error, however large, makes the command fail.
 It fails only on a fault in what it reads (section 7), and ``make check``
-fails with it. Until the tree benches write their errors.json files, the
-command fails for want of them.
+fails with it.
 
 The options are listed below.
 
@@ -95,7 +94,9 @@ corner, and its ``generator``, ``cell`` and ``corner`` say so. The corner must
 be that of the folder the file lies in. Each entry of ``errors`` holds the
 fields model, calculator, arc, edge, slew, case, node, quantity, found and
 reference, all in seconds where they are times. The arc is written with an
-underscore (A_Y). The models and calculators read are listed below.
+underscore (A_Y). The models and calculators read are listed below. The
+tree bench also writes OpenSTA's dmp_ceff_two_pole, arnoldi and prima, which
+are checked as the others are and left out of the histograms.
 
 ========== ==================== ==========
 model      calculator           source

@@ -82,9 +82,9 @@ bench's run folder for the histograms.
 4. Results
 ==========
 
-The figures below come from the tree benches of commit 695e3c2 with its
-latch fix of section 2, run on 2026-12-21 on the 8-core machine, every cell
-at tt, ss and ff into the gate sample at the three slews of each arc. The
+The figures below come from the tree benches of the CI run of commit 6aa04b0
+(a fresh clone on six cores, 2026-12-21, SIGNOFF PASS), every cell at tt, ss
+and ff into the gate sample at the three slews of each arc. The
 error ratios are the worst over the cell's timed arcs.
 
 =========================  ==================  ===========  ==================  ==================
@@ -125,9 +125,10 @@ still serves the window and the playback.
 ``tests/faults/spef_cap_x1000.patch`` scales every ``*CAP`` of the SPEF writer
 by 1000. Its ``[[fault]]`` entry runs the tree bench of lpflow_clkinvkapwr_1
 at tt with the patch and must fail the row sta_window_lpflow_clkinvkapwr_1.
-It needs no build, since the bench writes its own SPEF. Run by hand on the
-tree of this commit, the patched bench gave 126 sink arrivals outside their
-windows, the worst 335 ns against a window of 337 to 725 ps.
+It needs no build, since the bench writes its own SPEF. The faults check of
+the CI run of commit 6aa04b0 caught it. Run by hand with the patch on
+2026-12-21, the bench of lpflow_clkinvkapwr_1 at tt gave 126 sink arrivals
+outside their windows, the worst 335 ns against a window of 337 to 725 ps.
 
 6. Verification
 ===============

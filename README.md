@@ -208,8 +208,9 @@ median and the worst error against the sinks' 50 % crossings.
 | lpflow_inputiso1p_1    | 0.89, 0.93, 1.00   | 2.08, 1.94, 2.20    | 4.2, 4.1, 5.3 %            | 13.1, 10.1, 15.8 %        |
 | lpflow_inputisolatch_1 | 0.89, 0.92, 0.91   | 1.88, 1.76, 2.05    | 3.7, 3.4, 4.3 %            | 12.2, 9.0, 13.9 %         |
 
-OpenSTA's sink arrivals come from the tree benches of commit 695e3c2, run on
-2026-12-21 apart from the CI run above (doc/sta.rst section 4). The error is
+OpenSTA's sink arrivals come from the tree benches of the CI run of commit
+6aa04b0 (a fresh clone on six cores, 2026-12-21, SIGNOFF PASS), whose window
+and playback figures equal those above (doc/sta.rst section 4). The error is
 that of each dmp_ceff_elmore sink arrival against the transistor run's 50 %
 crossing over 5 % or 2 ps, and the count is that of arrivals outside their
 windows, which the rows sta_window_CELL hold to 0. The error stands on the

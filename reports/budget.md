@@ -318,3 +318,21 @@ spaced ticks, and its worst tmax / 4 check was 0.30 of the allowance
 commit took on the fit sample moved by at most 0.016 ps, and its Liberty
 files were equal byte for byte to the committed ones. The build took 994 s of
 wall time and 4814 CPU seconds on six workers.
+
+### 5.3 CI runs
+
+Two CI runs of commit a1b3ee3, the playback's, were measured on 2026-12-21,
+each `.ci/run` on a fresh clone with an empty HOME on the 8-core machine,
+side by side, and a third of commit 6aa04b0 on six cores beside the end of
+run A. CPU time is user plus system time of the whole run.
+
+| run | cores | wall | CPU | build (`python -m iffy lib`) | verdict |
+|-----|-------|------|-----|------------------------------|---------|
+| A | two (`taskset -c 0,1`) | 5625 s (94 min) | 10732 s (179 min) | 2481 s | SIGNOFF PASS, pytest 1133 passed, 1 expected failure |
+| B | six (`taskset -c 2-7`) | 2152 s (36 min) | 10888 s (181 min) | 896 s | SIGNOFF PASS, pytest 1133 passed, 1 expected failure |
+| C | six (`taskset -c 2-7`), commit 6aa04b0 with OpenSTA and the histograms | 2256 s (38 min) | 11497 s (192 min) | 821 s | SIGNOFF PASS, pytest 1201 passed, 1 expected failure |
+
+Against run D of section 4.1 (6033 s and 11830 CPU seconds on two cores),
+run A took 7 % less wall time and 9 % less CPU time with the playback added,
+which the spaced ticks paid for. It is still past the 42 minutes of issue 16
+and the 60 of CI on two cores. The build alone took 41 minutes of it.
