@@ -43,18 +43,10 @@ def write_design(setup, cases, folder):
     return verilog, parasitics, spef.module_name(name, "gate")
 
 
-def timed(setup):
-    """Whether OpenSTA times the arc through its trees. A latch's D to Q arc is not: with no
-    clock OpenSTA gives Q no arrival from D and times Q from the enable alone, and a clock on
-    the enable with an input delay on D made it fail."""
-    latch = setup.cell.latch
-    return not (latch and setup.arc.related == latch.data)
-
-
 def case_analysis(setup, cases):
     """Each side port of the design at the level that makes the arc's when true. A latch's
-    enable is left free: OpenSTA gives D to Q no arrival under a constant enable, and takes
-    the transparent arc as it is."""
+    enable is left free: OpenSTA gives D to Q no arrival under a constant enable, and
+    dcalc.tcl clocks the enable to hold the latch open (clocking)."""
     latch = setup.cell.latch
     held = [(pin, level) for pin, level in setup.side if not (latch and pin == latch.enable)]
     return [(f"{pin}_{case.name}", level) for case in cases for pin, level in held]
@@ -71,8 +63,26 @@ def environment(setup, cases, liberty, design, calculator, slews, time_unit):
     return {**os.environ, "IFFY_LIB": str(Path(liberty).resolve()), "IFFY_VERILOG": str(verilog.resolve()),
             "IFFY_TOP": top, "IFFY_SPEF": str(parasitics.resolve()), "IFFY_CALCULATOR": calculator,
             "IFFY_RELATED": setup.arc.related, "IFFY_OUTPUT": setup.arc.output,
-            "IFFY_CLOCKED": "1" if setup.arc.stimulus == "enable" else "0", "IFFY_CASE": case,
+            "IFFY_CLOCKED": clocking(setup), "IFFY_ENABLE": enable_ports(setup), "IFFY_CASE": case,
             "IFFY_SLEWS": " ".join(f"{slew / time_unit:.9g}" for slew in slews)}
+
+
+def clocking(setup):
+    """How dcalc.tcl clocks the arc: 1 when its related pin is a latch enable, data when it
+    is a latch's data pin, which passes only while a clock on the enable holds it open, and
+    0 for a combinational arc."""
+    latch = setup.cell.latch
+    if setup.arc.stimulus == "enable":
+        return "1"
+    if latch and setup.arc.related == latch.data:
+        return "data"
+    return "0"
+
+
+def enable_ports(setup):
+    """The design's ports of the latch enables, as a pattern, for the data arc."""
+    latch = setup.cell.latch
+    return f"{latch.enable}_*" if latch else ""
 
 
 def parse(text, slews, time_unit, where="sta"):

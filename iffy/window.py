@@ -433,7 +433,7 @@ def run_arc(setup, cases, paths, tables, sinks, margin, run_dir, fine_cases=(), 
         by_slew = {(index, case, edge): entries[k][edge] for case, entries in loads.items()
                    for k, index in enumerate(slew_indices(tables)) for edge in EDGES}
         result["elmore"] = playback.elmore_errors(rows, slew_indices(tables), cases, by_slew, capacitance)
-    if liberty is not None and sta.timed(setup):
+    if liberty is not None:
         slews = [tables["slews"][index] for index in slew_indices(tables)]
         result["sta"] = {}
         for calculator in sta.CALCULATORS:

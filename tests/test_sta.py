@@ -146,7 +146,24 @@ def test_case_analysis_holds_side_pins_and_leaves_a_latch_enable_free():
     assert sta.case_analysis(setup_of("sky130_fd_sc_hd__lpflow_inputisolatch_1", "D_Q"), cases) == []
 
 
-def test_only_the_latch_data_arc_is_left_untimed():
-    assert sta.timed(setup_of(CELL, "A_Y"))
-    assert sta.timed(setup_of("sky130_fd_sc_hd__lpflow_inputisolatch_1", "SLEEP_B_Q"))
-    assert not sta.timed(setup_of("sky130_fd_sc_hd__lpflow_inputisolatch_1", "D_Q"))
+def test_each_arc_takes_its_clocking():
+    assert sta.clocking(setup_of(CELL, "A_Y")) == "0"
+    assert sta.clocking(setup_of("sky130_fd_sc_hd__lpflow_inputisolatch_1", "SLEEP_B_Q")) == "1"
+    assert sta.clocking(setup_of("sky130_fd_sc_hd__lpflow_inputisolatch_1", "D_Q")) == "data"
+    assert sta.enable_ports(setup_of("sky130_fd_sc_hd__lpflow_inputisolatch_1", "D_Q")) == "SLEEP_B_*"
+    assert sta.enable_ports(setup_of(CELL, "A_Y")) == ""
+
+
+def test_latch_data_arc_through_an_open_latch_is_its_cell_delay(tmp_path):
+    setup = setup_of("sky130_fd_sc_hd__lpflow_inputisolatch_1", "D_Q")
+    cases = cell_tree.load_cases("gate", (301,))
+    (found,) = sta.run(setup, cases, LIBERTY, tmp_path, [10 * PS], sta.GATED)
+
+    # report_dcalc's D to Q delays of the same session, rise then fall
+    text = (tmp_path / f"{sta.GATED}.log").read_text()
+    rise = float(re.search(r"D \^ -> Q \^.*?Delay = ([0-9.]+)", text, re.S)[1]) * 1e-9
+    fall = float(re.search(r"D v -> Q v.*?Delay = ([0-9.]+)", text, re.S)[1]) * 1e-9
+    assert rise != pytest.approx(fall, rel=0.05)
+    assert found["dut_gate_301/Q"]["rise"] == pytest.approx(rise, abs=0.02 * PS)
+    assert found["dut_gate_301/Q"]["fall"] == pytest.approx(fall, abs=0.02 * PS)
+    assert found["sink_gate_301_n2/A"]["fall"] > found["dut_gate_301/Q"]["fall"]
