@@ -40,7 +40,9 @@ IFFY_VERILOG        the trees' netlist, with IFFY_TOP its module
 IFFY_SPEF           the trees' parasitics
 IFFY_CALCULATOR     the delay calculator
 IFFY_RELATED        the arc's related pin, with IFFY_OUTPUT its output pin
-IFFY_CLOCKED        1 for the latch's SLEEP_B to Q arc, whose enable is a clock
+IFFY_CLOCKED        1 for the latch's SLEEP_B to Q arc, whose enable is a clock,
+                    data for its D to Q arc, and 0 for every other arc
+IFFY_ENABLE         with data, the enable ports of the latches
 IFFY_CASE           each side port and the level that makes the arc's ``when`` true,
                     a latch's enable left free
 IFFY_SLEWS          the bench's three slews in the library's time unit
@@ -50,7 +52,15 @@ At each slew the script sets the input transition of ``in`` (or the clock
 transition, for the enable), prints ``report_dcalc`` of every cell instance's
 arc, and prints a line ``@ pin PIN`` with the rising and falling arrival and
 slew of every cell output and every sink pin. ``report_dcalc`` prints nothing
-for the wire arcs, so the sinks are read by their arrivals. ``iffy.sta`` reads
+for the wire arcs, so the sinks are read by their arrivals.
+
+The latch passes D to Q only while its enable holds it open, and OpenSTA has
+no arrival at Q from D without a clock. For the D to Q arc the script puts a
+clock on the enable ports, open from 0 to 50 ns of a 100 ns period, and D
+arrives 10 ns into it. OpenSTA 3.1.0 crashed when a pin's arrival property
+was read in that setting, so the arrivals and slews are read from
+``report_checks -unconstrained`` to each sink's output port, for each edge,
+less the 10 ns. ``iffy.sta`` reads
 the ``@`` lines and fails on any line that holds ``Warning`` or ``Error``, on
 a figure that is not a finite number, on a missing slew or pin, on a run that
 does not reach its last line, and on a missing ``sta``. Each run's whole
@@ -84,7 +94,9 @@ bench's run folder for the histograms.
 
 The figures below come from the tree benches of the CI run of commit 6aa04b0
 (a fresh clone on six cores, 2026-12-21, SIGNOFF PASS), every cell at tt, ss
-and ff into the gate sample at the three slews of each arc. The
+and ff into the gate sample at the three slews of each arc. The latch's come
+from its tree benches on the code of commit b805e87, run apart on the same
+day, which times its D to Q arc as well. The
 error ratios are the worst over the cell's timed arcs.
 
 =========================  ==================  ===========  ==================  ==================
@@ -98,7 +110,7 @@ lpflow_clkinvkapwr_1       1.49, 1.44, 1.54    0, 0, 0      1.56, 1.41, 1.67    
 lpflow_clkbufkapwr_8       0.38, 0.44, 0.66    0, 0, 0      1.63, 0.41, 1.79    9.8, 7.4, 9.9 %
 lpflow_isobufsrc_4         1.49, 1.05, 2.50    0, 0, 0      1.70, 0.99, 2.52    55.5, 43.6, 80.3 %
 lpflow_inputiso1p_1        0.84, 0.68, 1.13    0, 0, 0      1.15, 0.93, 1.33    5.9, 5.6, 5.8 %
-lpflow_inputisolatch_1     0.74, 0.59, 1.04    0, 0, 0      0.97, 0.81, 1.20    5.8, 5.2, 5.0 %
+lpflow_inputisolatch_1     0.79, 0.59, 1.04    0, 0, 0      0.97, 0.81, 1.20    17.7, 29.9, 21.4 %
 =========================  ==================  ===========  ==================  ==================
 
 Every dmp_ceff_elmore sink arrival lies inside its window, so the rows
@@ -112,12 +124,6 @@ the pi load of ``doc/reduce.rst`` section 8.4 is. OpenSTA's load is the same
 pi with the same Liberty pin capacitance. prima gave the same ratios as
 dmp_ceff_elmore, and dmp_ceff_two_pole the same to within 0.01 but for
 lpflow_clkbufkapwr_8 (0.40, 0.49 and 0.46).
-
-The latch's D to Q arc is not timed. With no clock, OpenSTA gives Q no
-arrival from D and times Q from the enable alone (``report_checks`` starts
-the path at SLEEP_B with a slew of 0), and with a clock on the enable and an
-input delay on D, ``sta`` ended in a segmentation fault. Its transistor run
-still serves the window and the playback.
 
 5. Fault
 ========
@@ -148,5 +154,9 @@ sum                        the dmp_ceff_elmore arrival at a sink of gate_303 equ
                            ``report_dcalc``'s cell delay plus the wire delay of
                            ``report_checks`` in a second session, within 1 fs, and
                            far from twice the cell delay
+latch                      the D to Q arrival at Q through the open latch equal to
+                           ``report_dcalc``'s D to Q delay of each edge within
+                           0.02 ps, the two edges 5 % apart, and the clocking of
+                           each kind of arc
 missing tool               a PATH without ``sta``
 =========================  ==========================================================

@@ -210,12 +210,14 @@ median and the worst error against the sinks' 50 % crossings.
 
 OpenSTA's sink arrivals come from the tree benches of the CI run of commit
 6aa04b0 (a fresh clone on six cores, 2026-12-21, SIGNOFF PASS), whose window
-and playback figures equal those above (doc/sta.rst section 4). The error is
+and playback figures equal those above, and the latch's from its tree benches
+on the code of commit b805e87, which times its D to Q arc as well
+(doc/sta.rst section 4). The error is
 that of each dmp_ceff_elmore sink arrival against the transistor run's 50 %
 crossing over 5 % or 2 ps, and the count is that of arrivals outside their
 windows, which the rows sta_window_CELL hold to 0. The error stands on the
 open list (`iffy:gate:sta`) for the same Liberty pin capacitance as the pi
-load, and the latch's D to Q arc is not timed.
+load.
 
 | cell                   | STA error (tt, ss, ff) | outside its window (tt, ss, ff) |
 |------------------------|------------------------|---------------------------------|
@@ -226,6 +228,6 @@ load, and the latch's D to Q arc is not timed.
 | lpflow_clkbufkapwr_8   | 0.38, 0.44, 0.66       | 0, 0, 0                         |
 | lpflow_isobufsrc_4     | 1.49, 1.05, 2.50       | 0, 0, 0                         |
 | lpflow_inputiso1p_1    | 0.84, 0.68, 1.13       | 0, 0, 0                         |
-| lpflow_inputisolatch_1 | 0.74, 0.59, 1.04       | 0, 0, 0                         |
+| lpflow_inputisolatch_1 | 0.79, 0.59, 1.04       | 0, 0, 0                         |
 
 The parts not built yet are rows of signoff/pending.
