@@ -35,8 +35,8 @@ R5   raw_fall_for_rise crashes instead of failing     serious  Every input is a 
 R6   One ramp behind a fixed R_d misses by 16 to 22 % serious  The driver is tabulated by slew and load and picked by    models/CORNER/drivers.json (``[[rebuilt]]``),
      on clkinvkapwr_1                                          effective capacitance.                                    ``test_driver.py``; the window_CELL rows drive every unseen
                                                                                                                          sample tree with the tables; the pi and playback gates are
-                                                                                                                         ``iffy:gate:pi_model`` and ``iffy:gate:driver_playback``,
-                                                                                                                         measured by the tree bench to miss (``doc/reduce.rst`` 8.4)
+                                                                                                                         pi_CELL rows for the cells that keep an arc; the arcs that
+                                                                                                                         miss stand as ``iffy:pi`` and ``iffy:driver`` rows (``doc/reduce.rst`` 8.4)
 R7   The ordering bench has no second corner, and a   serious  The ordering bench runs all three corners itself and      ``iffy:part:ordering``, ``iffy:fault:corner_swap``
      swap of model names alone moves little                    corner_swap swaps whole rows.
 R8   A PWL step of 0.1 ps shifts a 2 ps RC by 2.5 %   serious  ``uic``, capacitors at 0 V and the source already at      ``step_bounds`` row; the single RC section of the step bench

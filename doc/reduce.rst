@@ -353,9 +353,13 @@ figure                   meaning
 ``elmore_median_pct``    median of the same, by magnitude
 =======================  ===================================================================
 
-The specification holds the first two to 1 on trees that the fit never saw,
-and they are not yet ``[[spec]]`` rows: section 8.4 gives the measured
-figures, which miss.
+The specification holds the first two to 1 on trees that the fit never saw.
+An arc whose model misses stands on the open list as
+``iffy:pi:CELL/ARC/CORNER`` or ``iffy:driver:CELL/ARC/CORNER`` with its
+measured ratio, with ``*`` for every corner, and the bench leaves it out of
+the figure at that corner. An arc so left out that meets its limit makes the
+bench fail, since its row no longer holds. The rows pi_CELL and driver_CELL
+stand for the cells that keep an arc at every corner.
 
 8.4 Results
 -----------
@@ -381,10 +385,12 @@ lpflow_inputisolatch_1     D_Q         0.89, 0.92, 0.89    1.88, 1.76, 2.04
 lpflow_inputisolatch_1     SLEEP_B_Q   0.89, 0.92, 0.91    1.88, 1.76, 2.05
 =========================  ==========  ==================  ==================
 
-Every driver ratio and 15 of the 33 pi ratios are above 1, so neither model
-meets the specification's 5 % or 2 ps, and the rows stand on the open list
-(``iffy:gate:pi_model``, ``iffy:gate:driver_playback`` and one
-``iffy:playback`` row a cell). Three causes were measured.
+Every driver ratio and 15 of the 33 pi ratios are above 1. The arcs whose pi
+load misses (inv_1, inv_2, inv_4, lpflow_clkinvkapwr_1 and the SLEEP to X arc
+of lpflow_isobufsrc_4, at every corner) and every arc's driver stand on the
+open list. The rows pi_CELL stand for lpflow_clkbufkapwr_8,
+lpflow_isobufsrc_4, lpflow_inputiso1p_1 and lpflow_inputisolatch_1, and no
+cell has a driver_CELL row. Three causes were measured.
 
 * The pi reduction itself is not the cause. In ``tests/test_window.py``,
   clkinvkapwr_1 at tt and 10 ps rose into the pi load of unseen_111 in
@@ -449,7 +455,8 @@ Liberty pins               each sink cell's edge, a missing cell or file
 figures                    a delay or slew error of 0.99 and 1.01 times 5 %, the 2 ps
                            floor, the worst error picked in either order, and a
                            missing pi or driver crossing
-Elmore                     the sink delays of a three-node tree by hand
+Elmore                     the sink delays of a three-node tree against the sums
+                           written out in the test
 driver playback            every crossing of both edges within 0.05 ps or 0.1 % of
                            the two-mode response of section 5, and a factor of 2 in
                            R_d far outside it
@@ -462,4 +469,7 @@ pi load delay              the cell into the pi load of unseen_111 at 10 ps agai
                            cell into unseen_111 with linear Liberty sink pins, within
                            0.2 %
 reducer                    each pi edge read from its net, and a missing trace
+left out                   open-list rows by cell, arc and corner, garbled rows and
+                           a row that names no arc, the worst of the kept arcs in
+                           either order, and an arc left out that meets its limit
 =========================  ==========================================================

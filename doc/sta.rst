@@ -115,8 +115,13 @@ lpflow_inputisolatch_1     0.79, 0.59, 1.04    0, 0, 0      0.97, 0.81, 1.20    
 
 Every dmp_ceff_elmore sink arrival lies inside its window, so the rows
 sta_window_CELL pass. The error ratio is above 1 at some corner for every
-cell but lpflow_clkbufkapwr_8, so the rows sta_CELL are not written and stand
-on the open list (``iffy:gate:sta``). In 12 of the 24 benches the worst sink
+cell but lpflow_clkbufkapwr_8. The arcs that miss stand on the open list as
+``iffy:sta:CELL/ARC/CORNER`` with their ratios and are left out of the figure
+as in ``doc/reduce.rst`` section 8.3: inv_1, inv_2, inv_4,
+lpflow_clkinvkapwr_1 and the SLEEP to X arc of lpflow_isobufsrc_4 at every
+corner, and both arcs of lpflow_inputiso1p_1 and of lpflow_inputisolatch_1 at
+ff. The rows sta_CELL stand for lpflow_clkbufkapwr_8 and lpflow_isobufsrc_4,
+the cells that keep an arc at every corner. In 12 of the 24 benches the worst sink
 is one of gate_301, the 3-node tree whose load is mostly sink pins, on its
 falling edge, where OpenSTA's arrival is 7 to 19 % late (and 8 ps late on a
 sink of inv_2 at ff that the transistor run puts 7 ps before the input), as
@@ -132,8 +137,8 @@ lpflow_clkbufkapwr_8 (0.40, 0.49 and 0.46).
 by 1000. Its ``[[fault]]`` entry runs the tree bench of lpflow_clkinvkapwr_1
 at tt with the patch and must fail the row sta_window_lpflow_clkinvkapwr_1.
 It needs no build, since the bench writes its own SPEF. The faults check of
-the CI run of commit 6aa04b0 caught it. Run by hand with the patch on
-2026-12-21, the bench of lpflow_clkinvkapwr_1 at tt gave 126 sink arrivals
+the CI run of commit 6aa04b0 caught it. Run with the patch on a copy of the
+project on 2026-12-21, the bench of lpflow_clkinvkapwr_1 at tt gave 126 sink arrivals
 outside their windows, the worst 335 ns against a window of 337 to 725 ps.
 
 6. Verification

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import fnmatch
 import json
 import math
 import os
@@ -14,8 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from iffy import (bounds, cell_tree, cells, characterise, deck, driver, kit, measure, netlist, ngspice, playback,
-                  reduce, spef, sta, tree)
+from iffy import (bounds, cell_tree, cells, characterise, deck, driver, kit, measure, netlist, ngspice, pending,
+                  playback, reduce, spef, sta, tree)
 
 LEVELS          = measure.DRIVER_LEVELS
 SLOPE_STEP      = 0.005
@@ -487,19 +488,74 @@ def summary(results):
     if any("pi" in result for result in results):
         if not all("pi" in result for result in results):
             raise WindowError("some arcs hold no playback figures")
-        found["pi"] = playback.worst_error(result["pi"] for result in results)
-        found["driver"] = playback.worst_error(result["driver"] for result in results)
         found["elmore"] = playback.summary([error for result in results for error in result["elmore"][0]])
         found["elmore_left_out"] = sum(result["elmore"][1] for result in results)
-    timed = [result for result in results if "sta" in result]
-    if timed:
+    if any("sta" in result for result in results):
+        if not all("sta" in result for result in results):
+            raise WindowError("some arcs hold no OpenSTA figures")
         found["sta"] = {}
         for calculator in sta.CALCULATORS:
-            compared = [sink for result in timed for sink in result["sta"][calculator]["sinks"]]
-            slews = [entry for result in timed for entry in result["sta"][calculator]["slews"]]
+            compared = [sink for result in results for sink in result["sta"][calculator]["sinks"]]
+            slews = [entry for result in results for entry in result["sta"][calculator]["slews"]]
             found["sta"][calculator] = {"worst": sta.worst(compared),
                                         "outside": sum(sink.outside for sink in compared),
                                         "slew_worst_pct": sta.slew_worst_pct(slews)}
+    return found
+
+
+GATED_MODELS    = ("pi", "driver", "sta")
+
+
+def left_out(rows, short, corner, arcs):
+    """Arcs whose model the open list leaves out at this corner, by rows keyed
+    iffy:MODEL:CELL/ARC/CORNER for MODEL pi, driver or sta, * allowed in each part:
+    {model: {arc}}. A row of this cell and corner that names none of its arcs fails."""
+    found = {model: set() for model in GATED_MODELS}
+    for key, _ in rows:
+        name, check, item = pending.split_key(key)
+        if name != pending.OWN_NAME or check not in found:
+            continue
+        parts = (item or "").split("/")
+        if len(parts) != 3 or not all(parts):
+            raise WindowError(f"open-list key {key} is not iffy:{check}:CELL/ARC/CORNER")
+        cell, arc, at = parts
+        if not (fnmatch.fnmatchcase(short, cell) and fnmatch.fnmatchcase(corner, at)):
+            continue
+        named = {name for name in arcs if fnmatch.fnmatchcase(name, arc)}
+        if not named:
+            raise WindowError(f"open-list key {key} names no arc of {short}")
+        found[check] |= named
+    return found
+
+
+def arc_ratio(result, model):
+    """An arc's worst error ratio of one model: pi, driver or OpenSTA's gated calculator."""
+    if model == "sta":
+        return sta.worst(result["sta"][sta.GATED]["sinks"]).ratio
+    return result[model].ratio
+
+
+def gated(arcs, results, left):
+    """The worst error of each model over the arcs that the open list does not leave out,
+    None where it leaves out every arc. An arc left out whose error meets its limit fails,
+    since its row no longer holds."""
+    found = {}
+    for model in GATED_MODELS:
+        kept = []
+        for arc, result in zip(arcs, results, strict=True):
+            if arc.name not in left[model]:
+                kept.append(result)
+                continue
+            ratio = arc_ratio(result, model)
+            if ratio <= 1.0:
+                raise WindowError(f"the open list leaves {arc.name} out of {model}, but its error is {ratio:.4g} "
+                                  f"of its limit; take its row off")
+        if not kept:
+            found[model] = None
+        elif model == "sta":
+            found[model] = sta.worst([sink for result in kept for sink in result["sta"][sta.GATED]["sinks"]])
+        else:
+            found[model] = playback.worst_error(result[model] for result in kept)
     return found
 
 
@@ -513,7 +569,7 @@ def write_errors(path, cell, corner, arcs, results, threshold):
                         "case": case, "node": node, "quantity": quantity, "found": found, "reference": reference})
 
     for arc, result in zip(arcs, results, strict=True):
-        for calculator, entry in result.get("sta", {}).items():
+        for calculator, entry in result["sta"].items():
             for sink in entry["sinks"]:
                 _, _, slew, case, node, edge = sink.where
                 record("sta", calculator, arc.name, slew, case, node, edge, "delay", sink.found, sink.reference)
@@ -565,6 +621,7 @@ def main(argv=None):
     parser.add_argument("--set", default="gate", choices=sorted(SAMPLES), help="tree set; default gate")
     parser.add_argument("--all", action="store_true", help="every tree of the set, not its fixed sample")
     parser.add_argument("--run-dir", default=None, help="run folder; default $SIGNOFF_DIR/trees or build/runs")
+    parser.add_argument("--pending", default="signoff/pending", help="open list, whose rows leave arcs out")
     args = parser.parse_args(argv)
     if not args.corner:
         print("trees: no corner: give --corner or set SIGNOFF_CORNER", file=sys.stderr)
@@ -578,6 +635,7 @@ def main(argv=None):
         corner = kit.corner(args.corner)
         data = driver.load(Path(args.models) / corner.name / "drivers.json", corner.name)
         spec, found = cell_tables(data, name)
+        left = left_out(pending.read(args.pending), short, corner.name, [arc.name for arc in spec.arcs])
         threshold = kit.thresholds(kit.shipped_liberty("tt"))
         liberty = Path(args.lib) / corner.name / f"iffy_lpflow_{corner.name}.lib"
         capacitance = playback.sink_capacitance(liberty, tree.SINK_CELLS)
@@ -594,12 +652,13 @@ def main(argv=None):
             results = list(executor.map(lambda job: run_arc(*job), jobs))
     except (WindowError, cell_tree.CellTreeError, driver.DriverError, reduce.ReduceError, bounds.BoundsError,
             tree.TreeError, kit.KitError, netlist.NetlistError, deck.DeckError, ngspice.SimulationError,
-            playback.PlaybackError, sta.StaError, spef.SpefError, KeyError) as error:
+            playback.PlaybackError, sta.StaError, spef.SpefError, pending.PendingError, KeyError) as error:
         print(f"trees: {error}", file=sys.stderr)
         return 1
 
     try:
         figures = summary(results)
+        kept = gated(spec.arcs, results, left)
         write_errors(run_dir / "errors.json", spec.name, corner.name, spec.arcs, results, threshold)
     except (WindowError, playback.PlaybackError, sta.StaError, OSError) as error:
         print(f"trees: {error}", file=sys.stderr)
@@ -611,19 +670,16 @@ def main(argv=None):
         print(f"width_pct = {figures['width_pct']:.4f}")
     print(f"overshoot_pct_vdd = {figures['overshoot_pct_vdd']:.4f}")
     print(f"tmax_check_ratio = {step:.4f}")
-    if "sta" not in figures:
-        print(f"trees: no arc of {short} is timed by OpenSTA", file=sys.stderr)
-        return 1
-    gated = figures["sta"][sta.GATED]
-    print(f"sta_error_ratio = {gated['worst'].ratio:.4f}")
-    print(f"sta_outside_window = {gated['outside']}")
+    outside = figures["sta"][sta.GATED]["outside"]
+    print(f"sta_outside_window = {outside}")
+    for label, figure in (("sta", "sta_error_ratio"), ("pi", "pi_error_ratio"), ("driver", "driver_error_ratio")):
+        if kept[label] is not None:
+            print(f"{figure} = {kept[label].ratio:.4f}")
     for calculator in sta.CALCULATORS:
         if calculator != sta.GATED:
             print(f"sta_{calculator}_error_ratio = {figures['sta'][calculator]['worst'].ratio:.4f}")
     for calculator in sta.CALCULATORS:
         print(f"sta_{calculator}_slew_worst_pct = {figures['sta'][calculator]['slew_worst_pct']:.4f}")
-    print(f"pi_error_ratio = {figures['pi'].ratio:.4f}")
-    print(f"driver_error_ratio = {figures['driver'].ratio:.4f}")
     if figures["elmore"] is not None:
         print(f"elmore_worst_pct = {figures['elmore']['worst_pct']:.4f}")
         print(f"elmore_median_pct = {figures['elmore']['median_pct']:.4f}")
@@ -632,22 +688,26 @@ def main(argv=None):
     print(f"worst crossing: {short} {arc} at slew {slew * 1e12:.4g} ps, {case} node {node} {edge} "
           f"{level:.0%} level, {abs(worst.seconds) * 1e12:.4g} ps and {abs(worst.pct_vdd):.4g} % of VDD {side} "
           f"its window")
-    sink = gated["worst"]
-    _, arc, slew, case, node, edge = sink.where
-    print(f"worst sta: {short} {arc} at slew {slew * 1e12:.4g} ps, {case} node {node} {edge} "
-          f"{sink.found * 1e12:.4g} ps against {sink.reference * 1e12:.4g} ps, window "
-          f"{sink.earliest * 1e12:.4g} to {sink.latest * 1e12:.4g} ps")
-    for label in ("pi", "driver"):
-        error = figures[label]
-        _, arc, slew, case, edge, quantity = error.where
-        print(f"worst {label}: {short} {arc} at slew {slew * 1e12:.4g} ps, {case} root {edge} {quantity} "
-              f"{error.found * 1e12:.4g} ps against {error.reference * 1e12:.4g} ps")
+    for label in GATED_MODELS:
+        if kept[label] is None:
+            print(f"{label}: the open list leaves every arc of {short} out at {corner.name}")
+            continue
+        error = kept[label]
+        if label == "sta":
+            _, arc, slew, case, node, edge = error.where
+            print(f"worst sta: {short} {arc} at slew {slew * 1e12:.4g} ps, {case} node {node} {edge} "
+                  f"{error.found * 1e12:.4g} ps against {error.reference * 1e12:.4g} ps, window "
+                  f"{error.earliest * 1e12:.4g} to {error.latest * 1e12:.4g} ps")
+        else:
+            _, arc, slew, case, edge, quantity = error.where
+            print(f"worst {label}: {short} {arc} at slew {slew * 1e12:.4g} ps, {case} root {edge} {quantity} "
+                  f"{error.found * 1e12:.4g} ps against {error.reference * 1e12:.4g} ps")
     for arc, result in zip(spec.arcs, results):
-        timing = (f"sta {sta.worst(result['sta'][sta.GATED]['sinks']).ratio:.4g}" if "sta" in result
-                  else "not timed by OpenSTA")
+        out = [label for label in GATED_MODELS if arc.name in left[label]]
         print(f"arc {arc.name}: margin {found[arc.name]['margin'] * 1e12:.4g} ps, worst "
               f"{result['worst'].pct_vdd:.4g} % of VDD, {len(result['widths'])} sink windows, "
-              f"pi {result['pi'].ratio:.4g}, driver {result['driver'].ratio:.4g}, {timing}")
+              f"pi {result['pi'].ratio:.4g}, driver {result['driver'].ratio:.4g}, "
+              f"sta {arc_ratio(result, 'sta'):.4g}" + (f", left out of {' and '.join(out)}" if out else ""))
     if figures["elmore_left_out"]:
         print(f"elmore: {figures['elmore_left_out']} sink crossings at 50 % came before the input's, and have "
               f"no share of a delay")

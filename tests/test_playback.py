@@ -6,10 +6,9 @@ import math
 from pathlib import Path
 
 import networkx as nx
-import numpy as np
 import pytest
 
-from iffy import cell_tree, cells, characterise, driver, kit, measure, netlist, ngspice, playback, reduce, tree, window
+from iffy import cell_tree, cells, characterise, driver, kit, measure, ngspice, playback, reduce, sta, tree, window
 
 PS, FF     = 1e-12, 1e-15
 LEVELS     = measure.DRIVER_LEVELS
@@ -272,3 +271,63 @@ def test_pi_loads_of_two_forms_fail():
     loads = {"rise": reduce.Pi(0.0, 100.0, 5 * FF), "fall": reduce.Pi(2 * FF, 300.0, 7 * FF)}
     with pytest.raises(cell_tree.CellTreeError, match="differ in form"):
         cell_tree.pi_elements(setup, case, loads)
+
+
+# ------------------------------------------------------------------------------
+#  Arcs that the open list leaves out
+# ------------------------------------------------------------------------------
+
+ARCS = ["A_X", "SLEEP_X"]
+
+
+def test_open_list_rows_leave_arcs_out_by_cell_arc_and_corner():
+    rows = [("iffy:pi:isobufsrc_4/SLEEP_X/*", "measured"), ("iffy:driver:isobufsrc_4/*/tt", "measured"),
+            ("iffy:sta:inv_1/A_Y/tt", "another cell"), ("iffy:pi:isobufsrc_4/A_X/ff", "another corner"),
+            ("iffy:part:paths", "not built"), ("lpflow:spec", "signoff's own")]
+    found = window.left_out(rows, "isobufsrc_4", "tt", ARCS)
+    assert found == {"pi": {"SLEEP_X"}, "driver": {"A_X", "SLEEP_X"}, "sta": set()}
+
+
+@pytest.mark.parametrize("key, message", [("iffy:pi:isobufsrc_4/SLEEP_X", "is not iffy:pi:CELL/ARC/CORNER"),
+                                          ("iffy:sta:isobufsrc_4//tt", "is not iffy:sta:CELL/ARC/CORNER"),
+                                          ("iffy:pi:isobufsrc_4/nokit/tt", "names no arc")])
+def test_a_garbled_left_out_row_fails(key, message):
+    with pytest.raises(window.WindowError, match=message):
+        window.left_out([(key, "measured")], "isobufsrc_4", "tt", ARCS)
+
+
+class Arc:
+    def __init__(self, name):
+        self.name = name
+
+
+def results_of(pi, driver, sta_ratio):
+    """One arc's results with the given error ratios, the OpenSTA one as one sink."""
+    sink = sta.Sink(200 * PS + sta_ratio * 10 * PS, 200 * PS, 0.0, 1.0, ("x", "arc", 1e-11, "t", "n1", "rise"))
+    return {"pi": playback.Error(pi, 1.0, 1.0, ("pi",)), "driver": playback.Error(driver, 1.0, 1.0, ("driver",)),
+            "sta": {sta.GATED: {"sinks": [sink]}}}
+
+
+@pytest.mark.parametrize("order", ["kept first", "kept last"])
+def test_gated_figures_take_the_worst_of_the_kept_arcs(order):
+    arcs, results = [Arc("A_X"), Arc("SLEEP_X")], [results_of(0.8, 1.7, 0.4), results_of(1.6, 3.8, 1.5)]
+    if order == "kept last":
+        arcs.reverse()
+        results.reverse()
+    left = {"pi": {"SLEEP_X"}, "driver": {"A_X", "SLEEP_X"}, "sta": {"SLEEP_X"}}
+    found = window.gated(arcs, results, left)
+    assert found["pi"].ratio == pytest.approx(0.8)
+    assert found["driver"] is None
+    assert found["sta"].ratio == pytest.approx(0.4)
+
+    # with nothing left out the worse arc is taken, in either order
+    found = window.gated(arcs, results, {"pi": set(), "driver": set(), "sta": set()})
+    assert (found["pi"].ratio, found["driver"].ratio, found["sta"].ratio) == pytest.approx((1.6, 3.8, 1.5))
+
+
+def test_an_arc_left_out_that_meets_its_limit_fails():
+    arcs, results = [Arc("A_X")], [results_of(0.99, 1.01, 1.01)]
+    with pytest.raises(window.WindowError, match="leaves A_X out of pi, but its error is 0.99"):
+        window.gated(arcs, results, {"pi": {"A_X"}, "driver": set(), "sta": set()})
+    found = window.gated(arcs, results, {"pi": set(), "driver": {"A_X"}, "sta": {"A_X"}})
+    assert found["pi"].ratio == pytest.approx(0.99) and found["driver"] is None and found["sta"] is None

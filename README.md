@@ -192,10 +192,12 @@ was not run.
 The same runs give the pi load and driver playback figures, each the worst
 error of the cell into the pi load, or of the driver into it, against the
 cell into the full tree, in delay or slew at the cell output, over 5 % or
-2 ps (doc/reduce.rst section 8). The driver figure is above 1 for every
-cell and the pi figure for five of the eight, so neither is a `[[spec]]` row
-yet, and both stand on the open list with the reasons that section gives. The Elmore sink delays are listed as the
-median and the worst error against the sinks' 50 % crossings.
+2 ps (doc/reduce.rst section 8), worst over every arc. The arcs that miss
+stand on the open list by name with their ratios and are left out of the
+rows, so the rows pi_CELL stand for lpflow_clkbufkapwr_8, lpflow_isobufsrc_4,
+lpflow_inputiso1p_1 and lpflow_inputisolatch_1, and no cell keeps a driver
+arc. The Elmore sink delays are listed as the median and the worst error
+against the sinks' 50 % crossings.
 
 | cell                   | pi (tt, ss, ff)    | driver (tt, ss, ff) | Elmore median (tt, ss, ff) | Elmore worst (tt, ss, ff) |
 |------------------------|--------------------|---------------------|----------------------------|---------------------------|
@@ -215,9 +217,10 @@ on the code of commit b805e87, which times its D to Q arc as well
 (doc/sta.rst section 4). The error is
 that of each dmp_ceff_elmore sink arrival against the transistor run's 50 %
 crossing over 5 % or 2 ps, and the count is that of arrivals outside their
-windows, which the rows sta_window_CELL hold to 0. The error stands on the
-open list (`iffy:gate:sta`) for the same Liberty pin capacitance as the pi
-load.
+windows, which the rows sta_window_CELL hold to 0. The arcs whose error
+misses stand on the open list, mostly for the same Liberty pin capacitance
+as the pi load, and the rows sta_CELL stand for lpflow_clkbufkapwr_8 and
+lpflow_isobufsrc_4.
 
 | cell                   | STA error (tt, ss, ff) | outside its window (tt, ss, ff) |
 |------------------------|------------------------|---------------------------------|
