@@ -9,7 +9,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from iffy import kit, measure, playback, spef, tree
+from iffy import kit, measure, playback, spef
 
 SCRIPT          = Path(__file__).resolve().parent.parent / "sta" / "dcalc.tcl"
 CALCULATORS     = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima")
