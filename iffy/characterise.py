@@ -296,6 +296,13 @@ def reduce_point(point, traces):
         charge = -measure.charge(time, traces["i(vin)"], start, stop)
         row.setdefault(f"input_{input_edge}_charge", charge)
 
+        # the charge over the input edge as the tables time it, between its slew thresholds
+        first, last = ((threshold.slew_low_rise, threshold.slew_high_rise) if window.input_rising
+                       else (threshold.slew_high_fall, threshold.slew_low_fall))
+        t_first, t_last = (measure.crossing(time, vin, share * vdd, window.input_rising, start, stop)
+                           for share in (first, last))
+        row.setdefault(f"input_{input_edge}_edge_charge", -measure.charge(time, traces["i(vin)"], t_first, t_last))
+
         rail = vdd if window.output_high else 0.0
         ok, value = measure.settled(time, vout, rail, vdd, stop)
         if not ok:

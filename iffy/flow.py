@@ -17,12 +17,15 @@ class FlowError(Exception):
     pass
 
 
-def pin_capacitance(result, edge):
-    """Charge over swing on the input edge, at the table point nearest its centre."""
+def pin_capacitance(result, edge, threshold):
+    """Charge that the input draws over its edge, between the edge's slew thresholds, over
+    the share of the swing between them, at the table point nearest the grid's centre."""
     slew = result.slews[len(result.slews) // 2]
     load = result.loads[len(result.loads) // 2]
     row = result.rows[(slew, load)]
-    return abs(row[f"input_{edge}_charge"]) / row["vdd"]
+    share = (threshold.slew_high_rise - threshold.slew_low_rise if edge == "rise"
+             else threshold.slew_high_fall - threshold.slew_low_fall)
+    return abs(row[f"input_{edge}_edge_charge"]) / (share * row["vdd"])
 
 
 def job(kind, *arguments):
@@ -199,8 +202,10 @@ def assemble(corner, cell_names, results, paths, threshold, generator):
             entry["constraints"]["seconds"] = round(time.time() - started_constraints, 1)
             report["left_out"] += left_out
 
-        rise = {pin: pin_capacitance(next(a for a in arcs if a.arc.related == pin), "rise") for pin in spec.inputs}
-        fall = {pin: pin_capacitance(next(a for a in arcs if a.arc.related == pin), "fall") for pin in spec.inputs}
+        rise = {pin: pin_capacitance(next(a for a in arcs if a.arc.related == pin), "rise", threshold)
+                for pin in spec.inputs}
+        fall = {pin: pin_capacitance(next(a for a in arcs if a.arc.related == pin), "fall", threshold)
+                for pin in spec.inputs}
         entry["leakage_nW"] = {liberty.when(pairs): round(value / liberty.NW, 6)
                                for pairs, value in sorted(leakage.items())}
         entry["rise_capacitance_fF"] = {pin: round(value * 1e15, 4) for pin, value in rise.items()}

@@ -25,12 +25,14 @@ EDGES           = ("rise", "fall")
 # The margin is taken on the fit trees that set the worst miss of some arc and
 # corner when the whole fit set was run (reports/window_fit.md): fit_1, the
 # 3-node tree, and fit_7, whose root sees the least of its capacitance. The
-# gates run the first six trees of the gate set. The unseen sample holds the
+# gates run the first six trees of the gate set and three that the first six
+# leave out: gate_312, a 3-node tree lighter than any of them, and gate_314
+# and gate_321, whose load is mostly sink pins. The unseen sample holds the
 # trees that shaped the window (unseen_108, 111 and 112) and stays a design
 # case. `--all` runs a whole set.
 FIT_SAMPLE      = (1, 7)
 SAMPLES         = {
-    "gate":   (301, 302, 303, 304, 305, 306),
+    "gate":   (301, 302, 303, 304, 305, 306, 312, 314, 321),
     "unseen": (101, 102, 108, 111, 112, 121),
     "fit":    FIT_SAMPLE,
 }
@@ -506,25 +508,43 @@ def summary(results):
 GATED_MODELS    = ("pi", "driver", "sta")
 
 
+MEASURED_ON     = {"on the gate sample": "sample", "on the whole gate set": "whole"}
+
+
+def measured_on(key, reason):
+    """The gate trees that a left-out row's figure was measured on, which its reason names:
+    'sample' or 'whole'. A row that names neither, or both, fails."""
+    found = {word for phrase, word in MEASURED_ON.items() if phrase in (reason or "")}
+    if len(found) != 1:
+        raise WindowError(f"open-list row {key} must say whether it was measured "
+                          f"{' or '.join(repr(phrase) for phrase in MEASURED_ON)}")
+    return found.pop()
+
+
 def left_out(rows, short, corner, arcs):
     """Arcs whose model the open list leaves out at this corner, by rows keyed
-    iffy:MODEL:CELL/ARC/CORNER for MODEL pi, driver or sta, * allowed in each part:
-    {model: {arc}}. A row of this cell and corner that names none of its arcs fails."""
-    found = {model: set() for model in GATED_MODELS}
-    for key, _ in rows:
+    iffy:MODEL:CELL/ARC/CORNER for MODEL pi, driver or sta, * allowed in each part, each
+    with the gate trees its figure was measured on (measured_on): {model: {arc: trees}}. A
+    row of this cell and corner that names none of its arcs fails. Where two rows name an
+    arc, one measured on the sample holds it to the sample."""
+    found = {model: {} for model in GATED_MODELS}
+    for key, reason in rows:
         name, check, item = pending.split_key(key)
         if name != pending.OWN_NAME or check not in found:
             continue
         parts = (item or "").split("/")
         if len(parts) != 3 or not all(parts):
             raise WindowError(f"open-list key {key} is not iffy:{check}:CELL/ARC/CORNER")
+        trees = measured_on(key, reason)
         cell, arc, at = parts
         if not (fnmatch.fnmatchcase(short, cell) and fnmatch.fnmatchcase(corner, at)):
             continue
         named = {name for name in arcs if fnmatch.fnmatchcase(name, arc)}
         if not named:
             raise WindowError(f"open-list key {key} names no arc of {short}")
-        found[check] |= named
+        for arc_name in named:
+            if found[check].get(arc_name) != "sample":
+                found[check][arc_name] = trees
     return found
 
 
@@ -535,10 +555,20 @@ def arc_ratio(result, model):
     return result[model].ratio
 
 
-def gated(arcs, results, left):
+def covered(set_name, whole):
+    """The gate trees of measured_on that a run of a set covers: the sample and, run whole,
+    the whole gate set; a run of another set covers neither."""
+    if set_name != "gate":
+        return set()
+    return {"sample", "whole"} if whole else {"sample"}
+
+
+def gated(arcs, results, left, covers=frozenset({"sample"})):
     """The worst error of each model over the arcs that the open list does not leave out,
     None where it leaves out every arc. An arc left out whose error meets its limit fails,
-    since its row no longer holds."""
+    since its row no longer holds, where the run covers (covered) the trees its row was
+    measured on: a row measured on the whole gate set is held to its miss by a run of the
+    whole set, and not by one of the sample, where the arc may pass."""
     found = {}
     for model in GATED_MODELS:
         kept = []
@@ -547,7 +577,7 @@ def gated(arcs, results, left):
                 kept.append(result)
                 continue
             ratio = arc_ratio(result, model)
-            if ratio <= 1.0:
+            if ratio <= 1.0 and left[model][arc.name] in covers:
                 raise WindowError(f"the open list leaves {arc.name} out of {model}, but its error is {ratio:.4g} "
                                   f"of its limit; take its row off")
         if not kept:
@@ -658,7 +688,7 @@ def main(argv=None):
 
     try:
         figures = summary(results)
-        kept = gated(spec.arcs, results, left)
+        kept = gated(spec.arcs, results, left, covered(args.set, args.all))
         write_errors(run_dir / "errors.json", spec.name, corner.name, spec.arcs, results, threshold)
     except (WindowError, playback.PlaybackError, sta.StaError, OSError) as error:
         print(f"trees: {error}", file=sys.stderr)

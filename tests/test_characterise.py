@@ -490,6 +490,28 @@ def test_reduce_point_energy_and_charge():
     assert row["input_rise_charge"] == approx(0.5 * 100 * PS * 0.1e-3)
     assert row["input_fall_charge"] == approx(-0.5 * 100 * PS * 0.06e-3)
 
+    # Over the edge, between its slew thresholds: the rising input crosses 20 and 80 % at
+    # 40 and 100 ps, the falling one 80 and 20 % at 1140 and 1200 ps, and each current is
+    # a triangle whose first and last 20 ps are left out, where it is 0.4 of its peak
+    assert row["input_rise_edge_charge"] == approx((0.5 * 100 * 0.1e-3 - 2 * 0.5 * 20 * 0.04e-3) * PS)
+    assert row["input_fall_edge_charge"] == approx(-(0.5 * 100 * 0.06e-3 - 2 * 0.5 * 20 * 0.024e-3) * PS)
+
+
+@pytest.mark.parametrize("threshold", [SKEWED, MIRROR], ids=["skewed", "mirror"])
+def test_edge_charge_lies_between_each_edges_own_slew_thresholds(threshold):
+    row = characterise.reduce_point(pulse_point(threshold), pulse())
+
+    # the rising input crosses share L at 20 + 100 L ps and the falling one at
+    # 1120 + 100 (1 - L) ps; each current is a triangle over the 100 ps ramp, so the part
+    # left out before a crossing a share s of the ramp in is 0.5 (100 s) (peak s / 0.5)
+    def outside(peak, lead, trail):
+        return 0.5 * 100 * lead * peak * lead / 0.5 + 0.5 * 100 * trail * peak * trail / 0.5
+
+    rise_out = outside(0.1e-3, threshold.slew_low_rise, 1 - threshold.slew_high_rise)
+    fall_out = outside(0.06e-3, 1 - threshold.slew_high_fall, threshold.slew_low_fall)
+    assert row["input_rise_edge_charge"] == approx((0.5 * 100 * 0.1e-3 - rise_out) * PS)
+    assert row["input_fall_edge_charge"] == approx(-(0.5 * 100 * 0.06e-3 - fall_out) * PS)
+
 
 def test_reduce_point_takes_leakage_over_the_window_length():
     traces = pulse()

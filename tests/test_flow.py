@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import json
+import math
 
 import pytest
 from liberty.parser import parse_liberty
@@ -29,6 +30,8 @@ def fake_arc(midpoint=0.5, tmax_ratio=0.3):
                     "rise_energy": 5e-15, "fall_energy": 4e-15,
                     "input_rise_charge": (2.0 + i + j) * 1e-15 * VDD,
                     "input_fall_charge": -(1.5 + i + j) * 1e-15 * VDD,
+                    "input_rise_edge_charge": (1.6 + i + j) * 1e-15 * 0.6 * VDD,
+                    "input_fall_edge_charge": -(1.2 + i + j) * 1e-15 * 0.6 * VDD,
                     "rise_crossings": list(driver.model_crossings((5 + i) * PS, (20 + 10 * i) * PS, 3000.0, load)),
                     "fall_crossings": list(driver.model_crossings((4 + i) * PS, (25 + 10 * i) * PS, 2500.0, load)),
                 }
@@ -140,15 +143,17 @@ def test_left_out_cell_leaves_the_others(project, monkeypatch):
 #  Pin capacitance and leakage
 # ------------------------------------------------------------------------------
 
-def test_pin_capacitance_is_charge_over_swing_at_the_centre(project, monkeypatch):
+def test_pin_capacitance_is_the_charge_over_the_edge_at_the_centre(project, monkeypatch):
     path, report = build(monkeypatch)
 
-    # centre point (i, j) = (1, 1): 4 fF of rise charge and 3.5 fF of fall charge over VDD
-    assert report["cells"][CLKINV]["rise_capacitance_fF"] == {"A": pytest.approx(4.0)}
-    assert report["cells"][CLKINV]["fall_capacitance_fF"] == {"A": pytest.approx(3.5)}
+    # centre point (i, j) = (1, 1): 3.6 fF of rise charge and 3.2 fF of fall charge over
+    # the 60 % of VDD between the slew thresholds; the whole swing's 4 and 3.5 fF, or the
+    # same charge over all of VDD (2.16 and 1.92 fF), would be wrong
+    assert report["cells"][CLKINV]["rise_capacitance_fF"] == {"A": pytest.approx(3.6)}
+    assert report["cells"][CLKINV]["fall_capacitance_fF"] == {"A": pytest.approx(3.2)}
     pin = parse_liberty(path.read_text()).get_groups("cell")[0].get_groups("pin")[0]
-    assert pin["rise_capacitance"] == pytest.approx(0.004)
-    assert pin["fall_capacitance"] == pytest.approx(0.0035)
+    assert pin["rise_capacitance"] == pytest.approx(0.0036)
+    assert pin["fall_capacitance"] == pytest.approx(0.0032)
     assert report["cells"][CLKINV]["leakage_nW"] == {"!A": pytest.approx(0.001), "A": pytest.approx(0.002)}
 
 
@@ -162,8 +167,17 @@ def test_build_writes_the_driver_tables_of_kept_arcs(project, monkeypatch):
     assert data["corner"] == "tt"
     assert set(data["cells"]) == {CLKINV, INV}
     tables = data["cells"][CLKINV]["A_Y"]
-    assert tables["rise"]["r_d"][0][0] == pytest.approx(3000.0, rel=1e-6)
-    assert tables["fall"]["dt"][2][1] == pytest.approx(45 * PS, rel=1e-6, abs=0)
+
+    # R_d is ln 2 times the delay's slope over the first two loads of the fake rows, whose
+    # ramp into 3 kohm reaches 50 % later by less than 3 kohm C ln 2
+    delays = [driver.model_crossings(5 * PS, 20 * PS, 3000.0, load)[2] for load in LOADS[:2]]
+    assert tables["rise"]["r_d"][0][0] == pytest.approx(math.log(2.0) * (delays[1] - delays[0]) /
+                                                        (LOADS[1] - LOADS[0]), rel=1e-6)
+    assert tables["rise"]["r_d"][0][0] < 3000.0
+    found = driver.model_crossings(*(tables["fall"][figure][2][1] for figure in ("t0", "dt", "r_d")), LOADS[1])
+    measured = driver.model_crossings(6 * PS, 45 * PS, 2500.0, LOADS[1])
+    assert found[2] == pytest.approx(measured[2], rel=1e-6, abs=0)
+    assert found[3] - found[1] == pytest.approx(measured[3] - measured[1], rel=1e-6, abs=0)
 
 
 def test_left_out_arc_has_no_driver_table(project, monkeypatch):

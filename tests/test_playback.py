@@ -280,12 +280,24 @@ def test_pi_loads_of_two_forms_fail():
 ARCS = ["A_X", "SLEEP_X"]
 
 
+SAMPLE, WHOLE = "ratio 1.5 on the gate sample", "ratio 1.2 on the whole gate set"
+
+
 def test_open_list_rows_leave_arcs_out_by_cell_arc_and_corner():
-    rows = [("iffy:pi:isobufsrc_4/SLEEP_X/*", "measured"), ("iffy:driver:isobufsrc_4/*/tt", "measured"),
-            ("iffy:sta:inv_1/A_Y/tt", "another cell"), ("iffy:pi:isobufsrc_4/A_X/ff", "another corner"),
+    rows = [("iffy:pi:isobufsrc_4/SLEEP_X/*", SAMPLE), ("iffy:driver:isobufsrc_4/*/tt", WHOLE),
+            ("iffy:sta:inv_1/A_Y/tt", SAMPLE), ("iffy:pi:isobufsrc_4/A_X/ff", WHOLE),
             ("iffy:part:paths", "not built"), ("lpflow:spec", "signoff's own")]
     found = window.left_out(rows, "isobufsrc_4", "tt", ARCS)
-    assert found == {"pi": {"SLEEP_X"}, "driver": {"A_X", "SLEEP_X"}, "sta": set()}
+    assert found == {"pi": {"SLEEP_X": "sample"}, "driver": {"A_X": "whole", "SLEEP_X": "whole"}, "sta": {}}
+
+
+@pytest.mark.parametrize("order", ["sample first", "sample last"])
+def test_a_row_measured_on_the_sample_holds_the_arc_to_it_in_either_order(order):
+    rows = [("iffy:pi:isobufsrc_4/*/tt", WHOLE), ("iffy:pi:isobufsrc_4/A_X/tt", SAMPLE)]
+    if order == "sample first":
+        rows.reverse()
+    found = window.left_out(rows, "isobufsrc_4", "tt", ARCS)
+    assert found["pi"] == {"A_X": "sample", "SLEEP_X": "whole"}
 
 
 @pytest.mark.parametrize("key, message", [("iffy:pi:isobufsrc_4/SLEEP_X", "is not iffy:pi:CELL/ARC/CORNER"),
@@ -293,7 +305,15 @@ def test_open_list_rows_leave_arcs_out_by_cell_arc_and_corner():
                                           ("iffy:pi:isobufsrc_4/nokit/tt", "names no arc")])
 def test_a_garbled_left_out_row_fails(key, message):
     with pytest.raises(window.WindowError, match=message):
-        window.left_out([(key, "measured")], "isobufsrc_4", "tt", ARCS)
+        window.left_out([(key, SAMPLE)], "isobufsrc_4", "tt", ARCS)
+
+
+@pytest.mark.parametrize("reason", ["measured", "", None, "ratio 1.5 on the gate sample and on the whole gate set",
+                                    "ratio 1.5 on the gate  sample"])
+def test_a_left_out_row_that_names_no_single_set_fails(reason):
+    with pytest.raises(window.WindowError, match="must say whether it was measured 'on the gate sample' or "
+                                                 "'on the whole gate set'"):
+        window.left_out([("iffy:pi:isobufsrc_4/A_X/tt", reason)], "isobufsrc_4", "tt", ARCS)
 
 
 class Arc:
@@ -314,20 +334,35 @@ def test_gated_figures_take_the_worst_of_the_kept_arcs(order):
     if order == "kept last":
         arcs.reverse()
         results.reverse()
-    left = {"pi": {"SLEEP_X"}, "driver": {"A_X", "SLEEP_X"}, "sta": {"SLEEP_X"}}
+    left = {"pi": {"SLEEP_X": "sample"}, "driver": {"A_X": "sample", "SLEEP_X": "sample"}, "sta": {"SLEEP_X": "whole"}}
     found = window.gated(arcs, results, left)
     assert found["pi"].ratio == pytest.approx(0.8)
     assert found["driver"] is None
     assert found["sta"].ratio == pytest.approx(0.4)
 
     # with nothing left out the worse arc is taken, in either order
-    found = window.gated(arcs, results, {"pi": set(), "driver": set(), "sta": set()})
+    found = window.gated(arcs, results, {"pi": {}, "driver": {}, "sta": {}})
     assert (found["pi"].ratio, found["driver"].ratio, found["sta"].ratio) == pytest.approx((1.6, 3.8, 1.5))
 
 
 def test_an_arc_left_out_that_meets_its_limit_fails():
     arcs, results = [Arc("A_X")], [results_of(0.99, 1.01, 1.01)]
     with pytest.raises(window.WindowError, match="leaves A_X out of pi, but its error is 0.99"):
-        window.gated(arcs, results, {"pi": {"A_X"}, "driver": set(), "sta": set()})
-    found = window.gated(arcs, results, {"pi": set(), "driver": {"A_X"}, "sta": {"A_X"}})
+        window.gated(arcs, results, {"pi": {"A_X": "sample"}, "driver": {}, "sta": {}})
+    found = window.gated(arcs, results, {"pi": {}, "driver": {"A_X": "sample"}, "sta": {"A_X": "sample"}})
     assert found["pi"].ratio == pytest.approx(0.99) and found["driver"] is None and found["sta"] is None
+
+
+def test_a_row_of_the_whole_set_is_held_to_its_miss_by_a_run_of_the_whole_set_only():
+    arcs, results = [Arc("A_X")], [results_of(0.99, 1.01, 1.01)]
+    left = {"pi": {"A_X": "whole"}, "driver": {}, "sta": {}}
+
+    # the sample may pass an arc that misses on the whole set
+    assert window.gated(arcs, results, left, window.covered("gate", False))["pi"] is None
+    with pytest.raises(window.WindowError, match="leaves A_X out of pi, but its error is 0.99"):
+        window.gated(arcs, results, left, window.covered("gate", True))
+
+    # a run of another set judges no row, and one of the gate sample only those of the sample
+    assert window.covered("fit", True) == set() and window.covered("unseen", False) == set()
+    assert window.covered("gate", False) == {"sample"}
+    assert window.gated(arcs, results, {**left, "pi": {"A_X": "sample"}}, window.covered("fit", True))["pi"] is None
