@@ -1,79 +1,80 @@
-# Driver fit residuals
+# Driver residuals
 
 This report is written by `python -m iffy drivers` from models/CORNER/drivers.json.
-The tables were fitted in the three-corner build of commit 292af9f (python -m iffy lib --corner tt --corner ss --corner ff, 2026-12-20).
+The tables were made in the three-corner build of commit 7c45dec (make lib, that is python -m iffy lib --corner tt --corner ss --corner ff, 2026-12-22).
 Each output edge of every grid point is a saturated ramp (start t0, duration dt) behind
-R_d into the point's load, fitted by least squares to the output's 10, 20, 50, 80 and 90 %
-crossings. The residual is the worst of the five differences between the fitted and the
-measured crossing times. It is a figure of the model, not a limit.
+R_d into the point's load. R_d is ln 2 times the slope of the delay over load at the point,
+and the ramp matches the output's 50 % crossing and its 20 to 80 % span exactly. The residual
+is the worst of the differences between the ramp's and the measured crossing times at 10,
+20, 50, 80 and 90 %. It is a figure of the model, not a limit.
 
 The worst residual of every arc, edge and corner is listed below with the grid point where it falls.
 
 | corner | cell | arc | edge | worst residual (ps) | slew (ns) | load (fF) |
 |--------|------|-----|------|---------------------|-----------|-----------|
-| tt | inv_1 | A_Y | rise | 72.372 | 0.3584 | 181.3 |
-| tt | inv_1 | A_Y | fall | 39.436 | 1.5 | 129.7 |
-| tt | inv_2 | A_Y | rise | 66.133 | 0.5458 | 331.4 |
-| tt | inv_2 | A_Y | fall | 39.983 | 1.5 | 231.2 |
-| tt | inv_4 | A_Y | rise | 56.149 | 0.2668 | 563.1 |
-| tt | inv_4 | A_Y | fall | 39.166 | 1.5 | 384.7 |
-| tt | lpflow_clkbufkapwr_8 | A_X | rise | 47.465 | 0.08563 | 950.3 |
-| tt | lpflow_clkbufkapwr_8 | A_X | fall | 29.148 | 0.04185 | 950.3 |
-| tt | lpflow_clkinvkapwr_1 | A_Y | rise | 44.466 | 0.1752 | 191.4 |
-| tt | lpflow_clkinvkapwr_1 | A_Y | fall | 46.539 | 0.1752 | 191.4 |
-| tt | lpflow_inputiso1p_1 | A_X | rise | 65.801 | 0.01 | 164.8 |
-| tt | lpflow_inputiso1p_1 | A_X | fall | 24.891 | 0.2668 | 164.8 |
-| tt | lpflow_inputiso1p_1 | SLEEP_X | rise | 65.802 | 0.02046 | 164.8 |
-| tt | lpflow_inputiso1p_1 | SLEEP_X | fall | 24.880 | 0.1752 | 164.8 |
-| tt | lpflow_inputisolatch_1 | D_Q | rise | 64.732 | 0.04185 | 162.1 |
-| tt | lpflow_inputisolatch_1 | D_Q | fall | 23.247 | 0.3584 | 162.1 |
-| tt | lpflow_inputisolatch_1 | SLEEP_B_Q | rise | 64.733 | 0.7332 | 162.1 |
-| tt | lpflow_inputisolatch_1 | SLEEP_B_Q | fall | 23.258 | 0.02046 | 162.1 |
-| tt | lpflow_isobufsrc_4 | A_X | rise | 46.263 | 0.3584 | 254.5 |
-| tt | lpflow_isobufsrc_4 | A_X | fall | 9.330 | 0.08563 | 254.5 |
-| tt | lpflow_isobufsrc_4 | SLEEP_X | rise | 46.268 | 0.02046 | 254.5 |
-| tt | lpflow_isobufsrc_4 | SLEEP_X | fall | 37.915 | 1.5 | 254.5 |
-| ss | inv_1 | A_Y | rise | 218.861 | 1.452 | 409.7 |
-| ss | inv_1 | A_Y | fall | 121.026 | 5 | 157.1 |
-| ss | inv_2 | A_Y | rise | 188.256 | 1.15 | 705 |
-| ss | inv_2 | A_Y | fall | 121.946 | 5 | 477.6 |
-| ss | inv_4 | A_Y | rise | 162.447 | 0.1012 | 1217 |
-| ss | inv_4 | A_Y | fall | 123.807 | 5 | 808.2 |
-| ss | lpflow_clkbufkapwr_8 | A_X | rise | 138.144 | 0.3486 | 2064 |
-| ss | lpflow_clkbufkapwr_8 | A_X | fall | 109.796 | 0.1435 | 2064 |
-| ss | lpflow_clkinvkapwr_1 | A_Y | rise | 112.009 | 0.8469 | 348.7 |
-| ss | lpflow_clkinvkapwr_1 | A_Y | fall | 147.765 | 0.1435 | 348.7 |
-| ss | lpflow_inputiso1p_1 | A_X | rise | 188.275 | 0.01 | 352.5 |
-| ss | lpflow_inputiso1p_1 | A_X | fall | 83.919 | 0.01 | 352.5 |
-| ss | lpflow_inputiso1p_1 | SLEEP_X | rise | 188.325 | 0.01 | 352.5 |
-| ss | lpflow_inputiso1p_1 | SLEEP_X | fall | 83.916 | 0.0243 | 352.5 |
-| ss | lpflow_inputisolatch_1 | D_Q | rise | 185.140 | 0.3486 | 346.4 |
-| ss | lpflow_inputisolatch_1 | D_Q | fall | 82.096 | 0.3486 | 346.4 |
-| ss | lpflow_inputisolatch_1 | SLEEP_B_Q | rise | 185.136 | 0.1435 | 346.4 |
-| ss | lpflow_inputisolatch_1 | SLEEP_B_Q | fall | 82.054 | 0.1435 | 346.4 |
-| ss | lpflow_isobufsrc_4 | A_X | rise | 137.839 | 0.8469 | 534.1 |
-| ss | lpflow_isobufsrc_4 | A_X | fall | 31.964 | 0.1435 | 534.1 |
-| ss | lpflow_isobufsrc_4 | SLEEP_X | rise | 137.846 | 0.5977 | 534.1 |
-| ss | lpflow_isobufsrc_4 | SLEEP_X | fall | 121.528 | 5 | 534.1 |
-| ff | inv_1 | A_Y | rise | 91.410 | 0.08563 | 237.1 |
-| ff | inv_1 | A_Y | fall | 41.559 | 1.5 | 167.7 |
-| ff | inv_2 | A_Y | rise | 83.619 | 0.01 | 434 |
-| ff | inv_2 | A_Y | fall | 41.698 | 1.5 | 434 |
-| ff | inv_4 | A_Y | rise | 70.726 | 0.2668 | 734.3 |
-| ff | inv_4 | A_Y | fall | 42.289 | 1.5 | 734.3 |
-| ff | lpflow_clkbufkapwr_8 | A_X | rise | 59.870 | 0.01 | 1242 |
-| ff | lpflow_clkbufkapwr_8 | A_X | fall | 26.774 | 0.1752 | 1242 |
-| ff | lpflow_clkinvkapwr_1 | A_Y | rise | 58.432 | 0.1752 | 281.1 |
-| ff | lpflow_clkinvkapwr_1 | A_Y | fall | 48.076 | 0.04185 | 281.1 |
-| ff | lpflow_inputiso1p_1 | A_X | rise | 84.006 | 0.3584 | 217.9 |
-| ff | lpflow_inputiso1p_1 | A_X | fall | 23.757 | 0.08563 | 217.9 |
-| ff | lpflow_inputiso1p_1 | SLEEP_X | rise | 84.006 | 0.01 | 217.9 |
-| ff | lpflow_inputiso1p_1 | SLEEP_X | fall | 23.749 | 0.01 | 217.9 |
-| ff | lpflow_inputisolatch_1 | D_Q | rise | 82.612 | 0.08563 | 214.2 |
-| ff | lpflow_inputisolatch_1 | D_Q | fall | 22.345 | 0.1752 | 214.2 |
-| ff | lpflow_inputisolatch_1 | SLEEP_B_Q | rise | 82.610 | 0.3584 | 214.2 |
-| ff | lpflow_inputisolatch_1 | SLEEP_B_Q | fall | 22.355 | 0.04185 | 214.2 |
-| ff | lpflow_isobufsrc_4 | A_X | rise | 52.558 | 0.04185 | 350.7 |
-| ff | lpflow_isobufsrc_4 | A_X | fall | 9.198 | 0.08563 | 350.7 |
-| ff | lpflow_isobufsrc_4 | SLEEP_X | rise | 52.559 | 0.04185 | 350.7 |
-| ff | lpflow_isobufsrc_4 | SLEEP_X | fall | 34.752 | 1.5 | 350.7 |
+| tt | inv_1 | A_Y | rise | 270.687 | 0.1752 | 181.3 |
+| tt | inv_1 | A_Y | fall | 154.186 | 1.5 | 129.7 |
+| tt | inv_2 | A_Y | rise | 247.370 | 0.2668 | 331.4 |
+| tt | inv_2 | A_Y | fall | 167.977 | 1.5 | 331.4 |
+| tt | inv_4 | A_Y | rise | 210.376 | 0.2668 | 563.1 |
+| tt | inv_4 | A_Y | fall | 182.742 | 1.5 | 563.1 |
+| tt | lpflow_clkbufkapwr_8 | A_X | rise | 178.667 | 0.1752 | 950.3 |
+| tt | lpflow_clkbufkapwr_8 | A_X | fall | 69.317 | 0.08563 | 950.3 |
+| tt | lpflow_clkinvkapwr_1 | A_Y | rise | 170.602 | 0.3584 | 191.4 |
+| tt | lpflow_clkinvkapwr_1 | A_Y | fall | 141.712 | 1.5 | 58.4 |
+| tt | lpflow_inputiso1p_1 | A_X | rise | 246.479 | 0.08563 | 164.8 |
+| tt | lpflow_inputiso1p_1 | A_X | fall | 57.024 | 0.08563 | 164.8 |
+| tt | lpflow_inputiso1p_1 | SLEEP_X | rise | 246.512 | 0.08563 | 164.8 |
+| tt | lpflow_inputiso1p_1 | SLEEP_X | fall | 57.724 | 0.04185 | 164.8 |
+| tt | lpflow_inputisolatch_1 | D_Q | rise | 242.302 | 0.1752 | 162.1 |
+| tt | lpflow_inputisolatch_1 | D_Q | fall | 50.351 | 0.04185 | 162.1 |
+| tt | lpflow_inputisolatch_1 | SLEEP_B_Q | rise | 242.874 | 0.08563 | 162.1 |
+| tt | lpflow_inputisolatch_1 | SLEEP_B_Q | fall | 50.753 | 0.08563 | 162.1 |
+| tt | lpflow_isobufsrc_4 | A_X | rise | 164.119 | 0.02046 | 254.5 |
+| tt | lpflow_isobufsrc_4 | A_X | fall | 21.426 | 0.02046 | 254.5 |
+| tt | lpflow_isobufsrc_4 | SLEEP_X | rise | 164.269 | 0.04185 | 254.5 |
+| tt | lpflow_isobufsrc_4 | SLEEP_X | fall | 146.293 | 1.5 | 254.5 |
+| ss | inv_1 | A_Y | rise | 782.012 | 0.8469 | 409.7 |
+| ss | inv_1 | A_Y | fall | 425.950 | 5 | 283.4 |
+| ss | inv_2 | A_Y | rise | 672.640 | 1.15 | 705 |
+| ss | inv_2 | A_Y | fall | 462.034 | 5 | 477.6 |
+| ss | inv_4 | A_Y | rise | 580.831 | 1.15 | 1217 |
+| ss | inv_4 | A_Y | fall | 508.282 | 5 | 1217 |
+| ss | lpflow_clkbufkapwr_8 | A_X | rise | 495.578 | 0.8469 | 2064 |
+| ss | lpflow_clkbufkapwr_8 | A_X | fall | 281.144 | 0.3486 | 2064 |
+| ss | lpflow_clkinvkapwr_1 | A_Y | rise | 402.644 | 0.8469 | 348.7 |
+| ss | lpflow_clkinvkapwr_1 | A_Y | fall | 425.364 | 5 | 95.27 |
+| ss | lpflow_inputiso1p_1 | A_X | rise | 673.843 | 0.3486 | 352.5 |
+| ss | lpflow_inputiso1p_1 | A_X | fall | 219.828 | 0.1435 | 352.5 |
+| ss | lpflow_inputiso1p_1 | SLEEP_X | rise | 673.460 | 0.3486 | 352.5 |
+| ss | lpflow_inputiso1p_1 | SLEEP_X | fall | 221.364 | 0.1435 | 352.5 |
+| ss | lpflow_inputisolatch_1 | D_Q | rise | 662.693 | 0.3486 | 346.4 |
+| ss | lpflow_inputisolatch_1 | D_Q | fall | 214.587 | 0.1435 | 346.4 |
+| ss | lpflow_inputisolatch_1 | SLEEP_B_Q | rise | 667.241 | 2.058 | 346.4 |
+| ss | lpflow_inputisolatch_1 | SLEEP_B_Q | fall | 215.350 | 0.3486 | 346.4 |
+| ss | lpflow_isobufsrc_4 | A_X | rise | 419.309 | 0.1435 | 534.1 |
+| ss | lpflow_isobufsrc_4 | A_X | fall | 86.134 | 0.05904 | 534.1 |
+| ss | lpflow_isobufsrc_4 | SLEEP_X | rise | 419.905 | 0.1012 | 534.1 |
+| ss | lpflow_isobufsrc_4 | SLEEP_X | fall | 474.273 | 5 | 534.1 |
+| ff | inv_1 | A_Y | rise | 313.939 | 0.1752 | 237.1 |
+| ff | inv_1 | A_Y | fall | 201.397 | 1.5 | 237.1 |
+| ff | inv_2 | A_Y | rise | 287.270 | 0.5458 | 434 |
+| ff | inv_2 | A_Y | fall | 207.282 | 1.5 | 434 |
+| ff | inv_4 | A_Y | rise | 243.313 | 0.5458 | 734.3 |
+| ff | inv_4 | A_Y | fall | 206.521 | 1.5 | 734.3 |
+| ff | lpflow_clkbufkapwr_8 | A_X | rise | 206.528 | 0.08563 | 1242 |
+| ff | lpflow_clkbufkapwr_8 | A_X | fall | 62.211 | 0.1752 | 1242 |
+| ff | lpflow_clkinvkapwr_1 | A_Y | rise | 217.303 | 0.04185 | 281.1 |
+| ff | lpflow_clkinvkapwr_1 | A_Y | fall | 143.817 | 1.5 | 79.9 |
+| ff | lpflow_inputiso1p_1 | A_X | rise | 289.053 | 0.08563 | 217.9 |
+| ff | lpflow_inputiso1p_1 | A_X | fall | 56.596 | 1.117 | 217.9 |
+| ff | lpflow_inputiso1p_1 | SLEEP_X | rise | 289.241 | 0.08563 | 217.9 |
+| ff | lpflow_inputiso1p_1 | SLEEP_X | fall | 54.929 | 0.9249 | 217.9 |
+| ff | lpflow_inputisolatch_1 | D_Q | rise | 284.293 | 0.08563 | 214.2 |
+| ff | lpflow_inputisolatch_1 | D_Q | fall | 55.659 | 1.117 | 214.2 |
+| ff | lpflow_inputisolatch_1 | SLEEP_B_Q | rise | 285.077 | 0.3584 | 214.2 |
+| ff | lpflow_inputisolatch_1 | SLEEP_B_Q | fall | 54.274 | 1.117 | 214.2 |
+| ff | lpflow_isobufsrc_4 | A_X | rise | 198.088 | 0.04185 | 350.7 |
+| ff | lpflow_isobufsrc_4 | A_X | fall | 25.795 | 1.5 | 350.7 |
+| ff | lpflow_isobufsrc_4 | SLEEP_X | rise | 198.232 | 0.01 | 350.7 |
+| ff | lpflow_isobufsrc_4 | SLEEP_X | fall | 147.127 | 1.5 | 350.7 |
