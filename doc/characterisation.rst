@@ -15,8 +15,9 @@ delays, slews, internal energies and input charge. ``iffy.constraint`` finds
 the setup, hold and pulse-width tables of the latch, and ``iffy.flow`` puts
 both, with leakage and pin capacitance, into one Liberty file a corner
 (``iffy.liberty``). Every figure comes from ngspice runs on the project's own
-copy of the kit's transistor netlist (build/netlists), with the corner's
-section of libs.tech/combined/sky130.lib.spice.
+copy of the kit's schematic transistor netlists, which hold no layout
+parasitics (build/netlists), with the corner's section of
+libs.tech/combined/sky130.lib.spice.
 
 The cells and their arcs are listed below. Each arc holds its side pins at
 the only state that lets the related pin through, and that state is written
@@ -131,9 +132,22 @@ sized on the output alone, its SLEEP to X rise plus fall energy at 10 ps and
 The internal energy of an output edge is the charge drawn from the powered
 supplies (VPWR, VPB and, where the cell has it, KAPWR) over its window, less
 the settled current at the window's end times the window's length, times VDD,
-less the load's C VDD\ :sup:`2` on a rising output. Pin capacitance is the
-input source's charge over VDD on each edge, at the table point nearest the
-grid's centre.
+less the load's C VDD\ :sup:`2` on a rising output.
+
+Pin capacitance, written as ``rise_capacitance`` and ``fall_capacitance``
+(``capacitance`` is their mean), is the charge that the input source gives
+between the edge's two slew thresholds (20 and 80 %), over the share of the
+swing between them, at the table point nearest the grid's centre. An
+inverter's input draws less than its whole-swing charge before its 50 %
+crossing and more after it, when the Miller charge of its output comes in,
+and the whole-swing value is the same for both edges. Of four definitions
+run in the pi load on the 24 fit trees (the whole swing, the charge to the
+50 % crossing, from the edge's start to its last slew threshold, and between
+the slew thresholds), the last kept the most arc edges of the five lpflow
+cells within 5 % or 2 ps over the three corners: 17 of 48, against 13 from
+the edge's start, 3 for the whole swing and none to the 50 % crossing
+(``doc/reduce.rst`` section 8.4). No single value holds a falling edge into
+trees whose load is mostly sink pins.
 
 2.4 Time step
 -------------
@@ -332,17 +346,29 @@ signoff/pending with the value.
 
 Every grid point of every kept arc also records the output's crossings at 10,
 20, 50, 80 and 90 % of its swing on each edge, counted from the input's delay
-threshold crossing. A saturated ramp from 0 to 1 (start t0, duration dt)
-behind a resistance R_d into the point's load C is fitted to those five times
-by least squares. The ramp's response on C is
+threshold crossing. Each edge of each point is a saturated ramp from 0 to 1
+(start t0, duration dt) behind a resistance R_d into the point's load C. The
+ramp's response on C is
 
     v(u) = (I(u) - I(u - dt)) / dt,   I(x) = x - R_d C (1 - exp(-x / (R_d C)))   for x > 0
 
 where u is the time since the ramp's start, and each crossing is found from it
-by a safeguarded Newton search. The fit runs Levenberg-Marquardt in t0,
-log dt and log R_d C, so that both durations stay positive, and the greatest
-of the five differences between fitted and measured crossings is kept as the
-point's residual.
+by a safeguarded Newton search.
+
+R_d is ln 2 times the slope of the 50 % delay over load at the point, taken
+over its two neighbouring loads of the same slew, and over the one neighbour
+at either end of the grid. A driver fitted to a point's five crossings alone
+leaves R_d loose where R_d C is far shorter than the ramp: at the lightest
+loads of lpflow_clkbufkapwr_8 at ss such a fit reached 4.4 kohm at 1.64 fF and
+13.1 kohm at 0.5 fF, where the slope gives 1.8 and 2.2 kohm, and the window of
+a tree between those loads came out later than the cell (doc/window.rst
+section 3). With R_d from the slope, the point's driver follows the cell's
+delay at the loads around it. Given R_d, dt is the one duration whose 20 to
+80 % span equals the measured one (Brent's method), and t0 puts the ramp's
+50 % crossing on the measured one. The greatest of the five differences
+between the ramp's and the measured crossings is kept as the point's
+residual. A delay that does not grow with load gives no R_d and stops the
+build, and so does a span shorter than the step response's R_d C ln 4.
 
 The tables of a corner are written to build/models/CORNER/drivers.json by
 every build, committed as models/CORNER/drivers.json and held to the build by
@@ -358,10 +384,8 @@ field        unit   meaning
 ``residual`` s      worst difference of the five crossings
 ============ ====== =====================================================
 
-A point whose five crossings are not strictly in order stops the build. Where
-the ramp is far shorter than R_d C, or R_d C far shorter than the ramp, only
-t0 + dt / 2 or only dt is fixed by the crossings, and the other figure is
-whatever the fit reached. The residual is a figure of the model, not a limit.
+A point whose five crossings are not strictly in order stops the build. The
+residual is a figure of the model, not a limit.
 ``python -m iffy drivers --run TEXT`` writes reports/drivers.md, the worst
 residual of every arc, edge and corner with the grid point where it falls.
 

@@ -223,3 +223,20 @@ W12  The budget table did not add up, and faults that minor    The table is corr
      rebuilt every table would add about 60 CPU                only the cell and corner its command reads.
      minutes
 ==== ================================================ ======== ========================================================= ==============================================================
+
+6. Faults found after landing
+=============================
+
+Each row below is a fault that a later run found in landed work; the commit
+messages hold its attempts and runs.
+
+==== ================================================ ======== ========================================================= ==============================================================
+#    failing case                                     severity fix                                                       covered by
+==== ================================================ ======== ========================================================= ==============================================================
+W13  Pi rows rested on gate_301 to 306; gate_314 and  serious  Pin capacitance is the charge between the slew            gate_314 and gate_321 in the gate sample; the open list's
+     gate_321 broke them (inputiso1p_1 at tt 1.46)             thresholds; misses are listed on the whole gate set.      rows measured on the whole gate set
+W14  clkbufkapwr_8 at ss crossed its window on        minor    R_d is ln 2 times the delay's slope over load.            gate_312 in the gate sample; window_lpflow_clkbufkapwr_8
+     gate_312 by 1.49 % of VDD (R_d 4.4 kohm)
+W15  OpenSTA's accuracy claimed beyond the sample,    minor    Claims name the whole gate set; the netlists are named    README sections 1 and 4, doc/sta.rst section 4,
+     and netlists without layout parasitics unnamed            schematic, without layout parasitics.                     doc/characterisation.rst section 1
+==== ================================================ ======== ========================================================= ==============================================================

@@ -315,7 +315,9 @@ driver             the driver ramp behind R_d into the same pi load            t
 
 The pi load carries each sink pin as the Liberty input capacitance of its
 inverter for the edge (``rise_capacitance`` or ``fall_capacitance`` of pin A
-in the committed ``lib/CORNER/iffy_lpflow_CORNER.lib``). A pulse runs each
+in the committed ``lib/CORNER/iffy_lpflow_CORNER.lib``), the charge that its
+input draws between the edge's slew thresholds over the share of the swing
+between them (``doc/characterisation.rst`` section 2.3). A pulse runs each
 output edge alone, so one more instance of the cell drives the pi load, whose
 element values follow the deck parameter ``initial`` from the first edge's to
 the second's. The latch's SLEEP_B to Q sequence moves both edges in one run,
@@ -354,63 +356,72 @@ figure                   meaning
 =======================  ===================================================================
 
 The specification holds the first two to 1 on trees that the fit never saw.
-An arc whose model misses stands on the open list as
+An arc whose model misses on the whole gate set stands on the open list as
 ``iffy:pi:CELL/ARC/CORNER`` or ``iffy:driver:CELL/ARC/CORNER`` with its
-measured ratio, with ``*`` for every corner, and the bench leaves it out of
-the figure at that corner. An arc so left out that meets its limit makes the
-bench fail, since its row no longer holds. The rows pi_CELL and driver_CELL
-stand for the cells that keep an arc at every corner.
+measured ratio, with ``*`` for every corner, even where the gate sample passes
+it, and the bench leaves it out of the figure at that corner. Each such row
+says the trees it was measured on, "on the whole gate set" or "on the gate
+sample", and a row that says neither makes the bench fail. An arc so left out
+that meets its limit makes the bench fail, since its row no longer holds,
+where the run covers the trees its row was measured on: a run of the gate
+sample holds the sample's rows, and ``--all`` on the gate set holds both. The
+rows pi_CELL and driver_CELL stand for the cells that keep an arc at every
+corner.
 
 8.4 Results
 -----------
 
-The figures below come from the tree benches of the CI run of commit a1b3ee3
-(a fresh clone on six cores, 2026-12-21), every cell at tt, ss and
-ff into the gate sample (gate_301 to gate_306) at the smallest, middle and
-largest slew of each arc's grid. The two ratios are the worst of each arc.
+The figures below come from ``python -m iffy trees --all`` on the whole gate
+set (gate_301 to gate_324), every cell at tt, ss and ff at the smallest,
+middle and largest slew of each arc's grid, run on 2026-12-22 on the tree of
+commit 390bb20 with an empty open list (README section 4). The two ratios are
+the worst of each arc.
 
 =========================  ==========  ==================  ==================
 cell                       arc         pi (tt, ss, ff)     driver (tt, ss, ff)
 =========================  ==========  ==================  ==================
-inv_1                      A_Y         1.59, 1.56, 3.09    2.15, 2.11, 2.39
-inv_2                      A_Y         1.92, 1.57, 4.06    2.16, 1.91, 2.39
-inv_4                      A_Y         3.76, 2.56, 4.01    2.90, 3.29, 2.98
-lpflow_clkinvkapwr_1       A_Y         1.56, 1.51, 1.66    2.19, 2.03, 2.18
-lpflow_clkbufkapwr_8       A_X         0.68, 0.62, 0.74    1.44, 1.58, 1.87
-lpflow_isobufsrc_4         A_X         0.83, 0.75, 0.78    1.73, 1.56, 1.62
-lpflow_isobufsrc_4         SLEEP_X     1.57, 1.23, 2.74    3.83, 3.67, 6.86
-lpflow_inputiso1p_1        A_X         0.89, 0.93, 1.00    2.08, 1.94, 2.20
-lpflow_inputiso1p_1        SLEEP_X     0.89, 0.93, 0.97    2.08, 1.93, 2.20
-lpflow_inputisolatch_1     D_Q         0.89, 0.92, 0.89    1.88, 1.76, 2.04
-lpflow_inputisolatch_1     SLEEP_B_Q   0.89, 0.92, 0.91    1.88, 1.76, 2.05
+inv_1                      A_Y         2.30, 2.08, 2.16    2.40, 2.15, 2.33
+inv_2                      A_Y         2.03, 4.66, 3.28    2.06, 4.64, 3.41
+inv_4                      A_Y         1.91, 2.66, 3.41    2.93, 2.89, 3.77
+lpflow_clkinvkapwr_1       A_Y         2.28, 1.97, 2.20    2.40, 2.05, 2.36
+lpflow_clkbufkapwr_8       A_X         0.91, 0.97, 0.96    2.46, 1.96, 4.81
+lpflow_isobufsrc_4         A_X         0.90, 1.26, 0.998   1.66, 1.26, 3.22
+lpflow_isobufsrc_4         SLEEP_X     1.79, 1.72, 2.36    2.65, 1.60, 3.18
+lpflow_inputiso1p_1        A_X         2.22, 2.01, 2.12    2.25, 2.04, 2.10
+lpflow_inputiso1p_1        SLEEP_X     2.22, 1.99, 2.11    2.25, 2.04, 2.10
+lpflow_inputisolatch_1     D_Q         2.22, 1.99, 2.12    2.17, 1.98, 1.96
+lpflow_inputisolatch_1     SLEEP_B_Q   2.22, 1.98, 2.10    2.17, 1.99, 1.97
 =========================  ==========  ==================  ==================
 
-Every driver ratio and 15 of the 33 pi ratios are above 1. The arcs whose pi
-load misses (inv_1, inv_2, inv_4, lpflow_clkinvkapwr_1 and the SLEEP to X arc
-of lpflow_isobufsrc_4, at every corner) and every arc's driver stand on the
-open list. The rows pi_CELL stand for lpflow_clkbufkapwr_8,
-lpflow_isobufsrc_4, lpflow_inputiso1p_1 and lpflow_inputisolatch_1, and no
-cell has a driver_CELL row. Three causes were measured.
+Every driver ratio is above 1, and so is every pi ratio but those of
+lpflow_clkbufkapwr_8 and of the A to X arc of lpflow_isobufsrc_4 at tt and ff.
+Those arcs and corners stand on the open list, measured on the whole gate
+set. The row pi_CELL stands for lpflow_clkbufkapwr_8 alone, and no cell has a
+driver_CELL row. The causes measured are listed below.
 
 * The pi reduction itself is not the cause. In ``tests/test_window.py``,
-  clkinvkapwr_1 at tt and 10 ps rose into the pi load of unseen_111 in
-  286.705 ps, and into unseen_111 with each sink a linear capacitor of its
-  Liberty value in 286.704 ps.
-* The sink inverters draw less charge before their input's 50 % crossing than
-  their Liberty capacitance, which is the charge over the whole swing and
-  holds the Miller charge of the output's move. clkinvkapwr_1 at tt and 10 ps
-  fell into gate_301 in 83.6 ps and into its pi load in 90.1 ps, 7.8 % slow.
-  The miss is largest on gate_301, the 3-node tree whose load is mostly sink
-  pins, and on falling edges.
-* The ramp behind R_d follows the cell's edge into a lumped load only to its
-  fit residual, which for the falling edge of isobufsrc_4 SLEEP to X at 1.5 ns
-  is 24.6 to 37.9 ps over the grid's loads, and 46.5 ps for clkinvkapwr_1 at
-  10 ps into 191 fF. In 18 of the 24 benches the worst driver figure is a
-  slew 7 to 12 % short of the cell's into the full tree, and in the other six
-  (inv_4 and isobufsrc_4) a delay at the largest slew.
+  clkinvkapwr_1 at tt and 10 ps rose into the pi load of unseen_111 and into
+  unseen_111 with each sink a linear capacitor of its Liberty value within
+  0.2 %.
+* A sink inverter's input is not one capacitance. On a falling input it draws
+  about 0.8 of its whole-swing charge before its 50 % crossing and about 1.2
+  after it, where its output moves and the Miller charge comes in. A scan of
+  the whole-swing value scaled by 0.75 to 1.15 on gate_321 at tt put the best
+  falling figure at 2.01 (clkinvkapwr_1) and 1.41 (inputiso1p_1): the delay
+  wants 0.8 of the whole swing and the slew 1.1. Of the four single values
+  run on the fit set, the charge between the slew thresholds kept the most
+  arcs (``doc/characterisation.rst`` section 2.3), and it holds
+  lpflow_clkbufkapwr_8 on the whole gate set. It misses by more than the
+  whole-swing value on the weak cells into trees whose load is mostly sink
+  pins: on gate_321 at tt the whole-swing value gave inputiso1p_1 A to X
+  1.46, and this one 2.22 on the whole set, its worst the falling edge into
+  gate_321 at 1.5 ns, whose root slew the pi load makes 291.9 ps against
+  328.4 ps.
+* The driver plays into the same pi load and carries its miss; the two were
+  not taken apart.
 
-The Elmore sink delays lie a median 2.3 to 10.1 % from the sinks' 50 %
-crossings, and 5.6 to 61.4 % at worst.
+The Elmore sink delays lie a median 1.9 to 9.6 % from the sinks' 50 %
+crossings, and 6.9 to 179 % at worst.
 
 9. Verification
 ===============

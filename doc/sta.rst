@@ -92,43 +92,43 @@ bench's run folder for the histograms.
 4. Results
 ==========
 
-The figures below come from the tree benches of the CI run of commit 6aa04b0
-(a fresh clone on six cores, 2026-12-21, SIGNOFF PASS), every cell at tt, ss
-and ff into the gate sample at the three slews of each arc. The latch's come
-from its tree benches on the code of commit b805e87, run apart on the same
-day, which times its D to Q arc as well. The
-error ratios are the worst over the cell's timed arcs.
+The figures below come from ``python -m iffy trees --all`` on the whole gate
+set (gate_301 to gate_324), every cell at tt, ss and ff at the three slews of
+each arc, run on 2026-12-22 on the tree of commit 390bb20 with an empty open
+list, so that no arc was left out (README section 4). The error ratios are
+the worst over the cell's timed arcs.
 
-=========================  ==================  ===========  ==================  ==================
-cell                       dmp_ceff_elmore     outside      arnoldi             worst sink slew
-                           (tt, ss, ff)        (tt, ss, ff) (tt, ss, ff)        (tt, ss, ff)
-=========================  ==================  ===========  ==================  ==================
-inv_1                      1.54, 1.48, 2.82    0, 0, 0      1.78, 1.50, 2.81    7.7, 7.5, 8.4 %
-inv_2                      1.89, 1.42, 3.88    0, 0, 0      2.34, 1.87, 3.87    7.3, 7.7, 8.4 %
-inv_4                      3.76, 2.49, 4.02    0, 0, 0      3.74, 2.51, 4.06    6.9, 7.3, 7.6 %
-lpflow_clkinvkapwr_1       1.49, 1.44, 1.54    0, 0, 0      1.56, 1.41, 1.67    7.4, 8.3, 8.5 %
-lpflow_clkbufkapwr_8       0.38, 0.44, 0.66    0, 0, 0      1.63, 0.41, 1.79    9.8, 7.4, 9.9 %
-lpflow_isobufsrc_4         1.49, 1.05, 2.50    0, 0, 0      1.70, 0.99, 2.52    55.5, 43.6, 80.3 %
-lpflow_inputiso1p_1        0.84, 0.68, 1.13    0, 0, 0      1.15, 0.93, 1.33    5.9, 5.6, 5.8 %
-lpflow_inputisolatch_1     0.79, 0.59, 1.04    0, 0, 0      0.97, 0.81, 1.20    17.7, 29.9, 21.4 %
-=========================  ==================  ===========  ==================  ==================
+=========================  ==================  ============  ==================  ==================
+cell                       dmp_ceff_elmore     outside       arnoldi             worst sink slew
+                           (tt, ss, ff)        (tt, ss, ff)  (tt, ss, ff)        (tt, ss, ff)
+=========================  ==================  ============  ==================  ==================
+inv_1                      1.75, 1.74, 1.64    0, 0, 0       2.32, 2.05, 2.64    11.7, 12.5, 10.4 %
+inv_2                      1.67, 4.45, 3.13    0, 0, 0       3.16, 4.46, 3.83    12.5, 11.8, 13.4 %
+inv_4                      1.88, 2.70, 3.17    0, 0, 0       4.60, 3.32, 5.55    11.4, 9.7, 13.5 %
+lpflow_clkinvkapwr_1       1.47, 1.70, 2.02    0, 0, 0       1.94, 1.83, 2.14    11.6, 11.7, 11.0 %
+lpflow_clkbufkapwr_8       0.92, 0.98, 0.94    0, 0, 0       2.20, 0.93, 2.47    10.9, 9.7, 11.3 %
+lpflow_isobufsrc_4         1.34, 1.54, 2.08    0, 0, 0       2.23, 1.41, 4.63    103.7, 83.5, 153.5 %
+lpflow_inputiso1p_1        0.90, 1.04, 1.20    0, 0, 0       1.38, 1.17, 1.62    11.6, 11.5, 11.6 %
+lpflow_inputisolatch_1     0.85, 0.88, 1.03    0, 0, 0       1.17, 1.02, 1.46    28.1, 46.1, 34.5 %
+=========================  ==================  ============  ==================  ==================
 
 Every dmp_ceff_elmore sink arrival lies inside its window, so the rows
-sta_window_CELL pass. The error ratio is above 1 at some corner for every
-cell but lpflow_clkbufkapwr_8. The arcs that miss stand on the open list as
-``iffy:sta:CELL/ARC/CORNER`` with their ratios and are left out of the figure
-as in ``doc/reduce.rst`` section 8.3: inv_1, inv_2, inv_4,
+sta_window_CELL pass. An arc whose dmp_ceff_elmore error misses on the whole
+gate set stands on the open list as ``iffy:sta:CELL/ARC/CORNER`` with its
+ratio and is left out of the figure as in ``doc/reduce.rst`` section 8.3,
+even where the gate sample passes it: inv_1, inv_2, inv_4,
 lpflow_clkinvkapwr_1 and the SLEEP to X arc of lpflow_isobufsrc_4 at every
-corner, and both arcs of lpflow_inputiso1p_1 and of lpflow_inputisolatch_1 at
-ff. The rows sta_CELL stand for lpflow_clkbufkapwr_8 and lpflow_isobufsrc_4,
-the cells that keep an arc at every corner. In 12 of the 24 benches the worst sink
-is one of gate_301, the 3-node tree whose load is mostly sink pins, on its
-falling edge, where OpenSTA's arrival is 7 to 19 % late (and 8 ps late on a
-sink of inv_2 at ff that the transistor run puts 7 ps before the input), as
-the pi load of ``doc/reduce.rst`` section 8.4 is. OpenSTA's load is the same
-pi with the same Liberty pin capacitance. prima gave the same ratios as
-dmp_ceff_elmore, and dmp_ceff_two_pole the same to within 0.01 but for
-lpflow_clkbufkapwr_8 (0.40, 0.49 and 0.46).
+corner, its A to X arc at ss (1.24), both arcs of lpflow_inputiso1p_1 at ss
+and ff, and both arcs of the latch at ff. The row sta_CELL stands for
+lpflow_clkbufkapwr_8 alone, the one cell that keeps an arc at every corner.
+These figures hold on the whole gate set where they are 1 or less, and no
+further. Most arrivals that miss come late, as the pi load of
+``doc/reduce.rst`` section 8.4 does, since OpenSTA's load is the same pi with
+the same Liberty pin capacitance. At ff some come early by more than 5 % or
+2 ps: inv_1 (1.12 times the limit), inv_4, lpflow_inputiso1p_1 (1.20) and
+both arcs of the latch. prima gave the same ratios as dmp_ceff_elmore to
+within 0.01, and dmp_ceff_two_pole too but for lpflow_clkbufkapwr_8 at ff
+(0.82).
 
 5. Fault
 ========

@@ -47,10 +47,12 @@ doc/histograms.rst, the windows of a cell driving a tree
 in doc/window.rst, and the findings against the plan with the test or run that
 covers each in doc/design_review.rst.
 
-Every number comes from the project's own ngspice runs on the kit's transistor
-netlists with the corner's section of libs.tech/combined/sky130.lib.spice,
-whose lines every deck holds in place of a `.lib` line
-(doc/characterisation.rst section 2.5). Of the shipped Liberty only the tt
+Every number comes from the project's own ngspice runs on the kit's schematic
+transistor netlists, which hold no layout parasitics, with the corner's section
+of libs.tech/combined/sky130.lib.spice, whose lines every deck holds in place
+of a `.lib` line (doc/characterisation.rst section 2.5). The library, the
+driver tables and the windows therefore model the cells without their layout
+parasitics. Of the shipped Liberty only the tt
 header (delay and slew thresholds, units) and the index ranges of
 the kit's tables (where each grid starts and ends, and the latch's least Q
 load) are read. The Yosys test also reads the kit's cell functions, as a
@@ -158,79 +160,74 @@ median there is past 25 % on its own. The limit holds for the whole library,
 where the median is 18.92 %. Every cell is characterised at all three
 corners.
 
-The window figures come from the tree benches of the CI run of commit a1b3ee3
-(`.ci/run` on a fresh clone with an empty HOME on six cores, 2026-12-21,
-SIGNOFF PASS), on the committed driver tables of commit f16f3a3. Each
-bench ran every arc of its cell at three slews into the gate sample (gate_301
-to gate_306, a 3-node and a 40-node tree among them), which was written after
-the margin rule and the time-step rule were fixed on the fit set
-(doc/window.rst sections 2.2 and 5). The excursion is the worst crossing
-beyond its window, 0 when all lie inside, and its limit is 0.5 % of VDD at
-every corner. The closest crossing is the worst signed figure, negative
-inside the window. The median width is that of the sinks' 50 % windows over
-their sink delays. The sink pins are bracketed by incremental capacitance
-(doc/window.rst section 4), which widens the windows of the inverter sinks
-over the secant bracket of commit c688355, whose median widths on the unseen
-sample were 21 to 62 %.
+The window, pi load, driver and OpenSTA figures below come from
+`python -m iffy trees --cell CELL --corner CORNER --all` on the whole gate set
+(gate_301 to gate_324), every cell at tt, ss and ff, run on 2026-12-22 on the
+tree of commit 390bb20 and its committed libraries and driver tables, with an
+empty open list so that no arc was left out. Each bench ran every arc of its
+cell at the smallest, middle and largest slew of its grid. The gate set was
+written after the margin rule and the time-step rule were fixed on the fit
+set (doc/window.rst sections 2.2 and 5). CI runs the gate sample: gate_301 to
+gate_306, a 3-node and a 40-node tree among them, and gate_312, gate_314 and
+gate_321, on which the window of lpflow_clkbufkapwr_8 at ss and the pi loads
+of the e9bea20 library failed (doc/window.rst section 6).
+
+The excursion is the worst crossing beyond its window, 0 when all lie
+inside, and its limit is 0.5 % of VDD at every corner. The closest crossing
+is the worst signed figure, negative inside the window. The median width is
+that of the sinks' 50 % windows over their sink delays, on the whole set,
+whose lightest trees give the widest windows; the figures of earlier commits
+were taken on gate_301 to gate_306 alone and are not comparable. The sink
+pins are bracketed by incremental capacitance (doc/window.rst section 4).
 
 | cell                   | excursion (tt, ss, ff) | closest crossing (tt, ss, ff) | median width (tt, ss, ff) |
 |------------------------|------------------------|-------------------------------|---------------------------|
-| inv_1                  | 0, 0, 0 %              | -1.66, -1.67, -1.40 %         | 77.5, 64.4, 77.5 %        |
-| inv_2                  | 0, 0, 0 %              | -2.04, -1.55, -2.45 %         | 82.2, 58.1, 88.8 %        |
-| inv_4                  | 0, 0, 0 %              | -1.94, -2.15, -1.31 %         | 87.0, 69.6, 86.9 %        |
-| lpflow_clkinvkapwr_1   | 0, 0, 0 %              | -2.05, -1.44, -1.86 %         | 82.0, 77.4, 77.7 %        |
-| lpflow_clkbufkapwr_8   | 0, 0, 0 %              | -3.01, -1.54, -3.68 %         | 44.0, 25.4, 42.4 %        |
-| lpflow_isobufsrc_4     | 0, 0, 0 %              | -1.84, -1.29, -1.53 %         | 76.1, 58.2, 77.3 %        |
-| lpflow_inputiso1p_1    | 0, 0, 0 %              | -1.31, -2.13, -1.57 %         | 73.1, 75.9, 84.0 %        |
-| lpflow_inputisolatch_1 | 0, 0, 0 %              | -1.54, -1.95, -2.03 %         | 65.0, 63.9, 76.8 %        |
+| inv_1                  | 0, 0, 0 %              | -0.79, -0.57, -0.32 %         | 107.6, 100.7, 113.6 %     |
+| inv_2                  | 0, 0, 0 %              | -0.56, -0.40, -0.48 %         | 120.1, 91.8, 122.2 %      |
+| inv_4                  | 0, 0, 0 %              | -0.60, -0.37, -0.34 %         | 119.7, 98.8, 121.1 %      |
+| lpflow_clkinvkapwr_1   | 0, 0, 0 %              | -0.91, -0.63, -0.67 %         | 105.0, 100.7, 115.1 %     |
+| lpflow_clkbufkapwr_8   | 0, 0, 0 %              | -0.27, -0.31, -0.29 %         | 62.6, 32.7, 49.5 %        |
+| lpflow_isobufsrc_4     | 0, 0, 0 %              | -0.30, -0.25, -0.25 %         | 105.7, 80.2, 105.8 %      |
+| lpflow_inputiso1p_1    | 0, 0, 0 %              | -0.65, -0.92, -0.80 %         | 105.5, 106.7, 114.1 %     |
+| lpflow_inputisolatch_1 | 0, 0, 0 %              | -0.97, -1.02, -0.63 %         | 91.5, 87.1, 103.9 %       |
 
-The greatest feedthrough beyond a rail, reported and not judged, is 10.8 %
-of VDD (inv_4 at ss), and the worst two-tmax check is 0.26 of its allowance
-(isobufsrc_4 at ss). The rest of the gate set (gate_307 to gate_324, `--all`)
-was not run.
+The greatest feedthrough beyond a rail, reported and not judged, is 20.9 %
+of VDD (inv_4 at ss), and the worst two-tmax check is 0.27 of its allowance
+(inv_1 at ss).
 
-The same runs give the pi load and driver playback figures, each the worst
-error of the cell into the pi load, or of the driver into it, against the
-cell into the full tree, in delay or slew at the cell output, over 5 % or
-2 ps (doc/reduce.rst section 8), worst over every arc. The arcs that miss
-stand on the open list by name with their ratios and are left out of the
-rows, so the rows pi_CELL stand for lpflow_clkbufkapwr_8, lpflow_isobufsrc_4,
-lpflow_inputiso1p_1 and lpflow_inputisolatch_1, and no cell keeps a driver
-arc. The Elmore sink delays are listed as the median and the worst error
-against the sinks' 50 % crossings.
+The same runs give the pi load, driver playback and OpenSTA figures, each the
+worst error of one arc over 5 % or 2 ps: the cell into the pi load, or the
+driver into it, against the cell into the full tree, in delay or slew at the
+cell output (doc/reduce.rst section 8), and each dmp_ceff_elmore sink arrival
+against the transistor run's 50 % crossing (doc/sta.rst section 4). The sink
+pins of the pi load and of OpenSTA are the Liberty pin capacitance, the
+charge between the slew thresholds (doc/characterisation.rst section 2.3).
+An arc whose figure misses on the whole gate set stands on the open list by
+name with its ratio and is left out of the rows, even where the gate sample
+passes it. So the rows pi_CELL and sta_CELL stand for lpflow_clkbufkapwr_8
+alone, and no cell keeps a driver arc. The A to X arc of lpflow_isobufsrc_4
+passes the pi load at tt and ff (0.90 and 0.998) and OpenSTA at tt and ff, but
+its cell has no row, because its SLEEP to X arc misses at every corner. The
+OpenSTA figures hold on the whole gate set where they are 1 or less. Most
+arrivals that miss come late, but at ff some come early by more than 5 % or
+2 ps (inv_1, inv_4, lpflow_inputiso1p_1 and the latch), and every arrival
+lies inside its window, which the rows sta_window_CELL hold to 0.
 
-| cell                   | pi (tt, ss, ff)    | driver (tt, ss, ff) | Elmore median (tt, ss, ff) | Elmore worst (tt, ss, ff) |
-|------------------------|--------------------|---------------------|----------------------------|---------------------------|
-| inv_1                  | 1.59, 1.56, 3.09   | 2.15, 2.11, 2.39    | 8.2, 7.7, 10.1 %           | 13.5, 14.5, 29.6 %        |
-| inv_2                  | 1.92, 1.57, 4.06   | 2.16, 1.91, 2.39    | 8.2, 8.2, 10.0 %           | 19.7, 21.4, 20.5 %        |
-| inv_4                  | 3.76, 2.56, 4.01   | 2.90, 3.29, 2.98    | 8.1, 8.2, 9.8 %            | 46.2, 40.5, 61.4 %        |
-| lpflow_clkinvkapwr_1   | 1.56, 1.51, 1.66   | 2.19, 2.03, 2.18    | 7.6, 7.6, 9.7 %            | 12.4, 11.8, 15.1 %        |
-| lpflow_clkbufkapwr_8   | 0.68, 0.62, 0.74   | 1.44, 1.58, 1.87    | 2.8, 2.3, 3.3 %            | 6.8, 5.6, 9.8 %           |
-| lpflow_isobufsrc_4     | 1.57, 1.23, 2.74   | 3.83, 3.67, 6.86    | 6.6, 5.6, 8.1 %            | 36.1, 33.6, 51.1 %        |
-| lpflow_inputiso1p_1    | 0.89, 0.93, 1.00   | 2.08, 1.94, 2.20    | 4.2, 4.1, 5.3 %            | 13.1, 10.1, 15.8 %        |
-| lpflow_inputisolatch_1 | 0.89, 0.92, 0.91   | 1.88, 1.76, 2.05    | 3.7, 3.4, 4.3 %            | 12.2, 9.0, 13.9 %         |
+| cell                   | arc       | pi (tt, ss, ff)  | driver (tt, ss, ff) | OpenSTA (tt, ss, ff) |
+|------------------------|-----------|------------------|---------------------|----------------------|
+| inv_1                  | A_Y       | 2.30, 2.08, 2.16 | 2.40, 2.15, 2.33    | 1.75, 1.74, 1.64     |
+| inv_2                  | A_Y       | 2.03, 4.66, 3.28 | 2.06, 4.64, 3.41    | 1.67, 4.45, 3.13     |
+| inv_4                  | A_Y       | 1.91, 2.66, 3.41 | 2.93, 2.89, 3.77    | 1.88, 2.70, 3.17     |
+| lpflow_clkinvkapwr_1   | A_Y       | 2.28, 1.97, 2.20 | 2.40, 2.05, 2.36    | 1.47, 1.70, 2.02     |
+| lpflow_clkbufkapwr_8   | A_X       | 0.91, 0.97, 0.96 | 2.46, 1.96, 4.81    | 0.92, 0.98, 0.94     |
+| lpflow_isobufsrc_4     | A_X       | 0.90, 1.26, 1.00 | 1.66, 1.26, 3.22    | 0.91, 1.24, 0.80     |
+| lpflow_isobufsrc_4     | SLEEP_X   | 1.79, 1.72, 2.36 | 2.65, 1.60, 3.18    | 1.34, 1.54, 2.08     |
+| lpflow_inputiso1p_1    | A_X       | 2.22, 2.01, 2.12 | 2.25, 2.04, 2.10    | 0.90, 1.04, 1.20     |
+| lpflow_inputiso1p_1    | SLEEP_X   | 2.22, 1.99, 2.11 | 2.25, 2.04, 2.10    | 0.90, 1.02, 1.15     |
+| lpflow_inputisolatch_1 | D_Q       | 2.22, 1.99, 2.12 | 2.17, 1.98, 1.96    | 0.85, 0.88, 1.02     |
+| lpflow_inputisolatch_1 | SLEEP_B_Q | 2.22, 1.98, 2.10 | 2.17, 1.99, 1.97    | 0.80, 0.83, 1.03     |
 
-OpenSTA's sink arrivals come from the tree benches of the CI run of commit
-6aa04b0 (a fresh clone on six cores, 2026-12-21, SIGNOFF PASS), whose window
-and playback figures equal those above, and the latch's from its tree benches
-on the code of commit b805e87, which times its D to Q arc as well
-(doc/sta.rst section 4). The error is
-that of each dmp_ceff_elmore sink arrival against the transistor run's 50 %
-crossing over 5 % or 2 ps, and the count is that of arrivals outside their
-windows, which the rows sta_window_CELL hold to 0. The arcs whose error
-misses stand on the open list, mostly for the same Liberty pin capacitance
-as the pi load, and the rows sta_CELL stand for lpflow_clkbufkapwr_8 and
-lpflow_isobufsrc_4.
-
-| cell                   | STA error (tt, ss, ff) | outside its window (tt, ss, ff) |
-|------------------------|------------------------|---------------------------------|
-| inv_1                  | 1.54, 1.48, 2.82       | 0, 0, 0                         |
-| inv_2                  | 1.89, 1.42, 3.88       | 0, 0, 0                         |
-| inv_4                  | 3.76, 2.49, 4.02       | 0, 0, 0                         |
-| lpflow_clkinvkapwr_1   | 1.49, 1.44, 1.54       | 0, 0, 0                         |
-| lpflow_clkbufkapwr_8   | 0.38, 0.44, 0.66       | 0, 0, 0                         |
-| lpflow_isobufsrc_4     | 1.49, 1.05, 2.50       | 0, 0, 0                         |
-| lpflow_inputiso1p_1    | 0.84, 0.68, 1.13       | 0, 0, 0                         |
-| lpflow_inputisolatch_1 | 0.79, 0.59, 1.04       | 0, 0, 0                         |
+The Elmore sink delays lie a median 1.9 to 9.6 % from the sinks' 50 %
+crossings, and 6.9 to 179 % at worst (inv_4 at ss).
 
 The parts not built yet are rows of signoff/pending.
