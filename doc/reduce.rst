@@ -417,8 +417,10 @@ driver_CELL row. The causes measured are listed below.
   1.46, and this one 2.22 on the whole set, its worst the falling edge into
   gate_321 at 1.5 ns, whose root slew the pi load makes 291.9 ps against
   328.4 ps.
-* The driver plays into the same pi load and carries its miss; the two were
-  not taken apart.
+* The driver plays into the same pi load as the cell and carries any miss of
+  that load; the driver's own share was not taken apart. It misses on
+  lpflow_clkbufkapwr_8 too, whose pi load holds: at ff its worst is a root
+  slew into gate_323 of 73.2 ps against 59.0 ps.
 
 The Elmore sink delays lie a median 1.9 to 9.6 % from the sinks' 50 %
 crossings, and 6.9 to 179 % at worst.

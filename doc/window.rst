@@ -288,12 +288,17 @@ figure                   meaning
                          delays, %; sinks whose 50 % crossing comes before the input's
                          are left out and counted on a line of their own
 ``overshoot_pct_vdd``    greatest excursion of a root or sink beyond either rail, %
-``tmax_check_ratio``     worst sink crossing difference at tmax / 4 over its allowance
+``tmax_check_ratio``     worst sink crossing difference at tmax / 4 over its allowance;
+                         the spec row tmax_check_CELL holds it to 1
 ======================== ===============================================================
 
-The bench exits non-zero when a simulation fails, a crossing or a driver table
-is missing, or the time-step check misses. A crossing outside its window is a
-figure, not a crash, so ``signoff`` judges it against the row.
+The bench exits non-zero when a simulation fails, or a crossing or a driver
+table is missing. A crossing outside its window and a missed time-step check
+are figures, not crashes, so ``signoff`` judges them against their rows, and
+a fault that moves both still leaves the window figure to read: with the
+edge reader of raw_fall_for_rise and the driver tables of commit 390bb20,
+gate_302 at tt moved by 10.7 times its allowance between tmax and tmax / 4,
+and the bench used to stop there with no window figure.
 
 7. Planted faults
 =================

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from iffy import netlist
 
-ACCURACY_ROWS = ("step_bounds", "window_*", "pi_*", "driver_*", "timed_paths", "sta_*")
+ACCURACY_ROWS = ("step_bounds", "window_*", "pi_*", "driver_*", "timed_paths", "sta_*", "tmax_check_*")
 OWN_NAME      = "iffy"
 GATE_CHECKS   = ("spec", "gate")
 ROW = re.compile(r"^(?P<key>[A-Za-z0-9_.*:/!+-]+)\s+(?P<reason>\S.*)$")

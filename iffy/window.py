@@ -743,8 +743,9 @@ def main(argv=None):
               f"no share of a delay")
     if negative:
         print(f"width: {negative} sink crossings at 50 % came before the input's, and have no share of a delay")
+    # A missed time-step check is a figure that the tmax_check rows judge, so that a fault
+    # that moves it still leaves the bench's other figures for signoff to read.
     if step > 1.0:
-        print(f"trees: sink crossing of {step_where} moves by {step:.3g} times its allowance "
-              f"between tmax and tmax / 4", file=sys.stderr)
-        return 1
+        print(f"tmax check: sink crossing of {step_where} moves by {step:.3g} times its allowance "
+              f"between tmax and tmax / 4")
     return 0

@@ -130,6 +130,8 @@ def test_accuracy_gate_of_a_part_not_built_may_stand(project):
 def test_gate_that_is_not_an_accuracy_gate(project):
     assert not pending.accuracy_gate("ordering")
     assert pending.accuracy_gate("window_lpflow_clkinvkapwr_1")
+    assert pending.accuracy_gate("tmax_check_lpflow_clkinvkapwr_1")
+    assert not pending.accuracy_gate("tmax_lpflow_clkinvkapwr_1")
 
 
 def test_corner_without_lib_needs_its_row(project):

@@ -120,13 +120,14 @@ a corner that has no lib once a `[[spec]]` row is configured.
 
 ## 4. Figures
 
-The figures below come from one `signoff run signoff/lpflow.toml` on
-2026-12-20 on the 8-core machine, on the tree of commit bdccb3f and the
-libraries and driver tables built from it by
-`python -m iffy lib --corner tt --corner ss --corner ff`, the same ones that
-are committed in lib/CORNER/iffy_lpflow_CORNER.lib and
-models/CORNER/drivers.json and that `[[rebuilt]]` holds every later build to.
-The run's verdict was SIGNOFF PASS, in 16 min 46 s of wall time.
+The figures below come from the `signoff run signoff/lpflow.toml` of the CI
+run of commit 02a5a5f (`.ci/run` on a fresh clone with an empty HOME on the
+8-core machine, 2026-12-22, 1067 s of wall time), whose build equalled the
+committed lib/CORNER/iffy_lpflow_CORNER.lib and models/CORNER/drivers.json
+(`[[rebuilt]]`, 6 of 6). Every check of that run passed but one fault entry,
+raw_fall_for_rise_window, whose bench stopped on its time-step check before
+it gave a window figure; the next commit makes that check a figure of its
+own row (doc/window.rst section 6).
 
 | figure                                          | value     | limit   | item                      |
 |-------------------------------------------------|-----------|---------|---------------------------|
