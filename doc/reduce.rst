@@ -363,8 +363,8 @@ it, and the bench leaves it out of the figure at that corner. Each such row
 says the trees it was measured on, "on the whole gate set" or "on the gate
 sample", and a row that says neither makes the bench fail. An arc so left out
 that meets its limit makes the bench fail, since its row no longer holds,
-where the run covers the trees its row was measured on: a run of the gate
-sample holds the sample's rows, and ``--all`` on the gate set holds both. The
+where the run covers the trees its row was measured on: every run holds the
+sample's rows, and ``--all`` on the gate set holds both. The
 rows pi_CELL and driver_CELL stand for the cells that keep an arc at every
 corner.
 

@@ -556,11 +556,9 @@ def arc_ratio(result, model):
 
 
 def covered(set_name, whole):
-    """The gate trees of measured_on that a run of a set covers: the sample and, run whole,
-    the whole gate set; a run of another set covers neither."""
-    if set_name != "gate":
-        return set()
-    return {"sample", "whole"} if whole else {"sample"}
+    """The rows of measured_on that a run holds to their miss: every run holds those
+    measured on the sample, and a run of the whole gate set those measured on it too."""
+    return {"sample", "whole"} if set_name == "gate" and whole else {"sample"}
 
 
 def gated(arcs, results, left, covers=frozenset({"sample"})):

@@ -362,7 +362,9 @@ def test_a_row_of_the_whole_set_is_held_to_its_miss_by_a_run_of_the_whole_set_on
     with pytest.raises(window.WindowError, match="leaves A_X out of pi, but its error is 0.99"):
         window.gated(arcs, results, left, window.covered("gate", True))
 
-    # a run of another set judges no row, and one of the gate sample only those of the sample
-    assert window.covered("fit", True) == set() and window.covered("unseen", False) == set()
+    # a run of another set, whole or not, holds the sample's rows alone, as the gate sample does
+    assert window.covered("fit", True) == window.covered("unseen", False) == {"sample"}
     assert window.covered("gate", False) == {"sample"}
-    assert window.gated(arcs, results, {**left, "pi": {"A_X": "sample"}}, window.covered("fit", True))["pi"] is None
+    assert window.gated(arcs, results, left, window.covered("fit", True))["pi"] is None
+    with pytest.raises(window.WindowError, match="leaves A_X out of pi"):
+        window.gated(arcs, results, {**left, "pi": {"A_X": "sample"}}, window.covered("fit", True))

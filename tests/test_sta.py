@@ -109,8 +109,8 @@ read_verilog trees.v
 link_design {top}
 read_spef trees.spef
 set_input_transition 0.01 [get_ports in]
-report_dcalc -from dut_gate_303/A -to dut_gate_303/Y -digits 6
-report_checks -unconstrained -to [get_ports y_gate_303_n13] -fields {{input_pin}} -digits 6
+report_dcalc -from dut_gate_303/A -to dut_gate_303/Y -digits 9
+report_checks -unconstrained -to [get_ports y_gate_303_n13] -fields {{input_pin}} -digits 9
 """
 
 
@@ -127,9 +127,9 @@ def test_sink_arrival_is_the_cell_delay_and_the_wire_delay(tmp_path):
                           capture_output=True, text=True, check=True).stdout
     cell_delay = float(re.search(r"A \^ -> Y v.*?Delay = ([0-9.]+)", text, re.S)[1]) * 1e-9
     wire = float(re.search(r"^\s*([0-9.]+)\s+[0-9.]+ v sink_gate_303_n13/A", text, re.M)[1]) * 1e-9
-    # each of the three figures is printed to 6 digits of 1 ns, so each is rounded by up to
-    # 0.5 fs and the sum may differ from the arrival by up to 1.5 fs
-    assert arrival == pytest.approx(cell_delay + wire, abs=1.5e-15)
+    # the arrival is printed to 6 digits of 1 ns, so it is rounded by up to 0.5 fs; the
+    # second session prints its two figures to 9 digits
+    assert arrival == pytest.approx(cell_delay + wire, abs=1e-15)
     assert abs(arrival - 2 * cell_delay - wire) > 0.1 * arrival
     assert 0.0 < wire < 0.1 * cell_delay
 
