@@ -122,6 +122,46 @@ def violations(rows, built, names):
     return found
 
 
+# A driver row gives its figure at each corner of its key against those of the earlier
+# driver tables on the same pi loads; no figure may grow past that by more than a tenth.
+DRIVER_CHECK  = "driver"
+CORNERS       = ("tt", "ss", "ff")
+GROWTH_LIMIT  = 1.1
+DRIVER_FIGURES = re.compile(r"\bratios? (?P<now>[0-9.]+(?:, [0-9.]+)*) against (?P<before>[0-9.]+(?:, [0-9.]+)*) "
+                            r"with the driver tables of (?P<commit>[0-9a-f]{7,40})\b")
+
+
+def driver_figures(key, reason):
+    """Each corner of a driver row with its figure now and with the earlier tables."""
+    corner = key.rsplit("/", 1)[-1]
+    corners = CORNERS if corner == "*" else (corner,)
+    if corner != "*" and corner not in CORNERS:
+        raise PendingError(f"{key}: corner {corner!r} is neither one of {', '.join(CORNERS)} nor *")
+    match = DRIVER_FIGURES.search(reason)
+    if not match:
+        raise PendingError(f"{key}: a driver row gives its ratios against those of the earlier driver tables "
+                           f"(\"ratios A, B, C against D, E, F with the driver tables of COMMIT\")")
+    now, before = ([float(value) for value in match[part].split(", ")] for part in ("now", "before"))
+    if not len(now) == len(before) == len(corners):
+        raise PendingError(f"{key}: {len(now)} ratios against {len(before)} earlier ones for "
+                           f"{len(corners)} corners")
+    return list(zip(corners, now, before))
+
+
+def driver_growth(rows):
+    """Driver rows whose figure at some corner exceeds the earlier tables' by more than a
+    tenth: (key, corner, now, before)."""
+    found = []
+    for key, reason in rows:
+        _, check, _ = split_key(key)
+        if check != DRIVER_CHECK:
+            continue
+        for corner, now, before in driver_figures(key, reason):
+            if now > GROWTH_LIMIT * before:
+                found.append((key, corner, now, before))
+    return found
+
+
 def left_out_keys(data, reports):
     """Open-list keys of the arcs that the build left out, from each corner's report."""
     keys = set()
@@ -150,6 +190,7 @@ def main(argv=None):
         rows = read(arguments.pending)
         data = load(arguments.config)
         dropped = left_out_keys(data, arguments.reports)
+        grown = driver_growth(rows)
     except PendingError as error:
         print(f"pending: {error}", file=sys.stderr)
         return 1
@@ -166,4 +207,7 @@ def main(argv=None):
         print(f"pending: corner {key.split(':')[2].split('/')[0]} has no lib and no row {key}", file=sys.stderr)
     for key in sorted(dropped - keys):
         print(f"pending: the build left out an arc with no row {key}", file=sys.stderr)
-    return 1 if bad or unlisted or dropped - keys else 0
+    for key, corner, now, before in grown:
+        print(f"pending: {key} at {corner}: the driver's ratio {now:.2f} exceeds {before:.2f} of the earlier "
+              f"driver tables by more than a tenth", file=sys.stderr)
+    return 1 if bad or unlisted or dropped - keys or grown else 0

@@ -163,3 +163,45 @@ def test_garbled_report_fails(project):
     tmp_path, config, reports = project
     (reports / "characterise_tt.json").write_text("{")
     assert run(*project, SS_ROW) == 1
+
+
+# ------------------------------------------------------------------------------
+#  Driver rows against the earlier driver tables
+# ------------------------------------------------------------------------------
+
+def driver_row(key, now, before):
+    return (f"{key}   misses, ratios {now} against {before} with the driver tables of e9bea20 on the same "
+            f"pi loads\n")
+
+
+@pytest.mark.parametrize("now, before, passes", [
+    ("1.10, 2.00, 3.00", "1.00, 2.00, 3.00", True),        # a tenth exactly
+    ("1.11, 2.00, 3.00", "1.00, 2.00, 3.00", False),       # just past it at tt
+    ("1.00, 2.00, 3.31", "1.00, 2.00, 3.00", False),       # just past it at ff
+    ("0.50, 1.00, 1.00", "1.00, 2.00, 3.00", True),        # every figure fell
+])
+def test_a_driver_figure_may_not_grow_past_the_earlier_tables_by_a_tenth(project, now, before, passes):
+    assert run(*project, SS_ROW + driver_row("iffy:driver:inv_1/A_Y/*", now, before)) == (0 if passes else 1)
+
+
+@pytest.mark.parametrize("first, second", [("2.21", "2.00"), ("2.00", "2.21")])
+def test_growth_is_found_on_either_of_two_rows(project, first, second):
+    rows = (driver_row("iffy:driver:inv_1/A_Y/ss", first, "2.00") + driver_row("iffy:driver:inv_2/A_Y/ss", second, "2.00"))
+    assert run(*project, SS_ROW + rows) == 1
+    found = pending.driver_growth(pending.read(project[0] / "pending"))
+    assert [(key.split(":")[2], corner) for key, corner, _, _ in found] == \
+        [("inv_1/A_Y/ss" if first == "2.21" else "inv_2/A_Y/ss", "ss")]
+
+
+@pytest.mark.parametrize("row, message", [
+    ("iffy:driver:inv_1/A_Y/*   misses, ratios 2.40, 2.15, 2.33\n", "gives its ratios against"),
+    ("iffy:driver:inv_1/A_Y/*   misses, ratios 2.40, 2.15 against 2.00, 2.00 with the driver tables of e9bea20\n",
+     "2 ratios against 2 earlier ones for 3 corners"),
+    ("iffy:driver:inv_1/A_Y/ss   misses, ratios 2.40, 2.15 against 2.00, 2.00 with the driver tables of e9bea20\n",
+     "2 ratios against 2 earlier ones for 1 corners"),
+    ("iffy:driver:inv_1/A_Y/xx   misses, ratio 2.40 against 2.00 with the driver tables of e9bea20\n",
+     "corner 'xx' is neither"),
+])
+def test_a_driver_row_without_its_earlier_figures_fails(project, capsys, row, message):
+    assert run(*project, SS_ROW + row) == 1
+    assert message in capsys.readouterr().err
