@@ -95,22 +95,30 @@ def pi_net(setup, case, edge):
 
 
 def pi_elements(setup, case, loads):
-    """Nets and element lines of a case's pi loads, loads holding the reduce.Pi of each edge."""
+    """Nets and element lines of a case's pi loads, loads holding the playback.SplitPi of each
+    edge, each capacitor's break at the sink pins' input threshold for the edge."""
+    vdd = setup.corner.vdd
+    levels = {"rise": setup.threshold.input_rise * vdd, "fall": setup.threshold.input_fall * vdd}
     if setup.arc.stimulus != "pulse":
         nets = {edge: pi_net(setup, case, edge) for edge in loads}
-        return [(nets[edge], playback.pi_lines(f"{case.name}_{edge}", nets[edge], pi)) for edge, pi in loads.items()]
-    first, second = (loads[edge] for edge in pulse_edges(setup))
-    if (first.c_near > 0.0) != (second.c_near > 0.0):
-        raise CellTreeError(f"{case.name}: the pi loads of the two edges differ in form")
+        return [(nets[edge], playback.split_lines(f"{case.name}_{edge}", nets[edge], pi, edge == "rise",
+                                                  levels[edge]))
+                for edge, pi in loads.items()]
+    # one instance serves both runs of a pulse, each value switched with the parameter initial
+    first, second = ({**playback.split_values(loads[edge], edge == "rise"), "level": levels[edge]}
+                     for edge in pulse_edges(setup))
 
-    def value(a, b):
-        return f"'{spice_number(a)}+initial*({spice_number(b)}-{spice_number(a)})'"
+    def value(key):
+        a, b = first[key], second[key]
+        return f"{spice_number(a)}+initial*({spice_number(b)}-{spice_number(a)})"
 
     net = pi_net(setup, case, None)
-    lines = [f"rpi_{case.name} {net} {net}_far {value(first.r_pi, second.r_pi)}",
-             f"cfar_{case.name} {net}_far 0 {value(first.c_far, second.c_far)}"]
-    if first.c_near > 0.0:
-        lines.insert(0, f"cnear_{case.name} {net} 0 {value(first.c_near, second.c_near)}")
+    lines = [f"rpi_{case.name} {net} {net}_far '{value('r_pi')}'"]
+    lines += playback.split_capacitor(f"far_{case.name}", f"{net}_far", value("far_low"), value("far_gain"),
+                                      value("level"))
+    if any(max(pi.before.c_near, pi.after.c_near) > 0.0 for pi in loads.values()):
+        lines += playback.split_capacitor(f"near_{case.name}", net, value("near_low"), value("near_gain"),
+                                          value("level"))
     return [(net, lines)]
 
 
@@ -373,7 +381,7 @@ def run(setup, cases, paths, plan, run_dir, tmax_divisor=1, times=None, loads=No
             found = session.run_points(control_block(points), points, reduce)
             for case in members if loads is not None else ():
                 played = playback.run(session, case.name, setup.corner, list(zip(slews, loads[case.name])),
-                                      folder)
+                                      folder, setup.threshold)
                 for row, edges in zip(found, played, strict=True):
                     row.setdefault("driver", {}).update({(case.name, edge): value for edge, value in edges.items()})
         rows = found if rows is None else [merge(old, new) for old, new in zip(rows, found, strict=True)]

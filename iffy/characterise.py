@@ -303,6 +303,10 @@ def reduce_point(point, traces):
                            for share in (first, last))
         row.setdefault(f"input_{input_edge}_edge_charge", -measure.charge(time, traces["i(vin)"], t_first, t_last))
 
+        # the same span cut at the input's 50 % crossing, for the two pieces of a receiver pin
+        row.setdefault(f"input_{input_edge}_first_charge", -measure.charge(time, traces["i(vin)"], t_first, t_in))
+        row.setdefault(f"input_{input_edge}_second_charge", -measure.charge(time, traces["i(vin)"], t_in, t_last))
+
         rail = vdd if window.output_high else 0.0
         ok, value = measure.settled(time, vout, rail, vdd, stop)
         if not ok:

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-#  driver.py    Thevenin ramp driver tables matched at the thresholds
+#  driver.py    Thevenin ramp driver tables fitted to crossings
 # ------------------------------------------------------------------------------
 
 import json
@@ -7,11 +7,12 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize
 
 from iffy import measure, table
 
 EDGES          = ("rise", "fall")
+FIT_STEPS      = 200
+FIT_TOLERANCE  = 1e-12
 SOLVE_STEPS    = 200
 SOLVE_TOLERANCE = 1e-15
 LEVEL_TOLERANCE = 1e-15
@@ -72,7 +73,7 @@ def model_crossings(t0, dt, r_d, load, shares=measure.DRIVER_LEVELS):
 
 
 # ------------------------------------------------------------------------------
-#  Match at the thresholds
+#  Fit
 # ------------------------------------------------------------------------------
 
 def check_crossings(crossings, where=""):
@@ -84,44 +85,63 @@ def check_crossings(crossings, where=""):
     return times
 
 
-def delay_slopes(delays, loads, where=""):
-    """Slope of the delay over load at each load of one slew's row, by the grid's own
-    differences: over the two neighbours inside the grid, one-sided at its ends."""
-    delays, loads = np.asarray(delays, dtype=float), np.asarray(loads, dtype=float)
-    if delays.shape != loads.shape or loads.ndim != 1 or loads.size < 2:
-        raise DriverError(f"{where}: {delays.size} delays for {loads.size} loads, or under two loads")
-    found = []
-    for j in range(loads.size):
-        low, high = max(j - 1, 0), min(j + 1, loads.size - 1)
-        found.append(float((delays[high] - delays[low]) / (loads[high] - loads[low])))
-    return found
+def fit(crossings, load, where=""):
+    """Start t0, duration dt and R_d of a ramp behind R_d into load whose crossings at the
+    driver levels best match the measured ones, and the worst residual in seconds.
 
-
-def match(crossings, load, r_d, where=""):
-    """Start t0 and duration dt of a ramp behind r_d into load whose 50 % crossing and 20 to
-    80 % span are exactly the measured ones, and the worst miss of the five levels."""
+    Levenberg-Marquardt in t0, log dt and log tau keeps both durations positive.
+    """
     times = check_crossings(crossings, where)
     if not (math.isfinite(load) and load > 0.0):
         raise DriverError(f"{where}: load {load} is not a positive value")
-    if not (math.isfinite(r_d) and r_d > 0.0):
-        raise DriverError(f"{where}: R_d {r_d} ohm is not a positive value")
-    tau = r_d * load
+
+    # start from half ramp and half RC over the 20 to 80 % span
     span = times[3] - times[1]
+    parameters = np.array([0.0, math.log(0.5 * span / 0.6), math.log(0.5 * span / math.log(4.0))])
+    parameters[0] = times[2] - ramp_crossing(0.5, math.exp(parameters[1]), math.exp(parameters[2]))
 
-    # A step behind R_d gives the shortest span, tau ln 4; a ramp of dt spans at least 0.6 dt.
-    least = tau * math.log(4.0)
-    if not span > least:
-        raise DriverError(f"{where}: the 20 to 80 % span of {span * 1e12:.4g} ps is not above the "
-                          f"{least * 1e12:.4g} ps of a step behind {r_d:.4g} ohm into {load * 1e15:.4g} fF, "
-                          f"so no ramp matches it")
+    def residuals(p):
+        # a step that takes dt or tau past the range of a float is a step that fails
+        try:
+            t0, dt, tau = p[0], math.exp(p[1]), math.exp(p[2])
+        except OverflowError:
+            return np.full(len(times), np.inf)
+        return np.array([t0 + ramp_crossing(share, dt, tau) for share in measure.DRIVER_LEVELS]) - times
 
-    def miss(dt):
-        return ramp_crossing(0.8, dt, tau) - ramp_crossing(0.2, dt, tau) - span
+    damping = 1e-3
+    current = residuals(parameters)
+    cost = float(current @ current)
+    for _ in range(FIT_STEPS):
+        jacobian = np.empty((len(times), 3))
+        for k in range(3):
+            step = 1e-7 * max(abs(parameters[k]), 1.0) if k else 1e-7 * max(span, 1e-15)
+            moved = parameters.copy()
+            moved[k] += step
+            jacobian[:, k] = (residuals(moved) - current) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ current
+        while True:
+            change = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-300), -gradient)
+            trial = parameters + change
+            trial_residual = residuals(trial)
+            trial_cost = float(trial_residual @ trial_residual)
+            if trial_cost <= cost:
+                damping = max(damping / 10.0, 1e-12)
+                break
+            damping *= 10.0
+            if damping > 1e12:
+                break
+        if trial_cost > cost:
+            break
+        improvement = cost - trial_cost
+        parameters, current, cost = trial, trial_residual, trial_cost
+        if improvement <= FIT_TOLERANCE * max(cost, span * span * 1e-12) and \
+                np.max(np.abs(change[1:])) < 1e-10 and abs(change[0]) < 1e-10 * span:
+            break
 
-    dt = optimize.brentq(miss, 0.0, span / 0.6, xtol=1e-24, rtol=4.0 * np.finfo(float).eps, maxiter=SOLVE_STEPS)
-    t0 = times[2] - ramp_crossing(0.5, dt, tau)
-    model = model_crossings(t0, dt, r_d, load)
-    return {"t0": float(t0), "dt": float(dt), "r_d": float(r_d), "residual": float(np.max(np.abs(model - times)))}
+    t0, dt, tau = parameters[0], math.exp(parameters[1]), math.exp(parameters[2])
+    return {"t0": float(t0), "dt": float(dt), "r_d": float(tau / load),
+            "residual": float(np.max(np.abs(current)))}
 
 
 def worst(entries):
@@ -135,27 +155,33 @@ def worst(entries):
 #  Tables
 # ------------------------------------------------------------------------------
 
+def reach_residual(entry, crossings, loads, index):
+    """Worst miss of one grid point's driver, at its own load and at the grid loads either
+    side of it on the same slew, over the five levels. A window drives a tree whose
+    effective capacitance lies between grid loads with each neighbouring point's own
+    driver, so the point's residual covers its miss off its own load too."""
+    worst = 0.0
+    for k in range(max(index - 1, 0), min(index + 2, len(loads))):
+        model = model_crossings(entry["t0"], entry["dt"], entry["r_d"], loads[k])
+        worst = max(worst, float(np.max(np.abs(model - crossings[k]))))
+    return worst
+
+
 def arc_tables(result, where=""):
-    """Driver tables of one characterised arc, both output edges over its grid. At each point
-    R_d is ln 2 times the slope of the delay over load there (delay_slopes), so that the
-    point's driver follows the cell's delay at the loads around it, and the ramp matches the
-    point's 50 % crossing and 20 to 80 % span (match)."""
+    """Driver tables of one characterised arc, both output edges over its grid: a fit at
+    each point, whose residual is its reach_residual."""
     tables = {"slews": [float(s) for s in result.slews], "loads": [float(l) for l in result.loads]}
     for edge in EDGES:
-        matched = []
+        fits = []
         for slew in result.slews:
             named = [f"{where} {edge} at slew {slew:.4g} s and load {load:.4g} F" for load in result.loads]
             crossings = [check_crossings(result.rows[(slew, load)][f"{edge}_crossings"], name)
                          for load, name in zip(result.loads, named)]
-            slopes = delay_slopes([times[2] for times in crossings], result.loads,
-                                  f"{where} {edge} at slew {slew:.4g} s")
-            row = []
-            for times, load, slope, name in zip(crossings, result.loads, slopes, named):
-                if not slope > 0.0:
-                    raise DriverError(f"{name}: the delay falls with load ({slope:.4g} s/F), so R_d is not positive")
-                row.append(match(times, load, math.log(2.0) * slope, name))
-            matched.append(row)
-        tables[edge] = {figure: [[entry[figure] for entry in row] for row in matched] for figure in FIGURES}
+            row = [fit(times, load, name) for times, load, name in zip(crossings, result.loads, named)]
+            for index, entry in enumerate(row):
+                entry["residual"] = reach_residual(entry, crossings, result.loads, index)
+            fits.append(row)
+        tables[edge] = {figure: [[entry[figure] for entry in row] for row in fits] for figure in FIGURES}
     return tables
 
 
@@ -305,14 +331,15 @@ def worst_points(data):
 
 def report(paths, run):
     """reports/drivers.md from the corners' drivers.json files, paths mapping each corner to its file."""
-    lines = ["# Driver residuals", "",
+    lines = ["# Driver fit residuals", "",
              "This report is written by `python -m iffy drivers` from models/CORNER/drivers.json.",
-             f"The tables were made in {run}.",
+             f"The tables were fitted in {run}.",
              "Each output edge of every grid point is a saturated ramp (start t0, duration dt) behind",
-             "R_d into the point's load. R_d is ln 2 times the slope of the delay over load at the point,",
-             "and the ramp matches the output's 50 % crossing and its 20 to 80 % span exactly. The residual",
-             "is the worst of the differences between the ramp's and the measured crossing times at 10,",
-             "20, 50, 80 and 90 %. It is a figure of the model, not a limit.", "",
+             "R_d into the point's load, fitted by least squares to the output's 10, 20, 50, 80 and 90 %",
+             "crossings. The residual is the worst difference between the fitted ramp's and the measured",
+             "crossing times at the five levels, on the point's own load and on the grid loads either side",
+             "of it at the same slew, where the window also uses the point. It is a figure of the model,",
+             "not a limit.", "",
              "The worst residual of every arc, edge and corner is listed below with the grid point where it falls.",
              "",
              "| corner | cell | arc | edge | worst residual (ps) | slew (ns) | load (fF) |",

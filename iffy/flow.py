@@ -28,6 +28,26 @@ def pin_capacitance(result, edge, threshold):
     return abs(row[f"input_{edge}_edge_charge"]) / (share * row["vdd"])
 
 
+def receiver_capacitance(result, edge, threshold):
+    """The two pieces of a receiver pin for one input edge, at the table point nearest the
+    grid's centre, as Liberty's receiver_capacitance1 and receiver_capacitance2 take them:
+    the charge that the input draws from the edge's first slew threshold to its 50 %
+    crossing over that share of the swing, and from there to its last slew threshold over
+    the rest of the span."""
+    slew = result.slews[len(result.slews) // 2]
+    load = result.loads[len(result.loads) // 2]
+    row = result.rows[(slew, load)]
+    if edge == "rise":
+        first, middle, last = threshold.slew_low_rise, threshold.input_rise, threshold.slew_high_rise
+    else:
+        first, middle, last = threshold.slew_high_fall, threshold.input_fall, threshold.slew_low_fall
+    if not min(first, last) < middle < max(first, last):
+        raise FlowError(f"input {edge}: the input threshold {middle:.0%} does not lie between the slew thresholds "
+                        f"{first:.0%} and {last:.0%}, so the receiver has no two pieces")
+    return (abs(row[f"input_{edge}_first_charge"]) / (abs(middle - first) * row["vdd"]),
+            abs(row[f"input_{edge}_second_charge"]) / (abs(last - middle) * row["vdd"]))
+
+
 def job(kind, *arguments):
     """One arc, leakage deck, sink-pin deck or window margin, with its own wall time (one
     thread, so its CPU time too)."""
@@ -206,13 +226,18 @@ def assemble(corner, cell_names, results, paths, threshold, generator):
                 for pin in spec.inputs}
         fall = {pin: pin_capacitance(next(a for a in arcs if a.arc.related == pin), "fall", threshold)
                 for pin in spec.inputs}
+        receiver = {pin: {edge: receiver_capacitance(next(a for a in arcs if a.arc.related == pin), edge, threshold)
+                          for edge in ("rise", "fall")} for pin in spec.inputs}
         entry["leakage_nW"] = {liberty.when(pairs): round(value / liberty.NW, 6)
                                for pairs, value in sorted(leakage.items())}
         entry["rise_capacitance_fF"] = {pin: round(value * 1e15, 4) for pin, value in rise.items()}
         entry["fall_capacitance_fF"] = {pin: round(value * 1e15, 4) for pin, value in fall.items()}
+        entry["receiver_capacitance_fF"] = {pin: {edge: [round(value * 1e15, 4) for value in pair]
+                                                  for edge, pair in edges.items()}
+                                            for pin, edges in receiver.items()}
         drivers[name] = {result.arc.name: result.drivers for result in kept}
         written.append(liberty.CellData(spec, found.supplies, kit.cell_area(name), rise, fall, leakage, kept,
-                                        tables))
+                                        tables, receiver))
 
     path = BUILD / "lib" / corner.name / f"iffy_lpflow_{corner.name}.lib"
     liberty.write(path, corner, threshold, written, generator)

@@ -315,6 +315,41 @@ def pin_capacitance(path, cell, pin):
     raise KitError(f"{path}: {cell} has no pin {pin}")
 
 
+def receiver_capacitance(path, cell, pin):
+    """The receiver_capacitance pieces of one input pin of a Liberty cell, in F:
+    {"rise": (C1, C2), "fall": (C1, C2)}, piece 1 before the pin's 50 % crossing and
+    piece 2 after it."""
+    group = liberty_cell(path, cell)
+    _, unit = units(path)
+    for pin_group in group.get_groups("pin"):
+        if pin_group.args[0] != pin:
+            continue
+        receivers = pin_group.get_groups("receiver_capacitance")
+        if len(receivers) != 1:
+            raise KitError(f"{path}: {cell} pin {pin} has {len(receivers)} receiver_capacitance groups, not one")
+        found = {}
+        for edge in ("rise", "fall"):
+            pair = []
+            for piece in (1, 2):
+                name = f"receiver_capacitance{piece}_{edge}"
+                tables = receivers[0].get_groups(name)
+                if len(tables) != 1:
+                    raise KitError(f"{path}: {cell} pin {pin} has {len(tables)} {name} groups, not one")
+                try:
+                    values = [float(value) for value in tables[0].get_array("values").flatten()]
+                except Exception:
+                    raise KitError(f"{path}: {cell} pin {pin} {name} has no values that read as numbers") from None
+                if len(values) != 1:
+                    raise KitError(f"{path}: {cell} pin {pin} {name} holds {len(values)} values, not a scalar")
+                value = values[0] * unit
+                if not (math.isfinite(value) and value > 0.0):
+                    raise KitError(f"{path}: {cell} pin {pin} {name} {values[0]} is not a positive value")
+                pair.append(value)
+            found[edge] = tuple(pair)
+        return found
+    raise KitError(f"{path}: {cell} has no pin {pin}")
+
+
 def index_range(corner_name, cell, pin, related_pin, kit_name="sky130A"):
     """Least and greatest slew and load indices of one kit timing arc, in s and F."""
     group = cell_group(corner_name, cell, kit_name)

@@ -30,6 +30,9 @@ class CellData:
     leakage:   dict
     arcs:      list = field(default_factory=list)
     constraints: list = field(default_factory=list)
+    # {pin: {"rise": (C1, C2), "fall": (C1, C2)}}, the receiver's pieces before and after
+    # the pin's 50 % crossing
+    receiver_capacitance: dict = field(default_factory=dict)
 
 
 def number(value):
@@ -94,6 +97,27 @@ class Writer:
         for number_, size in enumerate(sizes, 1):
             self.line(f"index_{number_} ({ordinals(size)});")
         self.close()
+
+
+def write_receiver(out, cell, pin, receiver):
+    """The pin's receiver_capacitance group: piece 1 up to the pin's 50 % crossing and piece 2
+    after it, for each edge, as scalars."""
+    pieces = receiver.get(pin)
+    if not pieces:
+        raise LibertyError(f"{cell} pin {pin} has no receiver capacitance")
+    out.open("receiver_capacitance ()")
+    for piece in (1, 2):
+        for edge in ("rise", "fall"):
+            pair = pieces.get(edge)
+            if pair is None or len(pair) != 2:
+                raise LibertyError(f"{cell} pin {pin} has no two receiver pieces for {edge}")
+            value = float(pair[piece - 1])
+            if not (math.isfinite(value) and value > 0.0):
+                raise LibertyError(f"{cell} pin {pin} receiver_capacitance{piece}_{edge} {value} is not positive")
+            out.open(f'receiver_capacitance{piece}_{edge} ("scalar")')
+            out.line(f'values ("{number(value / PF)}");')
+            out.close()
+    out.close()
 
 
 # ------------------------------------------------------------------------------
@@ -254,6 +278,7 @@ def write_cell(out, data):
         out.attribute("capacitance", number((rise + fall) / 2.0 / PF))
         out.attribute("rise_capacitance", number(rise / PF))
         out.attribute("fall_capacitance", number(fall / PF))
+        write_receiver(out, spec.name, pin, data.receiver_capacitance)
         if slews:
             out.attribute("max_transition", number(max(slews) / NS))
         out.attribute("related_power_pin", power, quote=True)

@@ -18,6 +18,7 @@ LEVELS          = measure.DRIVER_LEVELS
 ERROR_PCT       = 5.0
 ERROR_PS        = 2.0
 STEPS_PER_EDGE  = 100
+SPLIT_UNIT      = 1e-15     # the unit capacitor of a split capacitor's second piece
 SETTLE_LEVEL    = 0.99
 SETTLE_MARGIN   = 1.5
 
@@ -31,35 +32,59 @@ class PlaybackError(Exception):
 # ------------------------------------------------------------------------------
 
 def sink_capacitance(liberty_path, cells):
-    """Liberty input capacitance of pin A of each sink cell: {cell: {"rise": F, "fall": F}}."""
-    return {cell: kit.pin_capacitance(liberty_path, cell, "A") for cell in cells}
+    """Liberty receiver capacitance of pin A of each sink cell, piece 1 before the pin's 50 %
+    crossing and piece 2 after it: {cell: {"rise": (F, F), "fall": (F, F)}}."""
+    return {cell: kit.receiver_capacitance(liberty_path, cell, "A") for cell in cells}
 
 
-def liberty_pins(graph, capacitance, edge):
-    """Each sink node's pin capacitance for one output edge."""
+def liberty_pins(graph, capacitance, edge, piece):
+    """Each sink node's receiver capacitance for one output edge: piece 0 before the pin's
+    50 % crossing, piece 1 after it."""
+    if piece not in (0, 1):
+        raise PlaybackError(f"receiver piece {piece!r} is neither 0 nor 1")
     pins = {}
     for node, cell in graph.graph["sinks"]:
         if cell not in capacitance:
             raise PlaybackError(f"no Liberty capacitance of sink cell {cell}")
-        pins[node] = capacitance[cell][edge]
+        pins[node] = capacitance[cell][edge][piece]
     return pins
+
+
+@dataclass(frozen=True)
+class SplitPi:
+    """The pi load of a tree whose sink pins take their first receiver piece (before) until
+    they cross 50 % and their second (after) from there. Each capacitor of the pi takes
+    before's value until its own voltage crosses the break and after's from there, so its
+    charge is continuous; the resistor is before's, which holds up to the root's 50 %
+    crossing."""
+    before: reduce.Pi
+    after:  reduce.Pi
+
+    @property
+    def r_pi(self):
+        return self.before.r_pi
 
 
 @dataclass(frozen=True)
 class Load:
     """The pi load of one tree for one edge, its effective capacitance behind the arc's driver
     at one slew, and the driver point (t0, dt, R_d) there."""
-    pi:    reduce.Pi
+    pi:    SplitPi
     ceff:  float
     point: tuple
 
 
+def split_pi(graph, capacitance, edge, name="tree"):
+    """The SplitPi of a tree for one edge, with Liberty receiver pins."""
+    return SplitPi(*(reduce.pi_load(graph, liberty_pins(graph, capacitance, edge, piece), name) for piece in (0, 1)))
+
+
 def load(graph, tables, edge, slew_index, capacitance, name="tree"):
-    """The Load of a tree for one edge at one grid slew, with Liberty sink pins."""
-    pins = liberty_pins(graph, capacitance, edge)
-    pi = reduce.pi_load(graph, pins, name)
+    """The Load of a tree for one edge at one grid slew. Up to the root's 50 % crossing every
+    capacitor of the pi holds its first piece, so the effective capacitance is before's."""
+    pi = split_pi(graph, capacitance, edge, name)
     slew = tables["slews"][slew_index]
-    ceff, _ = reduce.solve_ceff(pi, driver.source(tables, edge, slew), name)
+    ceff, _ = reduce.solve_ceff(pi.before, driver.source(tables, edge, slew), name)
     try:
         point = driver.at_load(tables, edge, slew_index, ceff)
     except driver.DriverError as error:
@@ -67,12 +92,42 @@ def load(graph, tables, edge, slew_index, capacitance, name="tree"):
     return Load(pi, ceff, point)
 
 
-def pi_lines(label, net, pi):
-    """Elements of a pi load on net. A pi whose near capacitance is zero has none."""
-    lines = [f"rpi_{label} {net} {net}_far {spice_number(pi.r_pi)}",
-             f"cfar_{label} {net}_far 0 {spice_number(pi.c_far)}"]
-    if pi.c_near > 0.0:
-        lines.insert(0, f"cnear_{label} {net} 0 {spice_number(pi.c_near)}")
+def split_values(pi, rising):
+    """The values of a SplitPi's elements for one edge: the near and far capacitors below the
+    break and the gains that add their rise above it (gain), and the resistor. A rising edge
+    is below the break before its 50 % crossing, a falling one above it."""
+    first, second = (pi.before, pi.after) if rising else (pi.after, pi.before)
+    return {"near_low": first.c_near, "near_gain": gain(first.c_near, second.c_near),
+            "far_low": first.c_far, "far_gain": gain(first.c_far, second.c_far), "r_pi": pi.r_pi}
+
+
+def gain(low, high):
+    """The gain of a split capacitor's source that adds high - low above the break, over the
+    unit capacitor."""
+    return (high - low) / SPLIT_UNIT
+
+
+def split_capacitor(label, net, low, scale, level):
+    """A capacitor on net whose charge grows by low per volt below level and by low plus scale
+    unit capacitors above it: a linear capacitor of low, and a unit capacitor on
+    max(v - level, 0), whose current a current-controlled source of gain scale draws from net.
+    The values are deck expressions."""
+    return [f"c{label} {net} 0 '{low}'",
+            f"b{label} {net}_{label}_u 0 v=max(v({net})-{{{level}}},0)",
+            f"v{label} {net}_{label}_u {net}_{label}_w 0",
+            f"c{label}_unit {net}_{label}_w 0 {spice_number(SPLIT_UNIT)}",
+            f"f{label} {net} 0 v{label} '{scale}'"]
+
+
+def split_lines(label, net, pi, rising, level):
+    """Elements of a SplitPi on net for one edge, the break at level volts. A pi whose near
+    capacitance is zero in both pieces has none."""
+    values = {key: spice_number(value) for key, value in split_values(pi, rising).items()}
+    level = spice_number(level)
+    lines = [f"rpi_{label} {net} {net}_far {values['r_pi']}"]
+    lines += split_capacitor(f"far_{label}", f"{net}_far", values["far_low"], values["far_gain"], level)
+    if max(pi.before.c_near, pi.after.c_near) > 0.0:
+        lines += split_capacitor(f"near_{label}", net, values["near_low"], values["near_gain"], level)
     return lines
 
 
@@ -80,13 +135,15 @@ def pi_lines(label, net, pi):
 #  Driver into the pi load
 # ------------------------------------------------------------------------------
 
-def render(case_name, corner, loads):
-    """The playback deck of one tree; loads maps each edge to its reduce.Pi."""
+def render(case_name, corner, loads, threshold):
+    """The playback deck of one tree; loads maps each edge to its SplitPi, whose break is
+    the sink pins' input threshold."""
+    levels = {"rise": threshold.input_rise * corner.vdd, "fall": threshold.input_fall * corner.vdd}
     return deck.render(
         TEMPLATE, case=case_name, corner=corner.name, vdd=spice_number(corner.vdd),
         lead=spice_number(characterise.START_TIME), placeholder=spice_number(characterise.PLACEHOLDER["ramp"]),
-        pi_rise="\n".join(pi_lines("rise", "root_rise", loads["rise"])),
-        pi_fall="\n".join(pi_lines("fall", "root_fall", loads["fall"])),
+        **{f"pi_{edge}": "\n".join(split_lines(edge, f"root_{edge}", loads[edge], edge == "rise", levels[edge]))
+           for edge in EDGES},
         **characterise.SIMULATOR)
 
 
@@ -94,8 +151,7 @@ def settle_time(entry):
     """Time after the ramp's start by which the far end of the pi load has settled, from the
     single-pole estimate of its Elmore time constant."""
     t0, dt, r_d = entry.point
-    pi = entry.pi
-    constant = r_d * pi.total + pi.r_pi * pi.c_far
+    constant = max(r_d * piece.total + entry.pi.r_pi * piece.c_far for piece in (entry.pi.before, entry.pi.after))
     return max(t0, 0.0) + dt - math.log(1.0 - SETTLE_LEVEL) * constant
 
 
@@ -153,12 +209,12 @@ def reduce_point(point, traces):
     return found
 
 
-def run(session, case_name, corner, entries, run_dir):
+def run(session, case_name, corner, entries, run_dir, threshold):
     """The driver playback of one tree at every slew, in a running ngspice session; entries
     holds, at each slew, the slew and each edge's Load. Returns each slew's crossings by edge."""
     folder = Path(run_dir)
     path = folder / f"playback_{case_name}.sp"
-    path.write_text(render(case_name, corner, {edge: entries[0][1][edge].pi for edge in EDGES}))
+    path.write_text(render(case_name, corner, {edge: entries[0][1][edge].pi for edge in EDGES}, threshold))
     points = [make_point(f"{case_name}_playback{k}", slew, loads, corner.vdd)
               for k, (slew, loads) in enumerate(entries)]
     return session.run_points(commands(path.resolve(), points), points, reduce_point)
@@ -231,9 +287,10 @@ def compare(rows, reference_key, threshold, where=()):
 
 def elmore_delays(graph, entry, capacitance, edge):
     """Elmore delay of every sink from the input's 50 % crossing: the driver ramp's 50 % time
-    plus ln 2 T_Di behind R_d, with Liberty sink pins."""
+    plus ln 2 T_Di behind R_d, with each sink pin's first receiver piece, which it draws up to
+    its own 50 % crossing."""
     t0, dt, r_d = entry.point
-    found = reduce.elmore(graph, r_d, liberty_pins(graph, capacitance, edge))
+    found = reduce.elmore(graph, r_d, liberty_pins(graph, capacitance, edge, 0))
     sinks = [node for node, _ in graph.graph["sinks"]]
     return {node: t0 + 0.5 * dt + found.sink_delay[node] for node in sinks}
 

@@ -513,6 +513,31 @@ def test_edge_charge_lies_between_each_edges_own_slew_thresholds(threshold):
     assert row["input_fall_edge_charge"] == approx(-(0.5 * 100 * 0.06e-3 - fall_out) * PS)
 
 
+@pytest.mark.parametrize("threshold", [SKEWED, MIRROR], ids=["skewed", "mirror"])
+def test_receiver_charges_split_the_slew_span_at_each_edges_own_input_threshold(threshold):
+    row = characterise.reduce_point(pulse_point(threshold), pulse())
+
+    # the triangle's charge up to a share s of its 100 ps ramp, counted from the rail that
+    # the input leaves: 100 peak s^2 ps up to the peak at half, and the whole less the
+    # same of 1 - s after it
+    def upto(peak, share):
+        if share <= 0.5:
+            return 100 * peak * share * share
+        return 50 * peak - 100 * peak * (1 - share) ** 2
+
+    th = threshold
+    rise = [th.slew_low_rise, th.input_rise, th.slew_high_rise]
+    fall = [1 - th.slew_high_fall, 1 - th.input_fall, 1 - th.slew_low_fall]
+    assert row["input_rise_first_charge"] == approx((upto(0.1e-3, rise[1]) - upto(0.1e-3, rise[0])) * PS)
+    assert row["input_rise_second_charge"] == approx((upto(0.1e-3, rise[2]) - upto(0.1e-3, rise[1])) * PS)
+    assert row["input_fall_first_charge"] == approx(-(upto(0.06e-3, fall[1]) - upto(0.06e-3, fall[0])) * PS)
+    assert row["input_fall_second_charge"] == approx(-(upto(0.06e-3, fall[2]) - upto(0.06e-3, fall[1])) * PS)
+    # the two pieces make up the charge between the slew thresholds
+    assert row["input_rise_first_charge"] + row["input_rise_second_charge"] == approx(row["input_rise_edge_charge"])
+    # the other edge's input threshold would cut the span elsewhere
+    assert row["input_rise_first_charge"] != approx((upto(0.1e-3, 1 - rise[1]) - upto(0.1e-3, rise[0])) * PS)
+
+
 def test_reduce_point_takes_leakage_over_the_window_length():
     traces = pulse()
     traces["i(vvpwr)"] = np.full(traces["time"].size, -5e-9)

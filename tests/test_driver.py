@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-#  test_driver.py    ramp driver match, tables and report
+#  test_driver.py    ramp driver fit, tables and report
 # ------------------------------------------------------------------------------
 
 import json
@@ -40,77 +40,55 @@ def test_crossing_inverts_the_response(level):
 
 
 # ------------------------------------------------------------------------------
-#  Match at the thresholds
+#  Fit
 # ------------------------------------------------------------------------------
-
-# a cell's crossings at 10, 20, 50, 80 and 90 % into 10 fF, whose edge speeds up after 50 %
-CELL_CROSSINGS = [4.0 * PS, 7.0 * PS, 15.0 * PS, 21.0 * PS, 24.5 * PS]
-
-
-@pytest.mark.parametrize("r_d", [500.0, 1000.0])
-def test_match_reproduces_the_middle_and_the_span(r_d):
-    found = driver.match(CELL_CROSSINGS, 10 * FF, r_d)
-    model = driver.model_crossings(found["t0"], found["dt"], found["r_d"], 10 * FF)
-    assert found["r_d"] == r_d
-    assert abs(model[2] - CELL_CROSSINGS[2]) <= 1e-15
-    assert abs((model[3] - model[1]) - (CELL_CROSSINGS[3] - CELL_CROSSINGS[1])) <= 1e-15
-    assert found["dt"] > 0.0
-
 
 @pytest.mark.parametrize("t0, dt, r_d, load", [
     (5 * PS, 80 * PS, 2000.0, 10 * FF),
     (-30 * PS, 500 * PS, 800.0, 100 * FF),
     (50 * PS, 2e-9, 3000.0, 200 * FF),
 ])
-def test_match_recovers_a_ramp_through_its_own_r_into_c(t0, dt, r_d, load):
-    found = driver.match(driver.model_crossings(t0, dt, r_d, load), load, r_d)
-    assert found["t0"] == pytest.approx(t0, rel=1e-9, abs=1e-21)
-    assert found["dt"] == pytest.approx(dt, rel=1e-9, abs=0)
+def test_fit_recovers_a_ramp_through_r_into_c(t0, dt, r_d, load):
+    crossings = driver.model_crossings(t0, dt, r_d, load)
+    found = driver.fit(crossings, load)
+    assert found["t0"] == pytest.approx(t0, rel=1e-6, abs=0)
+    assert found["dt"] == pytest.approx(dt, rel=1e-6, abs=0)
+    assert found["r_d"] == pytest.approx(r_d, rel=1e-6, abs=0)
     assert found["residual"] < 1e-18
 
 
-def test_residual_against_the_closed_form():
-    # behind 1 kohm into 10 fF (tau 10 ps) the ramp that matches CELL_CROSSINGS crosses
-    # each level where (I(u) - I(u - dt)) / dt reaches it, I(x) = x - tau (1 - exp(-x / tau));
-    # the residual is the worst of the five misses
+def test_fit_crossings_by_hand():
+    # a step behind 1 kohm into 10 fF crosses L at -tau ln(1 - L) after its start
     tau = 10 * PS
-    found = driver.match(CELL_CROSSINGS, 10 * FF, 1000.0)
-    t0, dt = found["t0"], found["dt"]
-
-    def response(u):
-        def integral(x):
-            return x - tau * (1.0 - math.exp(-x / tau)) if x > 0.0 else 0.0
-        return (integral(u) - integral(u - dt)) / dt
-
-    misses = []
-    for share, measured in zip(measure.DRIVER_LEVELS, CELL_CROSSINGS, strict=True):
-        low, high = 0.0, dt + 10 * tau
-        for _ in range(200):
-            middle = 0.5 * (low + high)
-            low, high = (middle, high) if response(middle) < share else (low, middle)
-        misses.append(abs(t0 + low - measured))
-    assert misses[2] < 1e-17
-    assert misses[1] == pytest.approx(misses[3], rel=1e-9, abs=1e-18)
-    assert found["residual"] == pytest.approx(max(misses), rel=0, abs=1e-17)
-    assert found["residual"] > 0.1 * PS
+    crossings = [2 * PS - tau * math.log1p(-share) for share in measure.DRIVER_LEVELS]
+    found = driver.fit(crossings, 10 * FF)
+    assert found["residual"] < 1e-16
+    assert found["r_d"] * 10 * FF + 0.5 * found["dt"] / 1.0 > 0.0
+    np.testing.assert_allclose(driver.model_crossings(found["t0"], found["dt"], found["r_d"], 10 * FF), crossings,
+                               rtol=0, atol=1e-16)
 
 
-def test_a_span_past_the_ramps_reach_fails():
-    # a step behind 1 kohm into 10 fF spans 20 to 80 % in tau ln 4 = 13.86 ps
-    tight = [8 * PS, 9 * PS, 15 * PS, 22.8 * PS, 24 * PS]
-    with pytest.raises(driver.DriverError, match="inv_1 A_Y rise at slew 1e-11 s and load 1e-14 F: the 20 to 80 % "
-                                                 "span of 13.8 ps is not above the 13.86 ps of a step"):
-        driver.match(tight, 10 * FF, 1000.0, "inv_1 A_Y rise at slew 1e-11 s and load 1e-14 F")
-    wide = [*tight[:3], 22.9 * PS, 24 * PS]
-    assert driver.match(wide, 10 * FF, 1000.0)["dt"] > 0.0
+def test_residual_is_the_worst_crossing_miss():
+    crossings = list(driver.model_crossings(5 * PS, 80 * PS, 2000.0, 10 * FF))
+    crossings[2] += 3 * PS
+    found = driver.fit(crossings, 10 * FF)
+    fitted = driver.model_crossings(found["t0"], found["dt"], found["r_d"], 10 * FF)
+    assert found["residual"] == pytest.approx(np.max(np.abs(fitted - np.array(crossings))), rel=1e-9, abs=0)
+    assert 0.5 * PS < found["residual"] < 3 * PS
 
 
-def test_delay_slopes_by_hand_on_unequal_load_steps():
-    # loads 1, 3 and 10 fF with delays 10, 14 and 35 ps
-    slopes = driver.delay_slopes([10 * PS, 14 * PS, 35 * PS], [1 * FF, 3 * FF, 10 * FF])
-    assert slopes == pytest.approx([4 / 2 * 1000.0, 25 / 9 * 1000.0, 21 / 7 * 1000.0], rel=1e-12)
-    with pytest.raises(driver.DriverError, match="2 delays for 3 loads"):
-        driver.delay_slopes([1 * PS, 2 * PS], [1 * FF, 3 * FF, 10 * FF])
+def test_fit_stops_once_both_durations_have_settled(monkeypatch):
+    # Crossings close to a straight ramp set tau only weakly, so dt settles many
+    # steps before tau does. Stopping on dt alone leaves r_d 2.5 % short.
+    crossings = [2.2 * PS, 3.8 * PS, 10.2 * PS, 16.0 * PS, 17.8 * PS]
+    found = driver.fit(crossings, 10 * FF)
+
+    # the same fit run on until no step lowers the cost at all
+    monkeypatch.setattr(driver, "FIT_TOLERANCE", 0.0)
+    settled = driver.fit(crossings, 10 * FF)
+    for figure in driver.FIGURES:
+        assert found[figure] == pytest.approx(settled[figure], rel=1e-6, abs=0), figure
+    assert found["r_d"] * 10 * FF < 0.01 * found["dt"]
 
 
 @pytest.mark.parametrize("crossings, message", [
@@ -121,15 +99,12 @@ def test_delay_slopes_by_hand_on_unequal_load_steps():
 ])
 def test_crossings_out_of_order_or_garbled_fail(crossings, message):
     with pytest.raises(driver.DriverError, match=message):
-        driver.match([value * PS for value in crossings], 10 * FF, 1000.0, "inv_1 A_Y rise at slew 1e-11 s")
+        driver.fit([value * PS for value in crossings], 10 * FF, "inv_1 A_Y rise at slew 1e-11 s")
 
 
-@pytest.mark.parametrize("load, r_d, message", [(0.0, 1000.0, "load 0.0 is not a positive value"),
-                                                (10 * FF, -5.0, "R_d -5.0 ohm is not a positive value"),
-                                                (10 * FF, math.nan, "R_d nan ohm is not a positive value")])
-def test_match_needs_a_load_and_a_resistance(load, r_d, message):
-    with pytest.raises(driver.DriverError, match=message):
-        driver.match(CELL_CROSSINGS, load, r_d)
+def test_fit_needs_a_load():
+    with pytest.raises(driver.DriverError, match="load 0.0 is not a positive value"):
+        driver.fit(driver.model_crossings(5 * PS, 80 * PS, 2000.0, 10 * FF), 0.0)
 
 
 @pytest.mark.parametrize("first, second", [(2 * PS, 1 * PS), (1 * PS, 2 * PS)])
@@ -168,47 +143,62 @@ def written(tmp_path):
 def test_tables_round_trip(tmp_path):
     data = driver.load(written(tmp_path), "tt")
     tables = data["cells"]["sky130_fd_sc_hd__inv_1"]["A_Y"]
-    result = fake_result()
-    slew, loads = result.slews[1], result.loads
-    delays = [result.rows[(slew, load)]["rise_crossings"][2] for load in loads]
-
-    # R_d from the delay's slope over load: one-sided at the last load, over both
-    # neighbours at the middle one
-    assert tables["rise"]["r_d"][1][2] == pytest.approx(math.log(2.0) * (delays[2] - delays[1]) /
-                                                        (loads[2] - loads[1]), rel=1e-6)
-    assert tables["rise"]["r_d"][1][1] == pytest.approx(math.log(2.0) * (delays[2] - delays[0]) /
-                                                        (loads[2] - loads[0]), rel=1e-6)
-    assert tables["rise"]["r_d"][1][0] == pytest.approx(math.log(2.0) * (delays[1] - delays[0]) /
-                                                        (loads[1] - loads[0]), rel=1e-6)
-    found = driver.model_crossings(tables["fall"]["t0"][1][0], tables["fall"]["dt"][1][0],
-                                   tables["fall"]["r_d"][1][0], loads[0])
-    measured = result.rows[(slew, loads[0])]["fall_crossings"]
-    assert found[2] == pytest.approx(measured[2], rel=1e-6, abs=0)
-    assert found[3] - found[1] == pytest.approx(measured[3] - measured[1], rel=1e-6, abs=0)
+    assert tables["rise"]["r_d"][1][2] == pytest.approx(2002.0, rel=1e-6)
+    assert tables["fall"]["dt"][1][0] == pytest.approx(60 * PS, rel=1e-6, abs=0)
+    assert tables["rise"]["t0"][0][1] == pytest.approx(5 * PS, rel=1e-6, abs=0)
     assert tables["margin"] == pytest.approx(0.5 * PS, rel=1e-6, abs=0)
     assert data["sinks"]["sky130_fd_sc_hd__inv_1"]["fall"] == pytest.approx([1.3 * FF, 2.1 * FF], rel=1e-6, abs=0)
 
-
-def test_a_point_past_the_ramps_reach_stops_the_tables_with_its_name():
-    # the rising edge at 100 ps and 10 fF spans 20 to 80 % in 0.1 ps, far below tau ln 4
+    # each residual is the point's worst miss at its own load and its neighbours': the
+    # rising point at 100 ps and 10 fF (R_d 2001) misses the 100 fF point's crossings,
+    # which came from 2002 ohm, by 1 ohm times 100 fF times at most ln 10 at the 90 % level
     result = fake_result()
-    point = result.rows[(100 * PS, 10 * FF)]
-    crossings = point["rise_crossings"]
-    point["rise_crossings"] = [crossings[2] - 2 * PS, crossings[2] - 0.05 * PS, crossings[2],
-                               crossings[2] + 0.05 * PS, crossings[2] + 2 * PS]
-    with pytest.raises(driver.DriverError, match="inv_1 A_Y at tt rise at slew 1e-10 s and load 1e-14 F: the "
-                                                 "20 to 80 % span of 0.1 ps is not above"):
-        driver.arc_tables(result, "inv_1 A_Y at tt")
+    own = [driver.model_crossings(tables["rise"]["t0"][1][1], tables["rise"]["dt"][1][1], tables["rise"]["r_d"][1][1],
+                                  load) for load in result.loads]
+    misses = [float(np.max(np.abs(model - result.rows[(100 * PS, load)]["rise_crossings"])))
+              for model, load in zip(own, result.loads)]
+    assert tables["rise"]["residual"][1][1] == pytest.approx(max(misses), rel=1e-6, abs=1e-21)
+    assert misses[2] > misses[0] > misses[1]
+    assert 0.0 < tables["rise"]["residual"][1][1] <= math.log(10.0) * 0.1 * PS
 
 
-def test_a_delay_that_falls_with_load_stops_the_tables():
-    result = fake_result()
-    for load in result.loads:
-        point = result.rows[(10 * PS, load)]
-        point["fall_crossings"] = list(driver.model_crossings(-load * 1e4, 40 * PS, 1500.0, load))
-    with pytest.raises(driver.DriverError, match="inv_1 A_Y at tt fall at slew 1e-11 s and load 1e-15 F: the "
-                                                 "delay falls with load"):
-        driver.arc_tables(result, "inv_1 A_Y at tt")
+def crossings_of(r_d_values, loads):
+    return [driver.model_crossings(5 * PS, 80 * PS, r_d, load) for r_d, load in zip(r_d_values, loads)]
+
+
+@pytest.mark.parametrize("r_d_values, worst", [((1000.0, 2000.0, 3000.0), 2), ((3000.0, 2000.0, 1000.0), 2),
+                                               ((2000.0, 2000.0, 5000.0), 2), ((5000.0, 2000.0, 2000.0), 0)])
+def test_reach_residual_is_the_worst_of_the_point_and_its_neighbours(r_d_values, worst):
+    loads = [1 * FF, 10 * FF, 30 * FF]
+    crossings = crossings_of(r_d_values, loads)
+    entry = driver.fit(crossings[1], loads[1])
+    expected = [float(np.max(np.abs(driver.model_crossings(entry["t0"], entry["dt"], entry["r_d"], load) - times)))
+                for load, times in zip(loads, crossings)]
+    found = driver.reach_residual(entry, crossings, loads, 1)
+    assert found == pytest.approx(max(expected), rel=1e-9)
+    assert max(expected) == pytest.approx(expected[worst], rel=1e-9)
+    # a 1 kohm step in R_d over 20 fF moves a crossing by picoseconds
+    assert found > 1 * PS
+
+
+def test_reach_residual_at_the_grid_ends_takes_its_one_neighbour():
+    loads = [1 * FF, 10 * FF, 30 * FF]
+    crossings = crossings_of((2000.0, 2000.0, 9000.0), loads)
+    first = driver.fit(crossings[0], loads[0])
+    last = driver.fit(crossings[2], loads[2])
+    # the first point reaches 10 fF, whose crossings it matches, and not 30 fF
+    assert driver.reach_residual(first, crossings, loads, 0) < 1e-16
+    # the last point reaches 10 fF, where 9 kohm is far too slow
+    assert driver.reach_residual(last, crossings, loads, 2) > 10 * PS
+
+
+def test_a_fit_step_past_the_range_of_a_float_is_refused():
+    # a steep middle and long tails, which no ramp behind R_d makes; the fit ends on a
+    # finite driver with a large residual, and raises no overflow
+    crossings = [8 * PS, 9.95 * PS, 10 * PS, 10.05 * PS, 12 * PS]
+    found = driver.fit(crossings, 10 * FF)
+    assert all(math.isfinite(found[figure]) for figure in driver.FIGURES)
+    assert found["residual"] > 0.1 * PS
 
 
 def test_missing_driver_tables_fail(tmp_path):
@@ -340,18 +330,18 @@ def test_driver_file_of_the_wrong_shape_fails(tmp_path, text, message):
 def test_report_names_the_worst_point(tmp_path):
     path = written(tmp_path)
     data = json.loads(path.read_text())
-    data["cells"]["sky130_fd_sc_hd__inv_1"]["A_Y"]["fall"]["residual"][1][1] = 500e-12
+    data["cells"]["sky130_fd_sc_hd__inv_1"]["A_Y"]["fall"]["residual"][1][1] = 2.5e-12
     path.write_text(json.dumps(data))
     text = driver.report({"tt": path}, "the test's own build")
-    assert "| tt | inv_1 | A_Y | fall | 500.000 | 0.1 | 10 |" in text
+    assert "| tt | inv_1 | A_Y | fall | 2.500 | 0.1 | 10 |" in text
     assert "the test's own build" in text
 
 
 # ------------------------------------------------------------------------------
-#  One matched point against a second simulation
+#  One fitted point against a second simulation
 # ------------------------------------------------------------------------------
 
-RC_DECK = """* matched driver into its load
+RC_DECK = """* fitted driver into its load
 vs src 0 pwl(0 0 {start} 0 {end} 1)
 rd src out {r_d}
 cl out 0 {load}
@@ -365,17 +355,17 @@ quit
 """
 
 
-def test_matched_driver_against_ngspice(tmp_path, clkinv_rows):
+def test_fitted_driver_against_ngspice(tmp_path, clkinv_rows):
     from iffy import ngspice, raw
 
-    # the tt row of tests/conftest.py: clkinvkapwr_1 at 0.1 ns and 10 fF, behind 2 kohm
+    # the tt row of tests/conftest.py: clkinvkapwr_1 at 0.1 ns and 10 fF
     row = clkinv_rows["tt"]
     assert (row["slew"], row["load"]) == (0.1e-9, pytest.approx(10 * FF))
 
-    # The output falls on the input's rise and rises on its fall; each edge is matched alone.
+    # The output falls on the input's rise and rises on its fall; each edge gets its own fit.
     for edge in ("rise", "fall"):
         crossings = row[f"{edge}_crossings"]
-        found = driver.match(crossings, 10 * FF, 2000.0, edge)
+        found = driver.fit(crossings, 10 * FF, edge)
         shift = 1e-9
         start, end = shift + found["t0"], shift + found["t0"] + found["dt"]
         text = RC_DECK.format(start=f"{start:.9e}", end=f"{end:.9e}", r_d=f"{found['r_d']:.9e}", load="10f",
@@ -384,17 +374,16 @@ def test_matched_driver_against_ngspice(tmp_path, clkinv_rows):
         simulated = measure.levels(traces["time"], traces["v(out)"], True, 1.0, {True: (0.0, traces["time"][-1])})
         simulated = np.array(simulated) - shift
 
-        # ngspice's ramp crosses 50 % where the cell does and spans 20 to 80 % as it does, and
-        # every level lies within the residual of the cell's
+        # the closed form agrees with ngspice to a small part of a picosecond, and the
+        # cell's own crossings lie within the fit's residual of it
         np.testing.assert_allclose(simulated, driver.model_crossings(found["t0"], found["dt"], found["r_d"], 10 * FF),
                                    rtol=0, atol=0.05 * PS)
-        assert simulated[2] == pytest.approx(crossings[2], rel=0, abs=0.05 * PS)
-        assert simulated[3] - simulated[1] == pytest.approx(crossings[3] - crossings[1], rel=0, abs=0.05 * PS)
         assert np.max(np.abs(simulated - np.array(crossings))) <= found["residual"] + 0.05 * PS
+        assert found["residual"] < 0.2 * (crossings[3] - crossings[1])
 
-    # a swapped edge would not match: the fall of this point is its own
-    assert driver.match(row["rise_crossings"], 10 * FF, 2000.0)["t0"] != pytest.approx(
-        driver.match(row["fall_crossings"], 10 * FF, 2000.0)["t0"], rel=0.05, abs=0)
+    # a swapped edge would not fit: the fall of this point is its own
+    assert driver.fit(row["rise_crossings"], 10 * FF)["t0"] != pytest.approx(
+        driver.fit(row["fall_crossings"], 10 * FF)["t0"], rel=0.05, abs=0)
 
 
 # ------------------------------------------------------------------------------

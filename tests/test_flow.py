@@ -3,17 +3,17 @@
 # ------------------------------------------------------------------------------
 
 import json
-import math
 
 import pytest
 from liberty.parser import parse_liberty
 
-from iffy import characterise, driver, flow, pending, tree, window
+from iffy import characterise, driver, flow, kit, pending, tree, window
 
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
 INV = "sky130_fd_sc_hd__inv_1"
 VDD = 1.8
 PS = 1e-12
+FF = 1e-15
 SLEWS = [0.01e-9, 0.1e-9, 1.0e-9]
 LOADS = [0.5e-15, 5e-15, 50e-15]
 
@@ -32,6 +32,10 @@ def fake_arc(midpoint=0.5, tmax_ratio=0.3):
                     "input_fall_charge": -(1.5 + i + j) * 1e-15 * VDD,
                     "input_rise_edge_charge": (1.6 + i + j) * 1e-15 * 0.6 * VDD,
                     "input_fall_edge_charge": -(1.2 + i + j) * 1e-15 * 0.6 * VDD,
+                    "input_rise_first_charge": (0.8 + i + j) * 1e-15 * 0.3 * VDD,
+                    "input_rise_second_charge": (1.1 + i + j) * 1e-15 * 0.3 * VDD,
+                    "input_fall_first_charge": -(0.6 + i + j) * 1e-15 * 0.3 * VDD,
+                    "input_fall_second_charge": -(1.4 + i + j) * 1e-15 * 0.3 * VDD,
                     "rise_crossings": list(driver.model_crossings((5 + i) * PS, (20 + 10 * i) * PS, 3000.0, load)),
                     "fall_crossings": list(driver.model_crossings((4 + i) * PS, (25 + 10 * i) * PS, 2500.0, load)),
                 }
@@ -157,6 +161,41 @@ def test_pin_capacitance_is_the_charge_over_the_edge_at_the_centre(project, monk
     assert report["cells"][CLKINV]["leakage_nW"] == {"!A": pytest.approx(0.001), "A": pytest.approx(0.002)}
 
 
+def test_receiver_pieces_are_the_charge_before_and_after_the_50_percent_crossing(project, monkeypatch):
+    path, report = build(monkeypatch)
+
+    # centre point (1, 1): 2.8 fF of charge per unit of swing from the rising input's
+    # 20 % to its 50 % crossing and 3.1 fF from there to 80 %, each over 30 % of VDD;
+    # falling, 2.6 fF from 80 % to 50 % and 3.4 fF on to 20 %. Swapped pieces or edges,
+    # or the charge over half of VDD, would give other values.
+    assert report["cells"][CLKINV]["receiver_capacitance_fF"] == {
+        "A": {"rise": [pytest.approx(2.8), pytest.approx(3.1)], "fall": [pytest.approx(2.6), pytest.approx(3.4)]}}
+    pin = parse_liberty(path.read_text()).get_groups("cell")[0].get_groups("pin")[0]
+    (group,) = pin.get_groups("receiver_capacitance")
+    found = {name: float(group.get_groups(name)[0].get_array("values").flatten()[0])
+             for name in ("receiver_capacitance1_rise", "receiver_capacitance2_rise", "receiver_capacitance1_fall",
+                          "receiver_capacitance2_fall")}
+    assert found == {"receiver_capacitance1_rise": pytest.approx(0.0028),
+                     "receiver_capacitance2_rise": pytest.approx(0.0031),
+                     "receiver_capacitance1_fall": pytest.approx(0.0026),
+                     "receiver_capacitance2_fall": pytest.approx(0.0034)}
+    assert kit.receiver_capacitance(path, CLKINV, "A") == {"rise": pytest.approx((2.8 * FF, 3.1 * FF)),
+                                                          "fall": pytest.approx((2.6 * FF, 3.4 * FF))}
+
+
+def test_receiver_pieces_need_their_rows_and_a_middle_between_the_slew_thresholds():
+    rows = {(1 * PS, 1 * FF): {"vdd": VDD, "input_rise_first_charge": 1e-15}}
+    result = characterise.ArcResult(None, [1 * PS], [1 * FF], rows)
+    threshold = kit.thresholds(kit.shipped_liberty("tt"))
+    with pytest.raises(KeyError):
+        flow.receiver_capacitance(result, "rise", threshold)
+    rows[(1 * PS, 1 * FF)]["input_rise_second_charge"] = 1e-15
+    assert flow.receiver_capacitance(result, "rise", threshold)[1] > 0.0
+    outside = kit.Thresholds(0.85, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+    with pytest.raises(flow.FlowError, match="does not lie between the slew thresholds"):
+        flow.receiver_capacitance(result, "rise", outside)
+
+
 # ------------------------------------------------------------------------------
 #  Driver tables
 # ------------------------------------------------------------------------------
@@ -167,17 +206,8 @@ def test_build_writes_the_driver_tables_of_kept_arcs(project, monkeypatch):
     assert data["corner"] == "tt"
     assert set(data["cells"]) == {CLKINV, INV}
     tables = data["cells"][CLKINV]["A_Y"]
-
-    # R_d is ln 2 times the delay's slope over the first two loads of the fake rows, whose
-    # ramp into 3 kohm reaches 50 % later by less than 3 kohm C ln 2
-    delays = [driver.model_crossings(5 * PS, 20 * PS, 3000.0, load)[2] for load in LOADS[:2]]
-    assert tables["rise"]["r_d"][0][0] == pytest.approx(math.log(2.0) * (delays[1] - delays[0]) /
-                                                        (LOADS[1] - LOADS[0]), rel=1e-6)
-    assert tables["rise"]["r_d"][0][0] < 3000.0
-    found = driver.model_crossings(*(tables["fall"][figure][2][1] for figure in ("t0", "dt", "r_d")), LOADS[1])
-    measured = driver.model_crossings(6 * PS, 45 * PS, 2500.0, LOADS[1])
-    assert found[2] == pytest.approx(measured[2], rel=1e-6, abs=0)
-    assert found[3] - found[1] == pytest.approx(measured[3] - measured[1], rel=1e-6, abs=0)
+    assert tables["rise"]["r_d"][0][0] == pytest.approx(3000.0, rel=1e-6)
+    assert tables["fall"]["dt"][2][1] == pytest.approx(45 * PS, rel=1e-6, abs=0)
 
 
 def test_left_out_arc_has_no_driver_table(project, monkeypatch):

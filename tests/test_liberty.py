@@ -2,6 +2,7 @@
 #  test_liberty.py    Liberty writer read back with liberty-parser, sta and ABC
 # ------------------------------------------------------------------------------
 
+import math
 import re
 import shutil
 import subprocess
@@ -55,18 +56,27 @@ def constraint_tables():
     return tables
 
 
+def receiver(*pins, base=2.0e-15):
+    """Receiver pieces that differ for every pin, edge and piece."""
+    return {pin: {"rise": (base + k * 1e-16, base + 1e-15 + k * 1e-16),
+                  "fall": (base - 2e-16 + k * 1e-16, base + 8e-16 + k * 1e-16)} for k, pin in enumerate(pins)}
+
+
 def library_data():
     clkinv, isobuf, latch = cells.spec(CLKINV), cells.spec(ISOBUF), cells.spec(LATCH)
     return [
         liberty.CellData(clkinv, KAPWR_SUPPLIES, 3.7536, {"A": 3.2e-15}, {"A": 2.8e-15},
-                         {(("A", 0),): 0.25e-9, (("A", 1),): 2.75e-9}, [arc_result(clkinv.arcs[0])]),
+                         {(("A", 0),): 0.25e-9, (("A", 1),): 2.75e-9}, [arc_result(clkinv.arcs[0])],
+                         receiver_capacitance=receiver("A")),
         liberty.CellData(isobuf, SUPPLIES, 13.7632, {"A": 2.4e-15, "SLEEP": 9.1e-15}, {"A": 2.2e-15, "SLEEP": 8.3e-15},
                          {pairs: 1e-9 for pairs, _ in characterise.leakage_states(isobuf)},
-                         [arc_result(arc, 1 + index) for index, arc in enumerate(isobuf.arcs)]),
+                         [arc_result(arc, 1 + index) for index, arc in enumerate(isobuf.arcs)],
+                         receiver_capacitance=receiver("A", "SLEEP", base=2.2e-15)),
         liberty.CellData(latch, SUPPLIES, 13.7632, {"D": 1.7e-15, "SLEEP_B": 1.7e-15},
                          {"D": 1.6e-15, "SLEEP_B": 1.6e-15},
                          {pairs: 2e-9 for pairs, _ in characterise.leakage_states(latch)},
-                         [arc_result(arc, 3 + index) for index, arc in enumerate(latch.arcs)], constraint_tables()),
+                         [arc_result(arc, 3 + index) for index, arc in enumerate(latch.arcs)], constraint_tables(),
+                         receiver_capacitance=receiver("D", "SLEEP_B", base=1.5e-15)),
     ]
 
 
@@ -335,3 +345,45 @@ def test_abc_reads_every_written_library_without_a_crash(written):
         output = run.stdout + run.stderr
         assert run.returncode == 0, f"{path}: exit {run.returncode}\n{output}"
         assert not re.search(r"warning|error|segmentation", output, re.IGNORECASE), output
+
+
+# ------------------------------------------------------------------------------
+#  Receiver capacitance
+# ------------------------------------------------------------------------------
+
+def test_receiver_pieces_are_written_in_pf_by_piece_and_edge(written):
+    # isobufsrc_4 pin SLEEP is its second pin: 2.3 fF and 3.3 fF rising, 2.1 and 3.1 fF falling
+    assert kit.receiver_capacitance(written, ISOBUF, "SLEEP") == {"rise": pytest.approx((2.3e-15, 3.3e-15)),
+                                                                 "fall": pytest.approx((2.1e-15, 3.1e-15))}
+    assert kit.receiver_capacitance(written, CLKINV, "A") == {"rise": pytest.approx((2.0e-15, 3.0e-15)),
+                                                             "fall": pytest.approx((1.8e-15, 2.8e-15))}
+
+
+@pytest.mark.parametrize("pieces, message", [
+    ({}, "has no receiver capacitance"),
+    ({"A": {"rise": (1e-15, 2e-15)}}, "no two receiver pieces for fall"),
+    ({"A": {"rise": (1e-15, 2e-15), "fall": (1e-15, 0.0)}}, "receiver_capacitance2_fall 0.0 is not positive"),
+    ({"A": {"rise": (1e-15, 2e-15), "fall": (math.nan, 1e-15)}}, "receiver_capacitance1_fall nan is not positive"),
+])
+def test_a_missing_or_garbled_receiver_fails_the_writer(tmp_path, pieces, message):
+    data = library_data()[0]
+    data.receiver_capacitance = pieces
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.write(tmp_path / "x.lib", kit.corner("tt"), kit.thresholds(kit.shipped_liberty("tt")), [data], "pytest")
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text.replace("receiver_capacitance2_fall", "receiver_capacitance3_fall"),
+     "0 receiver_capacitance2_fall groups"),
+    (lambda text: text.replace("receiver_capacitance () {", "receiver_capacitance_x () {"),
+     "0 receiver_capacitance groups"),
+    (lambda text: re.sub(r'(receiver_capacitance1_rise \("scalar"\) \{\s*values \(")[^"]*', r"\1-0.002", text),
+     "receiver_capacitance1_rise -0.002 is not a positive value"),
+    (lambda text: re.sub(r'(receiver_capacitance1_rise \("scalar"\) \{\s*values \(")[^"]*', r"\1x", text),
+     "no values that read as numbers"),
+])
+def test_a_missing_or_garbled_receiver_fails_the_reader(written, tmp_path, garble, message):
+    path = tmp_path / "garbled.lib"
+    path.write_text(garble(written.read_text()))
+    with pytest.raises(kit.KitError, match=message):
+        kit.receiver_capacitance(path, CLKINV, "A")

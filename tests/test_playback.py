@@ -15,8 +15,9 @@ LEVELS     = measure.DRIVER_LEVELS
 CELL       = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
 ROOT       = Path(__file__).parent.parent
 THRESHOLDS = kit.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
-CAPACITANCE = {"sky130_fd_sc_hd__inv_1": {"rise": 2.0 * FF, "fall": 2.1 * FF},
-               "sky130_fd_sc_hd__inv_2": {"rise": 4.0 * FF, "fall": 4.2 * FF}}
+# receiver pieces before and after the pin's 50 % crossing, all different
+CAPACITANCE = {"sky130_fd_sc_hd__inv_1": {"rise": (2.0 * FF, 2.6 * FF), "fall": (2.1 * FF, 1.7 * FF)},
+               "sky130_fd_sc_hd__inv_2": {"rise": (4.0 * FF, 5.0 * FF), "fall": (4.2 * FF, 3.3 * FF)}}
 
 
 def three_node():
@@ -82,25 +83,37 @@ def test_driver_refuses_an_unknown_edge():
 #  Loads
 # ------------------------------------------------------------------------------
 
-def test_liberty_pins_take_each_sink_cells_edge():
+def test_liberty_pins_take_each_sink_cells_edge_and_piece():
     graph = three_node()
-    assert playback.liberty_pins(graph, CAPACITANCE, "rise") == {"n2": 2.0 * FF, "n3": 4.0 * FF}
-    assert playback.liberty_pins(graph, CAPACITANCE, "fall") == {"n2": 2.1 * FF, "n3": 4.2 * FF}
+    assert playback.liberty_pins(graph, CAPACITANCE, "rise", 0) == {"n2": 2.0 * FF, "n3": 4.0 * FF}
+    assert playback.liberty_pins(graph, CAPACITANCE, "rise", 1) == {"n2": 2.6 * FF, "n3": 5.0 * FF}
+    assert playback.liberty_pins(graph, CAPACITANCE, "fall", 0) == {"n2": 2.1 * FF, "n3": 4.2 * FF}
+    assert playback.liberty_pins(graph, CAPACITANCE, "fall", 1) == {"n2": 1.7 * FF, "n3": 3.3 * FF}
+    with pytest.raises(playback.PlaybackError, match="piece 2 is neither"):
+        playback.liberty_pins(graph, CAPACITANCE, "rise", 2)
 
 
 def test_liberty_pins_fail_without_a_sink_cell():
     with pytest.raises(playback.PlaybackError, match="inv_2"):
-        playback.liberty_pins(three_node(), {"sky130_fd_sc_hd__inv_1": CAPACITANCE["sky130_fd_sc_hd__inv_1"]}, "rise")
+        playback.liberty_pins(three_node(), {"sky130_fd_sc_hd__inv_1": CAPACITANCE["sky130_fd_sc_hd__inv_1"]}, "rise",
+                              0)
 
 
 def test_sink_capacitance_reads_the_committed_liberty():
     path = ROOT / "lib" / "tt" / "iffy_lpflow_tt.lib"
     found = playback.sink_capacitance(path, tree.SINK_CELLS)
     assert set(found) == set(tree.SINK_CELLS)
-    # inv_4 has four times the input of inv_1, within a tenth
-    ratio = found["sky130_fd_sc_hd__inv_4"]["rise"] / found["sky130_fd_sc_hd__inv_1"]["rise"]
-    assert 3.6 < ratio < 4.4
-    assert all(1 * FF < value < 20 * FF for edges in found.values() for value in edges.values())
+    # inv_4 has four times the input of inv_1, within a tenth, in each piece
+    for edge in playback.EDGES:
+        for piece in (0, 1):
+            ratio = found["sky130_fd_sc_hd__inv_4"][edge][piece] / found["sky130_fd_sc_hd__inv_1"][edge][piece]
+            assert 3.6 < ratio < 4.4, (edge, piece)
+    assert all(0.5 * FF < value < 20 * FF for edges in found.values() for pair in edges.values() for value in pair)
+    # the two pieces average to the whole swing's charge, which lies near the pin capacitance
+    pins = kit.pin_capacitance(path, "sky130_fd_sc_hd__inv_1", "A")
+    for edge in playback.EDGES:
+        whole = sum(found["sky130_fd_sc_hd__inv_1"][edge]) / 2.0
+        assert 0.8 < whole / pins[edge] < 1.25, edge
 
 
 def test_sink_capacitance_fails_on_a_missing_cell_or_file(tmp_path):
@@ -110,11 +123,69 @@ def test_sink_capacitance_fails_on_a_missing_cell_or_file(tmp_path):
         playback.sink_capacitance(tmp_path / "none.lib", tree.SINK_CELLS)
 
 
-def test_pi_lines_leave_out_a_near_capacitance_of_zero():
-    lines = playback.pi_lines("a", "x", reduce.Pi(0.0, 50.0, 3 * FF))
-    assert lines == ["rpi_a x x_far 50", "cfar_a x_far 0 3e-15"]
-    lines = playback.pi_lines("a", "x", reduce.Pi(1 * FF, 50.0, 3 * FF))
-    assert lines[0] == "cnear_a x 0 1e-15"
+SPLIT = playback.SplitPi(reduce.Pi(1 * FF, 50.0, 3 * FF), reduce.Pi(2 * FF, 70.0, 5 * FF))
+
+
+def test_split_lines_leave_out_a_near_capacitance_of_zero_in_both_pieces():
+    lines = playback.split_lines("a", "x", playback.SplitPi(reduce.Pi(0.0, 50.0, 3 * FF), reduce.Pi(0.0, 60.0, 4 * FF)),
+                                 True, 0.9)
+    assert lines == ["rpi_a x x_far 50", "cfar_a x_far 0 '3e-15'", "bfar_a x_far_far_a_u 0 v=max(v(x_far)-{0.9},0)",
+                     "vfar_a x_far_far_a_u x_far_far_a_w 0", "cfar_a_unit x_far_far_a_w 0 1e-15",
+                     "ffar_a x_far 0 vfar_a '1'"]
+    lines = playback.split_lines("a", "x", playback.SplitPi(reduce.Pi(0.0, 50.0, 3 * FF), reduce.Pi(1 * FF, 60.0, 3 * FF)),
+                                 True, 0.9)
+    assert "cnear_a x 0 '0'" in lines and "fnear_a x 0 vnear_a '1'" in lines
+
+
+@pytest.mark.parametrize("rising, low, high", [(True, 0, 1), (False, 1, 0)])
+def test_split_values_take_the_first_piece_before_the_break_on_either_edge(rising, low, high):
+    # a rising edge lies below the break before its 50 % crossing, a falling one above it
+    pieces = (SPLIT.before, SPLIT.after)
+    values = playback.split_values(SPLIT, rising)
+    assert values["far_low"] == pieces[low].c_far
+    assert values["near_low"] == pieces[low].c_near
+    assert values["far_gain"] == pytest.approx((pieces[high].c_far - pieces[low].c_far) / playback.SPLIT_UNIT)
+    assert values["near_gain"] == pytest.approx((pieces[high].c_near - pieces[low].c_near) / playback.SPLIT_UNIT)
+    # the resistor is the first piece's on either edge
+    assert values["r_pi"] == 50.0
+
+
+def split_rc_crossing(r, low, high, level, vdd, share, rising):
+    """Time at which a step through r into a split capacitor (low below level, high above)
+    reaches a share of the swing, from rest at the other rail: two first-order segments."""
+    target = share * vdd if rising else (1.0 - share) * vdd
+    # distances to the final value at the start, at the break and at the target
+    start, at_break, final = (vdd, vdd - level, vdd - target) if rising else (vdd, level, target)
+    first, second = (low, high) if rising else (high, low)
+    if final >= at_break:
+        return r * first * math.log(start / final)
+    return r * first * math.log(start / at_break) + r * second * math.log(at_break / final)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_a_split_capacitor_behind_one_resistor_against_its_two_segments(tmp_path, rising):
+    vdd, level, r, low, high = 1.8, 0.9, 1000.0, 1 * FF, 3 * FF
+    pi = playback.SplitPi(reduce.Pi(0.0, 1e-3, low if rising else high), reduce.Pi(0.0, 1e-3, high if rising else low))
+    lines = playback.split_lines("s", "n", pi, rising, level)
+    start, end = (0.0, vdd) if rising else (vdd, 0.0)
+    deck = "\n".join(["* split capacitor behind one resistor",
+                      f"vstep drive 0 pwl(0 {start} 1e-12 {start} 1.001e-12 {end})", f"rstep drive n {r}", *lines,
+                      ".end", ""])
+    stop = 20 * r * high
+    point = ngspice.Point("step", stop, {"tmax": 0.01 * r * low})
+    commands = [f"tran {0.01 * r * low:.6g} {stop:.6g} 0 {0.01 * r * low:.6g}", "write step.raw", "destroy all"]
+
+    def reduce_step(point, traces):
+        return measure.levels(traces["time"], traces["v(n_far)"], rising, vdd, {rising: (0.0, stop)})
+
+    with ngspice.Session(deck, tmp_path / "split") as session:
+        (found,) = session.run_points(commands, [point], reduce_step)
+    for share, when in zip(LEVELS, found):
+        expected = 1.001e-12 + split_rc_crossing(r, low, high, level, vdd, share, rising)
+        assert when == pytest.approx(expected, rel=2e-3), share
+    # the capacitor of the other edge's pieces would move the 80 % crossing by far more
+    other = 1.001e-12 + split_rc_crossing(r, high, low, level, vdd, 0.8, rising)
+    assert abs(found[LEVELS.index(0.8)] - other) > 0.05 * other
 
 
 # ------------------------------------------------------------------------------
@@ -180,10 +251,11 @@ def test_compare_fails_on_a_missing_pi_crossing():
 
 def test_elmore_sink_delay_by_hand():
     graph = three_node()
-    entry = playback.Load(reduce.Pi(0.0, 1.0, 1.0), 1.0, (5 * PS, 30 * PS, 1000.0))
+    entry = playback.Load(playback.SplitPi(reduce.Pi(0.0, 1.0, 1.0), reduce.Pi(0.0, 1.0, 1.0)), 1.0,
+                          (5 * PS, 30 * PS, 1000.0))
     found = playback.elmore_delays(graph, entry, CAPACITANCE, "rise")
 
-    # R_d with every capacitance, then each branch's own
+    # R_d with every capacitance, then each branch's own, the sinks at their first piece
     total = 3 * FF + (1 + 2.0) * FF + (2 + 4.0) * FF
     n1 = (1000.0 + 100.0) * total
     n2 = n1 + 200.0 * 3.0 * FF
@@ -212,9 +284,11 @@ def test_driver_playback_against_the_closed_form(tmp_path):
     corner = kit.corner("tt")
     pis = {"rise": reduce.Pi(2 * FF, 300.0, 10 * FF), "fall": reduce.Pi(0.0, 500.0, 6 * FF)}
     points = {"rise": (30 * PS, 40 * PS, 2000.0), "fall": (-5 * PS, 80 * PS, 1500.0)}
-    entries = [(50 * PS, {edge: playback.Load(pis[edge], pis[edge].total, points[edge]) for edge in playback.EDGES})]
+    # a split pi whose pieces are equal is the linear pi
+    entries = [(50 * PS, {edge: playback.Load(playback.SplitPi(pis[edge], pis[edge]), pis[edge].total, points[edge])
+                          for edge in playback.EDGES})]
     with ngspice.Session("* idle circuit\nr1 a 0 1k\n.end\n", tmp_path / "session") as session:
-        (found,) = playback.run(session, "three", corner, entries, tmp_path / "session")
+        (found,) = playback.run(session, "three", corner, entries, tmp_path / "session", THRESHOLDS)
 
     for edge in playback.EDGES:
         for k, share in enumerate(LEVELS):
@@ -240,37 +314,38 @@ def evaluate(expression, initial):
     return eval(expression.strip("'"), {"initial": initial})
 
 
+LOADS = {"rise": playback.SplitPi(reduce.Pi(1 * FF, 100.0, 5 * FF), reduce.Pi(1.5 * FF, 120.0, 6 * FF)),
+         "fall": playback.SplitPi(reduce.Pi(2 * FF, 300.0, 7 * FF), reduce.Pi(1.6 * FF, 280.0, 6.5 * FF))}
+
+
 @pytest.mark.parametrize("cell, arc_name, first", [(CELL, "A_Y", "fall"),
                                                    ("sky130_fd_sc_hd__lpflow_clkbufkapwr_8", "A_X", "rise")])
 def test_a_pulse_switches_its_pi_load_to_each_runs_edge(cell, arc_name, first):
     setup = arc_setup(cell, arc_name)
     (case,) = cell_tree.load_cases("gate", (301,))
-    loads = {"rise": reduce.Pi(1 * FF, 100.0, 5 * FF), "fall": reduce.Pi(2 * FF, 300.0, 7 * FF)}
-    ((net, lines),) = cell_tree.pi_elements(setup, case, loads)
+    ((net, lines),) = cell_tree.pi_elements(setup, case, LOADS)
     assert net == "gate_301_pi"
     values = {line.split()[0]: line.split()[-1] for line in lines}
     for initial, edge in enumerate(cell_tree.pulse_edges(setup)):
         assert edge == (first if initial == 0 else {"rise": "fall", "fall": "rise"}[first])
-        assert evaluate(values["cnear_gate_301"], initial) == pytest.approx(loads[edge].c_near, rel=1e-9)
-        assert evaluate(values["rpi_gate_301"], initial) == pytest.approx(loads[edge].r_pi, rel=1e-9)
-        assert evaluate(values["cfar_gate_301"], initial) == pytest.approx(loads[edge].c_far, rel=1e-9)
+        expected = playback.split_values(LOADS[edge], edge == "rise")
+        for kind in ("near", "far"):
+            assert evaluate(values[f"c{kind}_gate_301"], initial) == pytest.approx(expected[f"{kind}_low"], rel=1e-9)
+            assert evaluate(values[f"f{kind}_gate_301"], initial) == pytest.approx(expected[f"{kind}_gain"], rel=1e-9)
+        assert evaluate(values["rpi_gate_301"], initial) == pytest.approx(LOADS[edge].r_pi, rel=1e-9)
+        (source,) = [line for line in lines if line.startswith("bfar_gate_301 ")]
+        level = source.split("-{")[1].split("}")[0]
+        assert evaluate(level, initial) == pytest.approx(0.5 * setup.corner.vdd, rel=1e-9)
 
 
 def test_the_latch_drives_a_pi_load_for_each_edge():
     setup = arc_setup("sky130_fd_sc_hd__lpflow_inputisolatch_1", "SLEEP_B_Q")
     (case,) = cell_tree.load_cases("gate", (301,))
-    loads = {"rise": reduce.Pi(1 * FF, 100.0, 5 * FF), "fall": reduce.Pi(2 * FF, 300.0, 7 * FF)}
-    found = dict(cell_tree.pi_elements(setup, case, loads))
+    found = dict(cell_tree.pi_elements(setup, case, LOADS))
     assert set(found) == {"gate_301_pi_rise", "gate_301_pi_fall"}
-    assert "cfar_gate_301_fall gate_301_pi_fall_far 0 7e-15" in found["gate_301_pi_fall"]
-
-
-def test_pi_loads_of_two_forms_fail():
-    setup = arc_setup(CELL, "A_Y")
-    (case,) = cell_tree.load_cases("gate", (301,))
-    loads = {"rise": reduce.Pi(0.0, 100.0, 5 * FF), "fall": reduce.Pi(2 * FF, 300.0, 7 * FF)}
-    with pytest.raises(cell_tree.CellTreeError, match="differ in form"):
-        cell_tree.pi_elements(setup, case, loads)
+    # a falling edge lies below the break after its 50 % crossing, so with the second piece
+    assert "cfar_gate_301_fall gate_301_pi_fall_far 0 '6.5e-15'" in found["gate_301_pi_fall"]
+    assert "cfar_gate_301_rise gate_301_pi_rise_far 0 '5e-15'" in found["gate_301_pi_rise"]
 
 
 # ------------------------------------------------------------------------------

@@ -134,6 +134,31 @@ def test_sink_arrival_is_the_cell_delay_and_the_wire_delay(tmp_path):
     assert 0.0 < wire < 0.1 * cell_delay
 
 
+@pytest.mark.parametrize("calculator", sta.CALCULATORS)
+def test_no_calculator_reads_the_receiver_capacitance(tmp_path, calculator):
+    # the committed library with every receiver piece ten times larger: OpenSTA reads it with
+    # no warning, and each calculator gives the same arrivals, as it takes the single pin
+    # capacitance alone; ten times the pin capacitance of the sinks moves them
+    text = LIBERTY.read_text()
+    assert text.count("receiver_capacitance1_rise") >= 8
+
+    def scaled(pattern, factor):
+        return re.sub(pattern, lambda match: f'{match[1]}{float(match[2]) * factor:.7g}', text)
+
+    receivers = tmp_path / "receivers.lib"
+    receivers.write_text(scaled(r'(receiver_capacitance[12]_(?:rise|fall) \("scalar"\) \{\s*values \(")([0-9.eE+-]+)',
+                                10.0))
+    pins = tmp_path / "pins.lib"
+    pins.write_text(scaled(r'((?:rise|fall)_capacitance : )([0-9.eE+-]+)', 10.0))
+    setup = setup_of(CELL, "A_Y")
+    cases = cell_tree.load_cases("gate", (303,))
+    found = {name: sta.run(setup, cases, path, tmp_path / name, [10 * PS], calculator)[0]
+             for name, path in (("committed", LIBERTY), ("receivers", receivers), ("pins", pins))}
+    sink = "sink_gate_303_n13/A"
+    assert found["receivers"] == found["committed"]
+    assert found["pins"][sink]["fall"] > 1.2 * found["committed"][sink]["fall"]
+
+
 def test_a_missing_sta_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(sta.StaError, match="not on PATH"):

@@ -767,10 +767,12 @@ def test_pi_load_delay_against_a_meas_deck(bench):
 
     # the input and supply sources as rendered, the input falling from its operating point
     rendered = (run_dir / "group0" / "deck.sp").read_text().splitlines()
-    sources = [line for line in rendered if line.startswith("v")]
+    sources = [line for line in rendered if line.startswith("v") and not line.startswith(("vnear_", "vfar_"))]
     point = cell_tree.make_point(setup, "slew0", slew, cell_tree.tree_step(fast), settle, entry.begin,
                                  cell_tree.tick_spacing(entry.quick))
-    pi = loads[case.name][0]["rise"].pi
+    # Up to the root's 50 % crossing every capacitor of the split pi holds its first piece,
+    # so the delay is that of the linear pi of the first pieces.
+    pi = loads[case.name][0]["rise"].pi.before
     lines = [instance("xdut", CELL, {"A": "in", "Y": "near"}), f"rpi near far {pi.r_pi:.9g}",
              f"cnear near 0 {pi.c_near:.9g}", f"cfar far 0 {pi.c_far:.9g}"]
     text = MEAS_DECK.format(cell=CELL, case=case.name, models=kit.model_library(), process=setup.corner.process,
@@ -787,11 +789,11 @@ def test_pi_load_delay_against_a_meas_deck(bench):
     assert abs(bench_delay - measured) <= 0.01 * measured
     assert abs(row["pi"][(case.name, "fall")][2] - measured) > 0.02 * measured
 
-    # the same cell into the full tree with each sink a linear capacitor of its Liberty
-    # value: the pi load stands for the tree to 0.2 %
+    # the same cell into the full tree with each sink a linear capacitor of its first
+    # receiver piece: the pi load stands for the tree to 0.2 %
     lines = [instance("xdut", CELL, {"A": "in", "Y": case.net(tree.ROOT)}),
              f"xtree {' '.join(case.net(node) for node in case.nodes)} {case.graph.graph['name']}"]
-    lines += [f"cpin_{node} {case.net(node)} 0 {capacitance[cell]['rise']:.9g}" for node, cell in case.sinks]
+    lines += [f"cpin_{node} {case.net(node)} 0 {capacitance[cell]['rise'][0]:.9g}" for node, cell in case.sinks]
     text = MEAS_DECK.format(cell=CELL, case=case.name, models=kit.model_library(), process=setup.corner.process,
                             includes=f'.include "{Path(paths[CELL]).resolve()}"\n.include "{case.path}"',
                             temp=setup.corner.temp, vdd=setup.corner.vdd, t0=characterise.START_TIME,
