@@ -137,17 +137,22 @@ less the load's C VDD\ :sup:`2` on a rising output.
 Pin capacitance, written as ``rise_capacitance`` and ``fall_capacitance``
 (``capacitance`` is their mean), is the charge that the input source gives
 between the edge's two slew thresholds (20 and 80 %), over the share of the
-swing between them, at the table point nearest the grid's centre. An
-inverter's input draws less than its whole-swing charge before its 50 %
-crossing and more after it, when the Miller charge of its output comes in,
-and the whole-swing value is the same for both edges. Of four definitions
-run in the pi load on the 24 fit trees (the whole swing, the charge to the
-50 % crossing, from the edge's start to its last slew threshold, and between
-the slew thresholds), the last kept the most arc edges of the five lpflow
-cells within 5 % or 2 ps over the three corners: 17 of 48, against 13 from
-the edge's start, 3 for the whole swing and none to the 50 % crossing
-(``doc/reduce.rst`` section 8.4). No single value holds a falling edge into
-trees whose load is mostly sink pins.
+swing between them, at the table point nearest the grid's centre. The same
+span, cut at the input's 50 % crossing, gives each input pin a
+``receiver_capacitance`` group of four scalars, by Liberty's meaning of its
+two pieces: ``receiver_capacitance1_rise`` and ``_fall`` are the charge from
+the edge's first slew threshold to its 50 % crossing over that 30 % of the
+swing, and ``receiver_capacitance2_rise`` and ``_fall`` the charge from there
+to its last slew threshold over the other 30 %, so their mean is the pin
+capacitance. An inverter's input draws less before its 50 % crossing than
+after it, where the Miller charge of its output comes in: inv_1's pin A at tt
+has 2.03 and 2.37 fF rising and 1.70 and 2.03 fF falling, against pin
+capacitances of 2.20 and 1.86 fF (build/reports/characterise_tt.json,
+``receiver_capacitance_fF``). The tree bench's pi load carries each sink pin
+as the two pieces (``doc/reduce.rst`` section 8.1). OpenSTA 3.1.0 reads the
+group with no warning, but none of its four delay calculators takes it: with
+every piece ten times larger, each gave the same arrivals
+(``tests/test_sta.py``), so OpenSTA's sink pins are the pin capacitance.
 
 2.4 Time step
 -------------
@@ -346,29 +351,22 @@ signoff/pending with the value.
 
 Every grid point of every kept arc also records the output's crossings at 10,
 20, 50, 80 and 90 % of its swing on each edge, counted from the input's delay
-threshold crossing. Each edge of each point is a saturated ramp from 0 to 1
-(start t0, duration dt) behind a resistance R_d into the point's load C. The
-ramp's response on C is
+threshold crossing. A saturated ramp from 0 to 1 (start t0, duration dt)
+behind a resistance R_d into the point's load C is fitted to those five times
+by least squares. The ramp's response on C is
 
     v(u) = (I(u) - I(u - dt)) / dt,   I(x) = x - R_d C (1 - exp(-x / (R_d C)))   for x > 0
 
 where u is the time since the ramp's start, and each crossing is found from it
-by a safeguarded Newton search.
-
-R_d is ln 2 times the slope of the 50 % delay over load at the point, taken
-over its two neighbouring loads of the same slew, and over the one neighbour
-at either end of the grid. A driver fitted to a point's five crossings alone
-leaves R_d loose where R_d C is far shorter than the ramp: at the lightest
-loads of lpflow_clkbufkapwr_8 at ss such a fit reached 4.4 kohm at 1.64 fF and
-13.1 kohm at 0.5 fF, where the slope gives 1.8 and 2.2 kohm, and the window of
-a tree between those loads came out later than the cell (doc/window.rst
-section 3). With R_d from the slope, the point's driver follows the cell's
-delay at the loads around it. Given R_d, dt is the one duration whose 20 to
-80 % span equals the measured one (Brent's method), and t0 puts the ramp's
-50 % crossing on the measured one. The greatest of the five differences
-between the ramp's and the measured crossings is kept as the point's
-residual. A delay that does not grow with load gives no R_d and stops the
-build, and so does a span shorter than the step response's R_d C ln 4.
+by a safeguarded Newton search. The fit runs Levenberg-Marquardt in t0,
+log dt and log R_d C, so that both durations stay positive; a step that takes
+either past the range of a float counts as a step that fails. The point's
+residual is the greatest difference between the fitted ramp's crossings and
+the measured ones at the five levels, on the point's own load and on the grid
+loads either side of it at the same slew. The window drives a tree whose
+effective capacitance lies between grid loads with each neighbouring point's
+own driver (doc/window.rst section 3), so the residual covers the driver's
+miss off its own load as well as on it.
 
 The tables of a corner are written to build/models/CORNER/drivers.json by
 every build, committed as models/CORNER/drivers.json and held to the build by

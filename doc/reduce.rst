@@ -313,14 +313,27 @@ driver             the driver ramp behind R_d into the same pi load            t
                                                                                cell's points
 =================  ==========================================================  ====================
 
-The pi load carries each sink pin as the Liberty input capacitance of its
-inverter for the edge (``rise_capacitance`` or ``fall_capacitance`` of pin A
-in the committed ``lib/CORNER/iffy_lpflow_CORNER.lib``), the charge that its
-input draws between the edge's slew thresholds over the share of the swing
-between them (``doc/characterisation.rst`` section 2.3). A pulse runs each
-output edge alone, so one more instance of the cell drives the pi load, whose
-element values follow the deck parameter ``initial`` from the first edge's to
-the second's. The latch's SLEEP_B to Q sequence moves both edges in one run,
+The pi load carries each sink pin as the two receiver pieces of its
+inverter's pin A for the edge, ``receiver_capacitance1`` before the pin's 50 %
+crossing and ``receiver_capacitance2`` after it, from the committed
+``lib/CORNER/iffy_lpflow_CORNER.lib`` (``doc/characterisation.rst`` section
+2.3). Two pi loads are reduced from the tree as in section 4, one with every
+sink at its first piece and one with every sink at its second
+(``playback.SplitPi``). Each capacitor of the pi takes the first pi's value
+until its own voltage crosses the sinks' input threshold, 50 % of VDD, and the
+second pi's from there, so its charge is continuous at the break; the
+resistor is the first pi's. Up to the root's 50 % crossing every capacitor
+holds its first piece, so the effective capacitance behind the driver and the
+Elmore delays take the first pieces. In the deck such a capacitor is a linear
+capacitor of its value below the break, and a 1 fF capacitor on a behavioural
+source max(v - break, 0) whose current a current-controlled source draws from
+the node, scaled by the difference of the two values over 1 fF
+(``playback.split_capacitor``). In a probe deck, a behavioural current
+source with ngspice's ``ddt`` stopped its transient on "timestep too small",
+so the charge is built from linear elements. A pulse runs each output edge
+alone, so one more instance of the cell drives the pi load, whose element
+values follow the deck parameter ``initial`` from the first edge's to the
+second's. The latch's SLEEP_B to Q sequence moves both edges in one run,
 so it takes one instance an edge.
 
 8.2 Driver
@@ -351,7 +364,8 @@ figure                   meaning
 ``pi_error_ratio``       the cell into the pi load against the cell into the full tree
 ``driver_error_ratio``   the driver into the pi load against the cell into the full tree
 ``elmore_worst_pct``     worst Elmore sink delay error, t0 + dt / 2 + ln 2 T_Di behind R_d
-                         with Liberty sink pins, against the sink's 50 % crossing, %
+                         with each sink at its first receiver piece, against the sink's
+                         50 % crossing, %
 ``elmore_median_pct``    median of the same, by magnitude
 =======================  ===================================================================
 
@@ -374,56 +388,56 @@ corner.
 The figures below come from ``python -m iffy trees --all`` on the whole gate
 set (gate_301 to gate_324), every cell at tt, ss and ff at the smallest,
 middle and largest slew of each arc's grid, run on 2026-12-22 on the tree of
-commit 390bb20 with an empty open list (README section 4). The two ratios are
-the worst of each arc.
+commit 2e3b30c with its libraries and driver tables (commit e30151c) and the
+open list of commit 715b8e3 (README section 4). The two ratios are the worst
+of each arc, with no arc left out of them.
 
 =========================  ==========  ==================  ==================
 cell                       arc         pi (tt, ss, ff)     driver (tt, ss, ff)
 =========================  ==========  ==================  ==================
-inv_1                      A_Y         2.30, 2.08, 2.16    2.40, 2.15, 2.33
-inv_2                      A_Y         2.03, 4.66, 3.28    2.06, 4.64, 3.41
-inv_4                      A_Y         1.91, 2.66, 3.41    2.93, 2.89, 3.77
-lpflow_clkinvkapwr_1       A_Y         2.28, 1.97, 2.20    2.40, 2.05, 2.36
-lpflow_clkbufkapwr_8       A_X         0.91, 0.97, 0.96    2.46, 1.96, 4.81
-lpflow_isobufsrc_4         A_X         0.90, 1.26, 0.998   1.66, 1.26, 3.22
-lpflow_isobufsrc_4         SLEEP_X     1.79, 1.72, 2.36    2.65, 1.60, 3.18
-lpflow_inputiso1p_1        A_X         2.22, 2.01, 2.12    2.25, 2.04, 2.10
-lpflow_inputiso1p_1        SLEEP_X     2.22, 1.99, 2.11    2.25, 2.04, 2.10
-lpflow_inputisolatch_1     D_Q         2.22, 1.99, 2.12    2.17, 1.98, 1.96
-lpflow_inputisolatch_1     SLEEP_B_Q   2.22, 1.98, 2.10    2.17, 1.99, 1.97
+inv_1                      A_Y         2.20, 1.89, 2.06    4.71, 4.59, 5.54
+inv_2                      A_Y         1.72, 1.43, 1.78    6.29, 16.95, 6.17
+inv_4                      A_Y         1.59, 1.37, 1.69    6.04, 17.00, 6.30
+lpflow_clkinvkapwr_1       A_Y         2.24, 1.89, 2.17    3.51, 3.17, 4.94
+lpflow_clkbufkapwr_8       A_X         0.68, 0.76, 0.68    1.97, 2.92, 2.11
+lpflow_isobufsrc_4         A_X         0.57, 0.57, 0.76    2.52, 2.76, 2.67
+lpflow_isobufsrc_4         SLEEP_X     1.50, 1.31, 1.61    10.80, 12.76, 9.10
+lpflow_inputiso1p_1        A_X         2.14, 1.85, 2.04    3.19, 2.81, 3.46
+lpflow_inputiso1p_1        SLEEP_X     2.14, 1.85, 2.04    3.20, 2.81, 3.46
+lpflow_inputisolatch_1     D_Q         2.12, 1.83, 2.02    3.02, 2.66, 3.32
+lpflow_inputisolatch_1     SLEEP_B_Q   2.12, 1.83, 2.03    3.02, 2.66, 3.32
 =========================  ==========  ==================  ==================
 
-Every driver ratio is above 1, and so is every pi ratio but those of
-lpflow_clkbufkapwr_8 and of the A to X arc of lpflow_isobufsrc_4 at tt and ff.
-Those arcs and corners stand on the open list, measured on the whole gate
-set. The row pi_CELL stands for lpflow_clkbufkapwr_8 alone, and no cell has a
-driver_CELL row. The causes measured are listed below.
+The pi load holds lpflow_clkbufkapwr_8 and the A to X arc of
+lpflow_isobufsrc_4 at every corner, so the rows pi_CELL stand for both cells.
+Every other arc misses the pi load, and every arc the driver playback; they
+stand on the open list, measured on the whole gate set. The causes measured
+are listed below.
 
 * The pi reduction itself is not the cause. In ``tests/test_window.py``,
   clkinvkapwr_1 at tt and 10 ps rose into the pi load of unseen_111 and into
-  unseen_111 with each sink a linear capacitor of its Liberty value within
-  0.2 %.
-* A sink inverter's input is not one capacitance. On a falling input it draws
-  about 0.8 of its whole-swing charge before its 50 % crossing and about 1.2
-  after it, where its output moves and the Miller charge comes in. A scan of
-  the whole-swing value scaled by 0.75 to 1.15 on gate_321 at tt put the best
-  falling figure at 2.01 (clkinvkapwr_1) and 1.41 (inputiso1p_1): the delay
-  wants 0.8 of the whole swing and the slew 1.1. Of the four single values
-  run on the fit set, the charge between the slew thresholds kept the most
-  arcs (``doc/characterisation.rst`` section 2.3), and it holds
-  lpflow_clkbufkapwr_8 on the whole gate set. It misses by more than the
-  whole-swing value on the weak cells into trees whose load is mostly sink
-  pins: on gate_321 at tt the whole-swing value gave inputiso1p_1 A to X
-  1.46, and this one 2.22 on the whole set, its worst the falling edge into
-  gate_321 at 1.5 ns, whose root slew the pi load makes 291.9 ps against
-  328.4 ps.
-* The driver plays into the same pi load as the cell and carries any miss of
-  that load; the driver's own share was not taken apart. It misses on
-  lpflow_clkbufkapwr_8 too, whose pi load holds: at ff its worst is a root
-  slew into gate_323 of 73.2 ps against 59.0 ps.
+  unseen_111 with each sink a linear capacitor of its first receiver piece
+  within 0.2 %.
+* The receiver pieces are taken at the grid's middle slew and load, and a
+  sink that switches at another input slew draws another share of its charge
+  on each side of its 50 % crossing. Every arc that misses has its worst case
+  in a falling root slew into gate_321, whose load is mostly sink pins, and
+  where the pi load makes that slew short: inv_1 at tt and 267 ps, 275.4 ps
+  against 309.5 ps. Against the single pin capacitance of commit f766a23 the
+  two pieces brought 216 cases (arc, slew, edge and tree, the worse of delay
+  and slew) within the limit and lost 96, every one of them on an arc that
+  misses as a whole with either library; most of those are rising delays
+  into gate_315 and gate_321 that the pi load now makes early (inv_1 at tt and
+  10 ps into gate_315, 920.9 ps against 981.0 ps).
+* The driver tables are the least-squares fit of commit e9bea20
+  (``doc/characterisation.rst`` section 5), whose ramp is the best one for the
+  point's own lumped load. Behind a pi load it misses by more than the cell
+  into the same load on every arc, most on inv_2 and inv_4 at ss and on the
+  SLEEP to X arc of lpflow_isobufsrc_4. The driver's own share was not taken
+  apart from the load's.
 
-The Elmore sink delays lie a median 1.9 to 9.6 % from the sinks' 50 %
-crossings, and 6.9 to 179 % at worst.
+The Elmore sink delays lie a median 2.7 to 11.1 % from the sinks' 50 % crossings,
+and 6.7 to 424 % at worst.
 
 9. Verification
 ===============
@@ -464,23 +478,34 @@ test                       what is checked
 driver in load             ``driver.at_load`` off the grid at both slews, in the last
                            interval and on its end, on tables whose entries all
                            differ, for both edges, and a load off the grid's ends
-Liberty pins               each sink cell's edge, a missing cell or file
+Liberty pins               each sink cell's edge and receiver piece, a piece that is
+                           neither, a missing cell or file, and the committed pieces
+                           of inv_4 four times inv_1's within a tenth
+split pi                   the first piece below the break on a rising edge and above
+                           it on a falling one, the resistor the first piece's, the
+                           near capacitor left out only where both pieces have none,
+                           and a split capacitor behind 1 kohm in ngspice against the
+                           closed form of its two first-order segments at the five
+                           levels within 0.2 %, with the pieces swapped more than 5 %
+                           off at 80 %
 figures                    a delay or slew error of 0.99 and 1.01 times 5 %, the 2 ps
                            floor, the worst error picked in either order, and a
                            missing pi or driver crossing
 Elmore                     the sink delays of a three-node tree against the sums
                            written out in the test
 driver playback            every crossing of both edges within 0.05 ps or 0.1 % of
-                           the two-mode response of section 5, and a factor of 2 in
-                           R_d far outside it
-pi elements                a pulse's element values at ``initial`` 0 and 1 for a
-                           negative and a positive unate arc, the latch's two loads,
-                           and two pi loads of different form
-pi load delay              the cell into the pi load of unseen_111 at 10 ps against
-                           an ngspice ``.meas`` in a deck of its own, within 0.5 ps
-                           and 1 %, with the other edge outside 2 %, and against the
-                           cell into unseen_111 with linear Liberty sink pins, within
-                           0.2 %
+                           the two-mode response of section 5, with both pieces of
+                           the split pi equal, and a factor of 2 in R_d far outside
+                           it
+pi elements                a pulse's element values, gains and break at ``initial``
+                           0 and 1 for a negative and a positive unate arc, and the
+                           latch's two loads, each with its edge's first piece
+pi load delay              the cell into the split pi load of unseen_111 at 10 ps
+                           against an ngspice ``.meas`` of the linear pi of the first
+                           pieces in a deck of its own, within 0.5 ps and 1 %, with
+                           the other edge outside 2 %, and that pi against the cell
+                           into unseen_111 with each sink a linear capacitor of its
+                           first piece, within 0.2 %
 reducer                    each pi edge read from its net, and a missing trace
 left out                   open-list rows by cell, arc and corner, garbled rows and
                            a row that names no arc, the worst of the kept arcs in

@@ -94,21 +94,21 @@ bench's run folder for the histograms.
 
 The figures below come from ``python -m iffy trees --all`` on the whole gate
 set (gate_301 to gate_324), every cell at tt, ss and ff at the three slews of
-each arc, run on 2026-12-22 on the tree of commit 390bb20 with an empty open
-list, so that no arc was left out (README section 4). The error ratios are
-the worst over the cell's timed arcs.
+each arc, run on 2026-12-22 on the tree of commit 2e3b30c with the libraries of
+commit e30151c (README section 4). The error ratios are the worst over the
+cell's timed arcs, with none left out.
 
 =========================  ==================  ============  ==================  ==================
 cell                       dmp_ceff_elmore     outside       arnoldi             worst sink slew
                            (tt, ss, ff)        (tt, ss, ff)  (tt, ss, ff)        (tt, ss, ff)
 =========================  ==================  ============  ==================  ==================
 inv_1                      1.75, 1.74, 1.64    0, 0, 0       2.32, 2.05, 2.64    11.7, 12.5, 10.4 %
-inv_2                      1.67, 4.45, 3.13    0, 0, 0       3.16, 4.46, 3.83    12.5, 11.8, 13.4 %
+inv_2                      1.67, 4.46, 3.13    0, 0, 0       3.16, 4.46, 3.83    12.5, 11.8, 13.5 %
 inv_4                      1.88, 2.70, 3.17    0, 0, 0       4.60, 3.32, 5.55    11.4, 9.7, 13.5 %
 lpflow_clkinvkapwr_1       1.47, 1.70, 2.02    0, 0, 0       1.94, 1.83, 2.14    11.6, 11.7, 11.0 %
 lpflow_clkbufkapwr_8       0.92, 0.98, 0.94    0, 0, 0       2.20, 0.93, 2.47    10.9, 9.7, 11.3 %
 lpflow_isobufsrc_4         1.34, 1.54, 2.08    0, 0, 0       2.23, 1.41, 4.63    103.7, 83.5, 153.5 %
-lpflow_inputiso1p_1        0.90, 1.04, 1.20    0, 0, 0       1.38, 1.17, 1.62    11.6, 11.5, 11.6 %
+lpflow_inputiso1p_1        0.91, 1.04, 1.20    0, 0, 0       1.38, 1.17, 1.62    11.6, 11.5, 11.6 %
 lpflow_inputisolatch_1     0.85, 0.88, 1.03    0, 0, 0       1.17, 1.02, 1.46    28.1, 46.1, 34.5 %
 =========================  ==================  ============  ==================  ==================
 
@@ -122,9 +122,11 @@ corner, its A to X arc at ss (1.24), both arcs of lpflow_inputiso1p_1 at ss
 and ff, and both arcs of the latch at ff. The row sta_CELL stands for
 lpflow_clkbufkapwr_8 alone, the one cell that keeps an arc at every corner.
 These figures hold on the whole gate set where they are 1 or less, and no
-further. Most arrivals that miss come late, as the pi load of
-``doc/reduce.rst`` section 8.4 does, since OpenSTA's load is the same pi with
-the same Liberty pin capacitance. At ff some come early by more than 5 % or
+further. Most arrivals that miss come late. OpenSTA's sink pins are the
+Liberty pin capacitance, the charge between the slew thresholds, where the pi
+load of ``doc/reduce.rst`` section 8 takes each pin's two receiver pieces:
+OpenSTA 3.1.0 reads the ``receiver_capacitance`` group, but none of the four
+calculators uses it (section 6). At ff some come early by more than 5 % or
 2 ps: inv_1 (1.12 times the limit), inv_4, lpflow_inputiso1p_1 (1.20) and
 both arcs of the latch. prima gave the same ratios as dmp_ceff_elmore to
 within 0.01, and dmp_ceff_two_pole too but for lpflow_clkbufkapwr_8 at ff
@@ -163,5 +165,10 @@ latch                      the D to Q arrival at Q through the open latch equal 
                            ``report_dcalc``'s D to Q delay of each edge within
                            0.02 ps, the two edges 5 % apart, and the clocking of
                            each kind of arc
+receiver pieces            every calculator's arrivals into gate_303 with every
+                           receiver piece of the committed tt library ten times
+                           larger equal to those of the library itself, read with
+                           no warning, while ten times the pin capacitance moves a
+                           sink's arrival by more than a fifth
 missing tool               a PATH without ``sta``
 =========================  ==========================================================

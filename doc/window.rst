@@ -148,18 +148,25 @@ crossed exactly once in its direction, or the run fails.
 ==================
 
 The driver tables give, at every slew and load of the arc's grid, the start
-t0, the duration dt and the resistance R_d of a saturated ramp into that
-load, and its residual. The ramp starts t0 after the input's 50 % crossing,
-and its response on a lumped load C is the closed form of a ramp through R_d
-into C. R_d is ln 2 times the slope of the cell's delay over load at the
-point, the ramp matches the cell's 50 % crossing and 20 to 80 % span there,
-and the residual is the greatest difference of the 10, 20, 50, 80 and 90 %
-crossings (``doc/characterisation.rst`` section 5). A neighbour drives a tree
-whose effective capacitance lies between grid loads, so its R_d must follow
-the cell's delay off its own load. A driver fitted to the five crossings of
-its own load alone left R_d loose at the lightest loads: with 4.4 kohm at
-1.64 fF, lpflow_clkbufkapwr_8 at ss put the 80 % fall crossings of gate_312
-0.71 ps (1.49 % of VDD) before the window, as no neighbour was early enough.
+t0, the duration dt and the resistance R_d of a saturated ramp that matches
+the cell's 10 to 90 % crossings into that load, and a residual. The ramp
+starts t0 after the input's 50 % crossing, and its response on a lumped load
+C is the closed form of a ramp through R_d into C. The three figures are
+fitted to the five crossings by Levenberg-Marquardt. The residual is the
+greatest difference at the five levels between the point's ramp and the cell,
+on the point's own load and on the grid loads either side of it
+(``doc/characterisation.rst`` section 5): a neighbour drives a tree whose
+effective capacitance lies between grid loads, so its window must cover its
+miss off its own load. With the residual of its own load alone,
+lpflow_clkbufkapwr_8 at ss put the 80 % fall crossing of gate_312's node n3
+0.71 ps (1.49 % of VDD) before the window: the point at 5.4 fF, the earliest
+neighbour, has R_d 1749 ohm and a residual of 0.34 ps there, and its ramp on
+gate_312 crossed 80 % 1.18 ps after the cell. Over its neighbouring loads the
+same point's residual is 6.1 ps, and in a probe of that arc into gate_312 at
+its three slews with the committed tables every crossing lay 7.7 % of VDD
+(12.2 ps) or more inside its window. The residual widens every window: the
+median widths of README section 4 grew from 32.7 to 122.2 % with the tables
+of commit 390bb20 to 61.1 to 270.7 %.
 The bench reads the committed tables in models/CORNER/drivers.json, never
 those of the build it runs beside, so a fault in the edge reader shows against
 windows that it cannot move.
@@ -239,9 +246,10 @@ and fit_23) held none of the trees whose root is so shielded, and in that run
 fit_7 lay 4.6 ps beyond its margin on inv_2 at ff and 2.9 ps on inv_4 at ss.
 The whole fit set takes about 12 CPU hours, so the build runs the sample
 alone. That run took the time steps of commit b77cb86, before the ticks over
-the cell's switching (section 2.2), and the least-squares driver, before R_d
-came from the delay's slope (section 3); the build's margins now come from
-runs with both, and the whole fit set has not been run again with them.
+the cell's switching (section 2.2), and each point's residual on its own load
+alone, before it took the neighbouring loads too (section 3); the build's
+margins now come from runs with both, and the whole fit set has not been run
+again with them.
 
 A crossing outside its window is measured in time and turned into a share of
 VDD along the slope of the bound that it passed, taken from the bound's

@@ -26,13 +26,13 @@ the written Liberty and the bench figures.
 | `iffy.measure`      | threshold crossings, slews, charge and the two-tmax rule in numpy     |
 | `iffy.characterise` | NLDM grid with midpoint refinement, energy, leakage by state          |
 | `iffy.constraint`   | latch setup, hold and pulse width by lockstep search, and checks      |
-| `iffy.flow`         | the corners' builds: arcs, leakage, constraints, pin capacitance      |
+| `iffy.flow`         | the corners' builds: arcs, leakage, constraints, pin capacitances     |
 | `iffy.liberty`      | writes the NLDM Liberty of one corner                                 |
 | `iffy.driver`       | Thevenin ramp driver fitted to every grid point, models/CORNER        |
 | `iffy.reduce`       | Elmore delays, pi load from three moments, effective capacitance      |
 | `iffy.cell_tree`    | one arc of a cell into RC trees, a session for each tree time step    |
 | `iffy.window`       | tree bench: crossings against the driver tables' bounds, playback     |
-| `iffy.playback`     | pi load and Thevenin driver against the cell into the full tree       |
+| `iffy.playback`     | two-piece pi load and Thevenin driver against the cell into the tree  |
 | `iffy.spef`         | SPEF and Verilog of each cell driving the tree cases, and a reader    |
 | `iffy.sta`          | OpenSTA's sink arrivals on the tree cases by sta/dcalc.tcl            |
 | `iffy.histograms`   | error histograms per arc class after a sign-off run                   |
@@ -164,71 +164,79 @@ corners.
 The window, pi load, driver and OpenSTA figures below come from
 `python -m iffy trees --cell CELL --corner CORNER --all` on the whole gate set
 (gate_301 to gate_324), every cell at tt, ss and ff, run on 2026-12-22 on the
-tree of commit 390bb20 and its committed libraries and driver tables, with an
-empty open list so that no arc was left out. Each bench ran every arc of its
-cell at the smallest, middle and largest slew of its grid. The gate set was
-written after the margin rule and the time-step rule were fixed on the fit
-set (doc/window.rst sections 2.2 and 5). CI runs the gate sample: gate_301 to
-gate_306, a 3-node and a 40-node tree among them, and gate_312, gate_314 and
-gate_321, on which the window of lpflow_clkbufkapwr_8 at ss and the pi loads
-of the e9bea20 library failed (doc/window.rst section 6).
+tree of commit 2e3b30c with the libraries and driver tables of commit e30151c.
+Each bench ran every arc of its cell at the smallest, middle and largest slew
+of its grid, and each figure below is the arc's worst with no arc left out.
+The gate set was written after the margin rule and the time-step rule were
+fixed on the fit set (doc/window.rst sections 2.2 and 5). CI runs the gate
+sample: gate_301 to gate_306, a 3-node and a 40-node tree among them, and
+gate_312, gate_314 and gate_321, on which the window of lpflow_clkbufkapwr_8
+at ss and the pi loads of the e9bea20 library failed (doc/window.rst
+section 6).
 
 The excursion is the worst crossing beyond its window, 0 when all lie
 inside, and its limit is 0.5 % of VDD at every corner. The closest crossing
 is the worst signed figure, negative inside the window. The median width is
 that of the sinks' 50 % windows over their sink delays, on the whole set,
-whose lightest trees give the widest windows; the figures of earlier commits
-were taken on gate_301 to gate_306 alone and are not comparable. The sink
-pins are bracketed by incremental capacitance (doc/window.rst section 4).
+whose lightest trees give the widest windows. Each driver point's residual
+covers its miss on the neighbouring grid loads (doc/window.rst section 3),
+which widens every window: on the same trees the driver tables of commit
+390bb20 gave median widths of 32.7 to 122.2 %. The sink pins are bracketed by
+incremental capacitance (doc/window.rst section 4).
 
 | cell                   | excursion (tt, ss, ff) | closest crossing (tt, ss, ff) | median width (tt, ss, ff) |
 |------------------------|------------------------|-------------------------------|---------------------------|
-| inv_1                  | 0, 0, 0 %              | -0.79, -0.57, -0.32 %         | 107.6, 100.7, 113.6 %     |
-| inv_2                  | 0, 0, 0 %              | -0.56, -0.40, -0.48 %         | 120.1, 91.8, 122.2 %      |
-| inv_4                  | 0, 0, 0 %              | -0.60, -0.37, -0.34 %         | 119.7, 98.8, 121.1 %      |
-| lpflow_clkinvkapwr_1   | 0, 0, 0 %              | -0.91, -0.63, -0.67 %         | 105.0, 100.7, 115.1 %     |
-| lpflow_clkbufkapwr_8   | 0, 0, 0 %              | -0.27, -0.31, -0.29 %         | 62.6, 32.7, 49.5 %        |
-| lpflow_isobufsrc_4     | 0, 0, 0 %              | -0.30, -0.25, -0.25 %         | 105.7, 80.2, 105.8 %      |
-| lpflow_inputiso1p_1    | 0, 0, 0 %              | -0.65, -0.92, -0.80 %         | 105.5, 106.7, 114.1 %     |
-| lpflow_inputisolatch_1 | 0, 0, 0 %              | -0.97, -1.02, -0.63 %         | 91.5, 87.1, 103.9 %       |
+| inv_1                  | 0, 0, 0 %              | -6.00, -4.89, -2.90 %         | 144.9, 145.7, 157.2 %     |
+| inv_2                  | 0, 0, 0 %              | -2.65, -3.04, -2.51 %         | 167.9, 130.0, 186.7 %     |
+| inv_4                  | 0, 0, 0 %              | -4.17, -2.13, -1.61 %         | 163.3, 111.5, 133.3 %     |
+| lpflow_clkinvkapwr_1   | 0, 0, 0 %              | -5.55, -6.71, -6.03 %         | 150.4, 169.6, 166.7 %     |
+| lpflow_clkbufkapwr_8   | 0, 0, 0 %              | -4.44, -5.20, -4.74 %         | 163.2, 61.1, 90.2 %       |
+| lpflow_isobufsrc_4     | 0, 0, 0 %              | -1.94, -2.91, -1.74 %         | 155.4, 141.2, 160.1 %     |
+| lpflow_inputiso1p_1    | 0, 0, 0 %              | -9.89, -10.11, -6.64 %        | 177.2, 270.7, 233.1 %     |
+| lpflow_inputisolatch_1 | 0, 0, 0 %              | -9.77, -9.90, -11.77 %        | 161.3, 222.4, 209.0 %     |
 
 The greatest feedthrough beyond a rail, reported and not judged, is 20.9 %
-of VDD (inv_4 at ss), and the worst two-tmax check is 0.27 of its allowance
-(inv_1 at ss).
+of VDD (inv_4 at ss), and the worst two-tmax check is 0.26 of its allowance
+(lpflow_isobufsrc_4 at ss).
 
 The same runs give the pi load, driver playback and OpenSTA figures, each the
 worst error of one arc over 5 % or 2 ps: the cell into the pi load, or the
 driver into it, against the cell into the full tree, in delay or slew at the
 cell output (doc/reduce.rst section 8), and each dmp_ceff_elmore sink arrival
-against the transistor run's 50 % crossing (doc/sta.rst section 4). The sink
-pins of the pi load and of OpenSTA are the Liberty pin capacitance, the
-charge between the slew thresholds (doc/characterisation.rst section 2.3).
-An arc whose figure misses on the whole gate set stands on the open list by
-name with its ratio and is left out of the rows, even where the gate sample
-passes it. So the rows pi_CELL and sta_CELL stand for lpflow_clkbufkapwr_8
-alone, and no cell keeps a driver arc. The A to X arc of lpflow_isobufsrc_4
-passes the pi load at tt and ff (0.90 and 0.998) and OpenSTA at tt and ff, but
-its cell has no row, because its SLEEP to X arc misses at every corner. The
-OpenSTA figures hold on the whole gate set where they are 1 or less. Most
-arrivals that miss come late, but at ff some come early by more than 5 % or
-2 ps (inv_1, inv_4, lpflow_inputiso1p_1 and the latch), and every arrival
-lies inside its window, which the rows sta_window_CELL hold to 0.
+against the transistor run's 50 % crossing (doc/sta.rst section 4). The pi
+load carries each sink pin as the two receiver pieces of its inverter, before
+and after the pin's 50 % crossing (doc/characterisation.rst section 2.3).
+OpenSTA takes the single pin capacitance, the charge between the slew
+thresholds, since none of its calculators reads the receiver pieces. An arc
+whose figure misses on the whole gate set stands on the open list by name
+with its ratio and is left out of the rows, even where the gate sample passes
+it. So the rows pi_CELL stand for lpflow_clkbufkapwr_8 and
+lpflow_isobufsrc_4, whose A to X arc holds at every corner, sta_CELL for
+lpflow_clkbufkapwr_8 alone, and no cell keeps a driver arc. The OpenSTA
+figures hold on the whole gate set where they are 1 or less. Most arrivals
+that miss come late, but at ff some come early by more than 5 % or 2 ps
+(inv_1, inv_4, lpflow_inputiso1p_1 and the latch), and every arrival lies
+inside its window, which the rows sta_window_CELL hold to 0. The driver
+tables are the least-squares fit of commit e9bea20, so each driver figure is
+the one that those tables give on the same pi loads, which the open list
+holds it to (doc/reduce.rst section 8.4).
 
-| cell                   | arc       | pi (tt, ss, ff)  | driver (tt, ss, ff) | OpenSTA (tt, ss, ff) |
-|------------------------|-----------|------------------|---------------------|----------------------|
-| inv_1                  | A_Y       | 2.30, 2.08, 2.16 | 2.40, 2.15, 2.33    | 1.75, 1.74, 1.64     |
-| inv_2                  | A_Y       | 2.03, 4.66, 3.28 | 2.06, 4.64, 3.41    | 1.67, 4.45, 3.13     |
-| inv_4                  | A_Y       | 1.91, 2.66, 3.41 | 2.93, 2.89, 3.77    | 1.88, 2.70, 3.17     |
-| lpflow_clkinvkapwr_1   | A_Y       | 2.28, 1.97, 2.20 | 2.40, 2.05, 2.36    | 1.47, 1.70, 2.02     |
-| lpflow_clkbufkapwr_8   | A_X       | 0.91, 0.97, 0.96 | 2.46, 1.96, 4.81    | 0.92, 0.98, 0.94     |
-| lpflow_isobufsrc_4     | A_X       | 0.90, 1.26, 1.00 | 1.66, 1.26, 3.22    | 0.91, 1.24, 0.80     |
-| lpflow_isobufsrc_4     | SLEEP_X   | 1.79, 1.72, 2.36 | 2.65, 1.60, 3.18    | 1.34, 1.54, 2.08     |
-| lpflow_inputiso1p_1    | A_X       | 2.22, 2.01, 2.12 | 2.25, 2.04, 2.10    | 0.90, 1.04, 1.20     |
-| lpflow_inputiso1p_1    | SLEEP_X   | 2.22, 1.99, 2.11 | 2.25, 2.04, 2.10    | 0.90, 1.02, 1.15     |
-| lpflow_inputisolatch_1 | D_Q       | 2.22, 1.99, 2.12 | 2.17, 1.98, 1.96    | 0.85, 0.88, 1.02     |
-| lpflow_inputisolatch_1 | SLEEP_B_Q | 2.22, 1.98, 2.10 | 2.17, 1.99, 1.97    | 0.80, 0.83, 1.03     |
+| cell                   | arc       | pi (tt, ss, ff)  | driver (tt, ss, ff)  | OpenSTA (tt, ss, ff) |
+|------------------------|-----------|------------------|----------------------|----------------------|
+| inv_1                  | A_Y       | 2.20, 1.89, 2.06 | 4.71, 4.59, 5.54     | 1.75, 1.74, 1.64     |
+| inv_2                  | A_Y       | 1.72, 1.43, 1.78 | 6.29, 16.95, 6.17    | 1.67, 4.46, 3.13     |
+| inv_4                  | A_Y       | 1.59, 1.37, 1.69 | 6.04, 17.00, 6.30    | 1.88, 2.70, 3.17     |
+| lpflow_clkinvkapwr_1   | A_Y       | 2.24, 1.89, 2.17 | 3.51, 3.17, 4.94     | 1.47, 1.70, 2.02     |
+| lpflow_clkbufkapwr_8   | A_X       | 0.68, 0.76, 0.68 | 1.97, 2.92, 2.11     | 0.92, 0.98, 0.94     |
+| lpflow_isobufsrc_4     | A_X       | 0.57, 0.57, 0.76 | 2.52, 2.76, 2.67     | 0.91, 1.24, 0.80     |
+| lpflow_isobufsrc_4     | SLEEP_X   | 1.50, 1.31, 1.61 | 10.80, 12.76, 9.10   | 1.34, 1.54, 2.08     |
+| lpflow_inputiso1p_1    | A_X       | 2.14, 1.85, 2.04 | 3.19, 2.81, 3.46     | 0.91, 1.04, 1.20     |
+| lpflow_inputiso1p_1    | SLEEP_X   | 2.14, 1.85, 2.04 | 3.20, 2.81, 3.46     | 0.90, 1.02, 1.15     |
+| lpflow_inputisolatch_1 | D_Q       | 2.12, 1.83, 2.02 | 3.02, 2.66, 3.32     | 0.85, 0.88, 1.02     |
+| lpflow_inputisolatch_1 | SLEEP_B_Q | 2.12, 1.83, 2.03 | 3.02, 2.66, 3.32     | 0.80, 0.83, 1.03     |
 
-The Elmore sink delays lie a median 1.9 to 9.6 % from the sinks' 50 %
-crossings, and 6.9 to 179 % at worst (inv_4 at ss).
+The Elmore sink delays, with each sink at its first receiver piece, lie a
+median 2.7 to 11.1 % from the sinks' 50 % crossings, and 6.7 to 424 % at
+worst (inv_4 at ss).
 
 The parts not built yet are rows of signoff/pending.
