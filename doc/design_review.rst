@@ -235,9 +235,9 @@ messages hold its attempts and runs.
 ==== ================================================ ======== ========================================================= ==============================================================
 W13  Pi rows rested on gate_301 to 306; gate_314 and  serious  Pin capacitance is the charge between the slew            gate_314 and gate_321 in the gate sample; the open list's
      gate_321 broke them (inputiso1p_1 at tt 1.46)             thresholds; misses are listed on the whole gate set.      rows measured on the whole gate set
-W14  clkbufkapwr_8 at ss crossed its window on        minor    The least-squares driver, each point's residual taken     gate_312 in the gate sample; window_lpflow_clkbufkapwr_8;
-     gate_312 by 1.49 %; R_d from the delay's slope            on its neighbouring grid loads too.                       ``iffy pending``'s driver growth check
-     then worsened driver figures (1.90 to 4.81)
+W14  clkbufkapwr_8 at ss crossed its window on        minor    Least-squares driver; each point's residual covers its    gate_312 in the gate sample; ``iffy pending``'s driver
+     gate_312 (1.49 %); slope R_d then raised driver           neighbouring loads.                                       growth check
+     figures (1.90 to 4.81)
 W15  OpenSTA's accuracy claimed beyond the sample,    minor    Claims name the whole gate set; the netlists are named    README sections 1 and 4, doc/sta.rst section 4,
      and netlists without layout parasitics unnamed            schematic, without layout parasitics.                     doc/characterisation.rst section 1
 W16  The W13 pin capacitance lost isobufsrc_4 A to X  serious  Sink pins are Liberty's two receiver pieces, split at     pi_lpflow_isobufsrc_4 on the gate sample, gate_321 included

@@ -164,7 +164,8 @@ neighbour, has R_d 1749 ohm and a residual of 0.34 ps there, and its ramp on
 gate_312 crossed 80 % 1.18 ps after the cell. Over its neighbouring loads the
 same point's residual is 6.1 ps, and in a probe of that arc into gate_312 at
 its three slews with the committed tables every crossing lay 7.7 % of VDD
-(12.2 ps) or more inside its window. The residual widens every window: the
+or more inside its window (the closest, the 90 % fall of n3 at 10 ps, 12.2 ps
+inside). The residual widens every window: the
 median widths of README section 4 grew from 32.7 to 122.2 % with the tables
 of commit 390bb20 to 61.1 to 270.7 %.
 The bench reads the committed tables in models/CORNER/drivers.json, never
