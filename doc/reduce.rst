@@ -420,7 +420,10 @@ are listed below.
   within 0.2 %.
 * The receiver pieces are taken at the grid's middle slew and load, and a
   sink that switches at another input slew draws another share of its charge
-  on each side of its 50 % crossing. Every arc that misses has its worst case
+  on each side of its 50 % crossing: in a probe of inv_1's own arc at tt and
+  the middle load (6.25 fF), the falling second piece went from 1.82 fF at a
+  10 ps input to 2.03 fF at 267 ps and 2.79 fF at 1.5 ns, and the rising first
+  piece from 1.89 to 2.03 and 2.20 fF. Every arc that misses has its worst case
   in a falling root slew into gate_321, whose load is mostly sink pins, and
   where the pi load makes that slew short: inv_1 at tt and 267 ps, 275.4 ps
   against 309.5 ps. Against the single pin capacitance of commit f766a23 the
