@@ -587,6 +587,70 @@ def gated(arcs, results, left, covers=frozenset({"sample"})):
     return found
 
 
+# ------------------------------------------------------------------------------
+#  Held pi cases
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Held:
+    """One case of the pi load held to its limit whatever the open list leaves out: an arc,
+    corner, grid slew, output edge and gate tree."""
+    arc:    str
+    corner: str
+    slew:   float
+    edge:   str
+    case:   str
+
+    @property
+    def seed(self):
+        return int(self.case.rsplit("_", 1)[1])
+
+
+def parse_held(text, set_name="gate"):
+    """A Held from ARC/CORNER/SLEWps/EDGE/TREE, such as A_X/ss/10ps/rise/gate_312."""
+    parts = text.split("/")
+    if len(parts) != 5 or not all(parts):
+        raise WindowError(f"held case {text!r} is not ARC/CORNER/SLEWps/EDGE/TREE")
+    arc, corner, slew, edge, case = parts
+    if corner not in kit.CORNERS:
+        raise WindowError(f"held case {text!r}: no corner {corner!r}")
+    if edge not in EDGES:
+        raise WindowError(f"held case {text!r}: edge {edge!r} is neither rise nor fall")
+    try:
+        picoseconds = float(slew.removesuffix("ps")) if slew.endswith("ps") else math.nan
+    except ValueError:
+        picoseconds = math.nan
+    if not (math.isfinite(picoseconds) and picoseconds > 0.0):
+        raise WindowError(f"held case {text!r}: slew {slew!r} is not a positive time in ps")
+    prefix, _, seed = case.rpartition("_")
+    if prefix != set_name or not seed.isdigit() or int(seed) not in tree.SETS[set_name]:
+        raise WindowError(f"held case {text!r}: {case} is no tree of the {set_name} set")
+    return Held(arc, corner, picoseconds * 1e-12, edge, case)
+
+
+def held_error(holds, arcs, results, threshold, cell):
+    """The worst pi error over the held cases of this run's corner, each looked up by arc,
+    slew, tree and edge in the run's rows; None where no case is held at the corner. A held
+    case that the run does not hold fails."""
+    if not holds:
+        return None
+    by_arc = {arc.name: result for arc, result in zip(arcs, results, strict=True)}
+    errors = []
+    for case in holds:
+        if case.arc not in by_arc:
+            raise WindowError(f"held case {case.arc}: {cell} has no such arc")
+        rows = [row for row in by_arc[case.arc]["rows"] if math.isclose(row["slew"], case.slew, rel_tol=1e-6)]
+        if len(rows) != 1:
+            raise WindowError(f"held case {case.arc}: the run holds no slew of {case.slew * 1e12:.4g} ps")
+        found = rows[0].get("pi", {}).get((case.case, case.edge))
+        reference = rows[0]["crossings"].get((case.case, tree.ROOT, case.edge))
+        if found is None or reference is None:
+            raise WindowError(f"held case {case.arc}: the run holds no pi load of {case.case} {case.edge}")
+        errors.append(playback.edge_error(found, reference, case.edge == "rise", threshold,
+                                          (cell, case.arc, case.slew, case.case, case.edge)))
+    return playback.worst_error(errors)
+
+
 def write_errors(path, cell, corner, arcs, results, threshold):
     """Every error of the run that the histograms read: OpenSTA's sink delays and slews of
     every calculator, and the pi load's and the driver's delay and slew at the root."""
@@ -650,6 +714,9 @@ def main(argv=None):
     parser.add_argument("--all", action="store_true", help="every tree of the set, not its fixed sample")
     parser.add_argument("--run-dir", default=None, help="run folder; default $SIGNOFF_DIR/trees or build/runs")
     parser.add_argument("--pending", default="signoff/pending", help="open list, whose rows leave arcs out")
+    parser.add_argument("--hold", action="append", default=[],
+                        help="ARC/CORNER/SLEWps/EDGE/TREE, a pi case held to its limit whatever the open list "
+                             "leaves out, run at its own corner; repeated")
     args = parser.parse_args(argv)
     if not args.corner:
         print("trees: no corner: give --corner or set SIGNOFF_CORNER", file=sys.stderr)
@@ -668,7 +735,12 @@ def main(argv=None):
         liberty = Path(args.lib) / corner.name / f"iffy_lpflow_{corner.name}.lib"
         capacitance = playback.sink_capacitance(liberty, tree.SINK_CELLS)
         paths = netlist.write([name, *tree.SINK_CELLS], run_dir / "netlists")
-        seeds = None if args.all else sorted({*SAMPLES[args.set], *step_trees(args.set)})
+        holds = [case for case in (parse_held(text, args.set) for text in args.hold) if case.corner == corner.name]
+        unknown = sorted({case.arc for case in holds} - {arc.name for arc in spec.arcs})
+        if unknown:
+            raise WindowError(f"held case of {short}: no arc {', '.join(unknown)}")
+        seeds = None if args.all else sorted({*SAMPLES[args.set], *step_trees(args.set),
+                                              *(case.seed for case in holds)})
         cases = cell_tree.load_cases(args.set, seeds, args.cases)
         fine = cell_tree.load_cases(args.set, step_trees(args.set), args.cases)
         jobs = []
@@ -687,6 +759,7 @@ def main(argv=None):
     try:
         figures = summary(results)
         kept = gated(spec.arcs, results, left, covered(args.set, args.all))
+        held = held_error(holds, spec.arcs, results, threshold, name)
         write_errors(run_dir / "errors.json", spec.name, corner.name, spec.arcs, results, threshold)
     except (WindowError, playback.PlaybackError, sta.StaError, OSError) as error:
         print(f"trees: {error}", file=sys.stderr)
@@ -703,6 +776,8 @@ def main(argv=None):
     for label, figure in (("sta", "sta_error_ratio"), ("pi", "pi_error_ratio"), ("driver", "driver_error_ratio")):
         if kept[label] is not None:
             print(f"{figure} = {kept[label].ratio:.4f}")
+    if held is not None:
+        print(f"pi_held_ratio = {held.ratio:.4f}")
     for calculator in sta.CALCULATORS:
         if calculator != sta.GATED:
             print(f"sta_{calculator}_error_ratio = {figures['sta'][calculator]['worst'].ratio:.4f}")
@@ -730,6 +805,10 @@ def main(argv=None):
             _, arc, slew, case, edge, quantity = error.where
             print(f"worst {label}: {short} {arc} at slew {slew * 1e12:.4g} ps, {case} root {edge} {quantity} "
                   f"{error.found * 1e12:.4g} ps against {error.reference * 1e12:.4g} ps")
+    if held is not None:
+        _, arc, slew, case, edge, quantity = held.where
+        print(f"worst held pi case: {short} {arc} at slew {slew * 1e12:.4g} ps, {case} root {edge} {quantity} "
+              f"{held.found * 1e12:.4g} ps against {held.reference * 1e12:.4g} ps")
     for arc, result in zip(spec.arcs, results):
         out = [label for label in GATED_MODELS if arc.name in left[label]]
         print(f"arc {arc.name}: margin {found[arc.name]['margin'] * 1e12:.4g} ps, worst "

@@ -443,3 +443,65 @@ def test_a_row_of_the_whole_set_is_held_to_its_miss_by_a_run_of_the_whole_set_on
     assert window.gated(arcs, results, left, window.covered("fit", True))["pi"] is None
     with pytest.raises(window.WindowError, match="leaves A_X out of pi"):
         window.gated(arcs, results, {**left, "pi": {"A_X": "sample"}}, window.covered("fit", True))
+
+
+# ------------------------------------------------------------------------------
+#  Held pi cases
+# ------------------------------------------------------------------------------
+
+def test_a_held_case_reads_arc_corner_slew_edge_and_tree():
+    assert window.parse_held("A_X/ss/10ps/rise/gate_312") == window.Held("A_X", "ss", 10 * PS, "rise", "gate_312")
+    held = window.parse_held("SLEEP_X/ff/1500ps/fall/gate_321")
+    assert (held.slew, held.seed) == (pytest.approx(1.5e-9), 321)
+
+
+@pytest.mark.parametrize("text, message", [("A_X/ss/10ps/rise", "is not ARC/CORNER/SLEWps/EDGE/TREE"),
+                                           ("A_X/ss//rise/gate_312", "is not ARC/CORNER/SLEWps/EDGE/TREE"),
+                                           ("A_X/nokit/10ps/rise/gate_312", "no corner 'nokit'"),
+                                           ("A_X/ss/10ps/up/gate_312", "neither rise nor fall"),
+                                           ("A_X/ss/10/rise/gate_312", "not a positive time in ps"),
+                                           ("A_X/ss/-10ps/rise/gate_312", "not a positive time in ps"),
+                                           ("A_X/ss/xps/rise/gate_312", "not a positive time in ps"),
+                                           ("A_X/ss/10ps/rise/fit_7", "no tree of the gate set"),
+                                           ("A_X/ss/10ps/rise/gate_399", "no tree of the gate set")])
+def test_a_garbled_held_case_fails(text, message):
+    with pytest.raises(window.WindowError, match=message):
+        window.parse_held(text)
+
+
+def held_rows(delays):
+    """One arc's rows at 10 ps: the full tree's root rising at 1000 ps with a 200 ps slew, and
+    the pi load's of each tree at the delay given, with the same slew."""
+    def crossings(delay):
+        return [delay - 100 * PS, delay - 100 * PS, delay, delay + 100 * PS, delay + 120 * PS]
+    return [{"slew": 10 * PS,
+             "crossings": {(case, tree.ROOT, "rise"): crossings(1000 * PS) for case in delays},
+             "pi": {(case, "rise"): crossings(delay) for case, delay in delays.items()}}]
+
+
+@pytest.mark.parametrize("order", ["worse first", "worse last"])
+def test_held_cases_give_their_worst_error_just_inside_and_just_past_the_limit(order):
+    arcs = [Arc("A_X"), Arc("SLEEP_X")]
+    results = [{"rows": held_rows({"gate_312": 1049.5 * PS, "gate_321": 1080 * PS})},
+               {"rows": held_rows({"gate_312": 1050.5 * PS})}]
+    holds = [window.Held("A_X", "ss", 10 * PS, "rise", "gate_312"),
+             window.Held("SLEEP_X", "ss", 10 * PS, "rise", "gate_312")]
+    if order == "worse last":
+        holds.reverse()
+    found = window.held_error(holds, arcs, results, THRESHOLDS, CELL)
+    assert found.ratio == pytest.approx(1.01, abs=1e-9)
+    assert found.where == (CELL, "SLEEP_X", 10 * PS, "gate_312", "rise", "delay")
+    inside = window.held_error(holds[:1] if order == "worse first" else holds[1:], arcs, results, THRESHOLDS, CELL)
+    assert inside.ratio == pytest.approx(0.99, abs=1e-9)
+    assert window.held_error([], arcs, results, THRESHOLDS, CELL) is None
+
+
+@pytest.mark.parametrize("held, message", [
+    (window.Held("D_Q", "ss", 10 * PS, "rise", "gate_312"), "has no such arc"),
+    (window.Held("A_X", "ss", 20 * PS, "rise", "gate_312"), "no slew of 20 ps"),
+    (window.Held("A_X", "ss", 10 * PS, "fall", "gate_312"), "no pi load of gate_312 fall"),
+    (window.Held("A_X", "ss", 10 * PS, "rise", "gate_315"), "no pi load of gate_315 rise")])
+def test_a_held_case_that_the_run_does_not_hold_fails(held, message):
+    results = [{"rows": held_rows({"gate_312": 1000 * PS})}]
+    with pytest.raises(window.WindowError, match=message):
+        window.held_error([held], [Arc("A_X")], results, THRESHOLDS, CELL)
