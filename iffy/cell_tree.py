@@ -94,32 +94,33 @@ def pi_net(setup, case, edge):
     return f"{case.name}_pi_{edge}"
 
 
+def pi_params(case, loads):
+    """The deck parameters of a case's pi loads at one point, loads holding the
+    playback.SplitPi of each edge, by name."""
+    return {name: value for edge, pi in loads.items()
+            for name, value in playback.param_values(f"{case.name}_{edge}", pi, edge == "rise").items()}
+
+
 def pi_elements(setup, case, loads):
     """Nets and element lines of a case's pi loads, loads holding the playback.SplitPi of each
-    edge, each capacitor's break at the sink pins' input threshold for the edge."""
+    edge at the first point, each capacitor's break at the sink pins' input threshold for the
+    edge. The values are deck parameters (pi_params), which every point sets."""
     vdd = setup.corner.vdd
     levels = {"rise": setup.threshold.input_rise * vdd, "fall": setup.threshold.input_fall * vdd}
+    names = {edge: playback.param_names(f"{case.name}_{edge}") for edge in loads}
+    declared = playback.param_lines(pi_params(case, loads))
     if setup.arc.stimulus != "pulse":
         nets = {edge: pi_net(setup, case, edge) for edge in loads}
-        return [(nets[edge], playback.split_lines(f"{case.name}_{edge}", nets[edge], pi, edge == "rise",
-                                                  levels[edge]))
-                for edge, pi in loads.items()]
+        return [(nets[edge], (declared if k == 0 else [])
+                 + playback.split_lines(f"{case.name}_{edge}", nets[edge], names[edge], spice_number(levels[edge])))
+                for k, edge in enumerate(loads)]
     # one instance serves both runs of a pulse, each value switched with the parameter initial
-    first, second = ({**playback.split_values(loads[edge], edge == "rise"), "level": levels[edge]}
-                     for edge in pulse_edges(setup))
-
-    def value(key):
-        a, b = first[key], second[key]
-        return f"{spice_number(a)}+initial*({spice_number(b)}-{spice_number(a)})"
-
+    first, second = pulse_edges(setup)
+    values = {key: f"{names[first][key]}+initial*({names[second][key]}-{names[first][key]})"
+              for key in playback.PI_KEYS}
+    a, b = spice_number(levels[first]), spice_number(levels[second])
     net = pi_net(setup, case, None)
-    lines = [f"rpi_{case.name} {net} {net}_far '{value('r_pi')}'"]
-    lines += playback.split_capacitor(f"far_{case.name}", f"{net}_far", value("far_low"), value("far_gain"),
-                                      value("level"))
-    if any(max(pi.before.c_near, pi.after.c_near) > 0.0 for pi in loads.values()):
-        lines += playback.split_capacitor(f"near_{case.name}", net, value("near_low"), value("near_gain"),
-                                          value("level"))
-    return [(net, lines)]
+    return [(net, declared + playback.split_lines(case.name, net, values, f"{a}+initial*({b}-{a})"))]
 
 
 def ramp_starts(stimulus):
@@ -151,8 +152,9 @@ def ticks(setup, count, divisor=1):
 
 def render(setup, cases, paths, count=1, divisor=1, pi_loads=None):
     """The arc's tree deck: every case behind its own cell instance, on the arc's stimulus,
-    with ticks(setup, count, divisor). pi_loads maps a case's name to the reduce.Pi of each
-    output edge, which a cell instance of its own drives beside the case."""
+    with ticks(setup, count, divisor). pi_loads maps a case's name to the playback.SplitPi of
+    each output edge at the first point, which a cell instance of its own drives beside the
+    case."""
     sink_names = sorted({cell for case in cases for _, cell in case.sinks})
     sink_cells = {name: netlist.extract(name) for name in sink_names}
     missing = [name for name in [setup.netlist.name, *sink_names] if name not in paths]
@@ -232,7 +234,12 @@ def make_point(setup, name, slew, step, settle, lead, tick, tmax_divisor=1):
 
 
 def control_block(points):
-    return characterise.control_block(points, names=("ramp", "width", "lead", "tick"))
+    """Each point's deck parameters, its pi loads' among them, then its runs."""
+    lines = []
+    for point in points:
+        lines += [f"alterparam {name}={spice_number(value)}" for name, value in point.params.get("pi", {}).items()]
+        lines += characterise.control_block([point], names=("ramp", "width", "lead", "tick"))
+    return lines
 
 
 def reducer(cases, pi_nets=None):
@@ -368,9 +375,15 @@ def run(setup, cases, paths, plan, run_dir, tmax_divisor=1, times=None, loads=No
             missing = [case.name for case in members if case.name not in loads]
             if missing:
                 raise CellTreeError(f"no pi load of {', '.join(missing)}")
-            pi_loads = {case.name: {edge: loads[case.name][0][edge].pi for edge in playback.EDGES}
+            pi_loads = {case.name: [{edge: entry[edge].pi for edge in playback.EDGES} for entry in loads[case.name]]
                         for case in members}
-        deck_text = render(setup, members, paths, tick_count(entries, tmax_divisor), tmax_divisor, pi_loads)
+            if any(len(by_slew) != len(points) for by_slew in pi_loads.values()):
+                raise CellTreeError(f"the pi loads of a group do not hold its {len(points)} slews")
+            for k, point in enumerate(points):
+                point.params["pi"] = {name: value for case in members
+                                      for name, value in pi_params(case, pi_loads[case.name][k]).items()}
+        deck_text = render(setup, members, paths, tick_count(entries, tmax_divisor), tmax_divisor,
+                           {name: by_slew[0] for name, by_slew in pi_loads.items()} if pi_loads else None)
         pi_nets = {(case.name, edge): pi_net(setup, case, edge) for case in members
                    for edge in playback.EDGES} if pi_loads else None
         reduce = reducer(members, pi_nets)

@@ -79,6 +79,8 @@ class ArcResult:
     state:    tuple = ()
     stretched: int = 0
     drivers:  dict = field(default_factory=dict)
+    # {edge: (C1, C2)}, the receiver pieces of the related pin by slew and load
+    receivers: dict = field(default_factory=dict)
 
     def values(self, quantity):
         return np.array([[self.rows[(s, l)][quantity] for l in self.loads] for s in self.slews])

@@ -8,6 +8,8 @@ import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
+import numpy as np
+
 from iffy import cells, characterise, constraint, driver, kit, liberty, netlist, ngspice, tree, window
 
 BUILD = Path("build")
@@ -29,14 +31,11 @@ def pin_capacitance(result, edge, threshold):
 
 
 def receiver_capacitance(result, edge, threshold):
-    """The two pieces of a receiver pin for one input edge, at the table point nearest the
-    grid's centre, as Liberty's receiver_capacitance1 and receiver_capacitance2 take them:
-    the charge that the input draws from the edge's first slew threshold to its 50 %
-    crossing over that share of the swing, and from there to its last slew threshold over
-    the rest of the span."""
-    slew = result.slews[len(result.slews) // 2]
-    load = result.loads[len(result.loads) // 2]
-    row = result.rows[(slew, load)]
+    """The two pieces of a receiver for one input edge at every point of the arc's grid, as
+    Liberty's receiver_capacitance1 and receiver_capacitance2 tables take them: the charge
+    that the input draws from the edge's first slew threshold to its 50 % crossing over that
+    share of the swing, and from there to its last slew threshold over the rest of the span.
+    Returns both pieces, each by slew and load."""
     if edge == "rise":
         first, middle, last = threshold.slew_low_rise, threshold.input_rise, threshold.slew_high_rise
     else:
@@ -44,8 +43,17 @@ def receiver_capacitance(result, edge, threshold):
     if not min(first, last) < middle < max(first, last):
         raise FlowError(f"input {edge}: the input threshold {middle:.0%} does not lie between the slew thresholds "
                         f"{first:.0%} and {last:.0%}, so the receiver has no two pieces")
-    return (abs(row[f"input_{edge}_first_charge"]) / (abs(middle - first) * row["vdd"]),
-            abs(row[f"input_{edge}_second_charge"]) / (abs(last - middle) * row["vdd"]))
+    before = result.values(f"input_{edge}_first_charge") / (abs(middle - first) * result.values("vdd"))
+    after = result.values(f"input_{edge}_second_charge") / (abs(last - middle) * result.values("vdd"))
+    return np.abs(before), np.abs(after)
+
+
+def pin_receiver(result, threshold):
+    """A pin's receiver pieces for each input edge at the middle load of the arc's grid, as
+    its own receiver_capacitance tables take them: {edge: (slews, C1s, C2s)}."""
+    middle = len(result.loads) // 2
+    return {edge: (tuple(result.slews), *(tuple(piece[:, middle]) for piece in result.receivers[edge]))
+            for edge in ("rise", "fall")}
 
 
 def job(kind, *arguments):
@@ -226,14 +234,16 @@ def assemble(corner, cell_names, results, paths, threshold, generator):
                 for pin in spec.inputs}
         fall = {pin: pin_capacitance(next(a for a in arcs if a.arc.related == pin), "fall", threshold)
                 for pin in spec.inputs}
-        receiver = {pin: {edge: receiver_capacitance(next(a for a in arcs if a.arc.related == pin), edge, threshold)
-                          for edge in ("rise", "fall")} for pin in spec.inputs}
+        for result in arcs:
+            result.receivers = {edge: receiver_capacitance(result, edge, threshold) for edge in ("rise", "fall")}
+        receiver = {pin: pin_receiver(next(a for a in arcs if a.arc.related == pin), threshold) for pin in spec.inputs}
         entry["leakage_nW"] = {liberty.when(pairs): round(value / liberty.NW, 6)
                                for pairs, value in sorted(leakage.items())}
         entry["rise_capacitance_fF"] = {pin: round(value * 1e15, 4) for pin, value in rise.items()}
         entry["fall_capacitance_fF"] = {pin: round(value * 1e15, 4) for pin, value in fall.items()}
-        entry["receiver_capacitance_fF"] = {pin: {edge: [round(value * 1e15, 4) for value in pair]
-                                                  for edge, pair in edges.items()}
+        entry["receiver_capacitance_fF"] = {pin: {edge: [[round(value * 1e15, 4) for value in piece]
+                                                         for piece in pieces[1:]]
+                                                  for edge, pieces in edges.items()}
                                             for pin, edges in receiver.items()}
         drivers[name] = {result.arc.name: result.drivers for result in kept}
         written.append(liberty.CellData(spec, found.supplies, kit.cell_area(name), rise, fall, leakage, kept,

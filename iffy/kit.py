@@ -8,6 +8,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 from liberty.parser import parse_liberty
 
 
@@ -315,39 +316,69 @@ def pin_capacitance(path, cell, pin):
     raise KitError(f"{path}: {cell} has no pin {pin}")
 
 
+def _receiver_pieces(path, where, group, loaded):
+    """Both receiver pieces of each edge in a Liberty group that holds them, in s and F:
+    {edge: (slews, loads, C1, C2)}, loads empty and each piece a row of values where the
+    tables are not loaded, else each piece by slew and load."""
+    time_unit, unit = units(path)
+
+    def piece_table(name):
+        tables = group.get_groups(name)
+        if len(tables) != 1:
+            raise KitError(f"{path}: {where} has {len(tables)} {name} groups, not one")
+        try:
+            slews = tuple(float(value) * time_unit for value in tables[0].get_array("index_1").flatten())
+            loads = tuple(float(value) * unit for value in tables[0].get_array("index_2").flatten()) if loaded else ()
+            values = np.array(tables[0].get_array("values"), dtype=float) * unit
+        except Exception:
+            raise KitError(f"{path}: {where} {name} has no indices and values that read as numbers") from None
+        shape = (len(slews), len(loads)) if loaded else (1, len(slews))
+        if len(slews) < 2 or (loaded and len(loads) < 2) or values.shape != shape:
+            raise KitError(f"{path}: {where} {name} holds {values.size} values on {len(slews)} slews"
+                           + (f" and {len(loads)} loads" if loaded else "") + ", not one a point on two or more")
+        if not (np.all(np.isfinite(values) & (values > 0.0)) and all(value > 0.0 for value in (*slews, *loads))
+                and all(b > a for axis in (slews, loads) for a, b in zip(axis, axis[1:]))):
+            raise KitError(f"{path}: {where} {name} is not positive on increasing indices")
+        return slews, loads, values if loaded else values[0]
+
+    found = {}
+    for edge in ("rise", "fall"):
+        (slews, loads, first), others = (piece_table(f"receiver_capacitance{piece}_{edge}") for piece in (1, 2))
+        if others[:2] != (slews, loads):
+            raise KitError(f"{path}: {where} receiver pieces of {edge} lie on unlike indices")
+        found[edge] = (slews, loads, first, others[2])
+    return found
+
+
 def receiver_capacitance(path, cell, pin):
-    """The receiver_capacitance pieces of one input pin of a Liberty cell, in F:
-    {"rise": (C1, C2), "fall": (C1, C2)}, piece 1 before the pin's 50 % crossing and
-    piece 2 after it."""
+    """The receiver_capacitance tables of one input pin of a Liberty cell, in s and F:
+    {"rise": (slews, C1s, C2s), "fall": ...}, piece 1 before the pin's 50 % crossing and
+    piece 2 after it, on one index of input slews."""
     group = liberty_cell(path, cell)
-    _, unit = units(path)
     for pin_group in group.get_groups("pin"):
         if pin_group.args[0] != pin:
             continue
         receivers = pin_group.get_groups("receiver_capacitance")
         if len(receivers) != 1:
             raise KitError(f"{path}: {cell} pin {pin} has {len(receivers)} receiver_capacitance groups, not one")
-        found = {}
-        for edge in ("rise", "fall"):
-            pair = []
-            for piece in (1, 2):
-                name = f"receiver_capacitance{piece}_{edge}"
-                tables = receivers[0].get_groups(name)
-                if len(tables) != 1:
-                    raise KitError(f"{path}: {cell} pin {pin} has {len(tables)} {name} groups, not one")
-                try:
-                    values = [float(value) for value in tables[0].get_array("values").flatten()]
-                except Exception:
-                    raise KitError(f"{path}: {cell} pin {pin} {name} has no values that read as numbers") from None
-                if len(values) != 1:
-                    raise KitError(f"{path}: {cell} pin {pin} {name} holds {len(values)} values, not a scalar")
-                value = values[0] * unit
-                if not (math.isfinite(value) and value > 0.0):
-                    raise KitError(f"{path}: {cell} pin {pin} {name} {values[0]} is not a positive value")
-                pair.append(value)
-            found[edge] = tuple(pair)
-        return found
+        found = _receiver_pieces(path, f"{cell} pin {pin}", receivers[0], loaded=False)
+        return {edge: (slews, tuple(first), tuple(second)) for edge, (slews, _, first, second) in found.items()}
     raise KitError(f"{path}: {cell} has no pin {pin}")
+
+
+def arc_receiver_capacitance(path, cell, pin, output):
+    """The receiver_capacitance tables in the timing group of one arc from pin to output, in
+    s and F: {"rise": (slews, loads, C1, C2), "fall": ...}, each piece by the pin's slew and
+    the output's load."""
+    group = liberty_cell(path, cell)
+    for pin_group in group.get_groups("pin"):
+        if pin_group.args[0] != output:
+            continue
+        timings = [timing for timing in pin_group.get_groups("timing") if timing["related_pin"] == pin]
+        if len(timings) != 1:
+            raise KitError(f"{path}: {cell} has {len(timings)} timing groups from {pin} to {output}, not one")
+        return _receiver_pieces(path, f"{cell} arc {pin} to {output}", timings[0], loaded=True)
+    raise KitError(f"{path}: {cell} has no pin {output}")
 
 
 def index_range(corner_name, cell, pin, related_pin, kit_name="sky130A"):

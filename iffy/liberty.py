@@ -5,6 +5,8 @@
 import math
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from iffy import cells
 
 NS = 1e-9
@@ -14,6 +16,7 @@ NW = 1e-9
 
 CONSTRAINT_TEMPLATE = "iffy_constraint_{}x{}"
 PULSE_TEMPLATE      = "iffy_pulse_{}"
+RECEIVER_TEMPLATE   = "iffy_receiver_{}"
 
 
 class LibertyError(ValueError):
@@ -30,8 +33,8 @@ class CellData:
     leakage:   dict
     arcs:      list = field(default_factory=list)
     constraints: list = field(default_factory=list)
-    # {pin: {"rise": (C1, C2), "fall": (C1, C2)}}, the receiver's pieces before and after
-    # the pin's 50 % crossing
+    # {pin: {"rise": (slews, C1s, C2s), "fall": (slews, C1s, C2s)}}, the receiver's pieces
+    # before and after the pin's 50 % crossing at each input slew
     receiver_capacitance: dict = field(default_factory=dict)
 
 
@@ -99,25 +102,60 @@ class Writer:
         self.close()
 
 
-def write_receiver(out, cell, pin, receiver):
-    """The pin's receiver_capacitance group: piece 1 up to the pin's 50 % crossing and piece 2
-    after it, for each edge, as scalars."""
+def receiver_tables(cell, pin, receiver):
+    """The pin's receiver pieces checked: {edge: (slews, C1s, C2s)}, each piece a positive
+    value at every slew of a strictly increasing index."""
     pieces = receiver.get(pin)
     if not pieces:
         raise LibertyError(f"{cell} pin {pin} has no receiver capacitance")
+    for edge in ("rise", "fall"):
+        entry = pieces.get(edge)
+        if entry is None or len(entry) != 3:
+            raise LibertyError(f"{cell} pin {pin} has no two receiver pieces for {edge}")
+        slews = [float(value) for value in entry[0]]
+        if len(slews) < 2 or any(not math.isfinite(value) or value <= 0.0 for value in slews) \
+                or any(b <= a for a, b in zip(slews, slews[1:])):
+            raise LibertyError(f"{cell} pin {pin} receiver slews for {edge} are not two or more increasing times")
+        for piece in (1, 2):
+            values = [float(value) for value in entry[piece]]
+            if len(values) != len(slews):
+                raise LibertyError(f"{cell} pin {pin} receiver_capacitance{piece}_{edge} holds {len(values)} "
+                                   f"values for {len(slews)} slews")
+            bad = [value for value in values if not (math.isfinite(value) and value > 0.0)]
+            if bad:
+                raise LibertyError(f"{cell} pin {pin} receiver_capacitance{piece}_{edge} {bad[0]} is not positive")
+    return pieces
+
+
+def write_receiver(out, cell, pin, receiver):
+    """The pin's receiver_capacitance group: piece 1 up to the pin's 50 % crossing and piece 2
+    after it, for each edge, indexed by the input slew."""
+    pieces = receiver_tables(cell, pin, receiver)
     out.open("receiver_capacitance ()")
     for piece in (1, 2):
         for edge in ("rise", "fall"):
-            pair = pieces.get(edge)
-            if pair is None or len(pair) != 2:
-                raise LibertyError(f"{cell} pin {pin} has no two receiver pieces for {edge}")
-            value = float(pair[piece - 1])
-            if not (math.isfinite(value) and value > 0.0):
-                raise LibertyError(f"{cell} pin {pin} receiver_capacitance{piece}_{edge} {value} is not positive")
-            out.open(f'receiver_capacitance{piece}_{edge} ("scalar")')
-            out.line(f'values ("{number(value / PF)}");')
-            out.close()
+            slews, values = pieces[edge][0], pieces[edge][piece]
+            out.table(f"receiver_capacitance{piece}_{edge}", RECEIVER_TEMPLATE.format(len(slews)), slews, None,
+                      values, PF)
     out.close()
+
+
+def write_arc_receiver(out, cell, arc, shape):
+    """The arc's receiver_capacitance tables in its timing group: the related pin's pieces by
+    its own slew and the load on the output."""
+    for piece in (1, 2):
+        for edge in ("rise", "fall"):
+            pair = arc.receivers.get(edge)
+            if pair is None or len(pair) != 2:
+                raise LibertyError(f"{cell} {arc.arc.name} has no two receiver pieces for {edge}")
+            values = np.asarray(pair[piece - 1], dtype=float)
+            if values.shape != (len(arc.slews), len(arc.loads)):
+                raise LibertyError(f"{cell} {arc.arc.name} receiver_capacitance{piece}_{edge} is {values.shape}, "
+                                   f"not {len(arc.slews)} by {len(arc.loads)}")
+            if not np.all(np.isfinite(values) & (values > 0.0)):
+                raise LibertyError(f"{cell} {arc.arc.name} receiver_capacitance{piece}_{edge} holds a value that "
+                                   f"is not positive")
+            out.table(f"receiver_capacitance{piece}_{edge}", f"iffy_delay_{shape}", arc.slews, arc.loads, values, PF)
 
 
 # ------------------------------------------------------------------------------
@@ -201,6 +239,11 @@ def write(path, corner, threshold, cell_data, generator):
         else:
             out.template("lu_table_template", PULSE_TEMPLATE.format(related),
                          ("related_pin_transition",), (related,))
+
+    receiver_sizes = sorted({len(receiver_tables(data.spec.name, pin, data.receiver_capacitance)[edge][0])
+                             for data in cell_data for pin in data.spec.inputs for edge in ("rise", "fall")})
+    for size in receiver_sizes:
+        out.template("lu_table_template", RECEIVER_TEMPLATE.format(size), ("input_net_transition",), (size,))
 
     for data in cell_data:
         out.line()
@@ -308,6 +351,7 @@ def write_cell(out, data):
             out.attribute("sdf_cond", arc.arc.when, quote=True)
         for quantity in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             out.table(quantity, f"iffy_delay_{shape}", arc.slews, arc.loads, arc.values(quantity), NS)
+        write_arc_receiver(out, spec.name, arc, shape)
         out.close()
 
         out.open("internal_power ()")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from iffy import characterise, deck, driver, kit, measure, ngspice, reduce, tree
+from iffy import cells, characterise, deck, driver, kit, measure, ngspice, reduce, table, tree
 from iffy.deck import spice_number
 
 TEMPLATE        = "playback.sp"
@@ -21,6 +21,8 @@ STEPS_PER_EDGE  = 100
 SPLIT_UNIT      = 1e-15     # the unit capacitor of a split capacitor's second piece
 SETTLE_LEVEL    = 0.99
 SETTLE_MARGIN   = 1.5
+SLEW_PASSES     = 20
+SLEW_TOLERANCE  = 1e-3
 
 
 class PlaybackError(Exception):
@@ -31,22 +33,54 @@ class PlaybackError(Exception):
 #  Loads
 # ------------------------------------------------------------------------------
 
-def sink_capacitance(liberty_path, cells):
-    """Liberty receiver capacitance of pin A of each sink cell, piece 1 before the pin's 50 %
-    crossing and piece 2 after it: {cell: {"rise": (F, F), "fall": (F, F)}}."""
-    return {cell: kit.receiver_capacitance(liberty_path, cell, "A") for cell in cells}
+def sink_capacitance(liberty_path, names, load):
+    """Liberty receiver capacitance of pin A of each sink cell on its arc to the output, with
+    load on that output (at_load): {cell: {"rise": (slews, C1s, C2s), ...}}, piece 1 before
+    the pin's 50 % crossing and piece 2 after it."""
+    found = {}
+    for cell in names:
+        tables = kit.arc_receiver_capacitance(liberty_path, cell, "A", cells.spec(cell).output)
+        found[cell] = {edge: at_load(entry, load, f"{cell} receiver {edge}") for edge, entry in tables.items()}
+    return found
 
 
-def liberty_pins(graph, capacitance, edge, piece):
-    """Each sink node's receiver capacitance for one output edge: piece 0 before the pin's
-    50 % crossing, piece 1 after it."""
-    if piece not in (0, 1):
-        raise PlaybackError(f"receiver piece {piece!r} is neither 0 nor 1")
+def at_load(entry, load, where="receiver"):
+    """Receiver pieces (slews, loads, C1, C2), each by slew and load, at one load: linear in
+    load between the two grid loads around it, (slews, C1s, C2s). A load off the grid fails."""
+    slews, loads, first, second = entry
+    if not (math.isfinite(load) and loads[0] <= load <= loads[-1]):
+        raise PlaybackError(f"{where}: load {load:.4g} F lies outside the grid's {loads[0]:.4g} to {loads[-1]:.4g} F")
+    try:
+        return (tuple(slews), *(tuple(table.linear(loads, row, load) for row in np.asarray(piece))
+                                for piece in (first, second)))
+    except table.TableError as error:
+        raise PlaybackError(f"{where}: {error}") from None
+
+
+def receiver_pieces(capacitance, cell, edge, slew):
+    """Both receiver pieces of a sink cell's pin for one edge at its input slew, linear in
+    slew between the table's points and held at its ends."""
+    if cell not in capacitance:
+        raise PlaybackError(f"no Liberty capacitance of sink cell {cell}")
+    slews, first, second = capacitance[cell][edge]
+    try:
+        return table.linear(slews, first, slew), table.linear(slews, second, slew)
+    except table.TableError as error:
+        raise PlaybackError(f"{cell} receiver {edge}: {error}") from None
+
+
+def liberty_pins(graph, capacitance, edge, slews, piece):
+    """Each sink node's receiver capacitance for one output edge at the sink's input slew
+    (slews maps each sink node to it): piece 0 before the pin's 50 % crossing, piece 1 after
+    it, and None for the mean of the two."""
+    if piece not in (0, 1, None):
+        raise PlaybackError(f"receiver piece {piece!r} is neither 0, 1 nor None")
     pins = {}
     for node, cell in graph.graph["sinks"]:
-        if cell not in capacitance:
-            raise PlaybackError(f"no Liberty capacitance of sink cell {cell}")
-        pins[node] = capacitance[cell][edge][piece]
+        if node not in slews:
+            raise PlaybackError(f"no input slew of sink {node}")
+        pieces = receiver_pieces(capacitance, cell, edge, slews[node])
+        pins[node] = 0.5 * (pieces[0] + pieces[1]) if piece is None else pieces[piece]
     return pins
 
 
@@ -67,29 +101,61 @@ class SplitPi:
 
 @dataclass(frozen=True)
 class Load:
-    """The pi load of one tree for one edge, its effective capacitance behind the arc's driver
-    at one slew, and the driver point (t0, dt, R_d) there."""
+    """The pi load of one tree for one edge at one slew, its effective capacitance behind the
+    arc's driver, the driver point (t0, dt, R_d) there, and the input slew of each sink that
+    set its receiver pieces."""
     pi:    SplitPi
     ceff:  float
     point: tuple
+    sink_slews: dict
 
 
-def split_pi(graph, capacitance, edge, name="tree"):
-    """The SplitPi of a tree for one edge, with Liberty receiver pins."""
-    return SplitPi(*(reduce.pi_load(graph, liberty_pins(graph, capacitance, edge, piece), name) for piece in (0, 1)))
+def split_pi(graph, capacitance, edge, slews, name="tree"):
+    """The SplitPi of a tree for one edge, with Liberty receiver pins at each sink's slew."""
+    return SplitPi(*(reduce.pi_load(graph, liberty_pins(graph, capacitance, edge, slews, piece), name)
+                     for piece in (0, 1)))
 
 
-def load(graph, tables, edge, slew_index, capacitance, name="tree"):
+def sink_slews(graph, capacitance, edge, slews, root_span, threshold, name="tree"):
+    """Table slew at every sink from the root's span between the slew thresholds (PERI): the
+    root span and the tree's own step span added in quadrature. The step span is that of a
+    single pole at the sink's Elmore delay from the root, with each pin at the mean of its
+    pieces at the slews given, as the span holds an equal share of the swing on each side of
+    50 %."""
+    _, first, last = measure.threshold_shares(edge == "rise", threshold)
+    found = reduce.elmore(graph, 0.0, liberty_pins(graph, capacitance, edge, slews, None), name)
+    spread = math.log((1.0 - first) / (1.0 - last))
+    return {node: threshold.table_slew(math.hypot(root_span, spread * found.delay[node]))
+            for node, _ in graph.graph["sinks"]}
+
+
+def load(graph, tables, edge, slew_index, capacitance, threshold, name="tree"):
     """The Load of a tree for one edge at one grid slew. Up to the root's 50 % crossing every
-    capacitor of the pi holds its first piece, so the effective capacitance is before's."""
-    pi = split_pi(graph, capacitance, edge, name)
+    capacitor of the pi holds its first piece, so the effective capacitance is before's. The
+    sink slews start at the arc's input slew and are taken again from the driver into the
+    effective capacitance (sink_slews) until no sink's slew moves by SLEW_TOLERANCE of itself,
+    within SLEW_PASSES passes."""
     slew = tables["slews"][slew_index]
-    ceff, _ = reduce.solve_ceff(pi.before, driver.source(tables, edge, slew), name)
-    try:
-        point = driver.at_load(tables, edge, slew_index, ceff)
-    except driver.DriverError as error:
-        raise PlaybackError(f"{name} {edge}: {error}") from None
-    return Load(pi, ceff, point)
+    source = driver.source(tables, edge, slew)
+    _, first, last = measure.threshold_shares(edge == "rise", threshold)
+    slews = {node: slew for node, _ in graph.graph["sinks"]}
+    for _ in range(SLEW_PASSES):
+        pi = split_pi(graph, capacitance, edge, slews, name)
+        ceff, _ = reduce.solve_ceff(pi.before, source, name)
+        try:
+            point = driver.at_load(tables, edge, slew_index, ceff)
+        except driver.DriverError as error:
+            raise PlaybackError(f"{name} {edge}: {error}") from None
+        start, end = driver.model_crossings(*point, ceff, shares=(first, last))
+        found = sink_slews(graph, capacitance, edge, slews, end - start, threshold, name)
+        moved = max(abs(found[node] - slews[node]) / found[node] for node in found)
+        if moved <= SLEW_TOLERANCE:
+            return Load(pi, ceff, point, slews)
+        slews = found
+    raise PlaybackError(f"{name} {edge}: sink slews still moved by {moved:.2%} after {SLEW_PASSES} passes")
+
+
+PI_KEYS = ("r_pi", "near_low", "near_gain", "far_low", "far_gain")
 
 
 def split_values(pi, rising):
@@ -107,6 +173,21 @@ def gain(low, high):
     return (high - low) / SPLIT_UNIT
 
 
+def param_names(label):
+    """Deck parameters that hold a split pi's element values, by PI_KEYS."""
+    return {key: f"pi_{label}_{key}" for key in PI_KEYS}
+
+
+def param_values(label, pi, rising):
+    """The deck parameters of a SplitPi on one edge, by name."""
+    names = param_names(label)
+    return {names[key]: value for key, value in split_values(pi, rising).items()}
+
+
+def param_lines(values):
+    return [f".param {name}={spice_number(value)}" for name, value in values.items()]
+
+
 def split_capacitor(label, net, low, scale, level):
     """A capacitor on net whose charge grows by low per volt below level and by low plus scale
     unit capacitors above it: a linear capacitor of low, and a unit capacitor on
@@ -119,15 +200,13 @@ def split_capacitor(label, net, low, scale, level):
             f"f{label} {net} 0 v{label} '{scale}'"]
 
 
-def split_lines(label, net, pi, rising, level):
-    """Elements of a SplitPi on net for one edge, the break at level volts. A pi whose near
-    capacitance is zero in both pieces has none."""
-    values = {key: spice_number(value) for key, value in split_values(pi, rising).items()}
-    level = spice_number(level)
-    lines = [f"rpi_{label} {net} {net}_far {values['r_pi']}"]
+def split_lines(label, net, values, level):
+    """Elements of a split pi on net, values mapping each of PI_KEYS to a deck expression and
+    the break at level volts. The near capacitor stands even where it is zero, as its value
+    is a parameter that other points set."""
+    lines = [f"rpi_{label} {net} {net}_far '{values['r_pi']}'"]
     lines += split_capacitor(f"far_{label}", f"{net}_far", values["far_low"], values["far_gain"], level)
-    if max(pi.before.c_near, pi.after.c_near) > 0.0:
-        lines += split_capacitor(f"near_{label}", net, values["near_low"], values["near_gain"], level)
+    lines += split_capacitor(f"near_{label}", net, values["near_low"], values["near_gain"], level)
     return lines
 
 
@@ -136,13 +215,16 @@ def split_lines(label, net, pi, rising, level):
 # ------------------------------------------------------------------------------
 
 def render(case_name, corner, loads, threshold):
-    """The playback deck of one tree; loads maps each edge to its SplitPi, whose break is
-    the sink pins' input threshold."""
+    """The playback deck of one tree; loads maps each edge to the SplitPi of the first point,
+    whose values every point sets again (make_point), the break at the sink pins' input
+    threshold."""
     levels = {"rise": threshold.input_rise * corner.vdd, "fall": threshold.input_fall * corner.vdd}
     return deck.render(
         TEMPLATE, case=case_name, corner=corner.name, vdd=spice_number(corner.vdd),
         lead=spice_number(characterise.START_TIME), placeholder=spice_number(characterise.PLACEHOLDER["ramp"]),
-        **{f"pi_{edge}": "\n".join(split_lines(edge, f"root_{edge}", loads[edge], edge == "rise", levels[edge]))
+        **{f"pi_{edge}": "\n".join(param_lines(param_values(edge, loads[edge], edge == "rise"))
+                                   + split_lines(edge, f"root_{edge}", param_names(edge),
+                                                 spice_number(levels[edge])))
            for edge in EDGES},
         **characterise.SIMULATOR)
 
@@ -168,7 +250,9 @@ def make_point(name, slew, entries, vdd):
     quick = min(spans)
     if not (math.isfinite(quick) and quick > 0.0):
         raise PlaybackError(f"{name}: the driver gives no 20 to 80 % span")
-    params = {"slew": slew, "lead": lead, "vdd": vdd, "tmax": quick / STEPS_PER_EDGE}
+    params = {"slew": slew, "lead": lead, "vdd": vdd, "tmax": quick / STEPS_PER_EDGE,
+              "pi": {key: value for edge in EDGES
+                     for key, value in param_values(edge, entries[edge].pi, edge == "rise").items()}}
     for edge in EDGES:
         params.update({f"t0_{edge}": entries[edge].point[0], f"dt_{edge}": entries[edge].point[1],
                        f"rd_{edge}": entries[edge].point[2]})
@@ -181,6 +265,7 @@ def commands(deck_path, points):
     for point in points:
         for key in ("lead", *(f"{figure}_{edge}" for edge in EDGES for figure in ("t0", "dt", "rd"))):
             lines.append(f"alterparam {key}={spice_number(point.params[key])}")
+        lines += [f"alterparam {key}={spice_number(value)}" for key, value in point.params["pi"].items()]
         lines += ["reset",
                   f"tran {spice_number(point.params['tmax'])} {spice_number(point.stop)} 0 "
                   f"{spice_number(point.params['tmax'])}",
@@ -287,10 +372,10 @@ def compare(rows, reference_key, threshold, where=()):
 
 def elmore_delays(graph, entry, capacitance, edge):
     """Elmore delay of every sink from the input's 50 % crossing: the driver ramp's 50 % time
-    plus ln 2 T_Di behind R_d, with each sink pin's first receiver piece, which it draws up to
-    its own 50 % crossing."""
+    plus ln 2 T_Di behind R_d, with each sink pin's first receiver piece at its own input
+    slew, which it draws up to its own 50 % crossing."""
     t0, dt, r_d = entry.point
-    found = reduce.elmore(graph, r_d, liberty_pins(graph, capacitance, edge, 0))
+    found = reduce.elmore(graph, r_d, liberty_pins(graph, capacitance, edge, entry.sink_slews, 0))
     sinks = [node for node, _ in graph.graph["sinks"]]
     return {node: t0 + 0.5 * dt + found.sink_delay[node] for node in sinks}
 

@@ -393,10 +393,10 @@ def plan(cases, tables, sinks, margin, threshold):
     return windows, schedule
 
 
-def playback_loads(cases, tables, capacitance):
+def playback_loads(cases, tables, capacitance, threshold):
     """Each case's playback.Load of both edges at each slew of slew_indices, with Liberty
     sink pins: {case: [{edge: Load}]}."""
-    return {case.name: [{edge: playback.load(case.graph, tables, edge, index, capacitance, case.name)
+    return {case.name: [{edge: playback.load(case.graph, tables, edge, index, capacitance, threshold, case.name)
                          for edge in EDGES} for index in slew_indices(tables)]
             for case in cases}
 
@@ -408,7 +408,7 @@ def run_arc(setup, cases, paths, tables, sinks, margin, run_dir, fine_cases=(), 
     Liberty file, OpenSTA's sink arrivals of every calculator are set against the same run."""
     planned = list({case.name: case for case in [*cases, *fine_cases]}.values())
     windows, schedule = plan(planned, tables, sinks, margin, setup.threshold)
-    loads = playback_loads(cases, tables, capacitance) if capacitance is not None else None
+    loads = playback_loads(cases, tables, capacitance, setup.threshold) if capacitance is not None else None
     jobs = [(setup, cases, paths, schedule, Path(run_dir) / "tmax", 1, None, loads)]
     if fine_cases:
         jobs.append((setup, fine_cases, paths, schedule, Path(run_dir) / "tmax4", cell_tree.FINE_DIVISOR))
@@ -733,7 +733,7 @@ def main(argv=None):
         left = left_out(pending.read(args.pending), short, corner.name, [arc.name for arc in spec.arcs])
         threshold = kit.thresholds(kit.shipped_liberty("tt"))
         liberty = Path(args.lib) / corner.name / f"iffy_lpflow_{corner.name}.lib"
-        capacitance = playback.sink_capacitance(liberty, tree.SINK_CELLS)
+        capacitance = playback.sink_capacitance(liberty, tree.SINK_CELLS, cell_tree.SINK_LOAD)
         paths = netlist.write([name, *tree.SINK_CELLS], run_dir / "netlists")
         holds = [case for case in (parse_held(text, args.set) for text in args.hold) if case.corner == corner.name]
         unknown = sorted({case.arc for case in holds} - {arc.name for arc in spec.arcs})

@@ -4,6 +4,7 @@
 
 import json
 
+import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
@@ -164,23 +165,34 @@ def test_pin_capacitance_is_the_charge_over_the_edge_at_the_centre(project, monk
 def test_receiver_pieces_are_the_charge_before_and_after_the_50_percent_crossing(project, monkeypatch):
     path, report = build(monkeypatch)
 
-    # centre point (1, 1): 2.8 fF of charge per unit of swing from the rising input's
-    # 20 % to its 50 % crossing and 3.1 fF from there to 80 %, each over 30 % of VDD;
-    # falling, 2.6 fF from 80 % to 50 % and 3.4 fF on to 20 %. Swapped pieces or edges,
-    # or the charge over half of VDD, would give other values.
+    # middle load, slews 0 to 2: 1.8, 2.8 and 3.8 fF of charge per unit of swing from the
+    # rising input's 20 % to its 50 % crossing and 2.1, 3.1 and 4.1 fF from there to 80 %,
+    # each over 30 % of VDD; falling, 1.6, 2.6 and 3.6 fF from 80 % to 50 % and 2.4, 3.4
+    # and 4.4 fF on to 20 %. Swapped pieces, edges or axes, or the charge over half of VDD,
+    # would give other values.
     assert report["cells"][CLKINV]["receiver_capacitance_fF"] == {
-        "A": {"rise": [pytest.approx(2.8), pytest.approx(3.1)], "fall": [pytest.approx(2.6), pytest.approx(3.4)]}}
+        "A": {"rise": [pytest.approx([1.8, 2.8, 3.8]), pytest.approx([2.1, 3.1, 4.1])],
+              "fall": [pytest.approx([1.6, 2.6, 3.6]), pytest.approx([2.4, 3.4, 4.4])]}}
     pin = parse_liberty(path.read_text()).get_groups("cell")[0].get_groups("pin")[0]
     (group,) = pin.get_groups("receiver_capacitance")
-    found = {name: float(group.get_groups(name)[0].get_array("values").flatten()[0])
+    found = {name: [float(value) for value in group.get_groups(name)[0].get_array("values").flatten()]
              for name in ("receiver_capacitance1_rise", "receiver_capacitance2_rise", "receiver_capacitance1_fall",
                           "receiver_capacitance2_fall")}
-    assert found == {"receiver_capacitance1_rise": pytest.approx(0.0028),
-                     "receiver_capacitance2_rise": pytest.approx(0.0031),
-                     "receiver_capacitance1_fall": pytest.approx(0.0026),
-                     "receiver_capacitance2_fall": pytest.approx(0.0034)}
-    assert kit.receiver_capacitance(path, CLKINV, "A") == {"rise": pytest.approx((2.8 * FF, 3.1 * FF)),
-                                                          "fall": pytest.approx((2.6 * FF, 3.4 * FF))}
+    assert found == {"receiver_capacitance1_rise": pytest.approx([0.0018, 0.0028, 0.0038]),
+                     "receiver_capacitance2_rise": pytest.approx([0.0021, 0.0031, 0.0041]),
+                     "receiver_capacitance1_fall": pytest.approx([0.0016, 0.0026, 0.0036]),
+                     "receiver_capacitance2_fall": pytest.approx([0.0024, 0.0034, 0.0044])}
+    read = kit.receiver_capacitance(path, CLKINV, "A")
+    assert read["rise"][0] == pytest.approx(SLEWS)
+    assert read["fall"][1:] == (pytest.approx((1.6 * FF, 2.6 * FF, 3.6 * FF)), pytest.approx((2.4 * FF, 3.4 * FF, 4.4 * FF)))
+
+    # the arc's own tables hold every load: 0.8 + i + j fF for the rising first piece and
+    # 1.4 + i + j fF for the falling second, slews down the rows
+    arc = kit.arc_receiver_capacitance(path, CLKINV, "A", "Y")
+    assert arc["rise"][:2] == (pytest.approx(SLEWS), pytest.approx(LOADS))
+    grid = np.add.outer(np.arange(3.0), np.arange(3.0))
+    assert np.allclose(arc["rise"][2], (0.8 + grid) * FF) and np.allclose(arc["fall"][3], (1.4 + grid) * FF)
+    assert arc["rise"][2][2][0] == pytest.approx(2.8 * FF)
 
 
 def test_receiver_pieces_need_their_rows_and_a_middle_between_the_slew_thresholds():
@@ -190,7 +202,8 @@ def test_receiver_pieces_need_their_rows_and_a_middle_between_the_slew_threshold
     with pytest.raises(KeyError):
         flow.receiver_capacitance(result, "rise", threshold)
     rows[(1 * PS, 1 * FF)]["input_rise_second_charge"] = 1e-15
-    assert flow.receiver_capacitance(result, "rise", threshold)[1] > 0.0
+    first, second = flow.receiver_capacitance(result, "rise", threshold)
+    assert (first[0][0], second[0][0]) == pytest.approx((1e-15 / (0.3 * VDD),) * 2)
     outside = kit.Thresholds(0.85, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
     with pytest.raises(flow.FlowError, match="does not lie between the slew thresholds"):
         flow.receiver_capacitance(result, "rise", outside)

@@ -32,10 +32,19 @@ def value(quantity, i, j, cell=0):
     return (OFFSETS[quantity] * 100 + i * 10 + j + cell * 1000) * (1e-15 if quantity.endswith("energy") else 1e-12)
 
 
+def arc_receivers(cell=0):
+    """Made-up receiver pieces in fF by slew and load: 1.i j (rise) and 2.i j (fall) for
+    piece 1, and 0.1 fF more for piece 2, plus the cell's own share."""
+    grid = np.array([[0.1 * i + 0.01 * j for j in range(len(LOADS))] for i in range(len(SLEWS))]) + 0.001 * cell
+    return {"rise": ((1.0 + grid) * 1e-15, (1.1 + grid) * 1e-15), "fall": ((2.0 + grid) * 1e-15, (2.1 + grid) * 1e-15)}
+
+
 def arc_result(arc, cell=0):
     rows = {(s, l): {quantity: value(quantity, i, j, cell) for quantity in OFFSETS}
             for i, s in enumerate(SLEWS) for j, l in enumerate(LOADS)}
-    return characteriser_result(arc, rows)
+    result = characteriser_result(arc, rows)
+    result.receivers = arc_receivers(cell)
+    return result
 
 
 def characteriser_result(arc, rows):
@@ -56,10 +65,17 @@ def constraint_tables():
     return tables
 
 
+RECEIVER_SLEWS = (10e-12, 100e-12, 1.5e-9)
+
+
 def receiver(*pins, base=2.0e-15):
-    """Receiver pieces that differ for every pin, edge and piece."""
-    return {pin: {"rise": (base + k * 1e-16, base + 1e-15 + k * 1e-16),
-                  "fall": (base - 2e-16 + k * 1e-16, base + 8e-16 + k * 1e-16)} for k, pin in enumerate(pins)}
+    """Receiver pieces at three slews that differ for every pin, edge, piece and slew."""
+    def grow(value):
+        return tuple(value + step * 1e-17 for step in (0, 3, 7))
+
+    return {pin: {"rise": (RECEIVER_SLEWS, grow(base + k * 1e-16), grow(base + 1e-15 + k * 1e-16)),
+                  "fall": (RECEIVER_SLEWS, grow(base - 2e-16 + k * 1e-16), grow(base + 8e-16 + k * 1e-16))}
+            for k, pin in enumerate(pins)}
 
 
 def library_data():
@@ -142,7 +158,8 @@ def test_operating_conditions_and_voltage_map(library):
 def test_every_template_carries_its_indices(library):
     templates = {group.args[0].value: group for group in library.get_groups("lu_table_template")}
     templates.update({group.args[0].value: group for group in library.get_groups("power_lut_template")})
-    assert set(templates) == {"iffy_delay_2x3", "iffy_energy_2x3", "iffy_constraint_3x3", "iffy_pulse_3"}
+    assert set(templates) == {"iffy_delay_2x3", "iffy_energy_2x3", "iffy_constraint_3x3", "iffy_pulse_3",
+                              "iffy_receiver_3"}
     for name, group in templates.items():
         sizes = [int(size) for size in re.findall(r"\d+", name.rsplit("_", 1)[1])]
         for number, size in enumerate(sizes, 1):
@@ -351,19 +368,36 @@ def test_abc_reads_every_written_library_without_a_crash(written):
 #  Receiver capacitance
 # ------------------------------------------------------------------------------
 
-def test_receiver_pieces_are_written_in_pf_by_piece_and_edge(written):
-    # isobufsrc_4 pin SLEEP is its second pin: 2.3 fF and 3.3 fF rising, 2.1 and 3.1 fF falling
-    assert kit.receiver_capacitance(written, ISOBUF, "SLEEP") == {"rise": pytest.approx((2.3e-15, 3.3e-15)),
-                                                                 "fall": pytest.approx((2.1e-15, 3.1e-15))}
-    assert kit.receiver_capacitance(written, CLKINV, "A") == {"rise": pytest.approx((2.0e-15, 3.0e-15)),
-                                                             "fall": pytest.approx((1.8e-15, 2.8e-15))}
+def test_receiver_pieces_are_written_in_pf_by_piece_edge_and_slew(written, library):
+    # isobufsrc_4 pin SLEEP is its second pin: 2.3 fF and 3.3 fF rising, 2.1 and 3.1 fF falling at 10 ps
+    found = kit.receiver_capacitance(written, ISOBUF, "SLEEP")
+    assert found["rise"][0] == pytest.approx(RECEIVER_SLEWS)
+    assert found["rise"][1:] == (pytest.approx((2.3e-15, 2.33e-15, 2.37e-15)), pytest.approx((3.3e-15, 3.33e-15, 3.37e-15)))
+    assert found["fall"][1:] == (pytest.approx((2.1e-15, 2.13e-15, 2.17e-15)), pytest.approx((3.1e-15, 3.13e-15, 3.17e-15)))
+    assert kit.receiver_capacitance(written, CLKINV, "A")["fall"][1] == pytest.approx((1.8e-15, 1.83e-15, 1.87e-15))
+
+    # one template of the slew count, on the input's own transition
+    (template,) = [group for group in library.get_groups("lu_table_template") if group.args[0] == "iffy_receiver_3"]
+    assert template["variable_1"] == "input_net_transition"
+    table = pin(cell(library, ISOBUF), "SLEEP").get_groups("receiver_capacitance")[0].get_groups(
+        "receiver_capacitance2_fall")[0]
+    assert table.args[0] == "iffy_receiver_3"
+    assert [float(value) for value in table.get_array("index_1").flatten()] == pytest.approx((0.01, 0.1, 1.5))
 
 
 @pytest.mark.parametrize("pieces, message", [
     ({}, "has no receiver capacitance"),
-    ({"A": {"rise": (1e-15, 2e-15)}}, "no two receiver pieces for fall"),
-    ({"A": {"rise": (1e-15, 2e-15), "fall": (1e-15, 0.0)}}, "receiver_capacitance2_fall 0.0 is not positive"),
-    ({"A": {"rise": (1e-15, 2e-15), "fall": (math.nan, 1e-15)}}, "receiver_capacitance1_fall nan is not positive"),
+    ({"A": {"rise": ((1e-11, 1e-10), (1e-15, 2e-15), (1e-15, 2e-15))}}, "no two receiver pieces for fall"),
+    ({"A": {"rise": ((1e-11, 1e-10), (1e-15, 2e-15), (1e-15, 2e-15)),
+            "fall": ((1e-11, 1e-10), (1e-15, 2e-15), (1e-15, 0.0))}}, "receiver_capacitance2_fall 0.0 is not positive"),
+    ({"A": {"rise": ((1e-11, 1e-10), (1e-15, 2e-15), (1e-15, 2e-15)),
+            "fall": ((1e-11, 1e-10), (math.nan, 2e-15), (1e-15, 2e-15))}}, "receiver_capacitance1_fall nan is not positive"),
+    ({"A": {"rise": ((1e-11, 1e-10), (1e-15, 2e-15), (1e-15,)),
+            "fall": ((1e-11, 1e-10), (1e-15, 2e-15), (1e-15, 2e-15))}}, "receiver_capacitance2_rise holds 1 values for 2"),
+    ({"A": {"rise": ((1e-10, 1e-11), (1e-15, 2e-15), (1e-15, 2e-15)),
+            "fall": ((1e-11, 1e-10), (1e-15, 2e-15), (1e-15, 2e-15))}}, "not two or more increasing times"),
+    ({"A": {"rise": ((1e-11,), (1e-15,), (1e-15,)),
+            "fall": ((1e-11, 1e-10), (1e-15, 2e-15), (1e-15, 2e-15))}}, "not two or more increasing times"),
 ])
 def test_a_missing_or_garbled_receiver_fails_the_writer(tmp_path, pieces, message):
     data = library_data()[0]
@@ -372,18 +406,77 @@ def test_a_missing_or_garbled_receiver_fails_the_writer(tmp_path, pieces, messag
         liberty.write(tmp_path / "x.lib", kit.corner("tt"), kit.thresholds(kit.shipped_liberty("tt")), [data], "pytest")
 
 
+RECEIVER_1_RISE = r'(receiver_capacitance1_rise \("iffy_receiver_3"\) \{\s*index_1 \(")'
+
+
 @pytest.mark.parametrize("garble, message", [
     (lambda text: text.replace("receiver_capacitance2_fall", "receiver_capacitance3_fall"),
      "0 receiver_capacitance2_fall groups"),
     (lambda text: text.replace("receiver_capacitance () {", "receiver_capacitance_x () {"),
      "0 receiver_capacitance groups"),
-    (lambda text: re.sub(r'(receiver_capacitance1_rise \("scalar"\) \{\s*values \(")[^"]*', r"\1-0.002", text),
-     "receiver_capacitance1_rise -0.002 is not a positive value"),
-    (lambda text: re.sub(r'(receiver_capacitance1_rise \("scalar"\) \{\s*values \(")[^"]*', r"\1x", text),
-     "no values that read as numbers"),
+    (lambda text: re.sub(RECEIVER_1_RISE + r'([^"]*"\);\s*values \(")[^,]*', r"\1\2-0.002", text),
+     "receiver_capacitance1_rise is not positive on increasing indices"),
+    (lambda text: re.sub(RECEIVER_1_RISE + r'([^"]*"\);\s*values \(")[^,]*', r"\1\2x", text),
+     "no indices and values that read as numbers"),
+    (lambda text: re.sub(RECEIVER_1_RISE + r'[^,]*', r"\g<1>0.2", text),
+     "receiver_capacitance1_rise is not positive on increasing indices"),
+    (lambda text: re.sub(RECEIVER_1_RISE.replace("1_rise", "2_rise") + r'[^,]*', r"\g<1>0.005", text),
+     "receiver pieces of rise lie on unlike indices"),
+    (lambda text: re.sub(RECEIVER_1_RISE.replace("1_rise", "2_fall") + r'([^"]*"\);\s*values \("[^,]*),[^,]*',
+                         r"\1\2", text),
+     "receiver_capacitance2_fall holds 2 values on 3 slews"),
 ])
 def test_a_missing_or_garbled_receiver_fails_the_reader(written, tmp_path, garble, message):
     path = tmp_path / "garbled.lib"
     path.write_text(garble(written.read_text()))
     with pytest.raises(kit.KitError, match=message):
         kit.receiver_capacitance(path, CLKINV, "A")
+
+
+def test_arc_receiver_pieces_are_written_in_pf_by_slew_and_load(written):
+    # the second arc of isobufsrc_4 is cell 2 of library_data, with 0.002 fF of its own
+    arc = cells.spec(ISOBUF).arcs[1]
+    found = kit.arc_receiver_capacitance(written, ISOBUF, arc.related, arc.output)
+    assert found["rise"][:2] == (pytest.approx(SLEWS), pytest.approx(LOADS))
+    expected = arc_receivers(2)
+    for edge in ("rise", "fall"):
+        for piece in (0, 1):
+            assert np.allclose(found[edge][2 + piece], expected[edge][piece], rtol=1e-6, atol=0.0), (edge, piece)
+    # slew down the rows and load along them: 1.102 fF at the second slew and first load
+    assert found["rise"][2][1][0] == pytest.approx(1.102e-15)
+
+
+ARC_RECEIVER = (r'(timing \(\) \{\s*related_pin : "A";(?:(?!timing \(\)).)*?receiver_capacitance2_fall '
+                r'\("iffy_delay_2x3"\) \{\s*index_1 \("[^"]*"\);\s*index_2 \("[^"]*"\);\s*values \( \\\s*")')
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: re.sub(ARC_RECEIVER + r'[^,]*', r"\g<1>-0.001", text, flags=re.S),
+     "arc A to Y receiver_capacitance2_fall is not positive on increasing indices"),
+    (lambda text: re.sub(ARC_RECEIVER + r'[^,]*,', r"\1", text, flags=re.S),
+     "arc A to Y receiver_capacitance2_fall has no indices and values that read as numbers"),
+    (lambda text: text.replace('related_pin : "A";', 'related_pin : "B";'), "0 timing groups from A to Y"),
+])
+def test_a_garbled_arc_receiver_fails_the_reader(written, tmp_path, garble, message):
+    path = tmp_path / "garbled.lib"
+    text = garble(written.read_text())
+    assert text != written.read_text()
+    path.write_text(text)
+    with pytest.raises(kit.KitError, match=message):
+        kit.arc_receiver_capacitance(path, CLKINV, "A", "Y")
+
+
+@pytest.mark.parametrize("receivers, message", [
+    ({}, "A_Y has no two receiver pieces for rise"),
+    ({"rise": (np.ones((2, 3)) * 1e-15, np.ones((2, 3)) * 1e-15), "fall": (np.ones((2, 3)) * 1e-15,)},
+     "A_Y has no two receiver pieces for fall"),
+    ({"rise": (np.ones((2, 3)) * 1e-15, np.ones((3, 2)) * 1e-15), "fall": (np.ones((2, 3)) * 1e-15,) * 2},
+     r"receiver_capacitance2_rise is \(3, 2\), not 2 by 3"),
+    ({"rise": (np.ones((2, 3)) * 1e-15,) * 2, "fall": (np.ones((2, 3)) * 1e-15, np.zeros((2, 3)))},
+     "receiver_capacitance2_fall holds a value that is not positive"),
+])
+def test_a_missing_or_garbled_arc_receiver_fails_the_writer(tmp_path, receivers, message):
+    data = library_data()[0]
+    data.arcs[0].receivers = receivers
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.write(tmp_path / "x.lib", kit.corner("tt"), kit.thresholds(kit.shipped_liberty("tt")), [data], "pytest")

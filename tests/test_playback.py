@@ -6,18 +6,24 @@ import math
 from pathlib import Path
 
 import networkx as nx
+import numpy as np
 import pytest
 
 from iffy import cell_tree, cells, characterise, driver, kit, measure, ngspice, playback, reduce, sta, tree, window
+from iffy.deck import spice_number
 
 PS, FF     = 1e-12, 1e-15
 LEVELS     = measure.DRIVER_LEVELS
 CELL       = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
 ROOT       = Path(__file__).parent.parent
 THRESHOLDS = kit.Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
-# receiver pieces before and after the pin's 50 % crossing, all different
-CAPACITANCE = {"sky130_fd_sc_hd__inv_1": {"rise": (2.0 * FF, 2.6 * FF), "fall": (2.1 * FF, 1.7 * FF)},
-               "sky130_fd_sc_hd__inv_2": {"rise": (4.0 * FF, 5.0 * FF), "fall": (4.2 * FF, 3.3 * FF)}}
+# receiver pieces before and after the pin's 50 % crossing at three input slews, all different
+SINK_SLEWS  = (10 * PS, 100 * PS, 1000 * PS)
+CAPACITANCE = {"sky130_fd_sc_hd__inv_1": {"rise": (SINK_SLEWS, (2.0 * FF, 2.2 * FF, 2.5 * FF), (2.6 * FF, 2.7 * FF, 2.9 * FF)),
+                                          "fall": (SINK_SLEWS, (2.1 * FF, 2.3 * FF, 2.4 * FF), (1.7 * FF, 1.8 * FF, 2.0 * FF))},
+               "sky130_fd_sc_hd__inv_2": {"rise": (SINK_SLEWS, (4.0 * FF, 4.3 * FF, 4.9 * FF), (5.0 * FF, 5.2 * FF, 5.6 * FF)),
+                                          "fall": (SINK_SLEWS, (4.2 * FF, 4.5 * FF, 4.7 * FF), (3.3 * FF, 3.5 * FF, 3.9 * FF))}}
+AT_10PS     = {"n2": 10 * PS, "n3": 10 * PS}
 
 
 def three_node():
@@ -83,58 +89,166 @@ def test_driver_refuses_an_unknown_edge():
 #  Loads
 # ------------------------------------------------------------------------------
 
-def test_liberty_pins_take_each_sink_cells_edge_and_piece():
+def test_receiver_pieces_interpolate_in_slew_and_hold_past_the_ends():
+    inv_1 = "sky130_fd_sc_hd__inv_1"
+    assert playback.receiver_pieces(CAPACITANCE, inv_1, "rise", 100 * PS) == pytest.approx((2.2 * FF, 2.7 * FF))
+    # off the grid in the first interval and in the last, on either edge
+    assert playback.receiver_pieces(CAPACITANCE, inv_1, "rise", 55 * PS) == pytest.approx((2.1 * FF, 2.65 * FF))
+    assert playback.receiver_pieces(CAPACITANCE, inv_1, "fall", 700 * PS) == \
+        pytest.approx((2.3 * FF + 2 / 3 * 0.1 * FF, 1.8 * FF + 2 / 3 * 0.2 * FF))
+    # held at the ends
+    assert playback.receiver_pieces(CAPACITANCE, inv_1, "rise", 1 * PS) == pytest.approx((2.0 * FF, 2.6 * FF))
+    assert playback.receiver_pieces(CAPACITANCE, inv_1, "fall", 5e-9) == pytest.approx((2.4 * FF, 2.0 * FF))
+    with pytest.raises(playback.PlaybackError, match="not a finite point"):
+        playback.receiver_pieces(CAPACITANCE, inv_1, "rise", math.nan)
+    with pytest.raises(playback.PlaybackError, match="2 values for 3 index points"):
+        playback.receiver_pieces({inv_1: {"rise": (SINK_SLEWS, (1 * FF, 2 * FF), (1 * FF, 2 * FF, 3 * FF))}},
+                                 inv_1, "rise", 50 * PS)
+
+
+def test_receiver_pieces_at_a_load_off_the_grid_in_both_axes():
+    # pieces by slew (rows) and load (columns) whose corners all differ
+    slews, loads = (10 * PS, 100 * PS, 1000 * PS), (1 * FF, 2 * FF, 6 * FF)
+    first = np.array([[1.0, 1.2, 1.7], [1.1, 1.4, 2.0], [1.3, 1.9, 2.6]]) * FF
+    second = first + 0.5 * FF
+    found = playback.at_load((slews, loads, first, second), 5 * FF)
+    assert found[0] == slews
+    # three quarters of the last load interval, then in slew off the grid in the last interval
+    expected = [row[1] + 0.75 * (row[2] - row[1]) for row in first]
+    assert found[1] == pytest.approx(expected, rel=1e-12)
+    assert found[2] == pytest.approx([value + 0.5 * FF for value in expected], rel=1e-12)
+    capacitance = {"sky130_fd_sc_hd__inv_1": {"rise": found}}
+    at = playback.receiver_pieces(capacitance, "sky130_fd_sc_hd__inv_1", "rise", 700 * PS)
+    assert at[0] == pytest.approx(expected[1] + 6 / 9 * (expected[2] - expected[1]), rel=1e-12)
+    # in the first load interval, a quarter of the way
+    assert playback.at_load((slews, loads, first, second), 1.25 * FF)[1][0] == pytest.approx(1.05 * FF, rel=1e-12)
+    for load in (0.9 * FF, 6.1 * FF, math.nan):
+        with pytest.raises(playback.PlaybackError, match="outside the grid"):
+            playback.at_load((slews, loads, first, second), load)
+
+
+def test_liberty_pins_take_each_sink_cells_edge_piece_and_slew():
     graph = three_node()
-    assert playback.liberty_pins(graph, CAPACITANCE, "rise", 0) == {"n2": 2.0 * FF, "n3": 4.0 * FF}
-    assert playback.liberty_pins(graph, CAPACITANCE, "rise", 1) == {"n2": 2.6 * FF, "n3": 5.0 * FF}
-    assert playback.liberty_pins(graph, CAPACITANCE, "fall", 0) == {"n2": 2.1 * FF, "n3": 4.2 * FF}
-    assert playback.liberty_pins(graph, CAPACITANCE, "fall", 1) == {"n2": 1.7 * FF, "n3": 3.3 * FF}
+    assert playback.liberty_pins(graph, CAPACITANCE, "rise", AT_10PS, 0) == {"n2": 2.0 * FF, "n3": 4.0 * FF}
+    assert playback.liberty_pins(graph, CAPACITANCE, "rise", AT_10PS, 1) == {"n2": 2.6 * FF, "n3": 5.0 * FF}
+    assert playback.liberty_pins(graph, CAPACITANCE, "fall", AT_10PS, 0) == {"n2": 2.1 * FF, "n3": 4.2 * FF}
+    assert playback.liberty_pins(graph, CAPACITANCE, "fall", AT_10PS, 1) == {"n2": 1.7 * FF, "n3": 3.3 * FF}
+    # each sink at its own slew, and the mean of the pieces
+    slews = {"n2": 1000 * PS, "n3": 100 * PS}
+    assert playback.liberty_pins(graph, CAPACITANCE, "rise", slews, 0) == pytest.approx({"n2": 2.5 * FF, "n3": 4.3 * FF})
+    assert playback.liberty_pins(graph, CAPACITANCE, "rise", slews, None) == \
+        pytest.approx({"n2": 2.7 * FF, "n3": 4.75 * FF})
     with pytest.raises(playback.PlaybackError, match="piece 2 is neither"):
-        playback.liberty_pins(graph, CAPACITANCE, "rise", 2)
+        playback.liberty_pins(graph, CAPACITANCE, "rise", AT_10PS, 2)
+    with pytest.raises(playback.PlaybackError, match="no input slew of sink n3"):
+        playback.liberty_pins(graph, CAPACITANCE, "rise", {"n2": 10 * PS}, 0)
 
 
 def test_liberty_pins_fail_without_a_sink_cell():
     with pytest.raises(playback.PlaybackError, match="inv_2"):
         playback.liberty_pins(three_node(), {"sky130_fd_sc_hd__inv_1": CAPACITANCE["sky130_fd_sc_hd__inv_1"]}, "rise",
-                              0)
+                              AT_10PS, 0)
+
+
+def test_sink_slews_by_hand():
+    graph = three_node()
+    slews = {"n2": 1000 * PS, "n3": 100 * PS}
+    found = playback.sink_slews(graph, CAPACITANCE, "rise", slews, 50 * PS, THRESHOLDS)
+
+    # no R_d; each pin at the mean of its pieces, 2.7 fF at n2 and 4.75 fF at n3
+    total = 3 * FF + (1 + 2.7) * FF + (2 + 4.75) * FF
+    n2 = 100.0 * total + 200.0 * 3.7 * FF
+    n3 = 100.0 * total + 300.0 * 6.75 * FF
+    assert found["n2"] == pytest.approx(math.hypot(50 * PS, math.log(4.0) * n2), rel=1e-9)
+    assert found["n3"] == pytest.approx(math.hypot(50 * PS, math.log(4.0) * n3), rel=1e-9)
+
+    # a derated table slew, and the thresholds of a falling edge
+    derated = kit.Thresholds(0.5, 0.5, 0.5, 0.5, 0.1, 0.9, 0.1, 0.9, 0.8)
+    fall = playback.sink_slews(graph, CAPACITANCE, "fall", slews, 50 * PS, derated)
+    total = 3 * FF + (1 + 2.2) * FF + (2 + 4.1) * FF
+    n2 = 100.0 * total + 200.0 * 3.2 * FF
+    assert fall["n2"] == pytest.approx(math.hypot(50 * PS, math.log(9.0) * n2) / 0.8, rel=1e-9)
+
+
+def test_a_load_holds_the_sink_slews_that_its_driver_gives_back():
+    graph, tables = three_node(), distinct_tables()
+    for edge in playback.EDGES:
+        entry = playback.load(graph, tables, edge, 1, CAPACITANCE, THRESHOLDS, "three")
+        assert entry.pi == playback.split_pi(graph, CAPACITANCE, edge, entry.sink_slews, "three")
+        ceff, _ = reduce.solve_ceff(entry.pi.before, driver.source(tables, edge, 100 * PS), "three")
+        assert entry.ceff == pytest.approx(ceff, rel=1e-12)
+        assert entry.point == pytest.approx(driver.at_load(tables, edge, 1, ceff), rel=1e-12)
+
+        # the root span of the driver into ceff gives the same sink slews back
+        _, first, last = measure.threshold_shares(edge == "rise", THRESHOLDS)
+        start, end = driver.model_crossings(*entry.point, entry.ceff, shares=(first, last))
+        again = playback.sink_slews(graph, CAPACITANCE, edge, entry.sink_slews, end - start, THRESHOLDS)
+        for node, slew in entry.sink_slews.items():
+            assert again[node] == pytest.approx(slew, rel=playback.SLEW_TOLERANCE), (edge, node)
+            assert slew > end - start
+
+
+def test_a_load_whose_sink_slews_still_move_fails(monkeypatch):
+    monkeypatch.setattr(playback, "SLEW_PASSES", 1)
+    with pytest.raises(playback.PlaybackError, match="three rise: sink slews still moved by .* after 1 passes"):
+        playback.load(three_node(), distinct_tables(), "rise", 1, CAPACITANCE, THRESHOLDS, "three")
 
 
 def test_sink_capacitance_reads_the_committed_liberty():
     path = ROOT / "lib" / "tt" / "iffy_lpflow_tt.lib"
-    found = playback.sink_capacitance(path, tree.SINK_CELLS)
+    found = playback.sink_capacitance(path, tree.SINK_CELLS, cell_tree.SINK_LOAD)
     assert set(found) == set(tree.SINK_CELLS)
-    # inv_4 has four times the input of inv_1, within a tenth, in each piece
+    # inv_4 has four times the input of inv_1: both pieces together within 15 % at each of
+    # inv_1's slews. On the same 2 fF load inv_4's output moves sooner against its input,
+    # so its charge shifts between the pieces, and each piece alone lies within 3.2 to 5.
     for edge in playback.EDGES:
-        for piece in (0, 1):
-            ratio = found["sky130_fd_sc_hd__inv_4"][edge][piece] / found["sky130_fd_sc_hd__inv_1"][edge][piece]
-            assert 3.6 < ratio < 4.4, (edge, piece)
-    assert all(0.5 * FF < value < 20 * FF for edges in found.values() for pair in edges.values() for value in pair)
-    # the two pieces average to the whole swing's charge, which lies near the pin capacitance
+        slews = found["sky130_fd_sc_hd__inv_1"][edge][0]
+        assert len(slews) >= 5
+        for slew in slews:
+            small = playback.receiver_pieces(found, "sky130_fd_sc_hd__inv_1", edge, slew)
+            large = playback.receiver_pieces(found, "sky130_fd_sc_hd__inv_4", edge, slew)
+            assert 3.4 < sum(large) / sum(small) < 4.6, (edge, slew)
+            for piece in (0, 1):
+                assert 3.2 < large[piece] / small[piece] < 5.0, (edge, slew, piece)
+    assert all(0.5 * FF < value < 20 * FF for edges in found.values() for entry in edges.values()
+               for piece in entry[1:] for value in piece)
+    # at the middle slew the two pieces average to the whole swing's charge, which lies near
+    # the pin capacitance
     pins = kit.pin_capacitance(path, "sky130_fd_sc_hd__inv_1", "A")
     for edge in playback.EDGES:
-        whole = sum(found["sky130_fd_sc_hd__inv_1"][edge]) / 2.0
+        slews = found["sky130_fd_sc_hd__inv_1"][edge][0]
+        whole = sum(playback.receiver_pieces(found, "sky130_fd_sc_hd__inv_1", edge, slews[len(slews) // 2])) / 2.0
         assert 0.8 < whole / pins[edge] < 1.25, edge
 
 
-def test_sink_capacitance_fails_on_a_missing_cell_or_file(tmp_path):
-    with pytest.raises(kit.KitError, match="no cell"):
-        playback.sink_capacitance(ROOT / "lib" / "tt" / "iffy_lpflow_tt.lib", ["sky130_fd_sc_hd__nokit"])
+def test_sink_capacitance_fails_on_a_missing_cell_file_or_load(tmp_path):
+    path = ROOT / "lib" / "tt" / "iffy_lpflow_tt.lib"
+    with pytest.raises(KeyError, match="not in the library's cell table"):
+        playback.sink_capacitance(path, ["sky130_fd_sc_hd__nokit"], 2 * FF)
     with pytest.raises(kit.KitError, match="missing"):
-        playback.sink_capacitance(tmp_path / "none.lib", tree.SINK_CELLS)
+        playback.sink_capacitance(tmp_path / "none.lib", tree.SINK_CELLS, 2 * FF)
+    with pytest.raises(playback.PlaybackError, match="inv_1 receiver rise: load 1e-09 F lies outside the grid"):
+        playback.sink_capacitance(path, tree.SINK_CELLS, 1e-9)
 
 
 SPLIT = playback.SplitPi(reduce.Pi(1 * FF, 50.0, 3 * FF), reduce.Pi(2 * FF, 70.0, 5 * FF))
 
 
-def test_split_lines_leave_out_a_near_capacitance_of_zero_in_both_pieces():
-    lines = playback.split_lines("a", "x", playback.SplitPi(reduce.Pi(0.0, 50.0, 3 * FF), reduce.Pi(0.0, 60.0, 4 * FF)),
-                                 True, 0.9)
-    assert lines == ["rpi_a x x_far 50", "cfar_a x_far 0 '3e-15'", "bfar_a x_far_far_a_u 0 v=max(v(x_far)-{0.9},0)",
+def test_split_lines_take_each_value_from_its_expression():
+    lines = playback.split_lines("a", "x", playback.param_names("a"), "0.9")
+    assert lines == ["rpi_a x x_far 'pi_a_r_pi'",
+                     "cfar_a x_far 0 'pi_a_far_low'", "bfar_a x_far_far_a_u 0 v=max(v(x_far)-{0.9},0)",
                      "vfar_a x_far_far_a_u x_far_far_a_w 0", "cfar_a_unit x_far_far_a_w 0 1e-15",
-                     "ffar_a x_far 0 vfar_a '1'"]
-    lines = playback.split_lines("a", "x", playback.SplitPi(reduce.Pi(0.0, 50.0, 3 * FF), reduce.Pi(1 * FF, 60.0, 3 * FF)),
-                                 True, 0.9)
-    assert "cnear_a x 0 '0'" in lines and "fnear_a x 0 vnear_a '1'" in lines
+                     "ffar_a x_far 0 vfar_a 'pi_a_far_gain'",
+                     "cnear_a x 0 'pi_a_near_low'", "bnear_a x_near_a_u 0 v=max(v(x)-{0.9},0)",
+                     "vnear_a x_near_a_u x_near_a_w 0", "cnear_a_unit x_near_a_w 0 1e-15",
+                     "fnear_a x 0 vnear_a 'pi_a_near_gain'"]
+    values = playback.param_values("a", playback.SplitPi(reduce.Pi(0.0, 50.0, 3 * FF), reduce.Pi(1 * FF, 60.0, 3 * FF)),
+                                   True)
+    assert values == pytest.approx({"pi_a_r_pi": 50.0, "pi_a_near_low": 0.0, "pi_a_near_gain": 1.0,
+                                    "pi_a_far_low": 3 * FF, "pi_a_far_gain": 0.0})
+    assert playback.param_lines({"pi_a_r_pi": 50.0, "pi_a_far_low": 3 * FF}) == [".param pi_a_r_pi=50",
+                                                                               ".param pi_a_far_low=3e-15"]
 
 
 @pytest.mark.parametrize("rising, low, high", [(True, 0, 1), (False, 1, 0)])
@@ -166,7 +280,8 @@ def split_rc_crossing(r, low, high, level, vdd, share, rising):
 def test_a_split_capacitor_behind_one_resistor_against_its_two_segments(tmp_path, rising):
     vdd, level, r, low, high = 1.8, 0.9, 1000.0, 1 * FF, 3 * FF
     pi = playback.SplitPi(reduce.Pi(0.0, 1e-3, low if rising else high), reduce.Pi(0.0, 1e-3, high if rising else low))
-    lines = playback.split_lines("s", "n", pi, rising, level)
+    values = {key: spice_number(value) for key, value in playback.split_values(pi, rising).items()}
+    lines = playback.split_lines("s", "n", values, spice_number(level))
     start, end = (0.0, vdd) if rising else (vdd, 0.0)
     deck = "\n".join(["* split capacitor behind one resistor",
                       f"vstep drive 0 pwl(0 {start} 1e-12 {start} 1.001e-12 {end})", f"rstep drive n {r}", *lines,
@@ -252,14 +367,15 @@ def test_compare_fails_on_a_missing_pi_crossing():
 def test_elmore_sink_delay_by_hand():
     graph = three_node()
     entry = playback.Load(playback.SplitPi(reduce.Pi(0.0, 1.0, 1.0), reduce.Pi(0.0, 1.0, 1.0)), 1.0,
-                          (5 * PS, 30 * PS, 1000.0))
+                          (5 * PS, 30 * PS, 1000.0), {"n2": 1000 * PS, "n3": 100 * PS})
     found = playback.elmore_delays(graph, entry, CAPACITANCE, "rise")
 
-    # R_d with every capacitance, then each branch's own, the sinks at their first piece
-    total = 3 * FF + (1 + 2.0) * FF + (2 + 4.0) * FF
+    # R_d with every capacitance, then each branch's own, the sinks at their first piece at
+    # their own slews
+    total = 3 * FF + (1 + 2.5) * FF + (2 + 4.3) * FF
     n1 = (1000.0 + 100.0) * total
-    n2 = n1 + 200.0 * 3.0 * FF
-    n3 = n1 + 300.0 * 6.0 * FF
+    n2 = n1 + 200.0 * 3.5 * FF
+    n3 = n1 + 300.0 * 6.3 * FF
     assert found["n2"] == pytest.approx(5 * PS + 15 * PS + math.log(2.0) * n2, rel=1e-9)
     assert found["n3"] == pytest.approx(5 * PS + 15 * PS + math.log(2.0) * n3, rel=1e-9)
 
@@ -280,24 +396,32 @@ def closed_form_crossing(load, point, share):
     return t0 + 0.5 * (low + high)
 
 
-def test_driver_playback_against_the_closed_form(tmp_path):
+def test_driver_playback_against_the_closed_form_at_each_point(tmp_path):
     corner = kit.corner("tt")
-    pis = {"rise": reduce.Pi(2 * FF, 300.0, 10 * FF), "fall": reduce.Pi(0.0, 500.0, 6 * FF)}
-    points = {"rise": (30 * PS, 40 * PS, 2000.0), "fall": (-5 * PS, 80 * PS, 1500.0)}
+    # two points whose pi loads and drivers all differ, so that each point must set its own
+    pis = [{"rise": reduce.Pi(2 * FF, 300.0, 10 * FF), "fall": reduce.Pi(0.0, 500.0, 6 * FF)},
+           {"rise": reduce.Pi(1 * FF, 900.0, 4 * FF), "fall": reduce.Pi(3 * FF, 200.0, 12 * FF)}]
+    points = [{"rise": (30 * PS, 40 * PS, 2000.0), "fall": (-5 * PS, 80 * PS, 1500.0)},
+              {"rise": (45 * PS, 70 * PS, 2500.0), "fall": (10 * PS, 60 * PS, 1200.0)}]
     # a split pi whose pieces are equal is the linear pi
-    entries = [(50 * PS, {edge: playback.Load(playback.SplitPi(pis[edge], pis[edge]), pis[edge].total, points[edge])
-                          for edge in playback.EDGES})]
+    entries = [(slew, {edge: playback.Load(playback.SplitPi(pi[edge], pi[edge]), pi[edge].total, point[edge], {})
+                       for edge in playback.EDGES})
+               for slew, pi, point in zip((50 * PS, 200 * PS), pis, points)]
     with ngspice.Session("* idle circuit\nr1 a 0 1k\n.end\n", tmp_path / "session") as session:
-        (found,) = playback.run(session, "three", corner, entries, tmp_path / "session", THRESHOLDS)
+        found = playback.run(session, "three", corner, entries, tmp_path / "session", THRESHOLDS)
 
-    for edge in playback.EDGES:
-        for k, share in enumerate(LEVELS):
-            expected = closed_form_crossing(pis[edge], points[edge], share)
-            assert found[edge][k] == pytest.approx(expected, abs=0.05 * PS, rel=1e-3), (edge, share)
+    for at, pi, point in zip(found, pis, points):
+        for edge in playback.EDGES:
+            for k, share in enumerate(LEVELS):
+                expected = closed_form_crossing(pi[edge], point[edge], share)
+                assert at[edge][k] == pytest.approx(expected, abs=0.05 * PS, rel=1e-3), (edge, share)
 
-    # a factor of 2 in R_d moves the 50 % crossing by far more than that
-    moved = closed_form_crossing(pis["rise"], (30 * PS, 40 * PS, 4000.0), 0.5)
-    assert abs(moved - found["rise"][2]) > 10 * PS
+    # a factor of 2 in R_d, or the first point's pi load at the second, moves the 50 %
+    # crossing by far more than that
+    moved = closed_form_crossing(pis[0]["rise"], (30 * PS, 40 * PS, 4000.0), 0.5)
+    assert abs(moved - found[0]["rise"][2]) > 10 * PS
+    stale = closed_form_crossing(pis[0]["rise"], points[1]["rise"], 0.5)
+    assert abs(stale - found[1]["rise"][2]) > 10 * PS
 
 
 # ------------------------------------------------------------------------------
@@ -310,8 +434,8 @@ def arc_setup(cell, arc_name):
     return characterise.Setup(spec, arc, kit.corner("tt"), None, None, THRESHOLDS, Path("unused"))
 
 
-def evaluate(expression, initial):
-    return eval(expression.strip("'"), {"initial": initial})
+def evaluate(expression, initial, params=None):
+    return eval(expression.strip("'"), {"initial": initial, **(params or {})})
 
 
 LOADS = {"rise": playback.SplitPi(reduce.Pi(1 * FF, 100.0, 5 * FF), reduce.Pi(1.5 * FF, 120.0, 6 * FF)),
@@ -325,17 +449,21 @@ def test_a_pulse_switches_its_pi_load_to_each_runs_edge(cell, arc_name, first):
     (case,) = cell_tree.load_cases("gate", (301,))
     ((net, lines),) = cell_tree.pi_elements(setup, case, LOADS)
     assert net == "gate_301_pi"
+    params = {line.split()[1].split("=")[0]: float(line.split("=")[1]) for line in lines if line.startswith(".param")}
+    assert params == pytest.approx(cell_tree.pi_params(case, LOADS), rel=1e-9)
     values = {line.split()[0]: line.split()[-1] for line in lines}
     for initial, edge in enumerate(cell_tree.pulse_edges(setup)):
         assert edge == (first if initial == 0 else {"rise": "fall", "fall": "rise"}[first])
         expected = playback.split_values(LOADS[edge], edge == "rise")
         for kind in ("near", "far"):
-            assert evaluate(values[f"c{kind}_gate_301"], initial) == pytest.approx(expected[f"{kind}_low"], rel=1e-9)
-            assert evaluate(values[f"f{kind}_gate_301"], initial) == pytest.approx(expected[f"{kind}_gain"], rel=1e-9)
-        assert evaluate(values["rpi_gate_301"], initial) == pytest.approx(LOADS[edge].r_pi, rel=1e-9)
+            assert evaluate(values[f"c{kind}_gate_301"], initial, params) == pytest.approx(expected[f"{kind}_low"],
+                                                                                           rel=1e-9)
+            assert evaluate(values[f"f{kind}_gate_301"], initial, params) == pytest.approx(expected[f"{kind}_gain"],
+                                                                                           rel=1e-9)
+        assert evaluate(values["rpi_gate_301"], initial, params) == pytest.approx(LOADS[edge].r_pi, rel=1e-9)
         (source,) = [line for line in lines if line.startswith("bfar_gate_301 ")]
         level = source.split("-{")[1].split("}")[0]
-        assert evaluate(level, initial) == pytest.approx(0.5 * setup.corner.vdd, rel=1e-9)
+        assert evaluate(level, initial, params) == pytest.approx(0.5 * setup.corner.vdd, rel=1e-9)
 
 
 def test_the_latch_drives_a_pi_load_for_each_edge():
@@ -343,9 +471,28 @@ def test_the_latch_drives_a_pi_load_for_each_edge():
     (case,) = cell_tree.load_cases("gate", (301,))
     found = dict(cell_tree.pi_elements(setup, case, LOADS))
     assert set(found) == {"gate_301_pi_rise", "gate_301_pi_fall"}
+    assert "cfar_gate_301_fall gate_301_pi_fall_far 0 'pi_gate_301_fall_far_low'" in found["gate_301_pi_fall"]
+    assert "cfar_gate_301_rise gate_301_pi_rise_far 0 'pi_gate_301_rise_far_low'" in found["gate_301_pi_rise"]
     # a falling edge lies below the break after its 50 % crossing, so with the second piece
-    assert "cfar_gate_301_fall gate_301_pi_fall_far 0 '6.5e-15'" in found["gate_301_pi_fall"]
-    assert "cfar_gate_301_rise gate_301_pi_rise_far 0 '5e-15'" in found["gate_301_pi_rise"]
+    params = cell_tree.pi_params(case, LOADS)
+    assert params["pi_gate_301_fall_far_low"] == 6.5 * FF and params["pi_gate_301_rise_far_low"] == 5 * FF
+    declared = [line for lines in found.values() for line in lines if line.startswith(".param")]
+    assert sorted(declared) == sorted(playback.param_lines(params))
+
+
+def test_each_point_of_a_tree_deck_sets_its_own_pi_loads():
+    (case,) = cell_tree.load_cases("gate", (301,))
+    other = {edge: playback.SplitPi(pi.after, pi.before) for edge, pi in LOADS.items()}
+    points = [ngspice.Point(f"slew{k}", 1e-9, {"ramp": 1e-11, "quiet": 1e-9, "lead": 0.0, "tick": 1e-12,
+                                                "tmax": 1e-12, "pi": cell_tree.pi_params(case, loads)})
+              for k, loads in enumerate((LOADS, other))]
+    lines = cell_tree.control_block(points)
+    first_tran = next(k for k, line in enumerate(lines) if line.startswith("tran"))
+    before = [line for line in lines[:first_tran] if line.startswith("alterparam pi_")]
+    after = [line for line in lines[first_tran:] if line.startswith("alterparam pi_")]
+    assert before == [f"alterparam {name}={spice_number(value)}" for name, value in cell_tree.pi_params(case, LOADS).items()]
+    assert after == [f"alterparam {name}={spice_number(value)}" for name, value in cell_tree.pi_params(case, other).items()]
+    assert before != after
 
 
 # ------------------------------------------------------------------------------

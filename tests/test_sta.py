@@ -145,9 +145,17 @@ def test_no_calculator_reads_the_receiver_capacitance(tmp_path, calculator):
     def scaled(pattern, factor):
         return re.sub(pattern, lambda match: f'{match[1]}{float(match[2]) * factor:.7g}', text)
 
+    def receiver_tables(match):
+        rows = re.sub(r"[0-9.]+(?:e-?[0-9]+)?", lambda number: f"{float(number[0]) * 10.0:.7g}", match[2])
+        return f"{match[1]}{rows}"
+
+    # every value of a pin's own tables and of its arcs' tables
     receivers = tmp_path / "receivers.lib"
-    receivers.write_text(scaled(r'(receiver_capacitance[12]_(?:rise|fall) \("scalar"\) \{\s*values \(")([0-9.eE+-]+)',
-                                10.0))
+    pattern = (r'(receiver_capacitance[12]_(?:rise|fall) \("iffy_\w+"\) \{\s*index_1 \("[^"]*"\);\s*'
+               r'(?:index_2 \("[^"]*"\);\s*)?values \([\s\\]*")([^)]*?)(?="[\s\\]*\);)')
+    receivers.write_text(re.sub(pattern, receiver_tables, text))
+    assert len(re.findall(pattern, text)) == text.count("receiver_capacitance1_rise") * 4
+    assert len(re.findall(r"[0-9.]+e?-?[0-9]*", receivers.read_text())) == len(re.findall(r"[0-9.]+e?-?[0-9]*", text))
     pins = tmp_path / "pins.lib"
     pins.write_text(scaled(r'((?:rise|fall)_capacitance : )([0-9.eE+-]+)', 10.0))
     setup = setup_of(CELL, "A_Y")

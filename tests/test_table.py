@@ -2,6 +2,8 @@
 #  test_table.py    bilinear NLDM lookup tests
 # ------------------------------------------------------------------------------
 
+import math
+
 import pytest
 
 from iffy import table
@@ -58,3 +60,28 @@ def test_garbled_tables_fail():
         table.bilinear([1.0, 4.0, 2.0], LOADS, VALUES, 1.5, 15.0)
     with pytest.raises(table.TableError, match="increasing"):
         table.bilinear(SLEWS, [10.0, 10.0, 50.0], VALUES, 1.5, 15.0)
+
+
+# ------------------------------------------------------------------------------
+#  One index
+# ------------------------------------------------------------------------------
+
+def test_linear_lookup_off_the_grid_and_held_past_either_end():
+    index, values = [1.0, 2.0, 4.0], [5.0, 9.0, 8.0]
+    assert table.linear(index, values, 2.0) == 9.0
+    assert table.linear(index, values, 1.25) == pytest.approx(6.0)
+    # three quarters of the last interval
+    assert table.linear(index, values, 3.5) == pytest.approx(9.0 - 0.75)
+    assert table.linear(index, values, 0.5) == 5.0
+    assert table.linear(index, values, 7.0) == 8.0
+
+
+def test_garbled_line_tables_fail():
+    with pytest.raises(table.TableError, match="2 values for 3 index points"):
+        table.linear([1.0, 2.0, 4.0], [5.0, 9.0], 1.5)
+    with pytest.raises(table.TableError, match="two points"):
+        table.linear([1.0], [5.0], 1.0)
+    with pytest.raises(table.TableError, match="increasing"):
+        table.linear([1.0, 4.0, 2.0], [5.0, 9.0, 8.0], 1.5)
+    with pytest.raises(table.TableError, match="not a finite point"):
+        table.linear([1.0, 2.0], [5.0, 9.0], math.nan)

@@ -758,8 +758,8 @@ def test_pi_load_delay_against_a_meas_deck(bench):
     slew, fast, settle = tables["slews"][0], 20e-12, 2e-9
     entry = cell_tree.Schedule(slew, fast, settle, *window.cell_switching(tables, slew, setup.threshold))
     capacitance = playback.sink_capacitance(DRIVERS.parent.parent.parent / "lib" / "tt" / "iffy_lpflow_tt.lib",
-                                            tree.SINK_CELLS)
-    loads = {case.name: [{edge: playback.load(case.graph, tables, edge, 0, capacitance, case.name)
+                                            tree.SINK_CELLS, cell_tree.SINK_LOAD)
+    loads = {case.name: [{edge: playback.load(case.graph, tables, edge, 0, capacitance, setup.threshold, case.name)
                           for edge in playback.EDGES}]}
     run_dir = folder / "pi"
     (row,) = cell_tree.run(setup, [case], paths, {case.name: [entry]}, run_dir, loads=loads)
@@ -790,10 +790,11 @@ def test_pi_load_delay_against_a_meas_deck(bench):
     assert abs(row["pi"][(case.name, "fall")][2] - measured) > 0.02 * measured
 
     # the same cell into the full tree with each sink a linear capacitor of its first
-    # receiver piece: the pi load stands for the tree to 0.2 %
+    # receiver piece at its own slew: the pi load stands for the tree to 0.2 %
     lines = [instance("xdut", CELL, {"A": "in", "Y": case.net(tree.ROOT)}),
              f"xtree {' '.join(case.net(node) for node in case.nodes)} {case.graph.graph['name']}"]
-    lines += [f"cpin_{node} {case.net(node)} 0 {capacitance[cell]['rise'][0]:.9g}" for node, cell in case.sinks]
+    pins = playback.liberty_pins(case.graph, capacitance, "rise", loads[case.name][0]["rise"].sink_slews, 0)
+    lines += [f"cpin_{node} {case.net(node)} 0 {pins[node]:.9g}" for node, _ in case.sinks]
     text = MEAS_DECK.format(cell=CELL, case=case.name, models=kit.model_library(), process=setup.corner.process,
                             includes=f'.include "{Path(paths[CELL]).resolve()}"\n.include "{case.path}"',
                             temp=setup.corner.temp, vdd=setup.corner.vdd, t0=characterise.START_TIME,
