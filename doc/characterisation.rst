@@ -138,20 +138,32 @@ Pin capacitance, written as ``rise_capacitance`` and ``fall_capacitance``
 (``capacitance`` is their mean), is the charge that the input source gives
 between the edge's two slew thresholds (20 and 80 %), over the share of the
 swing between them, at the table point nearest the grid's centre. The same
-span, cut at the input's 50 % crossing, gives each input pin a
-``receiver_capacitance`` group of four scalars, by Liberty's meaning of its
-two pieces: ``receiver_capacitance1_rise`` and ``_fall`` are the charge from
-the edge's first slew threshold to its 50 % crossing over that 30 % of the
-swing, and ``receiver_capacitance2_rise`` and ``_fall`` the charge from there
-to its last slew threshold over the other 30 %, so their mean is the pin
-capacitance. An inverter's input draws less before its 50 % crossing than
-after it, where the Miller charge of its output comes in: inv_1's pin A at tt
-has 2.03 and 2.37 fF rising and 1.70 and 2.03 fF falling, against pin
-capacitances of 2.20 and 1.86 fF (build/reports/characterise_tt.json,
-``receiver_capacitance_fF``). The tree bench's pi load carries each sink pin
-as the two pieces (``doc/reduce.rst`` section 8.1). OpenSTA 3.1.0 reads the
-group with no warning, but none of its four delay calculators takes it: with
-every piece ten times larger, each gave the same arrivals
+span, cut at the input's 50 % crossing, gives the receiver pieces by
+Liberty's meaning: ``receiver_capacitance1_rise`` and ``_fall`` are the charge
+from the edge's first slew threshold to its 50 % crossing over that 30 % of
+the swing, and ``receiver_capacitance2_rise`` and ``_fall`` the charge from
+there to its last slew threshold over the other 30 %. Every point of the grid
+gives both pieces, and they are written in the two groups below.
+
+=================================  ==============================================================
+group                              tables
+=================================  ==============================================================
+``receiver_capacitance`` of each   the pieces at the middle load of the pin's first arc, by input
+input pin                          slew (``index_1``, template ``iffy_receiver_N``)
+each ``timing`` group              the related pin's pieces on that arc, by input slew and output
+                                   load (``index_1`` and ``index_2``, template ``iffy_delay_NxM``)
+=================================  ==============================================================
+
+An inverter's input draws less before its 50 % crossing than after it, where
+the Miller charge of its output comes in, and the share moves with the input
+slew and with the load, as a light load lets the output move sooner against
+the input. On inv_1's own grid at tt, the falling second piece is 1.80 fF at a
+10 ps input, 2.35 fF at 267 ps and 2.82 fF at 1.5 ns on its 1.93 fF load, and
+1.82, 2.03 and 2.79 fF on its middle load of 6.25 fF (lib/tt/iffy_lpflow_tt.lib).
+The tree bench's pi load takes each sink pin from its arc's tables at the
+sink's own slew and load (``doc/reduce.rst`` section 8.1). OpenSTA 3.1.0 reads
+both groups with no warning, but none of its four delay calculators takes
+either: with every piece ten times larger, each gave the same arrivals
 (``tests/test_sta.py``), so OpenSTA's sink pins are the pin capacitance.
 
 2.4 Time step

@@ -315,16 +315,39 @@ driver             the driver ramp behind R_d into the same pi load            t
 
 The pi load carries each sink pin as the two receiver pieces of its
 inverter's pin A for the edge, ``receiver_capacitance1`` before the pin's 50 %
-crossing and ``receiver_capacitance2`` after it, from the committed
+crossing and ``receiver_capacitance2`` after it, from the timing group of the
+inverter's A to Y arc in the committed
 ``lib/CORNER/iffy_lpflow_CORNER.lib`` (``doc/characterisation.rst`` section
-2.3). Two pi loads are reduced from the tree as in section 4, one with every
-sink at its first piece and one with every sink at its second
-(``playback.SplitPi``). Each capacitor of the pi takes the first pi's value
-until its own voltage crosses the sinks' input threshold, 50 % of VDD, and the
-second pi's from there, so its charge is continuous at the break; the
-resistor is the first pi's. Up to the root's 50 % crossing every capacitor
-holds its first piece, so the effective capacitance behind the driver and the
-Elmore delays take the first pieces. In the deck such a capacitor is a linear
+2.3). Each piece is taken at the 2 fF on the sink's output, linear in load
+between the two grid loads around it, and then at the sink's own input slew,
+linear in slew and held at the grid's ends, where the pin's
+``max_transition`` ends too. Two pi loads are reduced from the tree as in
+section 4, one with every sink at its first piece and one with every sink at
+its second (``playback.SplitPi``). Each capacitor of the pi takes the first
+pi's value until its own voltage crosses the sinks' input threshold, 50 % of
+VDD, and the second pi's from there, so its charge is continuous at the
+break; the resistor is the first pi's. Up to the root's 50 % crossing every
+capacitor holds its first piece, so the effective capacitance behind the
+driver and the Elmore delays take the first pieces.
+
+The sink slews come from the tree by PERI: the root's 20 to 80 % span, that
+of the driver into the effective capacitance, and the sink's own step span,
+ln 4 times its Elmore delay from the root, are added in quadrature and taken
+as a table slew. The Elmore delays take each pin at the mean of its two
+pieces, since the span holds 30 % of the swing on each side of 50 %. The sink
+slews start at the arc's input slew and are taken again with the pieces they
+give until no sink slew moves by 0.1 % of itself, within 20 passes
+(``playback.load``); a tree that does not settle fails. The rule was fixed
+on the fit set (fit_1 to fit_24, with lpflow_clkbufkapwr_8,
+lpflow_isobufsrc_4, lpflow_inputiso1p_1 and inv_1 at tt, ss and ff) before the
+gate set was run: the root span of the driver into the pi load in place of
+the effective capacitance brought 12 cases within the limit there and lost
+3, among them the A to X arc of lpflow_isobufsrc_4 at tt (0.88 to 1.06), so
+the effective capacitance's span was kept. The pi load thus differs at each
+slew of the bench, and its element values are deck parameters that each
+point sets with ``alterparam`` before its run.
+
+In the deck such a capacitor is a linear
 capacitor of its value below the break, and a 1 fF capacitor on a behavioural
 source max(v - break, 0) whose current a current-controlled source draws from
 the node, scaled by the difference of the two values over 1 fF
@@ -364,9 +387,10 @@ figure                   meaning
 ``pi_error_ratio``       the cell into the pi load against the cell into the full tree
 ``driver_error_ratio``   the driver into the pi load against the cell into the full tree
 ``elmore_worst_pct``     worst Elmore sink delay error, t0 + dt / 2 + ln 2 T_Di behind R_d
-                         with each sink at its first receiver piece, against the sink's
-                         50 % crossing, %
+                         with each sink at its first receiver piece at its own slew,
+                         against the sink's 50 % crossing, %
 ``elmore_median_pct``    median of the same, by magnitude
+``pi_held_ratio``        the cell into the pi load in the held cases at the bench's corner
 =======================  ===================================================================
 
 The specification holds the first two to 1 on trees that the fit never saw.
@@ -378,60 +402,71 @@ says the trees it was measured on, "on the whole gate set" or "on the gate
 sample", and a row that says neither makes the bench fail. An arc so left out
 that meets its limit makes the bench fail, since its row no longer holds,
 where the run covers the trees its row was measured on: every run holds the
-sample's rows, and ``--all`` on the gate set holds both. The
-rows pi_CELL and driver_CELL stand for the cells that keep an arc at every
-corner.
+sample's rows, and ``--all`` on the gate set holds both. A row pi_CELL or
+driver_CELL stands for a cell that keeps an arc, and names the corners where
+it keeps one (``corners``), since the bench prints no figure where the open
+list leaves out every arc.
+
+A held case (``--hold ARC/CORNER/SLEWps/EDGE/TREE``) is one arc, corner, grid
+slew, output edge and gate tree that the bench runs at its corner beside the
+sample and holds to the limit whatever arcs the open list leaves out, through
+the rows pi_held_CELL. A held case that misses after the fix it was held for
+stands on the open list as ``iffy:pi_held:CELL/ARC/CORNER/SLEWps/EDGE/TREE``,
+leaves the figure, and makes the bench fail once it meets its limit.
 
 8.4 Results
 -----------
 
 The figures below come from ``python -m iffy trees --all`` on the whole gate
 set (gate_301 to gate_324), every cell at tt, ss and ff at the smallest,
-middle and largest slew of each arc's grid, run on 2026-12-22 on the tree of
-commit 2e3b30c with its libraries and driver tables (commit e30151c) and the
-open list of commit 715b8e3 (README section 4). The two ratios are the worst
-of each arc, with no arc left out of them.
+middle and largest slew of each arc's grid, run on 2026-12-22 on the tree and
+libraries of commit d03fe5c with the driver tables of commit e30151c (README
+section 4). The two ratios are the worst of each arc, with no arc left out of
+them.
 
 =========================  ==========  ==================  ==================
 cell                       arc         pi (tt, ss, ff)     driver (tt, ss, ff)
 =========================  ==========  ==================  ==================
-inv_1                      A_Y         2.20, 1.89, 2.06    4.71, 4.59, 5.54
-inv_2                      A_Y         1.72, 1.43, 1.78    6.29, 16.95, 6.17
-inv_4                      A_Y         1.59, 1.37, 1.69    6.04, 17.00, 6.30
-lpflow_clkinvkapwr_1       A_Y         2.24, 1.89, 2.17    3.51, 3.17, 4.94
-lpflow_clkbufkapwr_8       A_X         0.68, 0.76, 0.68    1.97, 2.92, 2.11
-lpflow_isobufsrc_4         A_X         0.57, 0.57, 0.76    2.52, 2.76, 2.67
-lpflow_isobufsrc_4         SLEEP_X     1.50, 1.31, 1.61    10.80, 12.76, 9.10
-lpflow_inputiso1p_1        A_X         2.14, 1.85, 2.04    3.19, 2.81, 3.46
-lpflow_inputiso1p_1        SLEEP_X     2.14, 1.85, 2.04    3.20, 2.81, 3.46
-lpflow_inputisolatch_1     D_Q         2.12, 1.83, 2.02    3.02, 2.66, 3.32
-lpflow_inputisolatch_1     SLEEP_B_Q   2.12, 1.83, 2.03    3.02, 2.66, 3.32
+inv_1                      A_Y         1.05, 0.79, 1.44    4.72, 4.59, 5.54
+inv_2                      A_Y         0.98, 1.07, 1.51    6.31, 16.99, 6.07
+inv_4                      A_Y         0.79, 0.60, 1.42    6.05, 17.04, 6.24
+lpflow_clkinvkapwr_1       A_Y         1.03, 0.62, 1.52    2.03, 2.05, 4.94
+lpflow_clkbufkapwr_8       A_X         0.67, 0.76, 0.69    1.53, 2.11, 2.09
+lpflow_isobufsrc_4         A_X         0.94, 0.43, 1.46    1.80, 2.15, 2.51
+lpflow_isobufsrc_4         SLEEP_X     0.99, 0.45, 1.52    10.82, 12.78, 9.10
+lpflow_inputiso1p_1        A_X         1.03, 0.71, 1.56    2.08, 1.85, 2.42
+lpflow_inputiso1p_1        SLEEP_X     1.02, 0.71, 1.49    2.08, 1.85, 2.42
+lpflow_inputisolatch_1     D_Q         0.97, 0.68, 1.30    1.87, 1.69, 2.26
+lpflow_inputisolatch_1     SLEEP_B_Q   0.93, 0.68, 1.34    1.88, 1.69, 2.27
 =========================  ==========  ==================  ==================
 
-The pi load holds lpflow_clkbufkapwr_8 and the A to X arc of
-lpflow_isobufsrc_4 at every corner, so the rows pi_CELL stand for both cells.
-Every other arc misses the pi load, and every arc the driver playback; they
-stand on the open list, measured on the whole gate set. The causes measured
-are listed below.
+The pi load holds every arc at ss but inv_2's, every arc of inv_2, inv_4,
+lpflow_clkbufkapwr_8, lpflow_isobufsrc_4 and the latch at tt, and
+lpflow_clkbufkapwr_8 alone at ff. The rows pi_CELL stand for those corners,
+and the other arcs stand on the open list by corner, measured on the whole
+gate set. The driver playback
+misses on every arc. The causes measured are listed below.
 
 * The pi reduction itself is not the cause. In ``tests/test_window.py``,
   clkinvkapwr_1 at tt and 10 ps rose into the pi load of unseen_111 and into
   unseen_111 with each sink a linear capacitor of its first receiver piece
   within 0.2 %.
-* The receiver pieces are taken at the grid's middle slew and load, and a
-  sink that switches at another input slew draws another share of its charge
-  on each side of its 50 % crossing: in a probe of inv_1's own arc at tt and
-  the middle load (6.25 fF), the falling second piece went from 1.82 fF at a
-  10 ps input to 2.03 fF at 267 ps and 2.79 fF at 1.5 ns, and the rising first
-  piece from 1.89 to 2.03 and 2.20 fF. Every arc that misses has its worst case
-  in a falling root slew into gate_321, whose load is mostly sink pins, and
-  where the pi load makes that slew short: inv_1 at tt and 267 ps, 275.4 ps
-  against 309.5 ps. Against the single pin capacitance of commit f766a23 the
-  two pieces brought 216 cases (arc, slew, edge and tree, the worse of delay
-  and slew) within the limit and lost 96, every one of them on an arc that
-  misses as a whole with either library; most of those are rising delays
-  into gate_315 and gate_321 that the pi load now makes early (inv_1 at tt and
-  10 ps into gate_315, 920.9 ps against 981.0 ps).
+* Against the pieces of commit e30151c, taken at the grid's middle slew and
+  load, the sink pins at their own slew and load brought 436 cases (arc,
+  slew, edge and tree, the worse of delay and slew) within the limit and lost
+  33. The falling root slews into gate_321 that the earlier pieces made short
+  now hold (inv_1 at tt and 267 ps, 300.3 ps against 309.5 ps, was 275.4 ps).
+  Every arc that misses has its worst case in a rising delay into gate_314 or
+  gate_315 that comes late, most at ff: lpflow_isobufsrc_4 A to X at ff and
+  10 ps into gate_315, 468.1 ps against 436.1 ps, and inv_1 at tt and 10 ps
+  into gate_315, 1032.4 ps against 981.0 ps, which the earlier pieces made
+  early (920.9 ps).
+* The sink slews that PERI gives lie below those of the full-tree runs. On
+  eight fit trees (fit_1 to fit_15, the odd ones) they were a median 0.91 of
+  the run's rising sink slews and 0.80 of its falling ones for inv_1 at tt,
+  and 0.83 and 0.78 for lpflow_isobufsrc_4 A to X at ff, at the smallest,
+  middle and largest slew. A larger slew gives a larger rising first piece on
+  the 2 fF load, so the late rising delays do not come from the slews.
 * The driver tables are the least-squares fit of commit e9bea20
   (``doc/characterisation.rst`` section 5), whose ramp is the best one for the
   point's own lumped load. Behind a pi load it misses by more than the cell
@@ -439,8 +474,8 @@ are listed below.
   SLEEP to X arc of lpflow_isobufsrc_4. The driver's own share was not taken
   apart from the load's.
 
-The Elmore sink delays lie a median 2.7 to 11.1 % from the sinks' 50 % crossings,
-and 6.7 to 424 % at worst.
+The Elmore sink delays lie a median 2.9 to 9.1 % from the sinks' 50 % crossings,
+and 7.2 to 425 % at worst.
 
 9. Verification
 ===============

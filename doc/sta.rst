@@ -125,8 +125,8 @@ These figures hold on the whole gate set where they are 1 or less, and no
 further. Most arrivals that miss come late. OpenSTA's sink pins are the
 Liberty pin capacitance, the charge between the slew thresholds, where the pi
 load of ``doc/reduce.rst`` section 8 takes each pin's two receiver pieces:
-OpenSTA 3.1.0 reads the ``receiver_capacitance`` group, but none of the four
-calculators uses it (section 6). At ff some come early by more than 5 % or
+OpenSTA 3.1.0 reads the pin's ``receiver_capacitance`` group and the arcs'
+receiver tables, but none of the four calculators uses them (section 6). At ff some come early by more than 5 % or
 2 ps: inv_1 (1.12 times the limit), inv_4, lpflow_inputiso1p_1 (1.20) and
 both arcs of the latch. prima gave the same ratios as dmp_ceff_elmore to
 within 0.01, and dmp_ceff_two_pole too but for lpflow_clkbufkapwr_8 at ff
@@ -166,8 +166,9 @@ latch                      the D to Q arrival at Q through the open latch equal 
                            0.02 ps, the two edges 5 % apart, and the clocking of
                            each kind of arc
 receiver pieces            every calculator's arrivals into gate_303 with every
-                           receiver piece of the committed tt library ten times
-                           larger equal to those of the library itself, read with
+                           receiver piece of the committed tt library, the pins'
+                           and the arcs', ten times larger equal to those of the
+                           library itself, read with
                            no warning, while ten times the pin capacitance moves a
                            sink's arrival by more than a fifth
 missing tool               a PATH without ``sta``

@@ -276,8 +276,8 @@ section 4).
 set      sample                                        used for
 ======== ============================================= ==========================================
 gate     gate_301 to gate_306 (3 and 40 nodes          the window_CELL rows of ``signoff``, and the
-         first), gate_312, 314 and 321                 pi load and driver playback
-                                                       (``doc/reduce.rst`` section 8)
+         first), gate_312, 314 and 321, and the tree   pi load and driver playback
+         of each held case at its corner               (``doc/reduce.rst`` section 8)
 unseen   unseen_101, 102, 108, 111, 112 and 121        design cases (findings W1, W2 and R2)
 fit      fit_1 and fit_7                               the margin, in the build
 ======== ============================================= ==========================================

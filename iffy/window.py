@@ -628,6 +628,30 @@ def parse_held(text, set_name="gate"):
     return Held(arc, corner, picoseconds * 1e-12, edge, case)
 
 
+HELD_CHECK      = "pi_held"
+
+
+def held_left_out(rows, short, holds, set_name="gate"):
+    """Held cases of this cell that the open list leaves out, by rows keyed
+    iffy:pi_held:CELL/ARC/CORNER/SLEWps/EDGE/TREE. A row of this cell that names no case of
+    holds fails."""
+    found = []
+    for key, _ in rows:
+        name, check, item = pending.split_key(key)
+        if name != pending.OWN_NAME or check != HELD_CHECK:
+            continue
+        cell, _, case = (item or "").partition("/")
+        if not (cell and case):
+            raise WindowError(f"open-list key {key} is not iffy:{HELD_CHECK}:CELL/ARC/CORNER/SLEWps/EDGE/TREE")
+        if cell != short:
+            continue
+        held = parse_held(case, set_name)
+        if held not in holds:
+            raise WindowError(f"open-list key {key} names no held case of the bench")
+        found.append(held)
+    return found
+
+
 def held_error(holds, arcs, results, threshold, cell):
     """The worst pi error over the held cases of this run's corner, each looked up by arc,
     slew, tree and edge in the run's rows; None where no case is held at the corner. A held
@@ -649,6 +673,23 @@ def held_error(holds, arcs, results, threshold, cell):
         errors.append(playback.edge_error(found, reference, case.edge == "rise", threshold,
                                           (cell, case.arc, case.slew, case.case, case.edge)))
     return playback.worst_error(errors)
+
+
+def held_figures(holds, listed, arcs, results, threshold, cell):
+    """The worst error of the held cases that the open list keeps (held_error), and the error
+    of each one it leaves out. A case left out that meets its limit fails, since its row no
+    longer holds."""
+    found = []
+    for case in holds:
+        if case not in listed:
+            continue
+        error = held_error([case], arcs, results, threshold, cell)
+        if error.ratio <= 1.0:
+            raise WindowError(f"the open list leaves the held case {case.arc}/{case.corner}/{case.slew * 1e12:.4g}ps/"
+                              f"{case.edge}/{case.case} out, but its error is {error.ratio:.4g} of its limit; "
+                              f"take its row off")
+        found.append(error)
+    return held_error([case for case in holds if case not in listed], arcs, results, threshold, cell), found
 
 
 def write_errors(path, cell, corner, arcs, results, threshold):
@@ -735,7 +776,9 @@ def main(argv=None):
         liberty = Path(args.lib) / corner.name / f"iffy_lpflow_{corner.name}.lib"
         capacitance = playback.sink_capacitance(liberty, tree.SINK_CELLS, cell_tree.SINK_LOAD)
         paths = netlist.write([name, *tree.SINK_CELLS], run_dir / "netlists")
-        holds = [case for case in (parse_held(text, args.set) for text in args.hold) if case.corner == corner.name]
+        every_hold = [parse_held(text, args.set) for text in args.hold]
+        listed = held_left_out(pending.read(args.pending), short, every_hold, args.set)
+        holds = [case for case in every_hold if case.corner == corner.name]
         unknown = sorted({case.arc for case in holds} - {arc.name for arc in spec.arcs})
         if unknown:
             raise WindowError(f"held case of {short}: no arc {', '.join(unknown)}")
@@ -759,7 +802,7 @@ def main(argv=None):
     try:
         figures = summary(results)
         kept = gated(spec.arcs, results, left, covered(args.set, args.all))
-        held = held_error(holds, spec.arcs, results, threshold, name)
+        held, listed_errors = held_figures(holds, listed, spec.arcs, results, threshold, name)
         write_errors(run_dir / "errors.json", spec.name, corner.name, spec.arcs, results, threshold)
     except (WindowError, playback.PlaybackError, sta.StaError, OSError) as error:
         print(f"trees: {error}", file=sys.stderr)
@@ -805,10 +848,13 @@ def main(argv=None):
             _, arc, slew, case, edge, quantity = error.where
             print(f"worst {label}: {short} {arc} at slew {slew * 1e12:.4g} ps, {case} root {edge} {quantity} "
                   f"{error.found * 1e12:.4g} ps against {error.reference * 1e12:.4g} ps")
-    if held is not None:
-        _, arc, slew, case, edge, quantity = held.where
-        print(f"worst held pi case: {short} {arc} at slew {slew * 1e12:.4g} ps, {case} root {edge} {quantity} "
-              f"{held.found * 1e12:.4g} ps against {held.reference * 1e12:.4g} ps")
+    for label, error in [("worst held pi case", held)] + [("held pi case on the open list", item)
+                                                          for item in listed_errors]:
+        if error is None:
+            continue
+        _, arc, slew, case, edge, quantity = error.where
+        print(f"{label}: {short} {arc} at slew {slew * 1e12:.4g} ps, {case} root {edge} {quantity} "
+              f"{error.found * 1e12:.4g} ps against {error.reference * 1e12:.4g} ps, ratio {error.ratio:.4g}")
     for arc, result in zip(spec.arcs, results):
         out = [label for label in GATED_MODELS if arc.name in left[label]]
         print(f"arc {arc.name}: margin {found[arc.name]['margin'] * 1e12:.4g} ps, worst "

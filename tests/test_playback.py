@@ -652,3 +652,41 @@ def test_a_held_case_that_the_run_does_not_hold_fails(held, message):
     results = [{"rows": held_rows({"gate_312": 1000 * PS})}]
     with pytest.raises(window.WindowError, match=message):
         window.held_error([held], [Arc("A_X")], results, THRESHOLDS, CELL)
+
+
+HELD = [window.Held("A_X", "ss", 10 * PS, "rise", "gate_312"), window.Held("SLEEP_X", "ss", 10 * PS, "rise", "gate_312")]
+
+
+def test_open_list_rows_leave_held_cases_out_by_cell():
+    rows = [("iffy:pi_held:isobufsrc_4/SLEEP_X/ss/10ps/rise/gate_312", "misses at 1.2"),
+            ("iffy:pi_held:inv_1/A_Y/tt/10ps/rise/gate_315", "another cell's"),
+            ("iffy:pi:isobufsrc_4/A_X/ss", WHOLE)]
+    assert window.held_left_out(rows, "isobufsrc_4", HELD) == [HELD[1]]
+    assert window.held_left_out(rows, "isobufsrc_4", HELD[:1] + [HELD[1]]) == [HELD[1]]
+
+
+@pytest.mark.parametrize("key, message", [
+    ("iffy:pi_held:isobufsrc_4", "is not iffy:pi_held:CELL/ARC/CORNER/SLEWps/EDGE/TREE"),
+    ("iffy:pi_held:isobufsrc_4/A_X/ss/10ps/rise", "is not ARC/CORNER/SLEWps/EDGE/TREE"),
+    ("iffy:pi_held:isobufsrc_4/A_X/ss/20ps/rise/gate_312", "names no held case of the bench")])
+def test_a_garbled_held_row_fails(key, message):
+    with pytest.raises(window.WindowError, match=message):
+        window.held_left_out([(key, "reason")], "isobufsrc_4", HELD)
+
+
+@pytest.mark.parametrize("order", ["listed first", "listed last"])
+def test_a_held_case_on_the_open_list_leaves_the_figure_and_fails_once_it_holds(order):
+    arcs = [Arc("A_X"), Arc("SLEEP_X")]
+    results = [{"rows": held_rows({"gate_312": 1049.5 * PS})}, {"rows": held_rows({"gate_312": 1080 * PS})}]
+    holds = HELD if order == "listed last" else HELD[::-1]
+    held, listed = window.held_figures(holds, [HELD[1]], arcs, results, THRESHOLDS, CELL)
+    assert held.ratio == pytest.approx(0.99, abs=1e-9)
+    assert [error.ratio for error in listed] == pytest.approx([1.6])
+
+    # every held case listed leaves no figure; a listed case just inside its limit fails
+    held, _ = window.held_figures(holds, HELD, arcs, [{"rows": held_rows({"gate_312": 1051 * PS})},
+                                                      results[1]], THRESHOLDS, CELL)
+    assert held is None
+    with pytest.raises(window.WindowError, match=r"leaves the held case A_X/ss/10ps/rise/gate_312 out, but its "
+                                                 r"error is 0.99 of its limit"):
+        window.held_figures(holds, HELD, arcs, results, THRESHOLDS, CELL)

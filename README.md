@@ -163,7 +163,9 @@ corners.
 The window, pi load, driver and OpenSTA figures below come from
 `python -m iffy trees --cell CELL --corner CORNER --all` on the whole gate set
 (gate_301 to gate_324), every cell at tt, ss and ff, run on 2026-12-22 on the
-tree of commit 2e3b30c with the libraries and driver tables of commit e30151c.
+tree and libraries of commit d03fe5c with the driver tables of commit e30151c.
+The window and OpenSTA figures equal those that the libraries of commit
+e30151c gave on the same trees, as neither reads the receiver pieces.
 Each bench ran every arc of its cell at the smallest, middle and largest slew
 of its grid, and each figure below is the arc's worst with no arc left out.
 The gate set was written after the margin rule and the time-step rule were
@@ -204,13 +206,15 @@ driver into it, against the cell into the full tree, in delay or slew at the
 cell output (doc/reduce.rst section 8), and each dmp_ceff_elmore sink arrival
 against the transistor run's 50 % crossing (doc/sta.rst section 4). The pi
 load carries each sink pin as the two receiver pieces of its inverter, before
-and after the pin's 50 % crossing (doc/characterisation.rst section 2.3).
-OpenSTA takes the single pin capacitance, the charge between the slew
-thresholds, since none of its calculators reads the receiver pieces. An arc
-whose figure misses on the whole gate set stands on the open list by name
-with its ratio and is left out of the rows, even where the gate sample passes
-it. So the rows pi_CELL stand for lpflow_clkbufkapwr_8 and
-lpflow_isobufsrc_4, whose A to X arc holds at every corner, sta_CELL for
+and after the pin's 50 % crossing, from the tables of the inverter's arc at
+the sink's own slew and 2 fF load (doc/characterisation.rst section 2.3,
+doc/reduce.rst section 8.1). OpenSTA takes the single pin capacitance, the
+charge between the slew thresholds, since none of its calculators reads the
+receiver pieces. An arc whose figure misses on the whole gate set stands on
+the open list by name and corner with its ratio and is left out of the rows,
+even where the gate sample passes it. So the rows pi_CELL stand for every
+cell at the corners where it keeps an arc (lpflow_clkbufkapwr_8 at every
+corner, the others at ss, tt or both, inv_2 at tt alone), sta_CELL for
 lpflow_clkbufkapwr_8 alone, and no cell keeps a driver arc. The OpenSTA
 figures hold on the whole gate set where they are 1 or less. Most arrivals
 that miss come late, but at ff some come early by more than 5 % or 2 ps
@@ -222,20 +226,20 @@ holds it to (doc/reduce.rst section 8.4).
 
 | cell                   | arc       | pi (tt, ss, ff)  | driver (tt, ss, ff)  | OpenSTA (tt, ss, ff) |
 |------------------------|-----------|------------------|----------------------|----------------------|
-| inv_1                  | A_Y       | 2.20, 1.89, 2.06 | 4.71, 4.59, 5.54     | 1.75, 1.74, 1.64     |
-| inv_2                  | A_Y       | 1.72, 1.43, 1.78 | 6.29, 16.95, 6.17    | 1.67, 4.46, 3.13     |
-| inv_4                  | A_Y       | 1.59, 1.37, 1.69 | 6.04, 17.00, 6.30    | 1.88, 2.70, 3.17     |
-| lpflow_clkinvkapwr_1   | A_Y       | 2.24, 1.89, 2.17 | 3.51, 3.17, 4.94     | 1.47, 1.70, 2.02     |
-| lpflow_clkbufkapwr_8   | A_X       | 0.68, 0.76, 0.68 | 1.97, 2.92, 2.11     | 0.92, 0.98, 0.94     |
-| lpflow_isobufsrc_4     | A_X       | 0.57, 0.57, 0.76 | 2.52, 2.76, 2.67     | 0.91, 1.24, 0.80     |
-| lpflow_isobufsrc_4     | SLEEP_X   | 1.50, 1.31, 1.61 | 10.80, 12.76, 9.10   | 1.34, 1.54, 2.08     |
-| lpflow_inputiso1p_1    | A_X       | 2.14, 1.85, 2.04 | 3.19, 2.81, 3.46     | 0.91, 1.04, 1.20     |
-| lpflow_inputiso1p_1    | SLEEP_X   | 2.14, 1.85, 2.04 | 3.20, 2.81, 3.46     | 0.90, 1.02, 1.15     |
-| lpflow_inputisolatch_1 | D_Q       | 2.12, 1.83, 2.02 | 3.02, 2.66, 3.32     | 0.85, 0.88, 1.02     |
-| lpflow_inputisolatch_1 | SLEEP_B_Q | 2.12, 1.83, 2.03 | 3.02, 2.66, 3.32     | 0.80, 0.83, 1.03     |
+| inv_1                  | A_Y       | 1.05, 0.79, 1.44 | 4.72, 4.59, 5.54     | 1.75, 1.74, 1.64     |
+| inv_2                  | A_Y       | 0.98, 1.07, 1.51 | 6.31, 16.99, 6.07    | 1.67, 4.46, 3.13     |
+| inv_4                  | A_Y       | 0.79, 0.60, 1.42 | 6.05, 17.04, 6.24    | 1.88, 2.70, 3.17     |
+| lpflow_clkinvkapwr_1   | A_Y       | 1.03, 0.62, 1.52 | 2.03, 2.05, 4.94     | 1.47, 1.70, 2.02     |
+| lpflow_clkbufkapwr_8   | A_X       | 0.67, 0.76, 0.69 | 1.53, 2.11, 2.09     | 0.92, 0.98, 0.94     |
+| lpflow_isobufsrc_4     | A_X       | 0.94, 0.43, 1.46 | 1.80, 2.15, 2.51     | 0.91, 1.24, 0.80     |
+| lpflow_isobufsrc_4     | SLEEP_X   | 0.99, 0.45, 1.52 | 10.82, 12.78, 9.10   | 1.34, 1.54, 2.08     |
+| lpflow_inputiso1p_1    | A_X       | 1.03, 0.71, 1.56 | 2.08, 1.85, 2.42     | 0.91, 1.04, 1.20     |
+| lpflow_inputiso1p_1    | SLEEP_X   | 1.02, 0.71, 1.49 | 2.08, 1.85, 2.42     | 0.90, 1.02, 1.15     |
+| lpflow_inputisolatch_1 | D_Q       | 0.97, 0.68, 1.30 | 1.87, 1.69, 2.26     | 0.85, 0.88, 1.02     |
+| lpflow_inputisolatch_1 | SLEEP_B_Q | 0.93, 0.68, 1.34 | 1.88, 1.69, 2.27     | 0.80, 0.83, 1.03     |
 
-The Elmore sink delays, with each sink at its first receiver piece, lie a
-median 2.7 to 11.1 % from the sinks' 50 % crossings, and 6.7 to 424 % at
-worst (inv_4 at ss).
+The Elmore sink delays, with each sink at its first receiver piece at its own
+slew, lie a median 2.9 to 9.1 % from the sinks' 50 % crossings, and 7.2 to
+425 % at worst (inv_4 at ss).
 
 The parts not built yet are rows of signoff/pending.
