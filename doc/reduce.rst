@@ -337,15 +337,12 @@ as a table slew. The Elmore delays take each pin at the mean of its two
 pieces, since the span holds 30 % of the swing on each side of 50 %. The sink
 slews start at the arc's input slew and are taken again with the pieces they
 give until no sink slew moves by 0.1 % of itself, within 20 passes
-(``playback.load``); a tree that does not settle fails. The rule was fixed
-on the fit set (fit_1 to fit_24, with lpflow_clkbufkapwr_8,
-lpflow_isobufsrc_4, lpflow_inputiso1p_1 and inv_1 at tt, ss and ff) before the
-gate set was run: the root span of the driver into the pi load in place of
-the effective capacitance brought 12 cases within the limit there and lost
-3, among them the A to X arc of lpflow_isobufsrc_4 at tt (0.88 to 1.06), so
-the effective capacitance's span was kept. The pi load thus differs at each
-slew of the bench, and its element values are deck parameters that each
-point sets with ``alterparam`` before its run.
+(``playback.load``); a tree that does not settle fails. The span of the
+driver into the effective capacitance, in place of that into the pi load, and
+the arc's tables at the sink's load, in place of the pin's own at the middle
+load, were chosen on the fit set (fit_1 to fit_24). The pi load thus differs
+at each slew of the bench, and its element values are deck parameters that
+each point sets with ``alterparam`` before its run.
 
 In the deck such a capacitor is a linear
 capacitor of its value below the break, and a 1 fF capacitor on a behavioural
@@ -454,7 +451,9 @@ misses on every arc. The causes measured are listed below.
 * Against the pieces of commit e30151c, taken at the grid's middle slew and
   load, the sink pins at their own slew and load brought 436 cases (arc,
   slew, edge and tree, the worse of delay and slew) within the limit and lost
-  33. The falling root slews into gate_321 that the earlier pieces made short
+  33; against the single pin capacitance of commit f766a23, 614 and 91. Of
+  the 96 cases that held with that pin capacitance and missed with the
+  pieces of commit e30151c, 36 hold now. The falling root slews into gate_321 that the earlier pieces made short
   now hold (inv_1 at tt and 267 ps, 300.3 ps against 309.5 ps, was 275.4 ps).
   Every arc that misses has its worst case in a rising delay into gate_314 or
   gate_315 that comes late, most at ff: lpflow_isobufsrc_4 A to X at ff and

@@ -148,7 +148,7 @@ def load(graph, tables, edge, slew_index, capacitance, threshold, name="tree"):
             raise PlaybackError(f"{name} {edge}: {error}") from None
         start, end = driver.model_crossings(*point, ceff, shares=(first, last))
         found = sink_slews(graph, capacitance, edge, slews, end - start, threshold, name)
-        moved = max(abs(found[node] - slews[node]) / found[node] for node in found)
+        moved = max((abs(found[node] - slews[node]) / found[node] for node in found), default=0.0)
         if moved <= SLEW_TOLERANCE:
             return Load(pi, ceff, point, slews)
         slews = found

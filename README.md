@@ -121,11 +121,11 @@ a corner that has no lib once a `[[spec]]` row is configured.
 ## 4. Figures
 
 The figures below come from the `signoff run signoff/lpflow.toml` of the CI
-run of commit c7610d0 (`.ci/run` on a fresh clone with an empty HOME on the
-8-core machine, 2026-12-22, about 18 minutes of wall time), whose build
+run of commit e5718c1 (`.ci/run` on a fresh clone with an empty HOME on the
+8-core machine, 2026-12-22, about 14 minutes of wall time), whose build
 equalled the committed lib/CORNER/iffy_lpflow_CORNER.lib and
 models/CORNER/drivers.json (`[[rebuilt]]`, 6 of 6). Every check of that run
-passed: spec 28 of 28, faults 7 of 7, and pytest 1255 passed with the one
+passed: spec 35 of 35, faults 7 of 7, and pytest 1299 passed with the one
 listed xfail.
 
 | figure                                          | value     | limit   | item                      |
