@@ -242,6 +242,8 @@ W15  OpenSTA's accuracy claimed beyond the sample,    minor    Claims name the w
      and netlists without layout parasitics unnamed            schematic, without layout parasitics.                     doc/characterisation.rst section 1
 W16  The W13 pin capacitance lost isobufsrc_4 A to X  serious  Sink pins are Liberty's two receiver pieces, split at     pi_lpflow_isobufsrc_4 on the gate sample, gate_321 included
      at ss (1.26, held at 0.99) and 194 cases                  50 %; the pi's capacitors switch there.
-W17  The W16 pieces, at one slew and load, lost 96  serious  Each sink pin takes its arc's receiver tables at its      pi_held rows; held cases on the open list
+W17  The W16 pieces, at one slew and load, lost 96    serious  Each sink pin takes its arc's receiver tables at its      pi_held rows; held cases on the open list
      cases (inv_1 tt gate_315, 1.23)                           PERI slew and 2 fF load.
+W18  The W17 pins lost isobufsrc_4 A to X at ff       serious  Piece 1 at the middle load held it (0.79) but lost 12     pi_held rows on the open list
+     (1.46) and 32 more cases                                  cases; the W17 form stays.
 ==== ================================================ ======== ========================================================= ==============================================================

@@ -460,6 +460,13 @@ misses on every arc. The causes measured are listed below.
   10 ps into gate_315, 468.1 ps against 436.1 ps, and inv_1 at tt and 10 ps
   into gate_315, 1032.4 ps against 981.0 ps, which the earlier pieces made
   early (920.9 ps).
+* The tree benches hold five cases with ``--hold`` (signoff/lpflow.toml).
+  Four miss and stand on the open list with their figures: inv_1 A to Y at
+  tt (1.05), lpflow_isobufsrc_4 A to X at ff (1.46) and
+  lpflow_clkinvkapwr_1 A to Y at tt (1.03, 579.4 ps against 551.0 ps), each
+  at 10 ps into gate_315, and lpflow_inputiso1p_1 SLEEP to X at ff and 1.5 ns
+  into gate_321 (1.40). lpflow_inputiso1p_1 A to X at ss and 10 ps into
+  gate_312 holds at 0.26 (row pi_held_lpflow_inputiso1p_1).
 * The sink slews that PERI gives lie below those of the full-tree runs. On
   eight fit trees (fit_1 to fit_15, the odd ones) they were a median 0.91 of
   the run's rising sink slews and 0.80 of its falling ones for inv_1 at tt,
