@@ -388,6 +388,8 @@ figure                   meaning
                          against the sink's 50 % crossing, %
 ``elmore_median_pct``    median of the same, by magnitude
 ``pi_held_ratio``        the cell into the pi load in the held cases at the bench's corner
+``pi_held_listed_met``   held cases at the bench's corner that the open list leaves out and
+                         that meet their limit
 =======================  ===================================================================
 
 The specification holds the first two to 1 on trees that the fit never saw.
@@ -408,8 +410,11 @@ A held case (``--hold ARC/CORNER/SLEWps/EDGE/TREE``) is one arc, corner, grid
 slew, output edge and gate tree that the bench runs at its corner beside the
 sample and holds to the limit whatever arcs the open list leaves out, through
 the rows pi_held_CELL. A held case that misses after the fix it was held for
-stands on the open list as ``iffy:pi_held:CELL/ARC/CORNER/SLEWps/EDGE/TREE``,
-leaves the figure, and makes the bench fail once it meets its limit.
+stands on the open list as ``iffy:pi_held:CELL/ARC/CORNER/SLEWps/EDGE/TREE``
+and leaves the figure. Once it meets its limit it counts in
+``pi_held_listed_met``, which the rows pi_held_listed_CELL hold to 0, since its
+row no longer holds; the bench still prints its other figures, so a planted
+fault that moves such a case is still judged by the rows it targets.
 
 8.4 Results
 -----------

@@ -676,20 +676,13 @@ def held_error(holds, arcs, results, threshold, cell):
 
 
 def held_figures(holds, listed, arcs, results, threshold, cell):
-    """The worst error of the held cases that the open list keeps (held_error), and the error
-    of each one it leaves out. A case left out that meets its limit fails, since its row no
-    longer holds."""
-    found = []
-    for case in holds:
-        if case not in listed:
-            continue
-        error = held_error([case], arcs, results, threshold, cell)
-        if error.ratio <= 1.0:
-            raise WindowError(f"the open list leaves the held case {case.arc}/{case.corner}/{case.slew * 1e12:.4g}ps/"
-                              f"{case.edge}/{case.case} out, but its error is {error.ratio:.4g} of its limit; "
-                              f"take its row off")
-        found.append(error)
-    return held_error([case for case in holds if case not in listed], arcs, results, threshold, cell), found
+    """The worst error of the held cases that the open list keeps (held_error), the error of
+    each one it leaves out, and those of the latter that meet their limit, since their rows
+    no longer hold. The bench prints how many meet it as a figure of its own, which its row
+    holds to 0, so that such a run still gives every other figure."""
+    found = [held_error([case], arcs, results, threshold, cell) for case in holds if case in listed]
+    met = [error for error in found if error.ratio <= 1.0]
+    return held_error([case for case in holds if case not in listed], arcs, results, threshold, cell), found, met
 
 
 def write_errors(path, cell, corner, arcs, results, threshold):
@@ -802,7 +795,7 @@ def main(argv=None):
     try:
         figures = summary(results)
         kept = gated(spec.arcs, results, left, covered(args.set, args.all))
-        held, listed_errors = held_figures(holds, listed, spec.arcs, results, threshold, name)
+        held, listed_errors, listed_met = held_figures(holds, listed, spec.arcs, results, threshold, name)
         write_errors(run_dir / "errors.json", spec.name, corner.name, spec.arcs, results, threshold)
     except (WindowError, playback.PlaybackError, sta.StaError, OSError) as error:
         print(f"trees: {error}", file=sys.stderr)
@@ -821,6 +814,8 @@ def main(argv=None):
             print(f"{figure} = {kept[label].ratio:.4f}")
     if held is not None:
         print(f"pi_held_ratio = {held.ratio:.4f}")
+    if every_hold:
+        print(f"pi_held_listed_met = {len(listed_met)}")
     for calculator in sta.CALCULATORS:
         if calculator != sta.GATED:
             print(f"sta_{calculator}_error_ratio = {figures['sta'][calculator]['worst'].ratio:.4f}")
@@ -854,7 +849,8 @@ def main(argv=None):
             continue
         _, arc, slew, case, edge, quantity = error.where
         print(f"{label}: {short} {arc} at slew {slew * 1e12:.4g} ps, {case} root {edge} {quantity} "
-              f"{error.found * 1e12:.4g} ps against {error.reference * 1e12:.4g} ps, ratio {error.ratio:.4g}")
+              f"{error.found * 1e12:.4g} ps against {error.reference * 1e12:.4g} ps, ratio {error.ratio:.4g}"
+              + ("; it meets its limit, so take its row off" if error in listed_met else ""))
     for arc, result in zip(spec.arcs, results):
         out = [label for label in GATED_MODELS if arc.name in left[label]]
         print(f"arc {arc.name}: margin {found[arc.name]['margin'] * 1e12:.4g} ps, worst "

@@ -675,18 +675,23 @@ def test_a_garbled_held_row_fails(key, message):
 
 
 @pytest.mark.parametrize("order", ["listed first", "listed last"])
-def test_a_held_case_on_the_open_list_leaves_the_figure_and_fails_once_it_holds(order):
+def test_a_held_case_on_the_open_list_leaves_the_figure_and_is_counted_once_it_holds(order):
     arcs = [Arc("A_X"), Arc("SLEEP_X")]
     results = [{"rows": held_rows({"gate_312": 1049.5 * PS})}, {"rows": held_rows({"gate_312": 1080 * PS})}]
     holds = HELD if order == "listed last" else HELD[::-1]
-    held, listed = window.held_figures(holds, [HELD[1]], arcs, results, THRESHOLDS, CELL)
+    held, listed, met = window.held_figures(holds, [HELD[1]], arcs, results, THRESHOLDS, CELL)
     assert held.ratio == pytest.approx(0.99, abs=1e-9)
     assert [error.ratio for error in listed] == pytest.approx([1.6])
+    assert met == []
 
-    # every held case listed leaves no figure; a listed case just inside its limit fails
-    held, _ = window.held_figures(holds, HELD, arcs, [{"rows": held_rows({"gate_312": 1051 * PS})},
-                                                      results[1]], THRESHOLDS, CELL)
+    # every held case listed leaves no figure; a listed case just past its limit is not
+    # counted, and one just inside it is
+    held, listed, met = window.held_figures(holds, HELD, arcs, [{"rows": held_rows({"gate_312": 1050.5 * PS})},
+                                                                results[1]], THRESHOLDS, CELL)
     assert held is None
-    with pytest.raises(window.WindowError, match=r"leaves the held case A_X/ss/10ps/rise/gate_312 out, but its "
-                                                 r"error is 0.99 of its limit"):
-        window.held_figures(holds, HELD, arcs, results, THRESHOLDS, CELL)
+    assert sorted(error.ratio for error in listed) == pytest.approx([1.01, 1.6])
+    assert met == []
+    held, listed, met = window.held_figures(holds, HELD, arcs, results, THRESHOLDS, CELL)
+    assert held is None
+    assert [error.ratio for error in met] == pytest.approx([0.99])
+    assert met[0].where == (CELL, "A_X", 10 * PS, "gate_312", "rise", "delay")
