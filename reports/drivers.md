@@ -1,7 +1,7 @@
 # Driver fit residuals
 
 This report is written by `python -m iffy drivers` from models/CORNER/drivers.json.
-The tables were fitted in the three-corner build of commit 2e3b30c (make lib, that is python -m iffy lib --corner tt --corner ss --corner ff, 2026-12-22).
+The tables were fitted in the three-corner build of commit 94581f0 on the 8-core machine of 2026-12-23 (make lib, that is python -m iffy lib --corner tt --corner ss --corner ff).
 Each output edge of every grid point is a saturated ramp (start t0, duration dt) behind
 R_d into the point's load, fitted by least squares to the output's 10, 20, 50, 80 and 90 %
 crossings. The residual is the worst difference between the fitted ramp's and the measured
